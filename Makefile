@@ -3,12 +3,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all install tables channel lane lane-behavioural model blocks test signoff pending clean
+.PHONY: all install tables channel lane lane-behavioural eye model blocks test clean
 
 all: lane
 
 install:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 tables:
 	$(PYTHON) sizing/build_tables.py
@@ -17,7 +17,7 @@ channel:
 	$(PYTHON) channel/build_channel.py
 	$(PYTHON) channel/channel_bench.py --plot doc/channel_loss.png
 
-lane:
+lane: install
 	$(PYTHON) model/lane.py lane --corner $(CORNER)
 
 lane-behavioural:
@@ -32,7 +32,7 @@ model:
 blocks:
 	for deck in bench/*.sp; do $(PYTHON) bench/run_deck.py $$deck --corner $(CORNER) || exit 1; done
 
-test:
+test: install
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ennis.toml
 	cat signoff/pending

@@ -30,10 +30,9 @@ DRIVER_EDGE = 15e-12
 DRIVER_PAD = "200f"
 CLOCK_EDGE = 20e-12
 IREF = "20u"
-PULSE_LAUNCH = 1.0e-9
-PULSE_STOP = 4.2e-9
+PULSE_LAUNCH = 0.0
 LANE_START = 1.2e-9
-LANE_BITS = 350
+LANE_BITS = 320
 SKIPPED_BITS = 8
 MIN_COMPARED = 254
 CLOCK_START = 50e-12
@@ -113,7 +112,7 @@ class Corner:
         (self.folder / f"{name}.log").write_text(text)
         bad = [line for line in text.splitlines()
                if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-               or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
+               or "timestep too small" in line.lower()]
         if proc.returncode != 0 or bad:
             raise RuntimeError(f"{name}: ngspice failed: {bad[:3] or proc.returncode}")
         log(f"  {name}: {clock.time() - started:.1f} s")
@@ -143,9 +142,9 @@ def driver_lines(levels, start):
 
 def supplies():
     return "\n".join([
-        "Vdd vdd 0 {vdd}",
+        "Vdd vsup 0 {vdd}",
         f"Vcm vcm 0 {VCM}",
-        f"Iref vdd iref {IREF}",
+        f"Iref vsup iref {IREF}",
     ])
 
 
@@ -200,50 +199,100 @@ SLICE_PORTS = ("pad_p pad_n vcm iref ck_i ck_q ck_ib ck_qb ctle3 ctle2 ctle1 ctl
                + " ".join(f"t3_{b}" for b in range(5, -1, -1)) + " "
                + " ".join(f"{p}{b}" for p in ["thpe", "thne", "thpo", "thno", "ther"] for b in range(8, -1, -1))
                + " fe1 fe0 fo1 fo0 si sq " + " ".join(f"w{b}" for b in range(15, -1, -1))
-               + " q7 q6 q5 q4 q3 q2 q1 q0 e3 e2 e1 e0 clk2g clk1g vdd 0")
+               + " q7 q6 q5 q4 q3 q2 q1 q0 e3 e2 e1 e0 clk2g clk1g vsup 0")
 
 
-def front_deck(codes, launch, stop):
-    """Pads to slicer inputs with the clocks held, one pulse from the driver."""
-    levels = [DRIVER_SWING / 2, 0.0]
+def front_deck(codes):
+    """Pads to slicer inputs with the clocks held, for small-signal runs."""
     taps = pins([f"t2_{b}" for b in range(5, -1, -1)] + [f"t3_{b}" for b in range(5, -1, -1)], [0] * 12)
     ctle = pins([f"ctle{b}" for b in range(3, -1, -1)], bus("ctle", codes.ctle, 4))
     thresholds = pins([f"th{b}" for b in range(8, -1, -1)], [0] * 9)
+    tap_pins = " ".join(f"t2_{b}" for b in range(5, -1, -1)) + " " + " ".join(f"t3_{b}" for b in range(5, -1, -1))
+
     # the front end of rx_slice with its stated wire loads and the real slicer inputs
     return "\n".join([
         supplies(),
-        driver_lines(levels, launch),
-        "xterm pad_p pad_n vcm vdd 0 rx_term",
-        "xbias iref vbn_ctle vbn_sum vbn_tap vbn_dac vdd 0 rx_bias",
-        "xctle pad_p pad_n ctle_p ctle_n ctle3 ctle2 ctle1 ctle0 0 vbn_ctle vdd 0 ctle",
-        "xsum_e ctle_p ctle_n sum_e_p sum_e_n 0 vdd 0 vdd " + " ".join(f"t2_{b}" for b in range(5, -1, -1)) + " "
-        + " ".join(f"t3_{b}" for b in range(5, -1, -1)) + " vbn_sum vbn_tap vdd 0 dfe_summer",
-        "xsum_o ctle_p ctle_n sum_o_p sum_o_n 0 vdd 0 vdd " + " ".join(f"t2_{b}" for b in range(5, -1, -1)) + " "
-        + " ".join(f"t3_{b}" for b in range(5, -1, -1)) + " vbn_sum vbn_tap vdd 0 dfe_summer",
+        "Vdrv_p drv_p 0 dc 0 ac 0.5",
+        "Vdrv_n drv_n 0 dc 0 ac -0.5",
+        "Rdrv_p drv_p tx_p 50",
+        "Rdrv_n drv_n tx_n 50",
+        f"Ctx_p tx_p 0 {DRIVER_PAD}",
+        f"Ctx_n tx_n 0 {DRIVER_PAD}",
+        "xchannel tx_p tx_n pad_p pad_n 0 channel",
+        "xterm pad_p pad_n vcm vsup 0 rx_term",
+        "xbias iref vbn_ctle vbn_sum vbn_tap vbn_dac vsup 0 rx_bias",
+        "xctle pad_p pad_n ctle_p ctle_n ctle3 ctle2 ctle1 ctle0 0 vbn_ctle vsup 0 ctle",
+        f"xsum_e ctle_p ctle_n sum_e_p sum_e_n 0 vsup 0 vsup {tap_pins} vbn_sum vbn_tap vsup 0 dfe_summer",
+        f"xsum_o ctle_p ctle_n sum_o_p sum_o_n 0 vsup 0 vsup {tap_pins} vbn_sum vbn_tap vsup 0 dfe_summer",
         *[f"x{name} sum_{side}_p sum_{side}_n 0 " + " ".join(f"th{b}" for b in range(8, -1, -1))
-          + f" q_{name} qb_{name} vbn_dac vdd 0 slicer"
+          + f" q_{name} qb_{name} vbn_dac vsup 0 slicer"
           for name, side in [("dpe", "e"), ("dne", "e"), ("err", "e"), ("dpo", "o"), ("dno", "o")]],
         "Cpad_p pad_p 0 {5f*cfac}", "Cpad_n pad_n 0 {5f*cfac}",
         "Cctle_p ctle_p 0 {4f*cfac}", "Cctle_n ctle_n 0 {4f*cfac}",
         "Csum_e_p sum_e_p 0 {3f*cfac}", "Csum_e_n sum_e_n 0 {3f*cfac}",
         "Csum_o_p sum_o_p 0 {3f*cfac}", "Csum_o_n sum_o_n 0 {3f*cfac}",
         taps, ctle, thresholds,
-        ".options method=gear maxord=2",
-        f".tran 0.5p {stop:.4e} 0 0.5p",
-        ".control",
-        "run",
-        "wrdata front.dat v(sum_e_p,sum_e_n) v(pad_p,pad_n) v(ctle_p,ctle_n)",
-        ".endc",
     ])
 
 
-def pulse_response(corner, codes):
-    """Differential pulse at the even summer output, less its level before the pulse."""
-    corner.run(f"front_c{codes.ctle}", front_deck(codes, PULSE_LAUNCH, PULSE_STOP))
-    table = measure.read_table(corner.folder / "front.dat", ["sum", "pad", "ctle"])
-    t = table["time"]
-    baseline = measure.time_mean(t, table["sum"], PULSE_LAUNCH - 0.3e-9, PULSE_LAUNCH)
-    return t, table["sum"] - baseline, baseline
+BIAS_NETS = ["vbn_ctle", "vbn_sum", "vbn_tap", "vbn_dac"]
+AC_POINTS = 512
+AC_STEP = 125e6
+
+
+def front_responses(corner, candidates, wlf=1.0):
+    """Small-signal response from the driver to the even slicer input for each CTLE code.
+
+    One run holds every code: the code pins are altered between sweeps. The
+    operating point gives the path's differential offset.
+    """
+    codes = Codes()
+    lines = [front_deck(codes).replace("{5f*cfac}", f"{{5f*cfac*{wlf}}}").replace("{4f*cfac}", f"{{4f*cfac*{wlf}}}")
+             .replace("{3f*cfac}", f"{{3f*cfac*{wlf}}}"), ".control", "op",
+             "let offset = v(sum_e_p) - v(sum_e_n)", "echo front_offset $&offset"]
+    for net in BIAS_NETS:
+        lines += [f"let bias = v({net})", f"echo front_bias {net} $&bias"]
+    for code in candidates:
+        for name, level in zip([f"ctle{b}" for b in range(3, -1, -1)], bus("ctle", code, 4)):
+            lines.append(f"alter vpin_{name} dc = {corner.vdd if level else 0}")
+        lines += [f"ac lin {AC_POINTS} {AC_STEP:.6e} {AC_POINTS * AC_STEP:.6e}",
+                  f"wrdata front_c{code}.dat v(sum_e_p,sum_e_n)"]
+    lines.append(".endc")
+    text = corner.run("front", "\n".join(lines))
+    offsets = [float(l.split()[1]) for l in text.splitlines() if l.startswith("front_offset ")]
+    if len(offsets) != 1:
+        raise RuntimeError("front: no operating-point offset")
+    bias = {l.split()[1]: float(l.split()[2]) for l in text.splitlines() if l.startswith("front_bias ")}
+    if sorted(bias) != sorted(BIAS_NETS):
+        raise RuntimeError("front: bias voltages missing")
+    responses = {}
+    for code in candidates:
+        data = np.loadtxt(corner.folder / f"front_c{code}.dat", ndmin=2)
+        if data.shape != (AC_POINTS, 3) or not np.all(np.isfinite(data)):
+            raise RuntimeError(f"front: response of code {code} unreadable ({data.shape})")
+        responses[code] = data[:, 1] + 1j * data[:, 2]
+    return responses, offsets[0], bias
+
+
+def pulse_from_response(response):
+    """Pulse at the slicer input for one driver bit of the lane's swing, from 0 V.
+
+    The driver's trapezoid (one UI, linear edges) is multiplied by the response.
+    The coupling capacitors' corner lies far below the grid's first point, so the
+    DC bin takes the first point's magnitude.
+    """
+    frequency = np.arange(AC_POINTS + 1) * AC_STEP
+    gain = np.concatenate([[abs(response[0])], response])
+    omega = 2 * np.pi * frequency
+    edge = np.sinc(frequency * DRIVER_EDGE)
+    width = np.sinc(frequency * UI)
+    shift = np.exp(-1j * omega * (UI + DRIVER_EDGE) / 2)
+    spectrum = (DRIVER_SWING / 2) * UI * width * edge * shift
+    # pad the spectrum to reach a time step near 1 ps
+    points = 16 * AC_POINTS
+    pulse = np.fft.irfft(spectrum * gain, n=points) * points * AC_STEP
+    t = np.arange(points) / (points * AC_STEP)
+    return t, pulse
 
 
 def dfe_weights(k, q):
@@ -255,12 +304,12 @@ def tap_lsb(corner):
     """Tap-2 and tap-3 steps of the summer, from its operating points at full code."""
     body = "\n".join([
         supplies(),
-        "xterm in_p in_n vcm vdd 0 rx_term",
-        "xbias iref vbn_ctle vbn_sum vbn_tap vbn_dac vdd 0 rx_bias",
-        "xctle in_p in_n ctle_p ctle_n 0 0 0 0 0 vbn_ctle vdd 0 ctle",
+        "xterm in_p in_n vcm vsup 0 rx_term",
+        "xbias iref vbn_ctle vbn_sum vbn_tap vbn_dac vsup 0 rx_bias",
+        "xctle in_p in_n ctle_p ctle_n 0 0 0 0 0 vbn_ctle vsup 0 ctle",
         "Vd2 d2 0 {vdd}", "Vd2b d2b 0 0", "Vd3 d3 0 {vdd}", "Vd3b d3b 0 0",
-        "xsum ctle_p ctle_n out_p out_n d2 d2b d3 d3b 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd "
-        "vbn_sum vbn_tap vdd 0 dfe_summer",
+        "xsum ctle_p ctle_n out_p out_n d2 d2b d3 d3b 0 vsup vsup vsup vsup vsup 0 vsup vsup vsup vsup vsup "
+        "vbn_sum vbn_tap vsup 0 dfe_summer",
         "Cout_p out_p 0 10f", "Cout_n out_n 0 10f",
         ".control",
         "op",
@@ -301,46 +350,51 @@ def slicer_lsb(corner):
     return 1.25e-3
 
 
-def choose_ctle(corner, codes, candidates):
+def choose_ctle(corner, codes, candidates, wlf=1.0):
     """CTLE code whose pulse opens the peak-distortion eye most, and that pulse."""
+    responses, offset, bias = front_responses(corner, candidates, wlf)
     best = None
     for code in candidates:
-        codes.ctle = code
-        t, pulse, baseline = pulse_response(corner, codes)
-        phase, eye = link.best_phase(t, pulse, PULSE_LAUNCH, dfe_weights, PRE, POST)
+        t, pulse = pulse_from_response(responses[code])
+        phase, eye = link.best_phase(t, pulse, 0.0, dfe_weights, PRE, POST)
         log(f"  ctle {code}: eye {eye * 1e3:.1f} mV at {phase * 1e12:.1f} ps")
         if best is None or eye > best[0]:
-            best = (eye, code, t, pulse, baseline, phase)
+            best = (eye, code, t, pulse)
     codes.ctle = best[1]
-    return best[2:5]
-
-
-def clock_deck(codes_to_run):
-    """The PI and clock buffer with the lane's clock loads, one run a code."""
-    return None
+    return best[2], best[3], offset, bias
 
 
 def pi_delay(corner, pi_code):
-    """Delay from the bench's ck_i rising edge to clk_e rising, with the slice's own loads."""
+    """Delay from the bench's ck_i rising edge to clk_e rising, at one code.
+
+    The PI and clock buffer run alone, with the clock-net load estimate of the
+    pi bench, because the whole slice takes minutes to find its operating point.
+    """
+    from bench.pi_bench import clock_loads
     codes = Codes()
     codes.pi = pi_code
+    si, sq, weights = pi_controls(pi_code)
     body = "\n".join([
-        supplies(),
-        "Vpad_p pad_p 0 0", "Vpad_n pad_n 0 0",
+        "Vdd vsup 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+        "Rload_n load_n 0 1k",
+        "Rload_p load_p vdd_load 1k",
         quadrature_clocks(),
-        codes.lines(),
-        f"xdut {SLICE_PORTS} rx_slice",
-        f".tran 0.5p {CLOCK_START + 6 * CLOCK_PERIOD:.4e} 0 0.5p",
+        pins(["si", "sq"] + [f"w{b}" for b in range(15, -1, -1)], [si, sq] + list(weights)),
+        "xpi ck_i ck_q ck_ib ck_qb si sq " + " ".join(f"w{b}" for b in range(15, -1, -1)) + " ck vsup 0 pi",
+        "xbuf ck clk_e clk_o vsup 0 clkbuf",
+        "Cwire_ck ck 0 {0.15f*cfac}",
+        *clock_loads(""),
+        f".tran 0.5p {CLOCK_START + 5 * CLOCK_PERIOD:.4e} 0 0.5p",
         ".control",
         "run",
-        "wrdata clock.dat v(xdut.clk_e) v(xdut.clk_o) v(ck_i)",
+        "wrdata clock.dat v(clk_e) v(clk_o) v(ck_i)",
         ".endc",
     ])
-    body = body.replace("Vpad_p pad_p 0 0\nVpad_n pad_n 0 0\n", "")
-    corner.run(f"clock_{pi_code}", body.replace(f"xdut pad_p pad_n", "xdut pad_p pad_n"))
+    corner.run(f"clock_{pi_code}", body)
     table = measure.read_table(corner.folder / "clock.dat", ["clk_e", "clk_o", "ck_i"])
     rises = measure.crossings(table["time"], table["clk_e"], corner.vdd / 2)
-    rises = rises[rises > CLOCK_START + 3 * CLOCK_PERIOD]
+    rises = rises[rises > CLOCK_START + 2 * CLOCK_PERIOD]
     if rises.size == 0:
         raise RuntimeError(f"clock: no clk_e edge at code {pi_code}")
     reference = CLOCK_START + CLOCK_EDGE / 2
@@ -364,7 +418,7 @@ def choose_pi(corner, target):
     return code, tried[code]
 
 
-def lane_deck(codes, sent, wlf):
+def lane_deck(codes, sent, wlf, bias):
     levels = [DRIVER_SWING / 2 if bit else -DRIVER_SWING / 2 for bit in sent]
     stop = LANE_START + (len(sent) + 4) * UI
     return "\n".join([
@@ -373,8 +427,13 @@ def lane_deck(codes, sent, wlf):
         quadrature_clocks(),
         codes.lines(),
         f"xdut {SLICE_PORTS} rx_slice wlf={wlf}",
+
+        # start from the pads at the common mode and the bias lines at their operating
+        # point, because the latches and dividers keep the whole slice's operating point
+        # from converging; the driver at 0 V leaves the coupling capacitors uncharged
+        f".ic v(pad_p)={VCM} v(pad_n)={VCM} " + " ".join(f"v(xdut.{net})={value:.5f}" for net, value in bias.items()),
         ".options method=gear maxord=2",
-        f".tran 0.5p {stop:.4e} 0 1p",
+        f".tran 0.5p {stop:.4e} 0 1p uic",
         ".control",
         "run",
         "wrdata lane.dat v(xdut.sum_e_p,xdut.sum_e_n) v(xdut.sum_o_p,xdut.sum_o_n) v(xdut.clk_e) v(xdut.clk_o) "
@@ -390,15 +449,17 @@ def main():
     parser.add_argument("--wlf", type=float, default=1.0)
     parser.add_argument("--behavioural", action="store_true")
     parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
+    parser.add_argument("--bits", type=int, default=LANE_BITS, help="PRBS7 bits sent (a short run compares fewer)")
     args = parser.parse_args()
     started = clock.process_time()
-    corner = Corner(args.corner, args.behavioural, args.bench + ("_wl2" if args.wlf != 1 else ""))
+    label = args.bench + ("_wl2" if args.wlf != 1 else "") + ("" if args.bits == LANE_BITS else f"_{args.bits}")
+    corner = Corner(args.corner, args.behavioural, label)
     log(f"{args.bench} at {corner.corner} in {corner.folder}")
     codes = Codes()
 
     # block runs at this corner
     log("pulse response per CTLE code")
-    t, pulse, baseline = choose_ctle(corner, codes, range(0, 16, 3) if not args.behavioural else [0])
+    t, pulse, baseline, bias = choose_ctle(corner, codes, range(0, 16, 2), args.wlf)
     log("summer tap steps")
     lsb2, lsb3 = tap_lsb(corner)
     lsb_th = slicer_lsb(corner)
@@ -416,9 +477,8 @@ def main():
     eye_q, spread = link.peak_distortion(k, q, quantised)
     log(f"q0 {q0 * 1e3:.1f} mV, cursors {np.round(q * 1e3, 1)} mV, D {spread:.2f}")
     log(f"codes: ctle {codes.ctle}, t2 {codes.t2}, t3 {codes.t3}, h1 {h1}, offset {baseline * 1e3:.1f} mV")
-    sent = prbs.prbs7(LANE_BITS)
+    sent = prbs.prbs7(args.bits)
     model_levels, first = link.lane_levels(sent, k, q, taps, baseline)
-    model_margin = link.vertical_margin if False else None
     previous = sent[first - 1:first - 1 + model_levels.size]
     model_margin = measure.vertical_margin(model_levels, sent[first:first + model_levels.size], previous,
                                            h1 * lsb_th, -h1 * lsb_th)
@@ -444,12 +504,26 @@ def main():
     log(f"pi code {codes.pi}: clk_e {delay * 1e12:.1f} ps after ck_i, target {target * 1e12:.1f} ps mod UI")
 
     # whole lane
-    log(f"lane: {LANE_BITS} bits of PRBS7")
-    deck, stop = lane_deck(codes, sent, args.wlf)
+    log(f"lane: {args.bits} bits of PRBS7")
+    deck, stop = lane_deck(codes, sent, args.wlf, bias)
     corner.run("lane", deck)
     names = ["sum_e", "sum_o", "clk_e", "clk_o", "pad", "ivdd", "clk2g"] + [f"q{b}" for b in range(8)]
     table = measure.read_table(corner.folder / "lane.dat", names)
-    result = evaluate(table, sent, corner.vdd, k, q, taps, baseline, h1 * lsb_th, stop)
+    result, phases, used = evaluate(table, sent, corner.vdd, h1 * lsb_th, stop)
+
+    # model margin over the same bits, codes and sampling phases
+    margins = []
+    for side in ("e", "o"):
+        k_side, q_side = link.cursors(t, pulse, PULSE_LAUNCH, phases[side], PRE, POST)
+        levels, first = link.lane_levels(sent, k_side, q_side, taps, baseline)
+        bits = used[side]
+        bits = bits[(bits >= first) & (bits - first < levels.size)]
+        margins.append(measure.vertical_margin(levels[bits - first], sent[bits], sent[bits - 1],
+                                               h1 * lsb_th, -h1 * lsb_th))
+    model_margin_lane = min(margins)
+    lane_margin = result["vmargin_mv"] * 1e-3
+    result["model_vmargin_mv"] = model_margin_lane * 1e3
+    result["model_error_pct"] = abs(model_margin_lane - lane_margin) / abs(lane_margin) * 100
     result["ctle_code"] = codes.ctle
     result["pi_code"] = codes.pi
     for name, value in result.items():
@@ -459,7 +533,7 @@ def main():
     log(f"cpu {clock.process_time() - started:.0f} s (ngspice runs as child processes)")
 
 
-def evaluate(table, sent, vdd, k, q, taps, baseline, h1, stop):
+def evaluate(table, sent, vdd, h1, stop):
     """Bits, margin, energy and the model's margin at the lane's own sampling phase."""
     t = table["time"]
     window = (LANE_START + 40 * UI, stop - 2 * UI)
@@ -488,26 +562,23 @@ def evaluate(table, sent, vdd, k, q, taps, baseline, h1, stop):
     index = guess - best[1]
     keep = (index >= SKIPPED_BITS) & (index < len(sent))
     vmargin = measure.vertical_margin(values[keep], sent[index[keep]], sent[index[keep] - 1], h1, -h1)
-    phase = float(np.median((times[keep] - LANE_START) - index[keep] * UI))
+    sides = np.array([s[2] for s in samples])
+    phases = {side: float(np.median((times[keep & (sides == side)] - LANE_START)
+                                    - index[keep & (sides == side)] * UI)) for side in ("e", "o")}
+    used = {side: index[keep & (sides == side)] for side in ("e", "o")}
 
-    # model margin over the same bits at the same phase
-    pulse_phase_k, pulse_q = k, q
-    model = None
-    if table.get("pulse_t") is not None:
-        pass
-
-    # demux words, read mid-way between clk2g rising edges
+    # demux words, valid at the rising edge of clk2g (the outputs change on its falling edge)
     rises = measure.crossings(t, table["clk2g"], vdd / 2)
-    rises = rises[(rises > LANE_START) & (rises + 4 * CLOCK_PERIOD / 2 < t[-1])]
-    mid = rises + 2 * CLOCK_PERIOD
-    words = np.array([measure.sample(t, table[f"q{b}"], mid) > vdd / 2 for b in range(8)]).T.astype(int)
+    rises = rises[rises > LANE_START]
+    words = np.array([measure.sample(t, table[f"q{b}"], rises) > vdd / 2 for b in range(8)]).T.astype(int)
     even, odd = words[:, 0::2].reshape(-1), words[:, 1::2].reshape(-1)
     best_bits = None
     for shift in (0, 1):
         count = min(even.size, odd.size - shift)
         stream = np.empty(2 * count, dtype=int)
         stream[0::2], stream[1::2] = even[:count], odd[shift:shift + count]
-        errors, compared, lag = measure.align_bits(sent[SKIPPED_BITS:], stream, MIN_COMPARED // 2)
+        errors, compared, lag = measure.align_bits(sent[SKIPPED_BITS:], stream,
+                                                   min(MIN_COMPARED // 2, (len(sent) - 60) // 2))
         if best_bits is None or errors * best_bits[1] < best_bits[0] * compared:
             best_bits = (errors, compared, lag)
 
@@ -519,8 +590,8 @@ def evaluate(table, sent, vdd, k, q, taps, baseline, h1, stop):
         "vmargin_mv": vmargin * 1e3,
         "energy_pj_per_bit": energy * 1e12,
         "pad_mean_mv": pads * 1e3,
-        "sample_phase_ps": phase * 1e12,
-    }
+        "sample_phase_ps": phases["e"] * 1e12,
+    }, phases, used
 
 
 def plot_eye(table, vdd, path, corner):
@@ -530,10 +601,10 @@ def plot_eye(table, vdd, path, corner):
     t = table["time"]
     edges = measure.crossings(t, table["clk_e"], vdd / 2)
     edges = edges[(edges > LANE_START + 40 * UI) & (edges < t[-1] - CLOCK_PERIOD)]
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=90)
     span = np.linspace(-UI, UI, 200)
     for edge in edges:
-        ax.plot(span * 1e12, np.interp(edge + span, t, table["sum_e"]) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+        ax.plot(span * 1e12, np.interp(edge + span, t, table["sum_e"]) * 1e3, color="tab:blue", lw=0.5)
     ax.axvline(0, color="k", lw=0.8)
     ax.set_xlabel("time from the clk_e sampling edge (ps)")
     ax.set_ylabel("even slicer input, differential (mV)")

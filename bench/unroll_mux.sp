@@ -1,0 +1,379 @@
+* Unrolled mux pair bench
+
+.include spice/unroll_mux.sp
+
+* Supplies, one per mux
+Vdd vdd 0 {vdd}
+Vdd_e vdd_e 0 {vdd}
+Vdd_o vdd_o 0 {vdd}
+Vss vss 0 0
+
+* Clock sources behind 100 ohm
+Vck_e ck_e_src 0 PULSE(0 {vdd} 50p 20p 20p 42.5p 125p)
+Vck_o ck_o_src 0 PULSE({vdd} 0 50p 20p 20p 42.5p 125p)
+Rck_e ck_e_src ck_e_in 100
+Rck_o ck_o_src ck_o_in 100
+
+* Clock buffers to clk_e and clk_o
+Nbe1_n ck_e_mid ck_e_in vss vss nmos_slvt l=20n nfin=3
+Nbe1_p ck_e_mid ck_e_in vdd vdd pmos_slvt l=20n nfin=3
+Nbe2_n clk_e ck_e_mid vss vss nmos_slvt l=20n nfin=8
+Nbe2_p clk_e ck_e_mid vdd vdd pmos_slvt l=20n nfin=8
+Nbo1_n ck_o_mid ck_o_in vss vss nmos_slvt l=20n nfin=3
+Nbo1_p ck_o_mid ck_o_in vdd vdd pmos_slvt l=20n nfin=3
+Nbo2_n clk_o ck_o_mid vss vss nmos_slvt l=20n nfin=8
+Nbo2_p clk_o ck_o_mid vdd vdd pmos_slvt l=20n nfin=8
+Cw_clk_e clk_e vss {8f*cfac}
+Cw_clk_o clk_o vss {8f*cfac}
+
+* Slicer stand-in
+* A flop on the slicer's clock launches each decision, so q moves about 30 ps after the clock edge and tracks the corner.
+.subckt slicer_q d clk clkb q vdd vss
+Nmt_n d clkb master vss nmos_slvt l=20n nfin=2
+Nmt_p d clk master vdd pmos_slvt l=20n nfin=2
+Nmi_n master_b master vss vss nmos_slvt l=20n nfin=2
+Nmi_p master_b master vdd vdd pmos_slvt l=20n nfin=2
+Nst_n master_b clk slave vss nmos_slvt l=20n nfin=2
+Nst_p master_b clkb slave vdd pmos_slvt l=20n nfin=2
+Nd1_n delay1 slave vss vss nmos_slvt l=20n nfin=1
+Nd1_p delay1 slave vdd vdd pmos_slvt l=20n nfin=2
+Nd2_n delay2 delay1 vss vss nmos_slvt l=20n nfin=1
+Nd2_p delay2 delay1 vdd vdd pmos_slvt l=20n nfin=2
+Nq_n q delay2 vss vss nmos_slvt l=20n nfin=3
+Nq_p q delay2 vdd vdd pmos_slvt l=20n nfin=4
+Cw_delay1 delay1 vss {1.0f*cfac}
+Cw_delay2 delay2 vss {1.0f*cfac}
+.ends slicer_q
+
+* Decisions of the four data slicers
+* The bits are PRBS7 (x^7 + x^6 + 1, seed 0x5A, from bit 30), even bits first. The first four go to D+ and D- alike so the
+* loop starts on known selects. After that the unused slicer always disagrees, as it does with b1 inside the speculation band.
+Vdp_e dp_e_bit 0 PWL(
++ 0.0p {vdd} 117.5p {vdd} 127.5p 0 742.5p 0 752.5p {vdd} 1492.5p {vdd}
++ 1502.5p 0 1617.5p 0 1627.5p {vdd} 2242.5p {vdd} 2252.5p 0 2492.5p 0
++ 2502.5p {vdd} 2992.5p {vdd} 3002.5p 0 3117.5p 0 3127.5p {vdd})
+Vdn_e dn_e_bit 0 PWL(
++ 0.0p {vdd} 117.5p {vdd} 127.5p 0 242.5p 0 252.5p {vdd} 742.5p {vdd}
++ 752.5p 0 1492.5p 0 1502.5p {vdd} 1617.5p {vdd} 1627.5p 0 2242.5p 0
++ 2252.5p {vdd} 2492.5p {vdd} 2502.5p 0 2992.5p 0 3002.5p {vdd} 3117.5p {vdd}
++ 3127.5p 0)
+Vdp_o dp_o_bit 0 PWL(
++ 0.0p {vdd} 180.0p {vdd} 190.0p 0 680.0p 0 690.0p {vdd} 1055.0p {vdd}
++ 1065.0p 0 1180.0p 0 1190.0p {vdd} 1430.0p {vdd} 1440.0p 0 1555.0p 0
++ 1565.0p {vdd} 1805.0p {vdd} 1815.0p 0 2055.0p 0 2065.0p {vdd} 2180.0p {vdd}
++ 2190.0p 0 2430.0p 0 2440.0p {vdd} 2555.0p {vdd} 2565.0p 0 2680.0p 0
++ 2690.0p {vdd} 2805.0p {vdd} 2815.0p 0 3055.0p 0 3065.0p {vdd} 3180.0p {vdd}
++ 3190.0p 0)
+Vdn_o dn_o_bit 0 PWL(
++ 0.0p {vdd} 180.0p {vdd} 190.0p 0 305.0p 0 315.0p {vdd} 680.0p {vdd}
++ 690.0p 0 1055.0p 0 1065.0p {vdd} 1180.0p {vdd} 1190.0p 0 1430.0p 0
++ 1440.0p {vdd} 1555.0p {vdd} 1565.0p 0 1805.0p 0 1815.0p {vdd} 2055.0p {vdd}
++ 2065.0p 0 2180.0p 0 2190.0p {vdd} 2430.0p {vdd} 2440.0p 0 2555.0p 0
++ 2565.0p {vdd} 2680.0p {vdd} 2690.0p 0 2805.0p 0 2815.0p {vdd} 3055.0p {vdd}
++ 3065.0p 0 3180.0p 0 3190.0p {vdd})
+Xq_dp_e dp_e_bit clk_e clk_o dp_e vdd vss slicer_q
+Xq_dn_e dn_e_bit clk_e clk_o dn_e vdd vss slicer_q
+Xq_dp_o dp_o_bit clk_o clk_e dp_o vdd vss slicer_q
+Xq_dn_o dn_o_bit clk_o clk_e dn_o vdd vss slicer_q
+Cw_dp_e dp_e vss {1f*cfac}
+Cw_dn_e dn_e vss {1f*cfac}
+Cw_dp_o dp_o vss {1f*cfac}
+Cw_dn_o dn_o vss {1f*cfac}
+
+* Muxes cross-coupled as in the lane
+Xmux_e dp_e dn_e l_o vss vss clk_e clk_o l_e lb_e m_e mb_e vdd_e vss unroll_mux
+Xmux_o dp_o dn_o l_e vss vss clk_o clk_e l_o lb_o m_o mb_o vdd_o vss unroll_mux
+
+* Tap DAC loads
+* Each tap pin sees the summer's sign pass gate into its switch gate, 24 fins for tap 2 and 12 for tap 3.
+Ntg_le_n l_e vdd sw_le vss nmos_slvt l=20n nfin=4
+Ntg_le_p l_e vss sw_le vdd pmos_slvt l=20n nfin=4
+Nsw_le tap_node sw_le tap_node vss nmos_slvt l=20n nfin=24
+Ntg_lbe_n lb_e vdd sw_lbe vss nmos_slvt l=20n nfin=4
+Ntg_lbe_p lb_e vss sw_lbe vdd pmos_slvt l=20n nfin=4
+Nsw_lbe tap_node sw_lbe tap_node vss nmos_slvt l=20n nfin=24
+Ntg_lo_n l_o vdd sw_lo vss nmos_slvt l=20n nfin=4
+Ntg_lo_p l_o vss sw_lo vdd pmos_slvt l=20n nfin=4
+Nsw_lo tap_node sw_lo tap_node vss nmos_slvt l=20n nfin=24
+Ntg_lbo_n lb_o vdd sw_lbo vss nmos_slvt l=20n nfin=4
+Ntg_lbo_p lb_o vss sw_lbo vdd pmos_slvt l=20n nfin=4
+Nsw_lbo tap_node sw_lbo tap_node vss nmos_slvt l=20n nfin=24
+Ntg_me_n m_e vdd sw_me vss nmos_slvt l=20n nfin=4
+Ntg_me_p m_e vss sw_me vdd pmos_slvt l=20n nfin=4
+Nsw_me tap_node sw_me tap_node vss nmos_slvt l=20n nfin=12
+Ntg_mbe_n mb_e vdd sw_mbe vss nmos_slvt l=20n nfin=4
+Ntg_mbe_p mb_e vss sw_mbe vdd pmos_slvt l=20n nfin=4
+Nsw_mbe tap_node sw_mbe tap_node vss nmos_slvt l=20n nfin=12
+Ntg_mo_n m_o vdd sw_mo vss nmos_slvt l=20n nfin=4
+Ntg_mo_p m_o vss sw_mo vdd pmos_slvt l=20n nfin=4
+Nsw_mo tap_node sw_mo tap_node vss nmos_slvt l=20n nfin=12
+Ntg_mbo_n mb_o vdd sw_mbo vss nmos_slvt l=20n nfin=4
+Ntg_mbo_p mb_o vss sw_mbo vdd pmos_slvt l=20n nfin=4
+Nsw_mbo tap_node sw_mbo tap_node vss nmos_slvt l=20n nfin=12
+
+* DAC switch sources near 0.25 V
+Vtap tap_node 0 0.25
+
+* Demux inputs on m
+Ndx_e_n dx_e m_e vss vss nmos_slvt l=20n nfin=2
+Ndx_e_p dx_e m_e vdd vdd pmos_slvt l=20n nfin=2
+Ndx_o_n dx_o m_o vss vss nmos_slvt l=20n nfin=2
+Ndx_o_p dx_o m_o vdd vdd pmos_slvt l=20n nfin=2
+
+* Wire on every tap net
+Cw_l_e l_e vss {3f*cfac}
+Cw_lb_e lb_e vss {3f*cfac}
+Cw_l_o l_o vss {3f*cfac}
+Cw_lb_o lb_o vss {3f*cfac}
+Cw_m_e m_e vss {3f*cfac}
+Cw_mb_e mb_e vss {3f*cfac}
+Cw_m_o m_o vss {3f*cfac}
+Cw_mb_o mb_o vss {3f*cfac}
+
+.control
+echo "running the transient"
+save clk_e clk_o l_e l_o lb_e lb_o m_e m_o dp_e dn_e dp_o dn_o vdd i(vdd_e) i(vdd_o)
+tran 0.5p 3.45n 0 1p
+linearize
+compose even_bits values 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0
+compose odd_bits values 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1
+echo "finding the crossings"
+let vh = v(vdd)[0] / 2
+let n = length(time)
+let t0 = time[0]
+let dt = time[1] - time[0]
+let ui = 62.5p
+
+* Find every crossing of the half-supply level
+foreach sig clk_e clk_o l_e l_o m_e m_o dp_e dn_e dp_o dn_o
+  let s = v($sig)
+  let up = s gt vh
+  let x = vector(200) * 0
+  let r = vector(200) * 0
+  let j = 0
+  let jr = 0
+  let i = 1
+  while i < n
+    if up[i] ne up[i-1]
+      let tc = time[i-1] + (vh - s[i-1]) * dt / (s[i] - s[i-1])
+      let x[j] = tc
+      let j = j + 1
+      if up[i] gt 0
+        let r[jr] = tc
+        let jr = jr + 1
+      end
+    end
+    let i = i + 1
+  end
+  let x_$sig = x
+  let nx_$sig = j
+  let r_$sig = r
+  let nr_$sig = jr
+end
+
+* Check both phases edge by edge
+echo "checking the taps at every edge"
+let nb = length(even_bits)
+let checks = 0
+let tap2_wrong = 0
+let tap3_wrong = 0
+let pattern_edges = 0
+let tap2_hold = ui
+let tap3_hold = ui
+let l_delay = 0
+let l_events = 0
+let m_events = 0
+let mux_events = 0
+let m_delay = 0
+let mux_delay = 0
+let l_valid = 0
+let arrival_sum = 0
+let arrivals = 0
+let arrival_max = 0
+let ph = 0
+while ph < 2
+  if ph eq 0
+    let rc = r_clk_e
+    let nrc = nr_clk_e
+    let xl = x_l_e
+    let nxl = nx_l_e
+    let xm = x_m_o
+    let nxm = nx_m_o
+    let xdp = x_dp_e
+    let nxdp = nx_dp_e
+    let xdn = x_dn_e
+    let nxdn = nx_dn_e
+    let sl = v(l_e)
+    let sm = v(m_o)
+    let own = even_bits
+    let other = odd_bits
+    let lag3 = 2
+  else
+    let rc = r_clk_o
+    let nrc = nr_clk_o
+    let xl = x_l_o
+    let nxl = nx_l_o
+    let xm = x_m_e
+    let nxm = nx_m_e
+    let xdp = x_dp_o
+    let nxdp = nx_dp_o
+    let xdn = x_dn_o
+    let nxdn = nx_dn_o
+    let sl = v(l_o)
+    let sm = v(m_e)
+    let own = odd_bits
+    let other = even_bits
+    let lag3 = 1
+  end
+  let k = 2
+  while k < nb
+    if k ge nrc
+      echo "ERROR: clock edge $&k of phase $&ph missing"
+      quit 1
+    end
+    let te = rc[k]
+    let idx = floor((te - t0) / dt)
+
+    * Compare the tap values seen at the edge
+    let lv = sl[idx] gt vh
+    let mv = sm[idx] gt vh
+    let checks = checks + 1
+    if lv ne own[k-1]
+      let tap2_wrong = tap2_wrong + 1
+    end
+    if mv ne other[k-lag3]
+      let tap3_wrong = tap3_wrong + 1
+    end
+    if (other[k-lag3] eq 0) & (own[k-1] eq 1) & (other[k-lag3+1] eq 1)
+      let pattern_edges = pattern_edges + 1
+    end
+
+    * Find the first crossings after the edge
+    let tl1 = te + 2 * ui
+    let i = 0
+    while i < nxl
+      if xl[i] gt te
+        let tl1 = xl[i]
+        break
+      end
+      let i = i + 1
+    end
+    let tm1 = te + 2 * ui
+    let i = 0
+    while i < nxm
+      if xm[i] gt te
+        let tm1 = xm[i]
+        break
+      end
+      let i = i + 1
+    end
+    let tdata = te + 2 * ui
+    let i = 0
+    while i < nxdp
+      if xdp[i] gt te
+        let tdata = xdp[i]
+        break
+      end
+      let i = i + 1
+    end
+    let i = 0
+    while i < nxdn
+      if xdn[i] gt te
+        if xdn[i] lt tdata
+          let tdata = xdn[i]
+        end
+        break
+      end
+      let i = i + 1
+    end
+
+    * Hold margins and latch delays
+    if tl1 - te lt tap2_hold
+      let tap2_hold = tl1 - te
+    end
+    if tm1 - te lt tap3_hold
+      let tap3_hold = tm1 - te
+    end
+    if (tl1 lt tdata) & (tl1 - te lt ui)
+      let l_events = l_events + 1
+      if tl1 - te gt l_delay
+        let l_delay = tl1 - te
+      end
+    end
+    if tm1 - te lt ui
+      let m_events = m_events + 1
+      if tm1 - te gt m_delay
+        let m_delay = tm1 - te
+      end
+    end
+
+    * Data path through the mux while latch l is open
+    if tdata - te lt ui
+      let arrival_sum = arrival_sum + tdata - te
+      let arrivals = arrivals + 1
+      if tdata - te gt arrival_max
+        let arrival_max = tdata - te
+      end
+      let tl2 = te + 2 * ui
+      let i = 0
+      while i < nxl
+        if xl[i] gt tdata
+          let tl2 = xl[i]
+          break
+        end
+        let i = i + 1
+      end
+      if tl2 - tdata lt ui
+        let mux_events = mux_events + 1
+        if tl2 - tdata gt mux_delay
+          let mux_delay = tl2 - tdata
+        end
+        if tl2 - te gt l_valid
+          let l_valid = tl2 - te
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let ph = ph + 1
+end
+
+* Fail when a delay had nothing to measure
+if (l_events eq 0) | (m_events eq 0) | (mux_events eq 0)
+  echo "ERROR: a latch never switched, so its delay is unknown"
+  quit 1
+end
+
+* Supply current of each mux
+let i0 = floor((rc[2] - t0) / dt)
+let i1 = floor((rc[nb - 2] - t0) / dt)
+let current_e = -mean(i(vdd_e)[i0,i1])
+let current_o = -mean(i(vdd_o)[i0,i1])
+
+* Report
+echo "results"
+let l_delay_ps = l_delay * 1e12
+let m_delay_ps = m_delay * 1e12
+let mux_delay_ps = mux_delay * 1e12
+let l_valid_ps = l_valid * 1e12
+let data_arrival_ps = arrival_sum / arrivals * 1e12
+let data_arrival_max_ps = arrival_max * 1e12
+let tap2_hold_ps = tap2_hold * 1e12
+let tap3_hold_ps = tap3_hold * 1e12
+let mux_current_ua = max(current_e, current_o) * 1e6
+echo "data_arrival_ps = $&data_arrival_ps"
+echo "data_arrival_max_ps = $&data_arrival_max_ps"
+echo "l_delay_ps = $&l_delay_ps"
+echo "m_delay_ps = $&m_delay_ps"
+echo "mux_delay_ps = $&mux_delay_ps"
+echo "l_valid_ps = $&l_valid_ps"
+echo "tap2_hold_ps = $&tap2_hold_ps"
+echo "tap3_hold_ps = $&tap3_hold_ps"
+echo "tap_checks = $&checks"
+echo "pattern_edges = $&pattern_edges"
+echo "tap2_wrong = $&tap2_wrong"
+echo "tap3_wrong = $&tap3_wrong"
+echo "mux_current_ua = $&mux_current_ua"
+.endc
+
+.end
