@@ -8,7 +8,7 @@ CORNER ?= tt
 all: lane
 
 install:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 tables:
 	$(PYTHON) sizing/build_tables.py
@@ -34,8 +34,9 @@ blocks:
 
 test: install
 	$(PYTHON) -m pytest -q tests
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
 	signoff run signoff/ennis.toml
-	cat signoff/pending
 
 clean:
 	rm -rf build

@@ -204,8 +204,11 @@ class Runner:
         ]
         return "\n".join(lines) + "\n"
 
-    def staircase(self, name, instances, includes=()):
-        """Run one deck and return each instance's threshold in volts."""
+    def staircase(self, name, instances, includes=(), strict=True):
+        """Run one deck and return each instance's threshold in volts.
+
+        With strict off, an instance whose staircase missed its threshold gives NaN.
+        """
         # Lead in with a few zero decisions so the first counted cycle has a settled history
         padded = [(subckt, code, np.concatenate([np.full(WARMUP, levels[0] - 0.05), levels]))
                   for subckt, code, levels in instances]
@@ -235,7 +238,12 @@ class Runner:
         for index, (_, _, levels) in enumerate(instances):
             times, wave = table[:, 2 * index], table[:, 2 * index + 1]
             bits = decisions_from_wave(times, wave, self.vdd, cycles)[WARMUP:]
-            thresholds.append(crossing(levels, bits))
+            try:
+                thresholds.append(crossing(levels, bits))
+            except ValueError:
+                if strict or len(set(bits)) > 1:
+                    raise
+                thresholds.append(float("nan"))
         return thresholds
 
     def measure(self, name, jobs, guess, span, cycles, includes=()):
@@ -247,10 +255,22 @@ class Runner:
         return self.refine(f"{name}_fine", jobs, first, width, cycles, includes)
 
     def refine(self, name, jobs, guess, span, cycles, includes=()):
-        """Find thresholds with one staircase of the given half span around each guess."""
+        """Find thresholds with one staircase of the given half span around each guess.
+
+        Any threshold outside its staircase is found again with a coarse search
+        ten times as wide.
+        """
         stairs = [(subckt, code, np.linspace(g - span, g + span, cycles))
                   for (subckt, code), g in zip(jobs, guess)]
-        return self.staircase(name, stairs, includes)
+        found = self.staircase(name, stairs, includes, strict=False)
+        missed = [index for index, value in enumerate(found) if np.isnan(value)]
+        if missed:
+            log(f"{name}: {len(missed)} thresholds outside the staircase, searching wider")
+            again = self.measure(f"{name}_wide", [jobs[i] for i in missed],
+                                 [guess[i] for i in missed], 10 * span, cycles, includes)
+            for index, value in zip(missed, again):
+                found[index] = value
+        return found
 
 
 def measure_lsb(header_path, netlist_path, folder, vdd):

@@ -2,6 +2,7 @@
 """Lane and model benches."""
 import argparse
 import os
+import resource
 import pathlib
 import subprocess
 import sys
@@ -37,6 +38,13 @@ SKIPPED_BITS = 8
 MIN_COMPARED = 254
 CLOCK_START = 50e-12
 PRE, POST = 2, 12
+
+
+def cpu_seconds():
+    """CPU time of this script and every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def log(message):
@@ -346,8 +354,12 @@ def tap_lsb(corner):
 
 
 def slicer_lsb(corner):
-    """Threshold step of the slicers' DAC."""
-    return 1.25e-3
+    """Threshold step of the slicers' DAC, from the slicer bench's own measurement."""
+    from bench.slicer_bench import measure_lsb
+    started = clock.time()
+    step = measure_lsb(corner.header, corner.netlist, corner.folder / "slicer_lsb", corner.vdd)
+    log(f"  slicer step {step * 1e3:.3f} mV: {clock.time() - started:.1f} s")
+    return step
 
 
 def choose_ctle(corner, codes, candidates, wlf=1.0):
@@ -402,20 +414,26 @@ def pi_delay(corner, pi_code):
 
 
 def choose_pi(corner, target):
-    """PI code whose clk_e edge lands on target (mod one UI), from a few measured codes."""
-    wrap = lambda x: (x + UI / 2) % UI - UI / 2
-    base = pi_delay(corner, 0)
+    """PI code whose clk_e edge lands on target (mod one UI), from a few measured codes.
+
+    A linear guess from code 0 comes first, then neighbours are tried until neither
+    side is closer, because the steps are uneven near the quadrant boundaries.
+    """
+    error = lambda code: abs((tried[code] - target + UI / 2) % UI - UI / 2)
     step = CLOCK_PERIOD / 64
-    guess = int(round(((target - base) % CLOCK_PERIOD) / step)) % 64
-    tried = {0: base}
-    for _ in range(3):
-        if guess in tried:
-            break
+    tried = {0: pi_delay(corner, 0)}
+    guess = int(round(((target - tried[0]) % CLOCK_PERIOD) / step)) % 64
+    if guess not in tried:
         tried[guess] = pi_delay(corner, guess)
-        error = wrap(tried[guess] - target)
-        guess = int(round(guess - error / step)) % 64
-    code = min(tried, key=lambda c: abs(wrap(tried[c] - target)))
-    return code, tried[code]
+    code = min(tried, key=error)
+    while True:
+        for neighbour in ((code - 1) % 64, (code + 1) % 64):
+            if neighbour not in tried:
+                tried[neighbour] = pi_delay(corner, neighbour)
+        best = min(tried, key=error)
+        if best == code:
+            return code, tried[code]
+        code = best
 
 
 def lane_deck(codes, sent, wlf, bias):
@@ -451,7 +469,6 @@ def main():
     parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
     parser.add_argument("--bits", type=int, default=LANE_BITS, help="PRBS7 bits sent (a short run compares fewer)")
     args = parser.parse_args()
-    started = clock.process_time()
     label = args.bench + ("_wl2" if args.wlf != 1 else "") + ("" if args.bits == LANE_BITS else f"_{args.bits}")
     corner = Corner(args.corner, args.behavioural, label)
     log(f"{args.bench} at {corner.corner} in {corner.folder}")
@@ -462,7 +479,8 @@ def main():
     t, pulse, baseline, bias = choose_ctle(corner, codes, range(0, 16, 2), args.wlf)
     log("summer tap steps")
     lsb2, lsb3 = tap_lsb(corner)
-    lsb_th = slicer_lsb(corner)
+    log("slicer threshold step")
+    lsb_th = slicer_lsb(corner) if not args.behavioural else 1.25e-3
 
     # model: cursors at the best phase, quantised taps
     phase, eye = link.best_phase(t, pulse, PULSE_LAUNCH, dfe_weights, PRE, POST)
@@ -494,7 +512,7 @@ def main():
     if args.bench == "model":
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
-        log(f"cpu {clock.process_time() - started:.0f} s")
+        log(f"cpu {cpu_seconds():.0f} s")
         return
 
     # sampling phase through the PI
@@ -530,7 +548,7 @@ def main():
         print(f"{name} = {value:.4g}")
     if args.plot:
         plot_eye(table, corner.vdd, args.plot, corner.corner)
-    log(f"cpu {clock.process_time() - started:.0f} s (ngspice runs as child processes)")
+    log(f"cpu {cpu_seconds():.0f} s, ngspice runs included")
 
 
 def evaluate(table, sent, vdd, h1, stop):

@@ -111,3 +111,19 @@ def test_measure_lsb_divides_the_span_and_rejects_reversal(tmp_path, monkeypatch
     results[0] = (-1e-3, 1e-3)
     with pytest.raises(RuntimeError):
         slicer_bench.measure_lsb(tmp_path / "h.spice", tmp_path / "n.sp", tmp_path / "run", 0.7)
+
+
+def test_refine_searches_again_only_for_missed_thresholds(tmp_path, monkeypatch):
+    runner = slicer_bench.Runner(0.7, tmp_path / "h.spice", tmp_path / "n.sp", tmp_path)
+    monkeypatch.setattr(slicer_bench.Runner, "staircase",
+                        lambda self, name, stairs, includes=(), strict=True: [float("nan"), 2e-3])
+    wider = []
+
+    def measure(self, name, jobs, guess, span, cycles, includes=()):
+        wider.append((jobs, span))
+        return [7e-3]
+
+    monkeypatch.setattr(slicer_bench.Runner, "measure", measure)
+    found = runner.refine("nominal", [("slicer", 5), ("slicer", 2)], [6e-3, 2e-3], 1e-3, 9)
+    assert found == [7e-3, 2e-3]
+    assert wider == [([("slicer", 5)], pytest.approx(10e-3))]

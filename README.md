@@ -13,7 +13,29 @@ ck_i, ck_q, ck_ib, ck_qb (8 GHz) ─ pi ─ clkbuf ─ clk_e, clk_o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ennis.toml` (the CI run), on the schematic with the kit's models, unless its run says otherwise. A lane figure is measured on transistors in ngspice; a model figure comes from the link model in model/.
+
+| Figure | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors (bits compared) | 0 | 0 (275) | 0 (275) | 0 (275) | schematic | lane |
+| Vertical margin at the slicer input (mV) | ≥ 30 at ss | 150.5 | 123.8 | 105.7 | schematic | lane |
+| Energy (pJ/bit) | ≤ 1.1 at tt | 0.327 | 0.279 | 0.386 | schematic | lane |
+| Mean differential at the pads (mV) | | −1.97 | −2.17 | −1.73 | schematic | lane |
+| Model against lane margin (%) | ≤ 20 | 15.5 | 17.4 | 17.4 | model and schematic | lane |
+| Vertical margin, wire loads doubled (mV) | ≥ 20 (stretch) | 143.7 | 135.2 | WL2FF | schematic | lane_wl2 |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 3.75 | 2.75 | 3.75 | schematic | slicer |
+| Threshold range (mV) | ≥ 80 at ss | 300.7 | 285.3 | 316.8 | schematic | slicer |
+| Largest threshold step (mV) | ≤ 2.5 at ss | 1.172 | 1.113 | 1.231 | schematic | slicer |
+| PI INL (ps) | ≤ 5.5 | 2.517 | 1.863 | 3.733 | schematic | pi |
+| PI reversals | 0 | 0 | 0 | 0 | schematic | pi |
+| Odd-edge error (ps) | 1 (budget) | 2.739 | 2.835 | 4.685 | schematic | pi |
+| Main cursor at the slicer input (mV) | | 208.3 | 208.6 | 150.5 | model | model |
+| Noise-free margin over PRBS7 at the model's phase (mV) | | 179.2 | 184.8 | 124.6 | model | model |
+| Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | model |
+| Channel loss at 8 GHz (dB) | 15 to 16 | 15.552 | | | channel model | channel |
+| Channel pulse against the FFT of S21 (%) | ≤ 5 | 1.958 | | | channel model | channel |
+
+The behavioural lane (`make lane-behavioural`, spice/behavioural/ for every active block) carried 273 PRBS7 bits with no error and a margin of 90.4 mV before the first transistor block went in. One lane run at tt took 2072 CPU seconds in that run, ngspice included.
 
 Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
 

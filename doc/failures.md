@@ -17,8 +17,12 @@ Each entry is a failure met while building the slice, with its cause and the fix
 
 ## Slicer
 
-- A threshold DAC with its series switches above the current source left code-dependent capacitance (about 1.8 fF) on one integration node, which flipped decisions at 5 mV of input. Moving the switches below the source left floating source nodes that differed between the sides (+16.5 mV at code 0), and switching the gates through a weak bus gave −22.7 mV at code 0 from unequal Miller loading. The DAC was redesigned so that both integration nodes see the same devices at every code.
-- Slicers sharing one vbd line with 1 pF changed each other's thresholds by more than 5 mV, because the DAC devices' Cgd kicks the line every cycle. Each slicer now filters vbd locally.
+- A threshold DAC that injected current into the integration nodes through series switches left code-dependent capacitance (about 1.8 fF) on one node, which flipped decisions at 5 mV of input. Moving the switches below the sources left floating nodes that differed between the sides (+16.5 mV at code 0), and switching the gates through a weak bus gave −22.7 mV at code 0 from unequal Miller loading.
+- A current-steering version behind NMOS switches had a dead zone, because the switch sources floated to vdd during precharge, so codes 1 and 16 gave the threshold of code 0. Its sign switches hung the DAC nodes on one integration node (+13 mV at code 0, +87 mV at code −1), and an unclocked DAC of about 180 µA held the integration nodes at 0.47 to 0.52 V during precharge.
+- Slicers sharing one bias line with 1 pF changed each other's thresholds by more than 5 mV, because the DAC devices' Cgd kicks the line every cycle.
+- The fix for all three is a threshold pair equal to the input pair on the same tail, driven by two R-2R ladders of ideal resistors. The threshold is the ladder difference, the loading does not depend on the code, and no bias line is needed. A single ladder against a fixed reference moved the pair's common mode with the code (1.9 mV a code up, 1.25 mV a code down), so a second ladder takes the complement code.
+- A NAND SR latch on the latch nodes gave ±45 mV of hysteresis from state-dependent gate load, and an output PMOS gated straight from a latch node made decisions alternate within ±1.5 mV. The latch nodes now drive two inverter stages before the output drivers.
+- With the bench's inputs at 0.55 V the step was 0.92 mV at ss. The step depends on how close the input common mode sits to the ladders' own (0.786 vdd), and the bench now uses that.
 
 ## Unrolled mux and demux
 
@@ -42,5 +46,6 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - Device currents (`@N...[id]`) cannot be read from OSDI devices. Benches measure current through series voltage sources.
 - A vector named `ne` was read as the not-equal operator in an ngspice control block and broke the demux bench's word alignment without an error. It was renamed.
 - A pi bench window of two periods sometimes held one clk_e edge, and code 0 at ss had not settled two periods after the start. The bench takes the last edge at least 100 ps after each code change and settles for three periods.
+- `max(a,b)` in expressions, `.meas find v(a,b)` and `.meas` results read from a control block do not work in ngspice 45. The slicer bench measures in control mode. A `reltol` of 1e-5 aborts the slicer runs with "timestep too small".
 - Vectors made with `let` belong to the current plot, so they are gone after the next `op`. The lane's tap measurement echoes each value straight after its own operating point.
 - The lane's first pulse run drove the single bit without returning the driver to 0 V, so the pulse became a step. The pulse now comes from the small-signal response of the whole front end (one run for all CTLE codes), which also cut the pulse stage from about 200 s a code to about 15 s.
