@@ -13,7 +13,7 @@ ck_i, ck_q, ck_ib, ck_qb (8 GHz) ─ pi ─ clkbuf ─ clk_e, clk_o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ennis.toml` (the CI run), on the schematic with the kit's models, unless its run says otherwise. A lane figure is measured on transistors in ngspice; a model figure comes from the link model in model/.
+Every figure below comes from one whole `signoff run signoff/ennis.toml` on this tree (verdict SIGNOFF OPEN), on the schematic with the kit's models. Lane figures are measured on transistors in ngspice, and model figures come from the link model in model/.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Every figure below comes from `signoff run signoff/ennis.toml` (the CI run), on 
 | Energy (pJ/bit) | ≤ 1.1 at tt | 0.327 | 0.279 | 0.386 | schematic | lane |
 | Mean differential at the pads (mV) | | −1.97 | −2.17 | −1.73 | schematic | lane |
 | Model against lane margin (%) | ≤ 20 | 15.5 | 17.4 | 17.4 | model and schematic | lane |
-| Vertical margin, wire loads doubled (mV) | ≥ 20 (stretch) | 143.7 | 135.2 | WL2FF | schematic | lane_wl2 |
+| Vertical margin, wire loads doubled (mV) | ≥ 20 (stretch) | 143.7 | 135.2 | 102.5 | schematic | lane_wl2 |
 | Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 3.75 | 2.75 | 3.75 | schematic | slicer |
 | Threshold range (mV) | ≥ 80 at ss | 300.7 | 285.3 | 316.8 | schematic | slicer |
 | Largest threshold step (mV) | ≤ 2.5 at ss | 1.172 | 1.113 | 1.231 | schematic | slicer |
