@@ -51,7 +51,7 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def bus(prefix, code, width):
+def bus(code, width):
     """Pin levels of a two's complement or plain binary code, MSB first."""
     value = code & ((1 << width) - 1)
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
@@ -186,14 +186,14 @@ class Codes:
     def lines(self):
         names, levels = [], []
         names += [f"ctle{b}" for b in range(3, -1, -1)]
-        levels += bus("ctle", self.ctle, 4)
+        levels += bus(self.ctle, 4)
         names += ["cal"]
         levels += [0]
         names += [f"t2_{b}" for b in range(5, -1, -1)] + [f"t3_{b}" for b in range(5, -1, -1)]
-        levels += bus("t2", self.t2, 6) + bus("t3", self.t3, 6)
+        levels += bus(self.t2, 6) + bus(self.t3, 6)
         for prefix in ["thpe", "thne", "thpo", "thno", "ther"]:
             names += [f"{prefix}{b}" for b in range(8, -1, -1)]
-            levels += bus(prefix, self.th[prefix], 9)
+            levels += bus(self.th[prefix], 9)
         names += ["fe1", "fe0", "fo1", "fo0"]
         levels += [0, 0, 0, 0]
         si, sq, weights = pi_controls(self.pi)
@@ -210,10 +210,10 @@ SLICE_PORTS = ("pad_p pad_n vcm iref ck_i ck_q ck_ib ck_qb ctle3 ctle2 ctle1 ctl
                + " q7 q6 q5 q4 q3 q2 q1 q0 e3 e2 e1 e0 clk2g clk1g vsup 0")
 
 
-def front_deck(codes):
+def front_deck(codes, wlf=1.0):
     """Pads to slicer inputs with the clocks held, for small-signal runs."""
     taps = pins([f"t2_{b}" for b in range(5, -1, -1)] + [f"t3_{b}" for b in range(5, -1, -1)], [0] * 12)
-    ctle = pins([f"ctle{b}" for b in range(3, -1, -1)], bus("ctle", codes.ctle, 4))
+    ctle = pins([f"ctle{b}" for b in range(3, -1, -1)], bus(codes.ctle, 4))
     thresholds = pins([f"th{b}" for b in range(8, -1, -1)], [0] * 9)
     tap_pins = " ".join(f"t2_{b}" for b in range(5, -1, -1)) + " " + " ".join(f"t3_{b}" for b in range(5, -1, -1))
 
@@ -235,10 +235,10 @@ def front_deck(codes):
         *[f"x{name} sum_{side}_p sum_{side}_n 0 " + " ".join(f"th{b}" for b in range(8, -1, -1))
           + f" q_{name} qb_{name} vbn_dac vsup 0 slicer"
           for name, side in [("dpe", "e"), ("dne", "e"), ("err", "e"), ("dpo", "o"), ("dno", "o")]],
-        "Cpad_p pad_p 0 {5f*cfac}", "Cpad_n pad_n 0 {5f*cfac}",
-        "Cctle_p ctle_p 0 {4f*cfac}", "Cctle_n ctle_n 0 {4f*cfac}",
-        "Csum_e_p sum_e_p 0 {3f*cfac}", "Csum_e_n sum_e_n 0 {3f*cfac}",
-        "Csum_o_p sum_o_p 0 {3f*cfac}", "Csum_o_n sum_o_n 0 {3f*cfac}",
+        f"Cpad_p pad_p 0 {{5f*cfac*{wlf}}}", f"Cpad_n pad_n 0 {{5f*cfac*{wlf}}}",
+        f"Cctle_p ctle_p 0 {{4f*cfac*{wlf}}}", f"Cctle_n ctle_n 0 {{4f*cfac*{wlf}}}",
+        f"Csum_e_p sum_e_p 0 {{3f*cfac*{wlf}}}", f"Csum_e_n sum_e_n 0 {{3f*cfac*{wlf}}}",
+        f"Csum_o_p sum_o_p 0 {{3f*cfac*{wlf}}}", f"Csum_o_n sum_o_n 0 {{3f*cfac*{wlf}}}",
         taps, ctle, thresholds,
     ])
 
@@ -254,14 +254,12 @@ def front_responses(corner, candidates, wlf=1.0):
     One run holds every code: the code pins are altered between sweeps. The
     operating point gives the path's differential offset.
     """
-    codes = Codes()
-    lines = [front_deck(codes).replace("{5f*cfac}", f"{{5f*cfac*{wlf}}}").replace("{4f*cfac}", f"{{4f*cfac*{wlf}}}")
-             .replace("{3f*cfac}", f"{{3f*cfac*{wlf}}}"), ".control", "op",
+    lines = [front_deck(Codes(), wlf), ".control", "op",
              "let offset = v(sum_e_p) - v(sum_e_n)", "echo front_offset $&offset"]
     for net in BIAS_NETS:
         lines += [f"let bias = v({net})", f"echo front_bias {net} $&bias"]
     for code in candidates:
-        for name, level in zip([f"ctle{b}" for b in range(3, -1, -1)], bus("ctle", code, 4)):
+        for name, level in zip([f"ctle{b}" for b in range(3, -1, -1)], bus(code, 4)):
             lines.append(f"alter vpin_{name} dc = {corner.vdd if level else 0}")
         lines += [f"ac lin {AC_POINTS} {AC_STEP:.6e} {AC_POINTS * AC_STEP:.6e}",
                   f"wrdata front_c{code}.dat v(sum_e_p,sum_e_n)"]
@@ -383,8 +381,6 @@ def pi_delay(corner, pi_code):
     pi bench, because the whole slice takes minutes to find its operating point.
     """
     from bench.pi_bench import clock_loads
-    codes = Codes()
-    codes.pi = pi_code
     si, sq, weights = pi_controls(pi_code)
     body = "\n".join([
         "Vdd vsup 0 {vdd}",
