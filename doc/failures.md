@@ -48,4 +48,5 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - A pi bench window of two periods sometimes held one clk_e edge, and code 0 at ss had not settled two periods after the start. The bench takes the last edge at least 100 ps after each code change and settles for three periods.
 - `max(a,b)` in expressions, `.meas find v(a,b)` and `.meas` results read from a control block do not work in ngspice 45. The slicer bench measures in control mode. A `reltol` of 1e-5 aborts the slicer runs with "timestep too small".
 - Vectors made with `let` belong to the current plot, so they are gone after the next `op`. The lane's tap measurement echoes each value straight after its own operating point.
+- In the first whole-slice deck, every block inside rx_slice drew nothing from the supply: ngspice's expanded netlist showed the supply node passed into the slice as the literal `{vdd}`, because the top-level net had the same name as the `vdd` parameter. The lane's decks name the top-level supply net `vsup`, and the cause inside ngspice was not pinned down.
 - The lane's first pulse run drove the single bit without returning the driver to 0 V, so the pulse became a step. The pulse now comes from the small-signal response of the whole front end (one run for all CTLE codes), which also cut the pulse stage from about 200 s a code to about 15 s.
