@@ -1,0 +1,470 @@
+// Pattern epochs and sign-sign LMS
+
+module rx_adapt (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              run,
+    input  logic              restart,
+    input  logic [1:0]        gear,
+    input  logic              m_enable,
+    input  logic              los_freeze,
+    input  logic [15:0]       data,
+    input  logic [7:0]        err,
+    input  logic [2:0]        data_last,
+    input  logic [7:0]        trim_pe,
+    input  logic [7:0]        trim_ne,
+    input  logic [7:0]        trim_po,
+    input  logic [7:0]        trim_no,
+    input  logic [7:0]        trim_er,
+    input  logic [7:0]        epoch_words,
+    input  logic [3:0]        wait_base,
+    input  logic [3:0]        wait_slope,
+    input  logic [3:0]        wait_free,
+    input  logic [2:0]        dither_bits,
+    input  logic [3:0]        shift_dlev,
+    input  logic [3:0]        shift_delta,
+    input  logic [3:0]        shift_b1,
+    input  logic [3:0]        shift_taps,
+    input  logic [3:0]        shift_lock,
+    input  logic [3:0]        shift_track,
+    input  logic [6:0]        kappa,
+    input  logic [7:0]        dlev_init,
+    input  logic [7:0]        los_window,
+    input  logic [4:0]        frozen,
+    input  logic [4:0]        overridden,
+    input  logic [7:0]        override_dlev,
+    input  logic [7:0]        override_delta,
+    input  logic [7:0]        override_b1,
+    input  logic [5:0]        override_b2,
+    input  logic [5:0]        override_b3,
+    output logic [8:0]        th_pe,
+    output logic [8:0]        th_ne,
+    output logic [8:0]        th_po,
+    output logic [8:0]        th_no,
+    output logic [8:0]        th_er,
+    output logic [5:0]        t2,
+    output logic [5:0]        t3,
+    output logic [7:0]        dlev,
+    output logic [7:0]        delta,
+    output logic [7:0]        b1,
+    output logic [5:0]        b2,
+    output logic [5:0]        b3,
+    output logic [2:0]        epoch,
+    output logic signed [4:0] cdr_vote,
+    output logic              cdr_vote_valid,
+    output logic              pattern_missing
+);
+
+    // Loop indices in frozen and overridden
+    localparam int DLEV = 0;
+    localparam int DELTA = 1;
+    localparam int B1 = 2;
+    localparam int B2 = 3;
+    localparam int B3 = 4;
+
+    logic [7:0]        epoch_count;
+    logic              epoch_step;
+    logic [1:0]        m_pattern;
+    logic [4:0]        wait_count;
+    logic [18:0]       bits;
+    logic              in_m;
+    logic              pattern_d, pattern_d1;
+    logic              usable;
+
+    logic signed [4:0] sum_main, sum_d2, sum_d3;
+    logic signed [4:0] vote_dlev, vote_delta, vote_b1, vote_b2, vote_b3;
+    logic              votes_valid;
+
+    logic signed [11:0] acc_dlev, acc_delta, acc_b1, acc_b2, acc_b3;
+    logic signed [8:0]  dlev_code;
+    logic signed [7:0]  delta_code, b1_code;
+    logic signed [5:0]  b2_code, b3_code;
+
+    logic [3:0]        extra;
+    logic signed [11:0] sum_dlev, sum_delta, sum_b1, sum_b2, sum_b3;
+    logic signed [11:0] limit_dlev, limit_delta, limit_b1, limit_taps;
+    logic               hold_dlev, hold_delta, hold_b1, hold_b2, hold_b3;
+
+    logic [3:0]        seen, now_seen;
+    logic [7:0]        window_count;
+
+    logic signed [9:0]  sum_p, sum_n;
+    logic signed [10:0] sum_er;
+    logic signed [15:0] kappa_product;
+    logic signed [9:0]  kappa_term;
+    logic signed [8:0]  next_pe, next_ne, next_po, next_no, next_er;
+    logic [9:0]         er_change;
+    logic [4:0]         er_wait;
+    logic [8:0]         er_base;
+    logic [15:0]        lfsr, lfsr_next;
+    logic signed [4:0]  dither;
+    logic [2:0]         dither_shift;
+
+    // Bits -3 .. 15 of this word, previous word first
+    assign bits = {data, data_last};
+
+    // Pattern of the current epoch: A+, M, A-, M, B+, M, B-, M
+    assign in_m = epoch[0];
+    assign pattern_d = in_m ? ~m_pattern[0] : ~epoch[1];
+    assign pattern_d1 = in_m ? ~(m_pattern[0] ^ m_pattern[1]) : ~(epoch[1] ^ epoch[2]);
+
+    // The word after an epoch change was sampled at the old threshold
+    assign usable = run && wait_count == 5'd0 && !epoch_step;
+
+    // Sum the signed error samples that match the epoch's pattern
+    always_comb begin
+        sum_main = '0;
+        sum_d2 = '0;
+        sum_d3 = '0;
+        for (int i = 0; i < 8; i++) begin
+            logic d, d1, d2, d3, d_next;
+            logic signed [4:0] sign;
+            d      = bits[2*i+3];
+            d1     = bits[2*i+2];
+            d2     = bits[2*i+1];
+            d3     = bits[2*i];
+            d_next = bits[2*i+4];
+            sign   = err[i] ? 5'sd1 : -5'sd1;
+            if (usable && d == pattern_d && d1 == pattern_d1 && (!in_m || d_next != d1)) begin
+                sum_main = sum_main + sign;
+                sum_d2 = sum_d2 + (d2 ? sign : -sign);
+                sum_d3 = sum_d3 + (d3 ? sign : -sign);
+            end
+        end
+    end
+
+    // Register the votes of each loop
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            vote_dlev      <= '0;
+            vote_delta     <= '0;
+            vote_b1        <= '0;
+            vote_b2        <= '0;
+            vote_b3        <= '0;
+            votes_valid    <= 1'b0;
+            cdr_vote       <= '0;
+            cdr_vote_valid <= 1'b0;
+        end else begin
+            vote_dlev      <= pattern_d ? sum_main : -sum_main;
+            vote_delta     <= sum_main;
+            vote_b1        <= pattern_d1 ? sum_main : -sum_main;
+            vote_b2        <= sum_d2;
+            vote_b3        <= sum_d3;
+            votes_valid    <= usable && !in_m;
+            cdr_vote       <= pattern_d1 ? sum_main : -sum_main;
+            cdr_vote_valid <= usable && in_m;
+        end
+    end
+
+    // Add the extra shift of LOCK or TRACK to every loop
+    assign extra = gear[1] ? shift_track : gear[0] ? shift_lock : 4'd0;
+
+    function automatic logic signed [11:0] limit_of(input logic [3:0] shift, input logic [3:0] added);
+        logic [4:0] total;
+        total = {1'b0, shift} + {1'b0, added};
+        return 12'sd1 <<< (total > 5'd10 ? 5'd10 : total);
+    endfunction
+
+    // Count net votes since each loop's last step
+    always_comb begin
+        sum_dlev = acc_dlev + 12'(vote_dlev);
+        sum_delta = acc_delta + 12'(vote_delta);
+        sum_b1 = acc_b1 + 12'(vote_b1);
+        sum_b2 = acc_b2 + 12'(vote_b2);
+        sum_b3 = acc_b3 + 12'(vote_b3);
+        limit_dlev = limit_of(shift_dlev, extra);
+        limit_delta = limit_of(shift_delta, extra);
+        limit_b1 = limit_of(shift_b1, extra);
+        limit_taps = limit_of(shift_taps, extra);
+    end
+
+    assign hold_dlev = frozen[DLEV] || !run || !votes_valid;
+    assign hold_delta = frozen[DELTA] || los_freeze || !run || !votes_valid;
+    assign hold_b1 = frozen[B1] || los_freeze || !run || !votes_valid;
+    assign hold_b2 = frozen[B2] || los_freeze || !run || !votes_valid;
+    assign hold_b3 = frozen[B3] || los_freeze || !run || !votes_valid;
+
+    // Step every loop by sign-sign LMS, one code per limit of net votes.
+    // A frozen loop drops its votes, an idle one keeps them.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc_dlev   <= '0;
+            acc_delta  <= '0;
+            acc_b1     <= '0;
+            acc_b2     <= '0;
+            acc_b3     <= '0;
+            dlev_code  <= '0;
+            delta_code <= '0;
+            b1_code    <= '0;
+            b2_code    <= '0;
+            b3_code    <= '0;
+        end else begin
+
+            // dLev, which loss of signal does not freeze
+            if (overridden[DLEV]) begin
+                dlev_code <= {1'b0, override_dlev};
+                acc_dlev  <= '0;
+            end else if (restart) begin
+                dlev_code <= {1'b0, dlev_init};
+                acc_dlev  <= '0;
+            end else if (hold_dlev) begin
+                if (frozen[DLEV])
+                    acc_dlev <= '0;
+            end else if (sum_dlev >= limit_dlev) begin
+                dlev_code <= (dlev_code == 9'sd255) ? dlev_code : dlev_code + 9'sd1;
+                acc_dlev  <= '0;
+            end else if (sum_dlev <= -limit_dlev) begin
+                dlev_code <= (dlev_code == 9'sd0) ? dlev_code : dlev_code - 9'sd1;
+                acc_dlev  <= '0;
+            end else begin
+                acc_dlev <= sum_dlev;
+            end
+
+            // Path offset
+            if (overridden[DELTA]) begin
+                delta_code <= override_delta;
+                acc_delta  <= '0;
+            end else if (restart) begin
+                delta_code <= '0;
+                acc_delta  <= '0;
+            end else if (hold_delta) begin
+                if (frozen[DELTA] || los_freeze)
+                    acc_delta <= '0;
+            end else if (sum_delta >= limit_delta) begin
+                delta_code <= (delta_code == 8'sd127) ? delta_code : delta_code + 8'sd1;
+                acc_delta  <= '0;
+            end else if (sum_delta <= -limit_delta) begin
+                delta_code <= (delta_code == -8'sd127) ? delta_code : delta_code - 8'sd1;
+                acc_delta  <= '0;
+            end else begin
+                acc_delta <= sum_delta;
+            end
+
+            // First tap, at the data thresholds only
+            if (overridden[B1]) begin
+                b1_code <= override_b1;
+                acc_b1  <= '0;
+            end else if (restart) begin
+                b1_code <= '0;
+                acc_b1  <= '0;
+            end else if (hold_b1) begin
+                if (frozen[B1] || los_freeze)
+                    acc_b1 <= '0;
+            end else if (sum_b1 >= limit_b1) begin
+                b1_code <= (b1_code == 8'sd127) ? b1_code : b1_code + 8'sd1;
+                acc_b1  <= '0;
+            end else if (sum_b1 <= -limit_b1) begin
+                b1_code <= (b1_code == -8'sd127) ? b1_code : b1_code - 8'sd1;
+                acc_b1  <= '0;
+            end else begin
+                acc_b1 <= sum_b1;
+            end
+
+            // Summer taps 2 and 3
+            if (overridden[B2]) begin
+                b2_code <= override_b2;
+                acc_b2  <= '0;
+            end else if (restart) begin
+                b2_code <= '0;
+                acc_b2  <= '0;
+            end else if (hold_b2) begin
+                if (frozen[B2] || los_freeze)
+                    acc_b2 <= '0;
+            end else if (sum_b2 >= limit_taps) begin
+                b2_code <= (b2_code == 6'sd31) ? b2_code : b2_code + 6'sd1;
+                acc_b2  <= '0;
+            end else if (sum_b2 <= -limit_taps) begin
+                b2_code <= (b2_code == -6'sd31) ? b2_code : b2_code - 6'sd1;
+                acc_b2  <= '0;
+            end else begin
+                acc_b2 <= sum_b2;
+            end
+
+            if (overridden[B3]) begin
+                b3_code <= override_b3;
+                acc_b3  <= '0;
+            end else if (restart) begin
+                b3_code <= '0;
+                acc_b3  <= '0;
+            end else if (hold_b3) begin
+                if (frozen[B3] || los_freeze)
+                    acc_b3 <= '0;
+            end else if (sum_b3 >= limit_taps) begin
+                b3_code <= (b3_code == 6'sd31) ? b3_code : b3_code + 6'sd1;
+                acc_b3  <= '0;
+            end else if (sum_b3 <= -limit_taps) begin
+                b3_code <= (b3_code == -6'sd31) ? b3_code : b3_code - 6'sd1;
+                acc_b3  <= '0;
+            end else begin
+                acc_b3 <= sum_b3;
+            end
+        end
+    end
+
+    // Step through the epochs, leaving out M while the CDR is off
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            epoch       <= '0;
+            epoch_count <= '0;
+            epoch_step  <= 1'b0;
+            m_pattern   <= '0;
+        end else if (restart || !run) begin
+            epoch       <= '0;
+            epoch_count <= '0;
+            epoch_step  <= 1'b0;
+        end else if (epoch_count + 8'd1 >= epoch_words) begin
+            epoch_count <= '0;
+            epoch_step  <= 1'b1;
+            if (in_m || m_enable) begin
+                epoch <= epoch + 3'd1;
+                if (!in_m)
+                    m_pattern <= m_pattern + 2'd1;
+            end else begin
+                epoch <= epoch + 3'd2;
+            end
+        end else begin
+            epoch_count <= epoch_count + 8'd1;
+            epoch_step  <= 1'b0;
+        end
+    end
+
+    // Saturate sums to nine-bit threshold codes
+    function automatic logic signed [8:0] saturate(input logic signed [10:0] value);
+        if (value > 11'sd255)
+            return 9'sd255;
+        if (value < -11'sd256)
+            return -9'sd256;
+        return 9'(value);
+    endfunction
+
+    // Register kappa dLev, which moves with dLev alone
+    assign kappa_product = $signed(kappa) * dlev_code;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            kappa_term <= '0;
+        else
+            kappa_term <= 10'(kappa_product >>> 5);
+    end
+
+    // Sum trim, path offset, first tap and the epoch's level into the next codes
+    always_comb begin
+        sum_p = run ? 10'(delta_code) + 10'(b1_code) : 10'sd0;
+        sum_n = run ? 10'(delta_code) - 10'(b1_code) : 10'sd0;
+        next_pe = saturate(11'($signed(trim_pe)) + 11'(sum_p));
+        next_ne = saturate(11'($signed(trim_ne)) + 11'(sum_n));
+        next_po = saturate(11'($signed(trim_po)) + 11'(sum_p));
+        next_no = saturate(11'($signed(trim_no)) + 11'(sum_n));
+        sum_er = 11'($signed(trim_er));
+        if (run) begin
+            sum_er = sum_er + 11'(delta_code) + (pattern_d ? 11'(dlev_code) : -11'(dlev_code));
+            if (in_m)
+                sum_er = sum_er + (pattern_d1 ? 11'(kappa_term) : -11'(kappa_term));
+            else
+                sum_er = sum_er + (pattern_d1 ? 11'(b1_code) : -11'(b1_code));
+        end
+        next_er = saturate(sum_er);
+        er_change = (next_er > $signed(er_base)) ? 10'(next_er - $signed(er_base))
+                                                  : 10'($signed(er_base) - next_er);
+    end
+
+    // Wait longer for larger steps, by the bit length of the step
+    function automatic logic [4:0] settle_words(input logic [9:0] change, input logic [3:0] base,
+                                                input logic [3:0] slope);
+        logic [3:0] length;
+        logic [7:0] total;
+        length = '0;
+        for (int i = 0; i < 10; i++)
+            if (change[i])
+                length = 4'(i + 1);
+        total = 8'(base) + ((8'(length) * 8'(slope)) >> 2);
+        return (total > 8'd31) ? 5'd31 : total[4:0];
+    endfunction
+
+    assign er_wait = settle_words(er_change, wait_base, wait_slope);
+
+    // Dither the error threshold of the A and B epochs by a new random number of codes
+    // every word, so that sign-sign LMS keeps a restoring force where the residual ISI
+    // leaves a gap around zero. The dither is left out of the wait, since its settling
+    // error is just more dither.
+    function automatic logic [15:0] advance(input logic [15:0] register);
+        for (int i = 0; i < 5; i++)
+            register = {register[14:0], register[15] ^ register[13] ^ register[12] ^ register[10]};
+        return register;
+    endfunction
+
+    assign lfsr_next = advance(lfsr);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= 16'hace1;
+        else
+            lfsr <= lfsr_next;
+    end
+
+    assign dither_shift = 3'd5 - (dither_bits > 3'd5 ? 3'd5 : dither_bits);
+    assign dither = (run && !in_m && dither_bits != 3'd0) ? $signed(lfsr[4:0]) >>> dither_shift : 5'sd0;
+
+    // Drive thresholds and taps from flops. After a large step of the error threshold,
+    // hold off error samples long enough to cover the ladder and the slice's own latency.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            th_pe      <= '0;
+            th_ne      <= '0;
+            th_po      <= '0;
+            th_no      <= '0;
+            th_er      <= '0;
+            er_base    <= '0;
+            t2         <= '0;
+            t3         <= '0;
+            wait_count <= '0;
+        end else begin
+            th_pe <= next_pe;
+            th_ne <= next_ne;
+            th_po <= next_po;
+            th_no <= next_no;
+            th_er <= saturate(11'(next_er) + 11'(dither));
+            er_base <= next_er;
+            t2 <= run ? {b2_code[5], b2_code[5] ? 5'(-b2_code) : b2_code[4:0]} : 6'd0;
+            t3 <= run ? {b3_code[5], b3_code[5] ? 5'(-b3_code) : b3_code[4:0]} : 6'd0;
+            if (!run || restart) begin
+                wait_count <= {1'b0, wait_base};
+            end else if (er_change > {6'd0, wait_free}) begin
+                wait_count <= (er_wait > wait_count) ? er_wait : wait_count;
+            end else if (wait_count != 5'd0) begin
+                wait_count <= wait_count - 5'd1;
+            end
+        end
+    end
+
+    // Watch for each (d, d-1) pattern over a window of words
+    always_comb begin
+        now_seen = seen;
+        for (int j = 0; j < 16; j++)
+            now_seen[{bits[j+3], bits[j+2]}] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            seen            <= '0;
+            window_count    <= '0;
+            pattern_missing <= 1'b0;
+        end else begin
+            if (window_count + 8'd1 >= los_window) begin
+                pattern_missing <= ~&now_seen;
+                seen            <= '0;
+                window_count    <= '0;
+            end else begin
+                seen         <= now_seen;
+                window_count <= window_count + 8'd1;
+            end
+        end
+    end
+
+    assign dlev = dlev_code[7:0];
+    assign delta = delta_code;
+    assign b1 = b1_code;
+    assign b2 = b2_code;
+    assign b3 = b3_code;
+
+endmodule
