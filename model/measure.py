@@ -2,22 +2,6 @@
 import numpy as np
 
 
-def read_table(path, columns):
-    """Read an ngspice wrdata file into a dict of named columns.
-
-    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
-    """
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(columns):
-        raise ValueError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: empty or non-finite data")
-    table = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        table[name] = data[:, 2 * index + 1]
-    return table
-
-
 def crossings(time, signal, level, rising=True):
     """Times at which signal crosses level in one direction, linearly interpolated."""
     above = signal > level
@@ -38,11 +22,44 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def align_bits(sent, received, min_count):
-    """Find the lag at which received[k] == sent[k - lag] best, and count the errors there.
+def bit_indices(times, values, launch, bits, ui, latencies):
+    """Index of the bit sent that each sample of one clock phase holds.
 
-    Returns (errors, compared, lag). Every lag that leaves at least min_count bits to
-    compare is tried; the lowest error rate wins, and ties go to the smallest lag.
+    times are the phase's sampling edges, one clock period (2 UI) apart, and
+    values the slicer input there. Bit n leaves the driver at launch + n*ui.
+    Each latency (whole UIs) is tried, and the one whose indices correlate best
+    with the bits sent wins. Returns the indices and that latency.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    symbols = 2 * np.asarray(bits, dtype=int) - 1
+    if times.size < 2 or times.size != values.size:
+        raise ValueError("need at least two samples, one value each")
+    steps = (times - times[0]) / (2 * ui)
+    if np.any(np.abs(steps - np.round(steps)) > 0.25) or np.any(np.diff(np.round(steps)) != 1):
+        raise ValueError("sampling edges are not one clock period apart")
+    first = int(np.floor((times[0] - launch) / ui))
+    best = None
+    for latency in latencies:
+        index = first - latency + 2 * np.round(steps).astype(int)
+        keep = (index >= 0) & (index < symbols.size)
+        if np.count_nonzero(keep) < 2:
+            continue
+        score = float(np.mean(values[keep] * symbols[index[keep]]))
+        if best is None or score > best[0]:
+            best = (score, latency, index)
+    if best is None:
+        raise ValueError("no latency puts the samples on the bits sent")
+    return best[2], best[1]
+
+
+def align_bits(sent, received, first_bit, max_lag, min_count):
+    """Compare received[j] with sent[j - lag] at the one lag that fits best.
+
+    Each lag from 0 to max_lag is tried over every sent bit from first_bit on
+    that the received stream holds; the lowest error rate wins, ties going to
+    the smaller lag. A lag that leaves fewer than min_count bits is not taken.
+    Returns (errors, compared, lag).
     """
     sent = np.asarray(sent, dtype=int)
     received = np.asarray(received, dtype=int)
@@ -51,15 +68,16 @@ def align_bits(sent, received, min_count):
     if not (np.isin(sent, (0, 1)).all() and np.isin(received, (0, 1)).all()):
         raise ValueError("bits must be 0 or 1")
     best = None
-    for lag in range(received.size):
-        count = min(received.size - lag, sent.size)
+    for lag in range(max_lag + 1):
+        start, stop = first_bit + lag, min(received.size, sent.size + lag)
+        count = stop - start
         if count < min_count:
-            break
-        errors = int(np.count_nonzero(received[lag:lag + count] != sent[:count]))
+            continue
+        errors = int(np.count_nonzero(received[start:stop] != sent[first_bit:stop - lag]))
         if best is None or errors * best[1] < best[0] * count:
             best = (errors, count, lag)
     if best is None:
-        raise ValueError(f"fewer than {min_count} bits to compare at any lag")
+        raise ValueError(f"fewer than {min_count} bits to compare at every lag up to {max_lag}")
     return best
 
 
@@ -79,6 +97,14 @@ def vertical_margin(values, bits, previous, h1_pos, h1_neg):
     threshold = np.where(previous == 1, h1_pos, h1_neg)
     sign = np.where(bits == 1, 1.0, -1.0)
     return float(np.min(sign * (values - threshold)))
+
+
+def threshold_in_range(measured, code, step):
+    """Whether a slicer's measured threshold lies within 1 LSB plus 5% of code x step."""
+    if not step > 0 or not np.isfinite(measured):
+        raise ValueError("threshold step must be positive and the threshold finite")
+    expected = code * step
+    return abs(measured - expected) <= step + 0.05 * abs(expected)
 
 
 def energy_per_bit(time, supply_current, vdd, bit_rate, start, stop):

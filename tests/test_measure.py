@@ -40,25 +40,92 @@ def test_align_finds_lag_and_errors():
     received = np.concatenate([np.ones(17, dtype=int), sent.copy()])
     received[17 + 100] ^= 1
     received[17 + 200] ^= 1
-    errors, compared, lag = measure.align_bits(sent, received, 254)
+    errors, compared, lag = measure.align_bits(sent, received, 8, 60, 254)
     assert (errors, lag) == (2, 17)
-    assert compared == 300
+    assert compared == 300 - 8
+
+
+def test_align_counts_an_early_error():
+    sent = prbs7(300)
+    received = np.concatenate([np.zeros(40, dtype=int), sent.copy()])
+    received[40 + 30] ^= 1
+    errors, compared, lag = measure.align_bits(sent, received, 16, 96, 127)
+    assert (errors, compared, lag) == (1, 284, 40)
+
+
+def test_align_never_takes_a_lag_beyond_the_window():
+    # one period late the stream would match with no error, so it must not be tried
+    sent = prbs7(400)
+    received = np.concatenate([np.zeros(20, dtype=int), sent.copy()])
+    received[20 + 30] ^= 1
+    errors, _, lag = measure.align_bits(sent, received, 16, 96, 127)
+    assert (errors, lag) == (1, 20)
+    errors, _, lag = measure.align_bits(sent, received, 16, 200, 127)
+    assert (errors, lag) == (0, 147)
 
 
 def test_align_counts_inverted_stream_as_errors():
     sent = prbs7(300)
-    errors, compared, lag = measure.align_bits(sent, 1 - sent, 254)
+    errors, compared, lag = measure.align_bits(sent, 1 - sent, 0, 60, 127)
     assert errors > compared // 3
 
 
 def test_align_rejects_garbled_and_short_input():
     sent = prbs7(300)
     with pytest.raises(ValueError):
-        measure.align_bits(sent, np.array([0, 1, 2]), 1)
+        measure.align_bits(sent, np.array([0, 1, 2]), 0, 2, 1)
     with pytest.raises(ValueError):
-        measure.align_bits(sent, sent[:100], 254)
+        measure.align_bits(sent, sent[:100], 0, 60, 127)
     with pytest.raises(ValueError):
-        measure.align_bits([], sent, 1)
+        measure.align_bits([], sent, 0, 60, 1)
+
+
+def edges_and_values(bits, latency, phase, side=0, amplitude=0.1, count=60):
+    """Sampling edges of one phase and the slicer input there, bit n launched at n UI."""
+    ui = 62.5e-12
+    index = np.arange(side, side + 2 * count, 2) + 4
+    times = (index + latency + phase) * ui
+    return times, amplitude * (2 * bits[index] - 1), index
+
+
+def test_bit_indices_known_latency():
+    bits = prbs7(200)
+    for side in (0, 1):
+        times, values, index = edges_and_values(bits, 23, 0.45, side)
+        found, latency = measure.bit_indices(times, values, 0.0, bits, 62.5e-12, range(40))
+        assert latency == 23
+        assert np.array_equal(found, index)
+
+
+def test_bit_indices_picks_the_best_in_either_order():
+    bits = prbs7(200)
+    times, values, index = edges_and_values(bits, 23, 0.45)
+    forward, _ = measure.bit_indices(times, values, 0.0, bits, 62.5e-12, range(40))
+    backward, _ = measure.bit_indices(times, values, 0.0, bits, 62.5e-12, range(39, -1, -1))
+    assert np.array_equal(forward, index) and np.array_equal(backward, index)
+
+
+def test_bit_indices_reject_a_missing_edge():
+    bits = prbs7(200)
+    times, values, _ = edges_and_values(bits, 23, 0.45)
+    with pytest.raises(ValueError):
+        measure.bit_indices(np.delete(times, 10), np.delete(values, 10), 0.0, bits, 62.5e-12, range(40))
+    with pytest.raises(ValueError):
+        measure.bit_indices(times[:1], values[:1], 0.0, bits, 62.5e-12, range(40))
+
+
+def test_threshold_range_is_one_lsb_plus_five_percent():
+    step = 1.2e-3
+    assert measure.threshold_in_range(30 * step + 0.9 * step, 30, step)
+    assert not measure.threshold_in_range(30 * step + 1.2 * step + 0.06 * 36e-3, 30, step)
+    assert measure.threshold_in_range(-100 * step - 7.1e-3, -100, step)
+    assert not measure.threshold_in_range(-100 * step - 7.3e-3, -100, step)
+    assert not measure.threshold_in_range(-30 * step, 30, step)
+    assert not measure.threshold_in_range(15 * step, 30, step)
+    with pytest.raises(ValueError):
+        measure.threshold_in_range(float("nan"), 30, step)
+    with pytest.raises(ValueError):
+        measure.threshold_in_range(0.0, 30, -step)
 
 
 def test_margin_uses_threshold_of_previous_bit():
@@ -107,16 +174,3 @@ def test_energy_rejects_reversed_current():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
         measure.energy_per_bit(t, -np.ones(11) * 1e-3, 0.7, 16e9, 0, 1e-9)
-
-
-def test_read_table_rejects_garbled_file(tmp_path):
-    good = tmp_path / "good.dat"
-    good.write_text("0 1 0 2\n1e-12 1.5 1e-12 2.5\n")
-    table = measure.read_table(good, ["a", "b"])
-    assert table["b"][1] == pytest.approx(2.5)
-    bad = tmp_path / "bad.dat"
-    bad.write_text("0 1 0\n1e-12 nan 1\n")
-    with pytest.raises(ValueError):
-        measure.read_table(bad, ["a", "b"])
-    with pytest.raises(OSError):
-        measure.read_table(tmp_path / "missing.dat", ["a"])
