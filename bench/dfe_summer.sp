@@ -1,24 +1,24 @@
 * DFE summer bench
 
 .include spice/dfe_summer.sp
+.include spice/rx_bias.sp
+.include spice/slicer.sp
 
 * Supplies, one source per summer
 Vref vdd_ref 0 {vdd}
 Veven vdd_even 0 {vdd}
 Vodd vdd_odd 0 {vdd}
 Vquiet vdd_quiet 0 {vdd}
+Vladder vdd_ladder 0 {vdd}
 
-* Bias references
-* Diodes at 10 uA/fin with 1 pF of decoupling stand for vbn_sum and vbn_tap.
-Iref_sum vdd_ref vbn 20u
-Nref_sum vbn vbn 0 0 nmos_slvt l=20n nfin=2 ; 20 uA at 10 uA/fin
-Iref_tap vdd_ref vbt 20u
-Nref_tap vbt vbt 0 0 nmos_slvt l=20n nfin=2 ; 20 uA at 10 uA/fin
-Cbias_sum vbn 0 {1p*cfac}
-Cbias_tap vbt 0 {1p*cfac}
+* Bias from the real rx_bias
+Iref vdd_ref iref 20u
+Xbias iref vbn_ctle vbn vbt vdd_ref 0 rx_bias
 
 * CTLE output as a Thevenin source
-Vcm cm 0 0.47
+* The CTLE's current tracks its load, so its output common mode is a fixed
+* fraction of the supply (0.476 V at tt).
+Vcm cm 0 {0.68*vdd}
 Vin_p src_p cm dc 0 ac 0.5
 Vin_n src_n cm dc 0 ac 0.5 180
 Rsrc_p src_p in_p {150*rfac}
@@ -31,18 +31,22 @@ Cwire_in_p in_p 0 {4f*cfac}
 Cwire_in_n in_n 0 {4f*cfac}
 
 * Tap codes, shared by every summer
+* Each magnitude source is split into bit levels, so one DC sweep steps all 32
+* codes and starts every point from the last solution.
+Vmag2 mag2 0 0
+Vmag3 mag3 0 0
 Vt2_5 t2_5 0 0
-Vt2_4 t2_4 0 0
-Vt2_3 t2_3 0 0
-Vt2_2 t2_2 0 0
-Vt2_1 t2_1 0 0
-Vt2_0 t2_0 0 0
+Bt2_4 t2_4 0 v = {vdd}*(floor((v(mag2)+0.5)/16) - 2*floor((v(mag2)+0.5)/32))
+Bt2_3 t2_3 0 v = {vdd}*(floor((v(mag2)+0.5)/8) - 2*floor((v(mag2)+0.5)/16))
+Bt2_2 t2_2 0 v = {vdd}*(floor((v(mag2)+0.5)/4) - 2*floor((v(mag2)+0.5)/8))
+Bt2_1 t2_1 0 v = {vdd}*(floor((v(mag2)+0.5)/2) - 2*floor((v(mag2)+0.5)/4))
+Bt2_0 t2_0 0 v = {vdd}*(floor(v(mag2)+0.5) - 2*floor((v(mag2)+0.5)/2))
 Vt3_5 t3_5 0 0
-Vt3_4 t3_4 0 0
-Vt3_3 t3_3 0 0
-Vt3_2 t3_2 0 0
-Vt3_1 t3_1 0 0
-Vt3_0 t3_0 0 0
+Bt3_4 t3_4 0 v = {vdd}*(floor((v(mag3)+0.5)/16) - 2*floor((v(mag3)+0.5)/32))
+Bt3_3 t3_3 0 v = {vdd}*(floor((v(mag3)+0.5)/8) - 2*floor((v(mag3)+0.5)/16))
+Bt3_2 t3_2 0 v = {vdd}*(floor((v(mag3)+0.5)/4) - 2*floor((v(mag3)+0.5)/8))
+Bt3_1 t3_1 0 v = {vdd}*(floor((v(mag3)+0.5)/2) - 2*floor((v(mag3)+0.5)/4))
+Bt3_0 t3_0 0 v = {vdd}*(floor(v(mag3)+0.5) - 2*floor((v(mag3)+0.5)/2))
 
 * Tap data for the even summer
 * Complementary PWL edges of 15 ps drive one inverter per net, so d2 and d2b
@@ -75,8 +79,20 @@ Xodd in_p in_n out_op out_on static_low static_high static_low static_high t2_5 
 + t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_odd 0 dfe_summer
 
 * Copy of the even summer behind noiseless source resistors
+* It also takes equal and opposite AC currents at its outputs in a second AC
+* run, which gives the admittance of one side with its loads, and equal ones
+* in a third, which shows any peaking of the common-mode loop.
 Xquiet in_quiet_p in_quiet_n out_qp out_qn static_low static_high static_low static_high t2_5 t2_4 t2_3 t2_2 t2_1 t2_0
 + t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_quiet 0 dfe_summer
+Iport_p 0 out_qp dc 0 ac 0
+Iport_n 0 out_qn dc 0 ac 0 180
+
+* Slicer whose ladders give the level the summer must hold
+Xladder ladder_in ladder_in 0 0 0 0 0 0 0 0 0 0 ladder_q ladder_qb vdd_ladder 0 slicer
+Vladder_in ladder_in 0 {0.72*vdd}
+
+* Corner factor as a node voltage, for the control block
+Vrfac rfac_probe 0 {rfac}
 
 * Slicer inputs and wire
 * Each slicer leg is a 6-fin SLVT input device held in saturation.
@@ -104,40 +120,59 @@ Nload_qn3 slicer_drain out_qn 0 0 nmos_slvt l=20n nfin=6
 Cwire_qp out_qp 0 {3f*cfac}
 Cwire_qn out_qn 0 {3f*cfac}
 
-.option method=gear
+* Shunt every node by 1 Gohm, because the operating points at ff failed both
+* gmin and source stepping without it.
+.option method=gear rshunt=1e9
 .control
-* Keep loop state in the const plot
+* Keep results in the const plot
 * Every analysis opens a new plot, and only const vectors stay visible.
 setplot const
 let vddv = 0
-let mag = 0
-let prev = 0
-let step = 0
-let step_max = 0
-let step_min = 0
-let reversals = 0
+let rf = 0
+let ladder = 0
+let gain_dc = 0
+let half = 0
+let low_edge = 0
+let high_edge = 0
+let cm_error = 0
 let high = 0
 let low = 0
 let b2 = 0
 let b3 = 0
-let lsb = 0
-let half = 0
-let gain_dc = 0
-let low_edge = 0
-let high_edge = 0
+let idd_full = 0
+let cm_full = 0
+let cm_error_full = 0
 
 * Check the operating point with taps off
 op
 let vddv = v(vdd_even)
+let rf = v(rfac_probe)
+let ladder = (v(xladder.dac_n) + v(xladder.dac_p))/2
 let half = vddv/2
 let low_edge = 0.1*vddv
 let high_edge = 0.9*vddv
-let cm0 = (v(out_ep) + v(out_en))/2
+let cm_off = (v(out_ep) + v(out_en))/2
+let cm_error = (cm_off - ladder)*1000
 let idd0 = -i(Veven)*1000
-let tail0 = v(xeven.tail)
-echo "sum_out_cm_v = $&cm0"
+let tail0 = v(xeven.tail_p)
+echo "sum_ladder_level_v = $&ladder"
+echo "sum_out_cm_v = $&cm_off"
+echo "sum_cm_error_taps_off_mv = $&cm_error"
 echo "sum_tail_node_v = $&tail0"
+echo "sum_injector_gate_v = $&v(xeven.cm_out)"
 echo "sum_supply_taps_off_ma = $&idd0"
+
+* Check saturation of the input pair and the main tail
+let pair_margin = (cm_off - tail0 - @n.xeven.nin_p1[vdssat])*1000
+let tail_margin = (tail0 - @n.xeven.ntail_p1[vdssat])*1000
+echo "sum_sat_margin_pair_mv = $&pair_margin"
+echo "sum_sat_margin_tail_mv = $&tail_margin"
+if pair_margin < 0
+  echo "Error: the summer input pair is out of saturation"
+end
+if tail_margin < 0
+  echo "Error: the summer tail is out of saturation"
+end
 
 * Measure the small-signal response
 ac dec 50 1meg 200g
@@ -150,6 +185,31 @@ let bw = bw_hz/1e9
 echo "sum_gain_db = $&gain_dc"
 echo "sum_bw_ghz = $&bw"
 echo "sum_gain_8g_db = $&gain_8g"
+
+* Read the output capacitance of one side at 10 GHz
+alter @vin_p[acmag] = 0
+alter @vin_n[acmag] = 0
+alter @iport_p[acmag] = 1m
+alter @iport_n[acmag] = 1m
+ac lin 3 9.9g 10.1g
+let susceptance = imag(1e-3/v(out_qp))
+let cap_ff = susceptance[1]/(2*pi*10e9)*1e15
+echo "sum_out_cap_ff = $&cap_ff"
+
+* Drive the outputs in common mode and look for peaking
+alter @iport_n[acphase] = 0
+ac dec 20 1meg 100g
+let zcm = mag(v(out_qp))/1e-3
+meas ac zcm_peak max zcm
+meas ac zcm_low find zcm at=1meg
+let cm_peak_ratio = zcm_peak/(170*rf)
+echo "sum_cm_impedance_peak_ratio = $&cm_peak_ratio"
+echo "sum_cm_impedance_dc_ohm = $&zcm_low"
+alter @iport_n[acphase] = 180
+alter @iport_p[acmag] = 0
+alter @iport_n[acmag] = 0
+alter @vin_p[acmag] = 0.5
+alter @vin_n[acmag] = 0.5
 
 * Compare a 100 mV input with the small-signal gain
 alter Vin_p dc = 0.05
@@ -172,56 +232,27 @@ echo "sum_noise_uv_rms = $&noise_uv"
 
 * Sweep tap 2 with positive sign
 * b2 is half the output change when d2 goes from low to high.
-alter Vt3_5 dc = 0
-let mag = 0
-let prev = 0
-let step_max = -1e9
-let step_min = 1e9
-let reversals = 0
-let b2 = 0
-while mag < 32
-  alter Vt2_0 dc = (mag - 2*floor(mag/2))*vddv
-  alter Vt2_1 dc = (floor(mag/2) - 2*floor(mag/4))*vddv
-  alter Vt2_2 dc = (floor(mag/4) - 2*floor(mag/8))*vddv
-  alter Vt2_3 dc = (floor(mag/8) - 2*floor(mag/16))*vddv
-  alter Vt2_4 dc = floor(mag/16)*vddv
-  alter Vd2_drive dc = vddv
-  alter Vd2b_drive dc = 0
-  op
-  let high = v(out_ep) - v(out_en)
-  alter Vd2_drive dc = 0
-  alter Vd2b_drive dc = vddv
-  op
-  let low = v(out_ep) - v(out_en)
-  let b2 = (low - high)/2*1000
-  if mag > 0
-    let step = b2 - prev
-    if step > step_max
-      let step_max = step
-    end
-    if step < step_min
-      let step_min = step
-    end
-    if step <= 0
-      let reversals = reversals + 1
-    end
-  end
-  let prev = b2
-  let mag = mag + 1
-end
-let lsb = b2/31
-let error_high = (step_max - lsb)/lsb
-let error_low = (lsb - step_min)/lsb
-let step_error = error_high
-if error_low > error_high
-  let step_error = error_low
-end
-echo "tap2_fs_mv = $&b2"
-echo "tap2_lsb_mv = $&lsb"
-echo "tap2_step_error_lsb = $&step_error"
-echo "tap2_reversals = $&reversals"
+alter Vd2_drive dc = vddv
+alter Vd2b_drive dc = 0
+dc Vmag2 0 31 1
+let high = v(out_ep) - v(out_en)
+alter Vd2_drive dc = 0
+alter Vd2b_drive dc = vddv
+dc Vmag2 0 31 1
+let low = v(out_ep) - v(out_en)
+let b2 = (low - high)/2*1000
+let steps = b2[1,31] - b2[0,30]
+let tap2_fs = b2[31]
+let tap2_lsb = tap2_fs/31
+let tap2_error = vecmax(abs(steps - tap2_lsb))/tap2_lsb
+let tap2_reversals = mean(steps le 0)*31
+echo "tap2_fs_mv = $&tap2_fs"
+echo "tap2_lsb_mv = $&tap2_lsb"
+echo "tap2_step_error_lsb = $&tap2_error"
+echo "tap2_reversals = $&tap2_reversals"
 
 * Flip the sign of tap 2 at full scale
+alter Vmag2 dc = 31
 alter Vt2_5 dc = vddv
 alter Vd2_drive dc = vddv
 alter Vd2b_drive dc = 0
@@ -231,64 +262,55 @@ alter Vd2_drive dc = 0
 alter Vd2b_drive dc = vddv
 op
 let low = v(out_ep) - v(out_en)
-let b2_negative = (low - high)/2*1000
-echo "tap2_fs_negative_mv = $&b2_negative"
+let tap2_negative = (low - high)/2*1000
+echo "tap2_fs_negative_mv = $&tap2_negative"
 alter Vt2_5 dc = 0
 
 * Sweep tap 3 with tap 2 at full scale
-let mag = 0
-let prev = 0
-let step_max = -1e9
-let step_min = 1e9
-let reversals = 0
-let b3 = 0
-while mag < 32
-  alter Vt3_0 dc = (mag - 2*floor(mag/2))*vddv
-  alter Vt3_1 dc = (floor(mag/2) - 2*floor(mag/4))*vddv
-  alter Vt3_2 dc = (floor(mag/4) - 2*floor(mag/8))*vddv
-  alter Vt3_3 dc = (floor(mag/8) - 2*floor(mag/16))*vddv
-  alter Vt3_4 dc = floor(mag/16)*vddv
-  alter Vd3_drive dc = vddv
-  alter Vd3b_drive dc = 0
-  op
-  let high = v(out_ep) - v(out_en)
-  alter Vd3_drive dc = 0
-  alter Vd3b_drive dc = vddv
-  op
-  let low = v(out_ep) - v(out_en)
-  let b3 = (low - high)/2*1000
-  if mag > 0
-    let step = b3 - prev
-    if step > step_max
-      let step_max = step
-    end
-    if step < step_min
-      let step_min = step
-    end
-    if step <= 0
-      let reversals = reversals + 1
-    end
-  end
-  let prev = b3
-  let mag = mag + 1
-end
-let lsb = b3/31
-let error_high = (step_max - lsb)/lsb
-let error_low = (lsb - step_min)/lsb
-let step_error = error_high
-if error_low > error_high
-  let step_error = error_low
-end
+alter Vd3_drive dc = vddv
+alter Vd3b_drive dc = 0
+dc Vmag3 0 31 1
+let high = v(out_ep) - v(out_en)
+alter Vd3_drive dc = 0
+alter Vd3b_drive dc = vddv
+dc Vmag3 0 31 1
+let low = v(out_ep) - v(out_en)
 let idd_full = -i(Veven)*1000
 let cm_full = (v(out_ep) + v(out_en))/2
-echo "tap3_fs_mv = $&b3"
-echo "tap3_lsb_mv = $&lsb"
-echo "tap3_step_error_lsb = $&step_error"
-echo "tap3_reversals = $&reversals"
-echo "sum_out_cm_taps_full_v = $&cm_full"
-echo "sum_supply_ma = $&idd_full"
+let b3 = (low - high)/2*1000
+let steps = b3[1,31] - b3[0,30]
+let tap3_fs = b3[31]
+let tap3_lsb = tap3_fs/31
+let tap3_error = vecmax(abs(steps - tap3_lsb))/tap3_lsb
+let tap3_reversals = mean(steps le 0)*31
+let full_supply = idd_full[31]
+let full_cm = cm_full[31]
+let cm_error_full = (full_cm - ladder)*1000
+echo "tap3_fs_mv = $&tap3_fs"
+echo "tap3_lsb_mv = $&tap3_lsb"
+echo "tap3_step_error_lsb = $&tap3_error"
+echo "tap3_reversals = $&tap3_reversals"
+echo "sum_out_cm_taps_full_v = $&full_cm"
+echo "sum_cm_error_taps_full_mv = $&cm_error_full"
+echo "sum_supply_ma = $&full_supply"
+
+* Repeat tap 2 on top of tap 3 at full scale
+* The outputs then sit tap 3 apart, so a full scale that holds here shows that
+* the output stage is linear over the swing the taps add.
+alter Vmag3 dc = 31
+alter Vd2_drive dc = vddv
+alter Vd2b_drive dc = 0
+op
+let high = v(out_ep) - v(out_en)
+alter Vd2_drive dc = 0
+alter Vd2b_drive dc = vddv
+op
+let low = v(out_ep) - v(out_en)
+let tap2_on_tap3 = (low - high)/2*1000
+echo "tap2_fs_on_tap3_mv = $&tap2_on_tap3"
 
 * Flip the sign of tap 3 at full scale
+alter Vmag3 dc = 31
 alter Vt3_5 dc = vddv
 alter Vd3_drive dc = vddv
 alter Vd3b_drive dc = 0
@@ -298,8 +320,25 @@ alter Vd3_drive dc = 0
 alter Vd3b_drive dc = vddv
 op
 let low = v(out_ep) - v(out_en)
-let b3_negative = (low - high)/2*1000
-echo "tap3_fs_negative_mv = $&b3_negative"
+let tap3_negative = (low - high)/2*1000
+echo "tap3_fs_negative_mv = $&tap3_negative"
+
+* Check the common mode with both taps at negative full scale
+alter Vt2_5 dc = vddv
+op
+let cm_negative = (v(out_ep) + v(out_en))/2
+let cm_error_negative = (cm_negative - ladder)*1000
+echo "sum_out_cm_taps_negative_v = $&cm_negative"
+echo "sum_cm_error_taps_negative_mv = $&cm_error_negative"
+let cm_worst = abs(cm_error)
+if abs(cm_error_full) > cm_worst
+  let cm_worst = abs(cm_error_full)
+end
+if abs(cm_error_negative) > cm_worst
+  let cm_worst = abs(cm_error_negative)
+end
+echo "sum_cm_error_worst_mv = $&cm_worst"
+alter Vt2_5 dc = 0
 alter Vt3_5 dc = 0
 
 * Time the tap 2 step from a latch edge

@@ -3,64 +3,46 @@
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench.run_deck import CORNERS, corner_header, spiceinit  # noqa: E402
-from model.picode import CODES, PERIOD_PS, SLICES, pi_controls  # noqa: E402
+from bench.ngspice import CORNERS, SpiceError, corner_header, log, measures, read, run_all  # noqa: E402
+from model.picode import CODES, MOVING, PERIOD_PS, SLICES, pi_controls  # noqa: E402
 
 PINS = ["si", "sq"] + [f"w{j}" for j in range(SLICES - 1, -1, -1)]
+COMPLEMENTS = {"si": "sib", "sq": "sqb", **{f"w{j}": f"wb{j}" for j in range(MOVING)}}
 QUARTER_PS = PERIOD_PS / 4
 CLOCK_EDGE_PS = 20.0
 CODE_EDGE_PS = 15.0
-HOLD_PS = 2 * PERIOD_PS
+HOLD_PS = 3 * PERIOD_PS
+STEP_HOLD_PS = 2 * PERIOD_PS
+JUMP_HOLD_PS = 5 * PERIOD_PS
 SETTLE_PS = 3 * PERIOD_PS
 SWEEP_OFFSET_PS = 40.0
 SETTLED_PS = 100.0
 BOUNDARIES = [16, 32, 48, 0]
 MISMATCH_SIGMA_V = 0.010
 MISMATCH_CODES = [0, 21, 42]
+SEEDS = 20
+STATE_TOLERANCE = 0.1
 
 # Pin skew of the code bank, in ps
 SKEW_PS = {"si": 3.0, "sq": -2.0}
 SKEW_PS.update({f"w{j}": float((7 * j) % 5 - 2) for j in range(SLICES)})
 
 
-def log(message):
-    sys.stderr.write(message + "\n")
-    sys.stderr.flush()
-
-
 # Measurement
 
-def read_table(path, names):
-    """Read a wrdata file with vector names and return time and each named column."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"{path.name} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise RuntimeError(f"{path.name} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise RuntimeError(f"{path.name} is garbled: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise RuntimeError(f"{path.name} is garbled")
-    columns = {}
-    for name in names:
-        key = f"v({name.lower()})"
-        if key not in header:
-            raise RuntimeError(f"{path.name} has no column {key}")
-        columns[name] = data[:, header.index(key)]
-    return data[:, 0] * 1e12, columns
+def waveforms(path, names):
+    """Read a wrdata table and return time in ps and each named node voltage."""
+    table = read(path, [f"v({name})" for name in names])
+    return table["time"] * 1e12, {name: table[f"v({name.lower()})"] for name in names}
 
 
 def crossings(time_ps, values, level, rising=True):
@@ -124,19 +106,71 @@ def period_deviation(edges_ps, start_ps, stop_ps, period=PERIOD_PS):
         raise ValueError("fewer than two edges in the window")
 
     # Count a gap at either end as a missing edge
-    periods = np.diff(edges)
-    head = edges[0] - start_ps
-    tail = stop_ps - edges[-1]
-    deviation = np.abs(periods - period)
-    gaps = max(head, tail)
+    deviation = np.abs(np.diff(edges) - period)
+    gaps = max(edges[0] - start_ps, stop_ps - edges[-1])
     if gaps > period:
         deviation = np.append(deviation, gaps)
     return float(deviation.max())
 
 
+def edge_faults(edges_ps, start_ps, stop_ps, period=PERIOD_PS):
+    """Count periods a quarter period or more off nominal: a missing or an extra edge."""
+    edges = np.asarray(edges_ps, dtype=float)
+    edges = edges[(edges >= start_ps) & (edges <= stop_ps)]
+    return int(np.sum(np.abs(np.diff(edges) - period) >= period / 4))
+
+
 def window_edges(edges_ps, start_ps, stop_ps):
     edges = np.asarray(edges_ps, dtype=float)
     return edges[(edges > start_ps) & (edges <= stop_ps)]
+
+
+def code_phases(time_ps, columns, starts_ps, stop_ps, vdd):
+    """Return, per code window, the clk_e phase after ck_i and the odd edge error.
+
+    The last clk_e edge of each window is used, because the mixing node does not
+    reach the rail within half a period at ss, so for about two periods after a
+    code change its edges still carry part of the previous code.
+    """
+    half = vdd / 2
+    reference = crossings(time_ps, columns["ck_i"], half)
+    even = crossings(time_ps, columns["clk_e"], half)
+    odd = crossings(time_ps, columns["clk_o"], half)
+    if len(reference) < 2:
+        raise RuntimeError("ck_i has no edges")
+    ends = list(starts_ps[1:]) + [stop_ps]
+    phases, edge_errors = [], []
+    for begin, end in zip(starts_ps, ends):
+        edges = window_edges(even, begin, end)
+        if len(edges) == 0 or edges[-1] - begin < SETTLED_PS:
+            raise RuntimeError(f"clk_e has no settled edge between {begin:.0f} and {end:.0f} ps")
+        last = edges[-1]
+        phases.append((last - reference[0]) % PERIOD_PS)
+
+        # Pair it with an odd edge of the same code, before it when the next one is past the window
+        following = odd[(odd > last) & (odd <= end)]
+        preceding = odd[(odd < last) & (odd > last - PERIOD_PS)]
+        if len(following):
+            edge_errors.append(following[0] - last - PERIOD_PS / 2)
+        elif len(preceding):
+            edge_errors.append(preceding[-1] - last + PERIOD_PS / 2)
+        else:
+            raise RuntimeError(f"clk_o has no edge within a period of {last:.0f} ps")
+    return np.array(phases), np.array(edge_errors)
+
+
+def check_controls(time_ps, columns, code, at_ps, vdd, tag=""):
+    """Fail unless every control complement inside the PI holds the code's level at a time."""
+    levels = dict(zip(PINS, pin_states(code)))
+    index = int(np.searchsorted(time_ps, at_ps))
+    if index >= len(time_ps):
+        raise RuntimeError(f"the run ends before {at_ps:.0f} ps")
+    for pin, complement in COMPLEMENTS.items():
+        value = columns[f"xpi{tag}.{complement}"][index]
+        expected = (1 - levels[pin]) * vdd
+        if abs(value - expected) > STATE_TOLERANCE * vdd:
+            raise RuntimeError(f"{complement}{tag} is {value:.3f} V at {at_ps:.0f} ps, "
+                               f"not {expected:.3f} V for code {code}")
 
 
 # Deck
@@ -146,10 +180,17 @@ def pin_states(code):
     return [si, sq] + list(weights)
 
 
-def code_sources(tag, codes, change_ps, vdd):
-    """Return PWL sources that step the code pins through a code list."""
-    lines = []
+def code_sources(tag, codes, change_ps, vdd, single=True):
+    """Return PWL sources that step the code pins through a code list.
+
+    With single set, every change must move exactly one control, as a code step does.
+    """
     states = [dict(zip(PINS, pin_states(code))) for code in codes]
+    for state, previous, code in zip(states[1:], states[:-1], codes[1:]):
+        moved = [pin for pin in PINS if state[pin] != previous[pin]]
+        if single and len(moved) != 1:
+            raise RuntimeError(f"the step to code {code} moves {moved}")
+    lines = []
     for pin in PINS:
         points = [(0.0, states[0][pin])]
         for state, previous, when in zip(states[1:], states[:-1], change_ps):
@@ -174,40 +215,50 @@ def clock_sources(vdd):
 
 
 def clock_loads(tag):
-    """Return the estimated load of each clock phase."""
+    """Return the wire and clock-pin load of clk_e and clk_o as the slice wires them.
+
+    Each gate is a transistor of the pin's own size with its channel tied to its
+    source: the slicer's tail and precharge devices, the muxes' clock inverters
+    (3 fins on their own clock, 2 on the other) and the demux's 4-fin inverter.
+    """
     lines = []
     for phase, slicers in [("e", 3), ("o", 2)]:
         net = f"clk_{phase}{tag}"
         lines.append(f"Cwire_{phase}{tag} {net} 0 {{8f*cfac}}")
-        lines.append(f"Clatch_{phase}{tag} {net} 0 {{10f*cfac}}")
         for index in range(slicers):
-            lines.append(f"Ntail_{phase}{index}{tag} load_n 0 {net} 0 nmos_slvt l=20n nfin=6")
-            lines.append(f"Npre_{phase}{index}{tag} load_p vdd_load {net} vdd_load pmos_slvt l=20n nfin=8")
+            lines.append(f"Ntail_{phase}{index}{tag} 0 {net} 0 0 nmos_slvt l=20n nfin=12")
+            lines.append(f"Npre_{phase}{index}{tag} vdd_load {net} vdd_load vdd_load pmos_slvt l=20n nfin=8")
+        lines.append(f"Nmux_n_{phase}{tag} 0 {net} 0 0 nmos_slvt l=20n nfin=5")
+        lines.append(f"Nmux_p_{phase}{tag} vdd_load {net} vdd_load vdd_load pmos_slvt l=20n nfin=5")
+        lines.append(f"Ndemux_n_{phase}{tag} 0 {net} 0 0 nmos_slvt l=20n nfin=4")
+        lines.append(f"Ndemux_p_{phase}{tag} vdd_load {net} vdd_load vdd_load pmos_slvt l=20n nfin=4")
     return lines
 
 
 def instance(tag):
     pins = " ".join(f"{pin}{tag}" for pin in PINS)
     return [
-        f"Xpi{tag} ck_i ck_q ck_ib ck_qb {pins} ck{tag} vdd_pi 0 pi",
-        f"Cw_ck{tag} ck{tag} 0 {{0.15f*cfac}}",
-        f"Xclkbuf{tag} ck{tag} clk_e{tag} clk_o{tag} vdd_clkbuf 0 clkbuf",
+        f"Xpi{tag} ck_i ck_q ck_ib ck_qb {pins} ck_e{tag} ck_o{tag} vdd_pi 0 pi",
+        f"Cw_ck_e{tag} ck_e{tag} 0 {{0.15f*cfac}}",
+        f"Cw_ck_o{tag} ck_o{tag} 0 {{0.15f*cfac}}",
+        f"Xclkbuf{tag} ck_e{tag} ck_o{tag} clk_e{tag} clk_o{tag} vdd_clkbuf 0 clkbuf",
     ] + clock_loads(tag)
 
 
 def deck(title, includes, vdd, body, stop_ps, vectors, data_name, average=None):
+    """Return a transient deck that starts from zero under uic and writes the named nodes.
+
+    No operating point is solved, because none was found for the boundary steps at
+    ss_cold. The clocks and code pins bring every node to its state within the
+    settling time, and the bench checks that state in the run.
+    """
     lines = [f"* {title}"] + [f".include {path}" for path in includes] + [
         f"Vdd_pi vdd_pi 0 {vdd}",
         f"Vdd_clkbuf vdd_clkbuf 0 {vdd}",
         f"Vdd_load vdd_load 0 {vdd}",
-        "Rload_n load_n 0 1k",
-        "Rload_p load_p vdd_load 1k",
     ] + clock_sources(vdd) + body + [
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"tran 0.5p {stop_ps:.1f}p 0 1p",
+        f"tran 0.5p {stop_ps:.1f}p 0 1p uic",
         f"wrdata {data_name} " + " ".join(f"v({v})" for v in vectors),
     ]
     if average:
@@ -218,44 +269,52 @@ def deck(title, includes, vdd, body, stop_ps, vectors, data_name, average=None):
     return "\n".join(lines)
 
 
-def walk(codes):
+def walk(codes, hold_ps=HOLD_PS):
     """Return the change times, the window start of every code and the stop time of a walk."""
-    starts = [SETTLE_PS + SWEEP_OFFSET_PS + k * HOLD_PS for k in range(len(codes))]
-    return starts[1:], starts, starts[-1] + HOLD_PS
+    starts = [SETTLE_PS + SWEEP_OFFSET_PS + k * hold_ps for k in range(len(codes))]
+    return starts[1:], starts, starts[-1] + hold_ps
+
+
+def state_vectors(tag=""):
+    return [f"xpi{tag}.{complement}" for complement in COMPLEMENTS.values()]
 
 
 def sweep_deck(includes, vdd):
-    """Walk the code up through all 64 codes and back to 0, two periods a code."""
+    """Walk the code up through all 64 codes and back to 0, three periods a code."""
     codes = list(range(CODES)) + [0]
     change, starts, stop = walk(codes)
     body = code_sources("", codes, change, vdd) + instance("")
-    text = deck("PI code sweep", includes, vdd, body, stop + PERIOD_PS,
-                ["ck_i", "clk_e", "clk_o"], "sweep.txt",
-                average=(SETTLE_PS, SETTLE_PS + 2 * PERIOD_PS))
+    text = deck("PI code sweep", includes, vdd, body, stop,
+                ["ck_i", "clk_e", "clk_o"] + state_vectors(), "sweep.txt",
+                average=(SETTLE_PS, stop))
     return text, starts, stop
 
 
-def step_deck(includes, vdd):
-    """Step down and back up across every select boundary at spread code times."""
-    body = []
-    plans = []
+def step_decks(includes, vdd):
+    """Step down and back up across each select boundary, at spread times within the period."""
+    decks = []
     for index, boundary in enumerate(BOUNDARIES):
+        tag = f"_b{index}"
         codes = [boundary, (boundary - 1) % CODES, boundary]
-        change = [SETTLE_PS + step * HOLD_PS + ((2 * index + step) * PERIOD_PS / 8)
-                  for step in range(2)]
-        body += code_sources(f"_b{index}", codes, change, vdd) + instance(f"_b{index}")
-        plans.append((codes, change))
-    stop = SETTLE_PS + 2 * HOLD_PS + PERIOD_PS
-    vectors = [f"clk_{p}_b{i}" for i in range(len(BOUNDARIES)) for p in "eo"]
-    return deck("PI boundary steps", includes, vdd, body, stop, vectors, "steps.txt"), stop
+        change = [SETTLE_PS + step * STEP_HOLD_PS + ((2 * index + step) * PERIOD_PS / 8) for step in range(2)]
+        body = code_sources(tag, codes, change, vdd) + instance(tag)
+        vectors = [f"clk_e{tag}", f"clk_o{tag}"] + state_vectors(tag)
+        text = deck(f"PI steps at code {boundary}", includes, vdd, body, SETTLE_PS + 2 * STEP_HOLD_PS + PERIOD_PS,
+                    vectors, f"steps{tag}.txt")
+        decks.append((f"steps{tag}.sp", text, tag, boundary))
+    return decks, SETTLE_PS + 2 * STEP_HOLD_PS + PERIOD_PS
 
 
 def mismatch_deck(includes, vdd, data_name):
-    """Visit a few codes, two periods each, on a netlist with mismatch."""
-    change, starts, stop = walk(MISMATCH_CODES)
-    body = code_sources("", MISMATCH_CODES, change, vdd) + instance("")
-    text = deck("PI mismatch", includes, vdd, body, stop + PERIOD_PS,
-                ["ck_i", "clk_e", "clk_o"], data_name)
+    """Visit a few codes on a netlist with mismatch.
+
+    A jump of many codes leaves about 1 ps in the mixing node after three periods at ss,
+    so each code is held for five.
+    """
+    change, starts, stop = walk(MISMATCH_CODES, JUMP_HOLD_PS)
+    body = code_sources("", MISMATCH_CODES, change, vdd, single=False) + instance("")
+    text = deck("PI mismatch", includes, vdd, body, stop,
+                ["ck_i", "clk_e", "clk_o"] + state_vectors(), data_name)
     return text, starts, stop
 
 
@@ -274,80 +333,25 @@ def with_mismatch(netlist_text, seed, sigma=MISMATCH_SIGMA_V):
 
 # Runs
 
-def start(folder, name, text):
-    (folder / name).write_text(text)
-    logfile = open(folder / (pathlib.Path(name).stem + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder,
-                               stdout=logfile, stderr=subprocess.STDOUT)
-    return process, logfile
+def run_lanes(jobs, folder, parallel):
+    """Run (name, text) decks in parallel lanes, each lane one ngspice at a time in its own folder.
 
-
-def finish(folder, name, job):
-    process, logfile = job
-    process.wait()
-    logfile.close()
-    text = (folder / (pathlib.Path(name).stem + ".log")).read_text()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()
-           or "no such file" in line.lower() or "timestep too small" in line.lower()]
-    if process.returncode != 0 or bad:
-        sys.stderr.write(text[-2000:])
-        raise RuntimeError(f"{name} failed: {bad[:3]}")
-    return text
-
-
-def run_all(folder, jobs, parallel):
-    """Run (name, text) decks, at most `parallel` at once, and return their logs."""
-    logs = {}
-    pending = list(jobs)
-    running = []
-    while pending or running:
-        while pending and len(running) < parallel:
-            name, text = pending.pop(0)
-            log(f"running {name}")
-            running.append((name, start(folder, name, text)))
-        name, job = running.pop(0)
-        logs[name] = finish(folder, name, job)
-        log(f"finished {name}")
-    return logs
-
-
-def measured(logtext, name):
-    for line in logtext.splitlines():
-        if line.strip().lower().startswith(name) and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise RuntimeError(f"{name} was not measured")
-
-
-def code_phases(time_ps, columns, starts_ps, stop_ps, vdd):
-    """Return, per code window, the clk_e phase after ck_i and the odd edge error.
-
-    The last clk_e edge of each window is used, because an edge within about
-    90 ps of a code change still carries part of the previous code.
+    Each launch rewrites the folder's .spiceinit, so two runs that share a folder can
+    start while the other's .spiceinit is half written. Returns logs and folders by name.
     """
-    half = vdd / 2
-    reference = crossings(time_ps, columns["ck_i"], half)
-    even = crossings(time_ps, columns["clk_e"], half)
-    odd = crossings(time_ps, columns["clk_o"], half)
-    if len(reference) < 2:
-        raise RuntimeError("ck_i has no edges")
-    ends = list(starts_ps[1:]) + [stop_ps]
-    phases, edge_errors = [], []
-    for begin, end in zip(starts_ps, ends):
-        edges = window_edges(even, begin, end)
-        if len(edges) == 0 or edges[-1] - begin < SETTLED_PS:
-            raise RuntimeError(f"clk_e has no settled edge between {begin:.0f} and {end:.0f} ps")
-        last = edges[-1]
-        phases.append((last - reference[0]) % PERIOD_PS)
-        following = odd[odd > last]
-        if len(following) == 0 or following[0] - last > PERIOD_PS:
-            raise RuntimeError(f"clk_o has no edge after {last:.0f} ps")
-        edge_errors.append(following[0] - last - PERIOD_PS / 2)
-    return np.array(phases), np.array(edge_errors)
+    lanes = [jobs[index::parallel] for index in range(parallel)]
+    folders = [folder / f"lane{index}" for index in range(parallel)]
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        results = list(pool.map(lambda lane: run_all(lane[0], lane[1], 1), zip(lanes, folders)))
+    logs, where = {}, {}
+    for lane, lane_folder, result in zip(lanes, folders, results):
+        logs.update(result)
+        where.update({name: lane_folder for name, _ in lane})
+    return logs, where
 
 
 def setup(corner):
-    """Return the run folder, includes, supply and netlist files of this run."""
+    """Return the run folder, corner, includes and supply of this run."""
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -361,7 +365,6 @@ def setup(corner):
         vdd = CORNERS[corner]["vdd"]
         header = None
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     if header is None:
         header = folder / "header.spice"
         header.write_text(corner_header(corner))
@@ -380,33 +383,38 @@ def seed_runs(folder, header, netlists, vdd, seeds, parallel):
         netlist.write_text(with_mismatch(source, seed))
         text, starts, stop = mismatch_deck([header, netlist], vdd, f"mismatch_seed{seed}.txt")
         jobs.append((f"mismatch_seed{seed}.sp", text))
-    run_all(folder, jobs, parallel)
+    log(f"running {seeds} mismatch seeds at codes {MISMATCH_CODES}")
+    _, where = run_lanes(jobs, folder, parallel)
 
     worst_error = 0.0
     for seed in range(1, seeds + 1):
-        time_ps, columns = read_table(folder / f"mismatch_seed{seed}.txt", ["ck_i", "clk_e", "clk_o"])
+        time_ps, columns = waveforms(where[f"mismatch_seed{seed}.sp"] / f"mismatch_seed{seed}.txt",
+                                     ["ck_i", "clk_e", "clk_o"] + state_vectors())
+        check_controls(time_ps, columns, MISMATCH_CODES[0], SETTLE_PS, vdd)
         _, errors = code_phases(time_ps, columns, starts, stop, vdd)
-        log(f"seed {seed}: odd edge error {' '.join(f'{e:+.2f}' for e in errors)} ps "
-            f"at codes {MISMATCH_CODES}")
+        log(f"seed {seed}: odd edge error {' '.join(f'{e:+.2f}' for e in errors)} ps")
         worst_error = max(worst_error, abs(worst(errors)))
     return worst_error
 
 
 def code_runs(folder, includes, vdd, parallel):
-    """Run the code sweep and the boundary steps and return the four figures."""
+    """Run the code sweep and the boundary steps and return their figures."""
     sweep_text, starts, sweep_stop = sweep_deck(includes, vdd)
-    step_text, step_stop = step_deck(includes, vdd)
-    logs = run_all(folder, [("sweep.sp", sweep_text), ("steps.sp", step_text)], parallel)
+    steps, step_stop = step_decks(includes, vdd)
+    log("running the code sweep and the boundary steps")
+    logs, where = run_lanes([("sweep.sp", sweep_text)] + [(name, text) for name, text, _, _ in steps],
+                            folder, parallel)
 
     # Measure the sweep
-    time_ps, columns = read_table(folder / "sweep.txt", ["ck_i", "clk_e", "clk_o"])
+    time_ps, columns = waveforms(where["sweep.sp"] / "sweep.txt", ["ck_i", "clk_e", "clk_o"] + state_vectors())
+    check_controls(time_ps, columns, 0, SETTLE_PS, vdd)
     phases, edge_errors = code_phases(time_ps, columns, starts, sweep_stop, vdd)
     delays = unwrap_delays(phases[:CODES])
     if abs(((phases[CODES] - phases[0]) + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2) > 0.5:
         raise RuntimeError("code 0 does not return to its phase after the walk")
     errors = inl(delays)
-    steps = code_steps(delays)
-    log(f"step sizes: {steps.min():.2f} to {steps.max():.2f} ps")
+    steps_ps = code_steps(delays)
+    log(f"step sizes: {steps_ps.min():.2f} to {steps_ps.max():.2f} ps")
     log(f"INL against the least-squares line of slope {PERIOD_PS / CODES:.4f} ps per code")
     log("code  clk_e delay ps  INL ps  odd edge error ps")
     for code in range(0, CODES, 8):
@@ -414,36 +422,43 @@ def code_runs(folder, includes, vdd, parallel):
     table = ["code,clk_e_delay_ps,inl_ps,edge_error_ps"] + [
         f"{code},{delays[code]:.3f},{errors[code]:.3f},{edge_errors[code]:.3f}" for code in range(CODES)]
     (folder / "pi_codes.csv").write_text("\n".join(table) + "\n")
-    pi_current = -measured(logs["sweep.sp"], "pi_current") * 1e3
-    clkbuf_current = -measured(logs["sweep.sp"], "clkbuf_current") * 1e3
-    log(f"supply current at code 0: pi {pi_current:.3f} mA, clkbuf {clkbuf_current:.3f} mA")
+    currents = measures(logs["sweep.sp"], ["pi_current", "clkbuf_current"])
+    pi_current = -currents["pi_current"] * 1e3
+    clkbuf_current = -currents["clkbuf_current"] * 1e3
+    log(f"supply current over the sweep: pi {pi_current:.3f} mA, clkbuf {clkbuf_current:.3f} mA")
 
     # Measure every clock period through the walk and the boundary steps
-    largest = 0.0
+    largest, faults = 0.0, 0
     for phase in ["clk_e", "clk_o"]:
         edges = crossings(time_ps, columns[phase], vdd / 2)
         largest = max(largest, period_deviation(edges, SETTLE_PS, sweep_stop))
-    names = [f"clk_{p}_b{i}" for i in range(len(BOUNDARIES)) for p in "eo"]
-    step_time, step_columns = read_table(folder / "steps.txt", names)
-    for name in names:
-        edges = crossings(step_time, step_columns[name], vdd / 2)
-        deviation = period_deviation(edges, SETTLE_PS, step_stop)
-        log(f"{name}: largest period deviation {deviation:.2f} ps")
-        largest = max(largest, deviation)
+        faults += edge_faults(edges, SETTLE_PS, sweep_stop)
+    for name, _, tag, boundary in steps:
+        step_time, step_columns = waveforms(where[name] / f"steps{tag}.txt",
+                                            [f"clk_e{tag}", f"clk_o{tag}"] + state_vectors(tag))
+        check_controls(step_time, step_columns, boundary, SETTLE_PS, vdd, tag)
+        for phase in ["clk_e", "clk_o"]:
+            edges = crossings(step_time, step_columns[f"{phase}{tag}"], vdd / 2)
+            deviation = period_deviation(edges, SETTLE_PS, step_stop)
+            faults += edge_faults(edges, SETTLE_PS, step_stop)
+            log(f"{phase} across code {boundary} down and up: largest period deviation {deviation:.2f} ps")
+            largest = max(largest, deviation)
+    log(f"missing or extra clock edges: {faults}")
 
     return {
         "inl_ps": f"{abs(worst(errors)):.3f}",
         "reversals": f"{reversals(delays)}",
         "edge_error_ps": f"{abs(worst(edge_errors)):.3f}",
         "largest_step_ps": f"{largest:.3f}",
+        "pi_current_ma": f"{pi_current:.4f}",
+        "clkbuf_current_ma": f"{clkbuf_current:.4f}",
     }
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--seeds", type=int, default=0,
-                        help="run this many mismatch seeds instead of the code runs")
+    parser.add_argument("--seeds", type=int, help=f"mismatch seeds, 0 to skip them (default {SEEDS} at tt, 0 elsewhere)")
     parser.add_argument("--parallel", type=int, default=2)
     args = parser.parse_args()
 
@@ -451,11 +466,16 @@ def main():
     log(f"pi bench at {corner}, vdd {vdd} V, in {folder}")
     began = time.time()
 
+    figures = code_runs(folder, [header] + netlists, vdd, args.parallel)
+
+    # Run the mismatch seeds at tt unless asked, because they double the bench's CPU
+    if args.seeds is None:
+        args.seeds = SEEDS if corner == "tt" else 0
+        if not args.seeds:
+            log(f"mismatch seeds run at tt by default; --seeds {SEEDS} runs them at {corner}")
     if args.seeds:
         worst_error = seed_runs(folder, header, netlists, vdd, args.seeds, args.parallel)
-        figures = {"edge_error_seeds_ps": f"{worst_error:.3f}", "mismatch_seeds": f"{args.seeds}"}
-    else:
-        figures = code_runs(folder, [header] + netlists, vdd, args.parallel)
+        figures.update({"edge_error_seeds_ps": f"{worst_error:.3f}", "mismatch_seeds": f"{args.seeds}"})
 
     usage = os.times()
     log(f"cpu {usage.children_user + usage.children_system + usage.user:.0f} s, "
@@ -469,6 +489,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError) as error:
+    except (SpiceError, RuntimeError, ValueError) as error:
         log(f"pi bench failed: {error}")
         sys.exit(1)

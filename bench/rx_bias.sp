@@ -4,42 +4,81 @@
 * Supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
-Xbias iref vbn_ctle vbn_sum vbn_tap vbn_dac vdd 0 rx_bias
+Xbias iref vbn_ctle vbn_sum vbn_tap vdd 0 rx_bias
 
-* Mirror each line into a copy of its reference device
-Vprobe_ctle probe_ctle 0 {vdd/2}
-Nmirror_ctle probe_ctle vbn_ctle 0 0 nmos_slvt l=20n nfin=10
-Vprobe_sum probe_sum 0 {vdd/2}
-Nmirror_sum probe_sum vbn_sum 0 0 nmos_slvt l=20n nfin=10
-Vprobe_tap probe_tap 0 {vdd/2}
-Nmirror_tap probe_tap vbn_tap 0 0 nmos_slvt l=20n nfin=10
-Vprobe_dac probe_dac 0 {vdd/2}
-Nmirror_dac probe_dac vbn_dac 0 0 nmos_slvt l=20n nfin=16
+* Line loads
+* Each line sees its consumers' gates and wire, which the decoupling
+* capacitors inside the block dwarf, so only the wire is added here.
+Cw_ctle vbn_ctle 0 {0.15f*cfac}
+Cw_sum vbn_sum 0 {0.15f*cfac}
+Cw_tap vbn_tap 0 {0.15f*cfac}
+
+* Corner factor as a node voltage, for the control block
+Vrfac rfac_probe 0 {rfac}
 
 .control
 op
+let rf = v(rfac_probe)
+let vddv = v(vdd)
+
+* Check that the loop holds the replica at vset
+let loop_error = (v(xbias.rep) - v(xbias.vset))*1e3
+echo "bias_vset_v = $&v(xbias.vset)"
+echo "bias_loop_error_mv = $&loop_error"
+if abs(loop_error) > 10
+  echo "Error: the replica loop is out of regulation"
+end
+
+* Report each mirror current, and the current times rfac that must hold
+let i_rep = -@n.xbias.nrep[ids]*1e6
+let i_ctle = -@n.xbias.npctle[ids]*1e6
+let i_sum = -@n.xbias.npsum[ids]*1e6
+let i_tap = -@n.xbias.nptap[ids]*1e6
+let i_amp = @n.xbias.ntail_amp[ids]*1e6
+let i_ctle_rfac = i_ctle*rf
+let i_sum_rfac = i_sum*rf
+let i_tap_rfac = i_tap*rf
+echo "bias_rep_ua = $&i_rep"
+echo "bias_amp_tail_ua = $&i_amp"
+echo "bias_mirror_ctle_ua = $&i_ctle"
+echo "bias_mirror_sum_ua = $&i_sum"
+echo "bias_mirror_tap_ua = $&i_tap"
+echo "bias_mirror_ctle_rfac_ua = $&i_ctle_rfac"
+echo "bias_mirror_sum_rfac_ua = $&i_sum_rfac"
+echo "bias_mirror_tap_rfac_ua = $&i_tap_rfac"
 echo "bias_vbn_ctle_v = $&v(vbn_ctle)"
 echo "bias_vbn_sum_v = $&v(vbn_sum)"
 echo "bias_vbn_tap_v = $&v(vbn_tap)"
-echo "bias_vbn_dac_v = $&v(vbn_dac)"
 
-* Report the mirrored currents at half the supply
-let mirror_ctle = -i(Vprobe_ctle)*1e6
-let mirror_sum = -i(Vprobe_sum)*1e6
-let mirror_tap = -i(Vprobe_tap)*1e6
-let mirror_dac = -i(Vprobe_dac)*1e6
-echo "bias_mirror_ctle_ua = $&mirror_ctle"
-echo "bias_mirror_sum_ua = $&mirror_sum"
-echo "bias_mirror_tap_ua = $&mirror_tap"
-echo "bias_mirror_dac_ua = $&mirror_dac"
-
-* Check saturation of the mirrors
-let m_feed = (v(xbias.pgate)-@n.xbias.nfeed[vdssat])*1e3
-let m_pctle = (v(vdd)-v(vbn_ctle)-@n.xbias.npctle[vdssat])*1e3
-let m_pdac = (v(vdd)-v(vbn_dac)-@n.xbias.npdac[vdssat])*1e3
-echo "bias_sat_margin_feed_mv = $&m_feed"
-echo "bias_sat_margin_pmirror_mv = $&m_pctle"
-echo "bias_sat_margin_pdac_mv = $&m_pdac"
+* Check saturation, drain-source voltage above vdsat
+* In a stacked PMOS pair the upper device sits in triode by design, so the
+* lower one is checked.
+let m_amp_tail = (v(xbias.amp_tail) - @n.xbias.ntail_amp[vdssat])*1e3
+let m_amp_rep = (v(xbias.amp_mirror) - v(xbias.amp_tail) - @n.xbias.namp_rep[vdssat])*1e3
+let m_amp_set = (v(xbias.pgate) - v(xbias.amp_tail) - @n.xbias.namp_set[vdssat])*1e3
+let m_amp_load = (v(xbias.load_stack) - v(xbias.pgate) - @n.xbias.namp_load[vdssat])*1e3
+let m_rep = (v(xbias.rep_stack) - v(xbias.rep) - @n.xbias.nrep[vdssat])*1e3
+let m_pctle = (v(xbias.ctle_stack) - v(vbn_ctle) - @n.xbias.npctle[vdssat])*1e3
+let m_psum = (v(xbias.sum_stack) - v(vbn_sum) - @n.xbias.npsum[vdssat])*1e3
+let m_ptap = (v(xbias.tap_stack) - v(vbn_tap) - @n.xbias.nptap[vdssat])*1e3
+echo "bias_sat_margin_amp_tail_mv = $&m_amp_tail"
+echo "bias_sat_margin_amp_rep_mv = $&m_amp_rep"
+echo "bias_sat_margin_amp_set_mv = $&m_amp_set"
+echo "bias_sat_margin_amp_load_mv = $&m_amp_load"
+echo "bias_sat_margin_rep_mv = $&m_rep"
+echo "bias_sat_margin_pctle_mv = $&m_pctle"
+echo "bias_sat_margin_psum_mv = $&m_psum"
+echo "bias_sat_margin_ptap_mv = $&m_ptap"
+let m_min = m_amp_tail
+foreach margin m_amp_rep m_amp_set m_amp_load m_rep m_pctle m_psum m_ptap
+  if $margin < m_min
+    let m_min = $margin
+  end
+end
+echo "bias_sat_margin_min_mv = $&m_min"
+if m_min < 0
+  echo "Error: a bias device is out of saturation"
+end
 
 * Report the block's own supply current, reference included
 let supply = (-i(Vdd) - 20e-6)*1e6

@@ -1,8 +1,9 @@
 * Unrolled mux pair bench
 
 .include spice/unroll_mux.sp
+.include spice/slicer.sp
 
-* Supplies, one per mux
+* Supplies, the muxes on their own
 Vdd vdd 0 {vdd}
 Vdd_e vdd_e 0 {vdd}
 Vdd_o vdd_o 0 {vdd}
@@ -26,59 +27,62 @@ Nbo2_p clk_o ck_o_mid vdd vdd pmos_slvt l=20n nfin=8
 Cw_clk_e clk_e vss {8f*cfac}
 Cw_clk_o clk_o vss {8f*cfac}
 
-* Slicer stand-in
-* A flop on the slicer's clock launches each decision, so q moves about 30 ps after the clock edge and tracks the corner.
-.subckt slicer_q d clk clkb q vdd vss
-Nmt_n d clkb master vss nmos_slvt l=20n nfin=2
-Nmt_p d clk master vdd pmos_slvt l=20n nfin=2
-Nmi_n master_b master vss vss nmos_slvt l=20n nfin=2
-Nmi_p master_b master vdd vdd pmos_slvt l=20n nfin=2
-Nst_n master_b clk slave vss nmos_slvt l=20n nfin=2
-Nst_p master_b clkb slave vdd pmos_slvt l=20n nfin=2
-Nd1_n delay1 slave vss vss nmos_slvt l=20n nfin=1
-Nd1_p delay1 slave vdd vdd pmos_slvt l=20n nfin=2
-Nd2_n delay2 delay1 vss vss nmos_slvt l=20n nfin=1
-Nd2_p delay2 delay1 vdd vdd pmos_slvt l=20n nfin=2
-Nq_n q delay2 vss vss nmos_slvt l=20n nfin=3
-Nq_p q delay2 vdd vdd pmos_slvt l=20n nfin=4
-Cw_delay1 delay1 vss {1.0f*cfac}
-Cw_delay2 delay2 vss {1.0f*cfac}
-.ends slicer_q
-
-* Decisions of the four data slicers
-* The bits are PRBS7 (x^7 + x^6 + 1, seed 0x5A, from bit 30), even bits first. The first four go to D+ and D- alike so the
-* loop starts on known selects. After that the unused slicer always disagrees, as it does with b1 inside the speculation band.
-Vdp_e dp_e_bit 0 PWL(
-+ 0.0p {vdd} 117.5p {vdd} 127.5p 0 742.5p 0 752.5p {vdd} 1492.5p {vdd}
-+ 1502.5p 0 1617.5p 0 1627.5p {vdd} 2242.5p {vdd} 2252.5p 0 2492.5p 0
-+ 2502.5p {vdd} 2992.5p {vdd} 3002.5p 0 3117.5p 0 3127.5p {vdd})
-Vdn_e dn_e_bit 0 PWL(
-+ 0.0p {vdd} 117.5p {vdd} 127.5p 0 242.5p 0 252.5p {vdd} 742.5p {vdd}
-+ 752.5p 0 1492.5p 0 1502.5p {vdd} 1617.5p {vdd} 1627.5p 0 2242.5p 0
-+ 2252.5p {vdd} 2492.5p {vdd} 2502.5p 0 2992.5p 0 3002.5p {vdd} 3117.5p {vdd}
-+ 3127.5p 0)
-Vdp_o dp_o_bit 0 PWL(
-+ 0.0p {vdd} 180.0p {vdd} 190.0p 0 680.0p 0 690.0p {vdd} 1055.0p {vdd}
-+ 1065.0p 0 1180.0p 0 1190.0p {vdd} 1430.0p {vdd} 1440.0p 0 1555.0p 0
-+ 1565.0p {vdd} 1805.0p {vdd} 1815.0p 0 2055.0p 0 2065.0p {vdd} 2180.0p {vdd}
-+ 2190.0p 0 2430.0p 0 2440.0p {vdd} 2555.0p {vdd} 2565.0p 0 2680.0p 0
-+ 2690.0p {vdd} 2805.0p {vdd} 2815.0p 0 3055.0p 0 3065.0p {vdd} 3180.0p {vdd}
-+ 3190.0p 0)
-Vdn_o dn_o_bit 0 PWL(
-+ 0.0p {vdd} 180.0p {vdd} 190.0p 0 305.0p 0 315.0p {vdd} 680.0p {vdd}
-+ 690.0p 0 1055.0p 0 1065.0p {vdd} 1180.0p {vdd} 1190.0p 0 1430.0p 0
-+ 1440.0p {vdd} 1555.0p {vdd} 1565.0p 0 1805.0p 0 1815.0p {vdd} 2055.0p {vdd}
-+ 2065.0p 0 2180.0p 0 2190.0p {vdd} 2430.0p {vdd} 2440.0p 0 2555.0p 0
-+ 2565.0p {vdd} 2680.0p {vdd} 2690.0p 0 2805.0p 0 2815.0p {vdd} 3055.0p {vdd}
-+ 3065.0p 0 3180.0p 0 3190.0p {vdd})
-Xq_dp_e dp_e_bit clk_e clk_o dp_e vdd vss slicer_q
-Xq_dn_e dn_e_bit clk_e clk_o dn_e vdd vss slicer_q
-Xq_dp_o dp_o_bit clk_o clk_e dp_o vdd vss slicer_q
-Xq_dn_o dn_o_bit clk_o clk_e dn_o vdd vss slicer_q
+* Data slicers at 1 mV overdrive
+* Every decision is made at 1 mV with 2.5 fF on each output, as in the slicer bench, so dp and dn arrive a slicer's
+* slowest clock-to-q after the edge. On q the mux pin and 1 fF of wire make up the 2.5 fF. The bits are PRBS7
+* (x^7 + x^6 + 1, seed 0x5A, from bit 30), even bits first. The first four go to D+ and D- alike so the loop starts
+* on known selects. After that the unused slicer always disagrees, as it does with b1 inside the speculation band.
+.param vcm={0.7857*vdd} vhigh={vcm+0.0005} vlow={vcm-0.0005}
+Vdp_e_p dp_e_in_p 0 PWL(0.0p {vhigh} 117.5p {vhigh} 127.5p {vlow} 742.5p {vlow} 752.5p {vhigh} 1492.5p {vhigh}
++ 1502.5p {vlow} 1617.5p {vlow} 1627.5p {vhigh} 2242.5p {vhigh} 2252.5p {vlow} 2492.5p {vlow}
++ 2502.5p {vhigh} 2992.5p {vhigh} 3002.5p {vlow} 3117.5p {vlow} 3127.5p {vhigh})
+Vdp_e_n dp_e_in_n 0 PWL(0.0p {vlow} 117.5p {vlow} 127.5p {vhigh} 742.5p {vhigh} 752.5p {vlow} 1492.5p {vlow}
++ 1502.5p {vhigh} 1617.5p {vhigh} 1627.5p {vlow} 2242.5p {vlow} 2252.5p {vhigh} 2492.5p {vhigh}
++ 2502.5p {vlow} 2992.5p {vlow} 3002.5p {vhigh} 3117.5p {vhigh} 3127.5p {vlow})
+Vdn_e_p dn_e_in_p 0 PWL(0.0p {vhigh} 117.5p {vhigh} 127.5p {vlow} 242.5p {vlow} 252.5p {vhigh} 742.5p {vhigh}
++ 752.5p {vlow} 1492.5p {vlow} 1502.5p {vhigh} 1617.5p {vhigh} 1627.5p {vlow} 2242.5p {vlow}
++ 2252.5p {vhigh} 2492.5p {vhigh} 2502.5p {vlow} 2992.5p {vlow} 3002.5p {vhigh} 3117.5p {vhigh}
++ 3127.5p {vlow})
+Vdn_e_n dn_e_in_n 0 PWL(0.0p {vlow} 117.5p {vlow} 127.5p {vhigh} 242.5p {vhigh} 252.5p {vlow} 742.5p {vlow}
++ 752.5p {vhigh} 1492.5p {vhigh} 1502.5p {vlow} 1617.5p {vlow} 1627.5p {vhigh} 2242.5p {vhigh}
++ 2252.5p {vlow} 2492.5p {vlow} 2502.5p {vhigh} 2992.5p {vhigh} 3002.5p {vlow} 3117.5p {vlow}
++ 3127.5p {vhigh})
+Vdp_o_p dp_o_in_p 0 PWL(0.0p {vhigh} 180.0p {vhigh} 190.0p {vlow} 680.0p {vlow} 690.0p {vhigh} 1055.0p {vhigh}
++ 1065.0p {vlow} 1180.0p {vlow} 1190.0p {vhigh} 1430.0p {vhigh} 1440.0p {vlow} 1555.0p {vlow}
++ 1565.0p {vhigh} 1805.0p {vhigh} 1815.0p {vlow} 2055.0p {vlow} 2065.0p {vhigh} 2180.0p {vhigh}
++ 2190.0p {vlow} 2430.0p {vlow} 2440.0p {vhigh} 2555.0p {vhigh} 2565.0p {vlow} 2680.0p {vlow}
++ 2690.0p {vhigh} 2805.0p {vhigh} 2815.0p {vlow} 3055.0p {vlow} 3065.0p {vhigh} 3180.0p {vhigh}
++ 3190.0p {vlow})
+Vdp_o_n dp_o_in_n 0 PWL(0.0p {vlow} 180.0p {vlow} 190.0p {vhigh} 680.0p {vhigh} 690.0p {vlow} 1055.0p {vlow}
++ 1065.0p {vhigh} 1180.0p {vhigh} 1190.0p {vlow} 1430.0p {vlow} 1440.0p {vhigh} 1555.0p {vhigh}
++ 1565.0p {vlow} 1805.0p {vlow} 1815.0p {vhigh} 2055.0p {vhigh} 2065.0p {vlow} 2180.0p {vlow}
++ 2190.0p {vhigh} 2430.0p {vhigh} 2440.0p {vlow} 2555.0p {vlow} 2565.0p {vhigh} 2680.0p {vhigh}
++ 2690.0p {vlow} 2805.0p {vlow} 2815.0p {vhigh} 3055.0p {vhigh} 3065.0p {vlow} 3180.0p {vlow}
++ 3190.0p {vhigh})
+Vdn_o_p dn_o_in_p 0 PWL(0.0p {vhigh} 180.0p {vhigh} 190.0p {vlow} 305.0p {vlow} 315.0p {vhigh} 680.0p {vhigh}
++ 690.0p {vlow} 1055.0p {vlow} 1065.0p {vhigh} 1180.0p {vhigh} 1190.0p {vlow} 1430.0p {vlow}
++ 1440.0p {vhigh} 1555.0p {vhigh} 1565.0p {vlow} 1805.0p {vlow} 1815.0p {vhigh} 2055.0p {vhigh}
++ 2065.0p {vlow} 2180.0p {vlow} 2190.0p {vhigh} 2430.0p {vhigh} 2440.0p {vlow} 2555.0p {vlow}
++ 2565.0p {vhigh} 2680.0p {vhigh} 2690.0p {vlow} 2805.0p {vlow} 2815.0p {vhigh} 3055.0p {vhigh}
++ 3065.0p {vlow} 3180.0p {vlow} 3190.0p {vhigh})
+Vdn_o_n dn_o_in_n 0 PWL(0.0p {vlow} 180.0p {vlow} 190.0p {vhigh} 305.0p {vhigh} 315.0p {vlow} 680.0p {vlow}
++ 690.0p {vhigh} 1055.0p {vhigh} 1065.0p {vlow} 1180.0p {vlow} 1190.0p {vhigh} 1430.0p {vhigh}
++ 1440.0p {vlow} 1555.0p {vlow} 1565.0p {vhigh} 1805.0p {vhigh} 1815.0p {vlow} 2055.0p {vlow}
++ 2065.0p {vhigh} 2180.0p {vhigh} 2190.0p {vlow} 2430.0p {vlow} 2440.0p {vhigh} 2555.0p {vhigh}
++ 2565.0p {vlow} 2680.0p {vlow} 2690.0p {vhigh} 2805.0p {vhigh} 2815.0p {vlow} 3055.0p {vlow}
++ 3065.0p {vhigh} 3180.0p {vhigh} 3190.0p {vlow})
+Xdp_e dp_e_in_p dp_e_in_n clk_e vss vss vss vss vss vss vss vss vss dp_e dp_e_b vdd vss slicer
+Xdn_e dn_e_in_p dn_e_in_n clk_e vss vss vss vss vss vss vss vss vss dn_e dn_e_b vdd vss slicer
+Xdp_o dp_o_in_p dp_o_in_n clk_o vss vss vss vss vss vss vss vss vss dp_o dp_o_b vdd vss slicer
+Xdn_o dn_o_in_p dn_o_in_n clk_o vss vss vss vss vss vss vss vss vss dn_o dn_o_b vdd vss slicer
 Cw_dp_e dp_e vss {1f*cfac}
 Cw_dn_e dn_e vss {1f*cfac}
 Cw_dp_o dp_o vss {1f*cfac}
 Cw_dn_o dn_o vss {1f*cfac}
+Cw_dp_e_b dp_e_b vss {2.5f*cfac}
+Cw_dn_e_b dn_e_b vss {2.5f*cfac}
+Cw_dp_o_b dp_o_b vss {2.5f*cfac}
+Cw_dn_o_b dn_o_b vss {2.5f*cfac}
 
 * Muxes cross-coupled as in the lane
 Xmux_e dp_e dn_e l_o vss vss clk_e clk_o l_e lb_e m_e mb_e vdd_e vss unroll_mux
@@ -129,6 +133,11 @@ Cw_m_e m_e vss {3f*cfac}
 Cw_mb_e mb_e vss {3f*cfac}
 Cw_m_o m_o vss {3f*cfac}
 Cw_mb_o mb_o vss {3f*cfac}
+
+* Shunt every node to ground with 1 Tohm: at the slow, cold crossing the four
+* latching slicers leave the transient's operating point without a unique
+* solution, and Newton stalls at ck_e_in; 1 Tohm draws at most 0.74 pA from a node
+.option rshunt=1e12
 
 .control
 echo "running the transient"
@@ -339,7 +348,7 @@ while ph < 2
 end
 
 * Fail when a delay had nothing to measure
-if (l_events eq 0) | (m_events eq 0) | (mux_events eq 0)
+if (arrivals eq 0) | (l_events eq 0) | (m_events eq 0) | (mux_events eq 0)
   echo "ERROR: a latch never switched, so its delay is unknown"
   quit 1
 end
@@ -356,6 +365,7 @@ let l_delay_ps = l_delay * 1e12
 let m_delay_ps = m_delay * 1e12
 let mux_delay_ps = mux_delay * 1e12
 let l_valid_ps = l_valid * 1e12
+let l_slack_ps = (ui - l_valid) * 1e12
 let data_arrival_ps = arrival_sum / arrivals * 1e12
 let data_arrival_max_ps = arrival_max * 1e12
 let tap2_hold_ps = tap2_hold * 1e12
@@ -367,6 +377,7 @@ echo "l_delay_ps = $&l_delay_ps"
 echo "m_delay_ps = $&m_delay_ps"
 echo "mux_delay_ps = $&mux_delay_ps"
 echo "l_valid_ps = $&l_valid_ps"
+echo "l_slack_ps = $&l_slack_ps"
 echo "tap2_hold_ps = $&tap2_hold_ps"
 echo "tap3_hold_ps = $&tap3_hold_ps"
 echo "tap_checks = $&checks"

@@ -4,14 +4,13 @@ import argparse
 import csv
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
-from run_deck import CORNERS, corner_header, spiceinit  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from bench.ngspice import CORNERS, corner_header, measures, read, run  # noqa: E402
 
 TABLES = ROOT / "sizing" / "tables"
 BUILD = ROOT / "build" / "sizing"
@@ -35,48 +34,22 @@ def log(message):
     sys.stderr.flush()
 
 
-def simulate(corner, name, body, outputs):
-    """Run one deck at a corner and return its folder."""
+def simulate(corner, name, body, outputs=()):
+    """Run one deck at a corner; return its folder and log."""
     folder = BUILD / corner
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     (folder / "header.spice").write_text(corner_header(corner))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name} tables\n.include header.spice\n{body}\n.end\n")
-
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                          capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(text)
-
-    # Check the log as well as the exit code because an aborted run can exit 0.
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error")
-           or "simulation(s) aborted" in line.lower()
-           or "no such file" in line.lower()
-           or "timestep too small" in line.lower()]
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if proc.returncode != 0 or bad or missing:
-        sys.stderr.write(text[-3000:])
-        raise RuntimeError(f"{name} at {corner} failed: {bad[:3]} {missing}")
-    return folder
+    text = run((f"{name}.sp", f"{name} tables\n.include header.spice\n{body}\n.end\n"), folder, outputs)
+    return folder, text
 
 
-def read_wrdata(path):
-    """Read a wrdata file written with wr_vecnames into named columns."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data")
-    names = lines[0].split()
-    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: {data.shape} does not match {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    return {name.lower(): data[:, i] for i, name in enumerate(names)}
+def trip_points(text):
+    """Trip point of each flavour's self-biased inverter, from the printed operating point."""
+    names = [f"v(trip_{flavour})" for flavour in FLAVOURS]
+    found = measures(text, names)
+    return {flavour: found[f"v(trip_{flavour})"] for flavour in FLAVOURS}
 
 
 def crossing(time, wave, level, edge, after=0.0):
@@ -164,13 +137,11 @@ def gmid_deck(vdd):
     steps = int(round(vdd / VGS_STEP))
     lines += [
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"save {trips} " + " ".join(vectors),
         f"dc vg 0 {steps * VGS_STEP:.3f} {VGS_STEP}",
         "wrdata gmid.txt " + " ".join(vectors),
         "op",
-        f"wrdata trip.txt {trips}",
+        f"print {trips}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -266,8 +237,6 @@ def delay_deck(vdd, trips):
         ".ic " + " ".join(initial),
         f".tran 0.1p {period * 1e12 + 50:.0f}p 0 0.2p",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "run",
         "wrdata delay.txt " + " ".join(nodes),
         ".endc",
@@ -347,10 +316,9 @@ def build(corner):
 
     # Sweep the one-fin devices
     log(f"{corner}: DC sweep of {2 * len(FLAVOURS)} flavours at VDS {vdd / 2:.4f} and {VDS_LOW} V")
-    folder = simulate(corner, "gmid", gmid_deck(vdd), ["gmid.txt", "trip.txt"])
-    gmid = gmid_rows(read_wrdata(folder / "gmid.txt"), vdd)
-    trip_data = read_wrdata(folder / "trip.txt")
-    trips = {flavour: float(trip_data[f"v(trip_{flavour})"][0]) for flavour in FLAVOURS}
+    folder, text = simulate(corner, "gmid", gmid_deck(vdd), ["gmid.txt"])
+    gmid = gmid_rows(read(folder / "gmid.txt"), vdd)
+    trips = trip_points(text)
     notes = [
         f"corner {corner}, {CORNERS[corner]['process']}, vdd {vdd} V, {CORNERS[corner]['temp']} C,"
         " one fin, l 20 nm, source and bulk at the rail",
@@ -363,8 +331,8 @@ def build(corner):
 
     # Run the FO4 chains and latches
     log(f"{corner}: transient of FO4 chains and latches for fins {FINS}")
-    folder = simulate(corner, "delay", delay_deck(vdd, trips), ["delay.txt"])
-    delays = delay_rows(read_wrdata(folder / "delay.txt"), vdd)
+    folder, _ = simulate(corner, "delay", delay_deck(vdd, trips), ["delay.txt"])
+    delays = delay_rows(read(folder / "delay.txt"), vdd)
     notes = [
         f"corner {corner}, {CORNERS[corner]['process']}, vdd {vdd} V, {CORNERS[corner]['temp']} C,"
         " equal nmos and pmos fins, l 20 nm, 0.15 fF x cfac on every net",

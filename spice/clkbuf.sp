@@ -1,41 +1,33 @@
 * Clock buffer
 
-.subckt clkbuf ck clk_e clk_o vdd vss
+.subckt clkbuf ck_e ck_o clk_e clk_o vdd vss
 
-* Split the phases
-Ntg_n even1 vdd ck vss nmos_slvt l=20n nfin=1 ; always-on pass gate in place of the odd path's first inverter, one fin to hold the even path back
-Ntg_p even1 vss ck vdd pmos_slvt l=20n nfin=1 ; pmos half of the pass gate, one fin
-Nodd1_n odd1 ck vss vss nmos_slvt l=20n nfin=2 ; 2 fins: FO2.5 into the second stage, small load on ck
-Nodd1_p odd1 ck vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins: the early odd edge cancels about 2.5 ps of ck duty error from the PI
-
-* Second stage
-Neven2_n even2 even1 vss vss nmos_slvt l=20n nfin=5 ; 5 fins: FO4 into the 16-fin driver (slvt FO4 about 7 ps at tt)
-Neven2_p even2 even1 vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins, equal to the nmos
-Nodd2_n odd2 odd1 vss vss nmos_slvt l=20n nfin=5 ; 5 fins: matches the even stage
-Nodd2_p odd2 odd1 vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: matches the even stage
-
-* Lock the phases together
-Nx_even2_n odd2 even2 vss vss nmos_slvt l=20n nfin=2 ; 2 fins, 0.4 of the stage it fights: aligns the phases without stalling an edge
-Nx_even2_p odd2 even2 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins, as the nmos
-Nx_odd2_n even2 odd2 vss vss nmos_slvt l=20n nfin=2 ; 2 fins, mirror of the pair above
-Nx_odd2_p even2 odd2 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins, mirror of the pair above
-
-* Lock the outputs together
-Nxo_clk_e_n clk_o clk_e vss vss nmos_slvt l=20n nfin=4 ; 4 fins, a quarter of the driver: pulls clk_o into step with clk_e
-Nxo_clk_e_p clk_o clk_e vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins, as the nmos
-Nxo_clk_o_n clk_e clk_o vss vss nmos_slvt l=20n nfin=4 ; 4 fins, mirror of the pair above
-Nxo_clk_o_p clk_e clk_o vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins, mirror of the pair above
+* Buffer both phases
+Nmid_e_n mid_e ck_e vss vss nmos_slvt l=20n nfin=5 ; 5 fins: FO6 into the 16-fin driver, light load on the PI output
+Nmid_e_p mid_e ck_e vdd vdd pmos_slvt l=20n nfin=5
+Nmid_o_n mid_o ck_o vss vss nmos_slvt l=20n nfin=5 ; the odd chain is a copy of the even one
+Nmid_o_p mid_o ck_o vdd vdd pmos_slvt l=20n nfin=5
 
 * Drive the clock nets
-Neven3_n clk_e even2 vss vss nmos_slvt l=20n nfin=16 ; 16 fins: about 21 fF of wire, latch and slicer gates per phase
-Neven3_p clk_e even2 vdd vdd pmos_slvt l=20n nfin=16 ; 16 fins, equal to the nmos
-Nodd3_n clk_o odd2 vss vss nmos_slvt l=20n nfin=16 ; 16 fins: same driver as clk_e, so the two loads must stay matched
-Nodd3_p clk_o odd2 vdd vdd pmos_slvt l=20n nfin=16 ; 16 fins, equal to the nmos
+Ndrv_e_n clk_e mid_e vss vss nmos_slvt l=20n nfin=16 ; 16 fins: about 13 fF of wire, slicer, latch and demux gates per phase
+Ndrv_e_p clk_e mid_e vdd vdd pmos_slvt l=20n nfin=16
+Ndrv_o_n clk_o mid_o vss vss nmos_slvt l=20n nfin=16
+Ndrv_o_p clk_o mid_o vdd vdd pmos_slvt l=20n nfin=16
+
+* Lock the outputs together
+* The couplers hold clk_e and clk_o complementary, so each net falls as the other rises and keeps its high time.
+Nx_e_n clk_o clk_e vss vss nmos_slvt l=20n nfin=4 ; 4 fins, a quarter of the driver: 8 and 12 fins spread the odd edge more under mismatch
+Nx_e_p clk_o clk_e vdd vdd pmos_slvt l=20n nfin=4
+Nx_o_n clk_e clk_o vss vss nmos_slvt l=20n nfin=4
+Nx_o_p clk_e clk_o vdd vdd pmos_slvt l=20n nfin=4
+
+* Balance the odd net
+* clk_e clocks three slicers and clk_o two, so clk_o carries one slicer's clock devices as a dummy.
+Ndum_n vss clk_o vss vss nmos_slvt l=20n nfin=12 ; the slicer's 12-fin tail
+Ndum_p vdd clk_o vdd vdd pmos_slvt l=20n nfin=8 ; its four 2-fin precharge devices
 
 * Wire load of internal nets
-Cw_even1 even1 vss {0.15f*cfac}
-Cw_odd1 odd1 vss {0.15f*cfac}
-Cw_even2 even2 vss {0.15f*cfac}
-Cw_odd2 odd2 vss {0.15f*cfac}
+Cw_mid_e mid_e vss {0.15f*cfac}
+Cw_mid_o mid_o vss {0.15f*cfac}
 
 .ends clkbuf

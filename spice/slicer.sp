@@ -1,15 +1,50 @@
-* StrongARM slicer with threshold DAC
+* StrongARM slicer with threshold ladders
 
-.subckt slicer in_p in_n clk th8 th7 th6 th5 th4 th3 th2 th1 th0 q qb vbd vdd vss
+.subckt slicer in_p in_n clk th8 th7 th6 th5 th4 th3 th2 th1 th0 q qb vdd vss
 
 * Input pair and clocked tail
-Nin_p integ_p in_p tail vss nmos_slvt l=20n nfin=6 ; 6 fins put about 0.3 fF on each summer output (cgg 45 aF per fin, gmid_tt)
-Nin_n integ_n in_n tail vss nmos_slvt l=20n nfin=6 ; matches Nin_p
-Ntail tail clk vss vss nmos_slvt l=20n nfin=12 ; equal to one side's 12 fins, integration ends 3 ps after the edge and the decision lands by 12 ps at ss
+* Each side and each tail is six 1-fin devices, so the pair and the threshold
+* pair average their mismatch and the step of one slicer stays within a few
+* percent of the next. Six fins put about 0.3 fF on each summer output (cgg
+* 45 aF per fin), and the tail equals one side, like the shared 12-fin tail of
+* both pairs that it replaces.
+Nin_p1 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_p2 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_p3 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_p4 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_p5 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_p6 integ_p in_p tail vss nmos_slvt l=20n nfin=1
+Nin_n1 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Nin_n2 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Nin_n3 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Nin_n4 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Nin_n5 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Nin_n6 integ_n in_n tail vss nmos_slvt l=20n nfin=1
+Ntail1 tail clk vss vss nmos_slvt l=20n nfin=1
+Ntail2 tail clk vss vss nmos_slvt l=20n nfin=1
+Ntail3 tail clk vss vss nmos_slvt l=20n nfin=1
+Ntail4 tail clk vss vss nmos_slvt l=20n nfin=1
+Ntail5 tail clk vss vss nmos_slvt l=20n nfin=1
+Ntail6 tail clk vss vss nmos_slvt l=20n nfin=1
 
 * Regenerative pair
-Nlat_p latch_p latch_n integ_p vss nmos_slvt l=20n nfin=6 ; latch tau about 1.9 ps at ss between the 4 and 8 fin rows of delay_ss, 6 fins cut 5 ps from clk to q
-Nlat_n latch_n latch_p integ_n vss nmos_slvt l=20n nfin=6 ; matches Nlat_p
+* Six fins a side give a latch tau of about 1.9 ps at ss, between the 4 and
+* 8 fin rows of delay_ss, and cut 5 ps from clk to q. They are six 1-fin
+* units, because this pair sets most of the offset and a large offset works
+* the threshold pair away from balance, where its step is no longer the
+* ladder's.
+Nlat_p1 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_p2 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_p3 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_p4 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_p5 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_p6 latch_p latch_n integ_p vss nmos_slvt l=20n nfin=1
+Nlat_n1 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
+Nlat_n2 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
+Nlat_n3 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
+Nlat_n4 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
+Nlat_n5 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
+Nlat_n6 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
 Nlatp_p latch_p latch_n vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins pull the losing node back to vdd for the buffer
 Nlatp_n latch_n latch_p vdd vdd pmos_slvt l=20n nfin=4 ; matches Nlatp_p
 
@@ -42,80 +77,112 @@ Nkeep_qbp qb q vdd vdd pmos_slvt l=20n nfin=1 ; matches Nkeep_qp
 Nkeep_qbn qb q vss vss nmos_slvt l=20n nfin=1 ; matches Nkeep_qp
 
 * Threshold pair
-Ndac_p integ_p dac_p tail vss nmos_slvt l=20n nfin=6 ; equal to Nin_p, so the threshold equals dac_n - dac_p at any swing
-Ndac_n integ_n dac_n tail vss nmos_slvt l=20n nfin=6 ; matches Ndac_p
+* Equal to the input pair, unit for unit, so the threshold equals
+* v(dac_n) - v(dac_p) at any swing. The pair has its own clocked tail. On a
+* shared tail the two pairs split its current by their common modes, which
+* moved a 60 mV threshold by 5% for 10 mV between the summer's level and the
+* ladders'. With its own tail it moves by 0.3%, but the threshold now scales
+* with the ratio of the two tails, 4% for 10 mV on one device, which the six
+* units bring down.
+Ntail_dac1 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ntail_dac2 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ntail_dac3 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ntail_dac4 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ntail_dac5 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ntail_dac6 tail_dac clk vss vss nmos_slvt l=20n nfin=1
+Ndac_p1 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_p2 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_p3 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_p4 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_p5 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_p6 integ_p dac_p tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n1 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n2 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n3 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n4 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n5 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
+Ndac_n6 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
 
-* Code complements
-Ninv_p8 th8_b th8 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n8 th8_b th8 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p8
-Ninv_p7 th7_b th7 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n7 th7_b th7 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p7
-Ninv_p6 th6_b th6 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n6 th6_b th6 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p6
-Ninv_p5 th5_b th5 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n5 th5_b th5 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p5
-Ninv_p4 th4_b th4 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n4 th4_b th4 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p4
-Ninv_p3 th3_b th3 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n3 th3_b th3 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p3
-Ninv_p2 th2_b th2 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n2 th2_b th2 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p2
-Ninv_p1 th1_b th1 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n1 th1_b th1 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p1
-Ninv_p0 th0_b th0 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins keep the ladder weight error near 0.3 %
-Ninv_n0 th0_b th0 vss vss nmos_slvt l=20n nfin=2 ; matches Ninv_p0
+* Drive the ladder legs
+* Each pin drives the first inverter of its bit and that inverter drives the
+* second, so both ladders get their own driver of the same size. Drivers scale
+* with the leg conductance down to one fin, which holds the on-resistance near
+* 0.7% of the leg from bit 4 up. Offset binary is the code with th8 inverted,
+* so th8 reaches dac_n through one inverter and dac_p through two.
+Nfirst_n8 leg_n8 th8 vss vss nmos_slvt l=20n nfin=16 ; 43.75 kohm leg
+Nfirst_p8 leg_n8 th8 vdd vdd pmos_slvt l=20n nfin=16 ; matches Nfirst_n8
+Nsecond_n8 leg_p8 leg_n8 vss vss nmos_slvt l=20n nfin=16 ; matches Nfirst_n8
+Nsecond_p8 leg_p8 leg_n8 vdd vdd pmos_slvt l=20n nfin=16 ; matches Nfirst_n8
+Nfirst_n7 leg_p7 th7 vss vss nmos_slvt l=20n nfin=8 ; 87.5 kohm leg
+Nfirst_p7 leg_p7 th7 vdd vdd pmos_slvt l=20n nfin=8 ; matches Nfirst_n7
+Nsecond_n7 leg_n7 leg_p7 vss vss nmos_slvt l=20n nfin=8 ; matches Nfirst_n7
+Nsecond_p7 leg_n7 leg_p7 vdd vdd pmos_slvt l=20n nfin=8 ; matches Nfirst_n7
+Nfirst_n6 leg_p6 th6 vss vss nmos_slvt l=20n nfin=4 ; 175 kohm leg
+Nfirst_p6 leg_p6 th6 vdd vdd pmos_slvt l=20n nfin=4 ; matches Nfirst_n6
+Nsecond_n6 leg_n6 leg_p6 vss vss nmos_slvt l=20n nfin=4 ; matches Nfirst_n6
+Nsecond_p6 leg_n6 leg_p6 vdd vdd pmos_slvt l=20n nfin=4 ; matches Nfirst_n6
+Nfirst_n5 leg_p5 th5 vss vss nmos_slvt l=20n nfin=2 ; 350 kohm leg
+Nfirst_p5 leg_p5 th5 vdd vdd pmos_slvt l=20n nfin=2 ; matches Nfirst_n5
+Nsecond_n5 leg_n5 leg_p5 vss vss nmos_slvt l=20n nfin=2 ; matches Nfirst_n5
+Nsecond_p5 leg_n5 leg_p5 vdd vdd pmos_slvt l=20n nfin=2 ; matches Nfirst_n5
+Nfirst_n4 leg_p4 th4 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
+Nfirst_p4 leg_p4 th4 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n4
+Nsecond_n4 leg_n4 leg_p4 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n4
+Nsecond_p4 leg_n4 leg_p4 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n4
+Nfirst_n3 leg_p3 th3 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
+Nfirst_p3 leg_p3 th3 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n3
+Nsecond_n3 leg_n3 leg_p3 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n3
+Nsecond_p3 leg_n3 leg_p3 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n3
+Nfirst_n2 leg_p2 th2 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
+Nfirst_p2 leg_p2 th2 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n2
+Nsecond_n2 leg_n2 leg_p2 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n2
+Nsecond_p2 leg_n2 leg_p2 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n2
+Nfirst_n1 leg_p1 th1 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
+Nfirst_p1 leg_p1 th1 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n1
+Nsecond_n1 leg_n1 leg_p1 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n1
+Nsecond_p1 leg_n1 leg_p1 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n1
+Nfirst_n0 leg_p0 th0 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
+Nfirst_p0 leg_p0 th0 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n0
+Nsecond_n0 leg_n0 leg_p0 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n0
+Nsecond_p0 leg_n0 leg_p0 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n0
 
 * Threshold ladders
-* Two R-2R ladders take the offset-binary code and its complement, so the
-* pair sees a differential step at a fixed common mode. Terminating the
-* complement ladder at vdd removes the half step at code 0. The 375 kohm
-* pull-ups scale each swing to 0.43 vdd around 0.786 vdd, the summer's output
-* common mode, for a step of 1.17 mV at tt. The ladders need no bias current,
-* so vbd is left unconnected.
-Rdacn_end vss laddern0 {1meg*rfac}
-Rdacn_b0 th0 laddern0 {1meg*rfac}
-Rdacn_s1 laddern0 laddern1 {500k*rfac}
-Rdacn_b1 th1 laddern1 {1meg*rfac}
-Rdacn_s2 laddern1 laddern2 {500k*rfac}
-Rdacn_b2 th2 laddern2 {1meg*rfac}
-Rdacn_s3 laddern2 laddern3 {500k*rfac}
-Rdacn_b3 th3 laddern3 {1meg*rfac}
-Rdacn_s4 laddern3 laddern4 {500k*rfac}
-Rdacn_b4 th4 laddern4 {1meg*rfac}
-Rdacn_s5 laddern4 laddern5 {500k*rfac}
-Rdacn_b5 th5 laddern5 {1meg*rfac}
-Rdacn_s6 laddern5 laddern6 {500k*rfac}
-Rdacn_b6 th6 laddern6 {1meg*rfac}
-Rdacn_s7 laddern6 laddern7 {500k*rfac}
-Rdacn_b7 th7 laddern7 {1meg*rfac}
-Rdacn_s8 laddern7 dac_n {500k*rfac}
-Rdacn_b8 th8_b dac_n {1meg*rfac}
-Rdacn_top vdd dac_n {375k*rfac}
-Cdac_n dac_n vss {100f*cfac}
+* Each ladder sums binary-weighted legs of the 11.2 Mohm unit onto its node.
+* dac_n takes the offset-binary code and dac_p its complement. With the fixed
+* legs of 551 units up and 59 down on dac_n, and 552 up and 58 down on dac_p,
+* both nodes sit at 807/1121 vdd (0.72 vdd) at code 0, and the threshold
+* v(dac_n) - v(dac_p) moves by 2 vdd/1121 a code (1.249 mV at tt). The node
+* resistance is 10 kohm, so with Cdac the ladder settles with a 0.15 ns time
+* constant at tt.
+Rdacn_b8 leg_n8 dac_n {11.2meg/256*rfac}
+Rdacn_b7 leg_n7 dac_n {11.2meg/128*rfac}
+Rdacn_b6 leg_n6 dac_n {11.2meg/64*rfac}
+Rdacn_b5 leg_n5 dac_n {11.2meg/32*rfac}
+Rdacn_b4 leg_n4 dac_n {11.2meg/16*rfac}
+Rdacn_b3 leg_n3 dac_n {11.2meg/8*rfac}
+Rdacn_b2 leg_n2 dac_n {11.2meg/4*rfac}
+Rdacn_b1 leg_n1 dac_n {11.2meg/2*rfac}
+Rdacn_b0 leg_n0 dac_n {11.2meg*rfac}
+Rdacn_up vdd dac_n {11.2meg/551*rfac}
+Rdacn_down vss dac_n {11.2meg/59*rfac}
+Cdac_n dac_n vss {15f*cfac} ; shares the kickback of the threshold pair, yet settles within 2 ns at ss
 
-Rdacp_end vdd ladderp0 {1meg*rfac}
-Rdacp_b0 th0_b ladderp0 {1meg*rfac}
-Rdacp_s1 ladderp0 ladderp1 {500k*rfac}
-Rdacp_b1 th1_b ladderp1 {1meg*rfac}
-Rdacp_s2 ladderp1 ladderp2 {500k*rfac}
-Rdacp_b2 th2_b ladderp2 {1meg*rfac}
-Rdacp_s3 ladderp2 ladderp3 {500k*rfac}
-Rdacp_b3 th3_b ladderp3 {1meg*rfac}
-Rdacp_s4 ladderp3 ladderp4 {500k*rfac}
-Rdacp_b4 th4_b ladderp4 {1meg*rfac}
-Rdacp_s5 ladderp4 ladderp5 {500k*rfac}
-Rdacp_b5 th5_b ladderp5 {1meg*rfac}
-Rdacp_s6 ladderp5 ladderp6 {500k*rfac}
-Rdacp_b6 th6_b ladderp6 {1meg*rfac}
-Rdacp_s7 ladderp6 ladderp7 {500k*rfac}
-Rdacp_b7 th7_b ladderp7 {1meg*rfac}
-Rdacp_s8 ladderp7 dac_p {500k*rfac}
-Rdacp_b8 th8 dac_p {1meg*rfac}
-Rdacp_top vdd dac_p {375k*rfac}
-Cdac_p dac_p vss {100f*cfac}
+Rdacp_b8 leg_p8 dac_p {11.2meg/256*rfac}
+Rdacp_b7 leg_p7 dac_p {11.2meg/128*rfac}
+Rdacp_b6 leg_p6 dac_p {11.2meg/64*rfac}
+Rdacp_b5 leg_p5 dac_p {11.2meg/32*rfac}
+Rdacp_b4 leg_p4 dac_p {11.2meg/16*rfac}
+Rdacp_b3 leg_p3 dac_p {11.2meg/8*rfac}
+Rdacp_b2 leg_p2 dac_p {11.2meg/4*rfac}
+Rdacp_b1 leg_p1 dac_p {11.2meg/2*rfac}
+Rdacp_b0 leg_p0 dac_p {11.2meg*rfac}
+Rdacp_up vdd dac_p {11.2meg/552*rfac}
+Rdacp_down vss dac_p {11.2meg/58*rfac}
+Cdac_p dac_p vss {15f*cfac} ; shares the kickback of the threshold pair, yet settles within 2 ns at ss
 
 * Internal net loads
 Cw_tail tail vss {0.15f*cfac}
+Cw_tail_dac tail_dac vss {0.15f*cfac}
 Cw_integ_p integ_p vss {0.15f*cfac}
 Cw_integ_n integ_n vss {0.15f*cfac}
 Cw_latch_p latch_p vss {0.15f*cfac}
@@ -124,31 +191,24 @@ Cw_set_p set_p vss {0.15f*cfac}
 Cw_set_n set_n vss {0.15f*cfac}
 Cw_pull_p pull_p vss {0.15f*cfac}
 Cw_pull_n pull_n vss {0.15f*cfac}
-Cw_th8_b th8_b vss {0.15f*cfac}
-Cw_th7_b th7_b vss {0.15f*cfac}
-Cw_th6_b th6_b vss {0.15f*cfac}
-Cw_th5_b th5_b vss {0.15f*cfac}
-Cw_th4_b th4_b vss {0.15f*cfac}
-Cw_th3_b th3_b vss {0.15f*cfac}
-Cw_th2_b th2_b vss {0.15f*cfac}
-Cw_th1_b th1_b vss {0.15f*cfac}
-Cw_th0_b th0_b vss {0.15f*cfac}
-Cw_laddern0 laddern0 vss {0.15f*cfac}
-Cw_laddern1 laddern1 vss {0.15f*cfac}
-Cw_laddern2 laddern2 vss {0.15f*cfac}
-Cw_laddern3 laddern3 vss {0.15f*cfac}
-Cw_laddern4 laddern4 vss {0.15f*cfac}
-Cw_laddern5 laddern5 vss {0.15f*cfac}
-Cw_laddern6 laddern6 vss {0.15f*cfac}
-Cw_laddern7 laddern7 vss {0.15f*cfac}
-Cw_ladderp0 ladderp0 vss {0.15f*cfac}
-Cw_ladderp1 ladderp1 vss {0.15f*cfac}
-Cw_ladderp2 ladderp2 vss {0.15f*cfac}
-Cw_ladderp3 ladderp3 vss {0.15f*cfac}
-Cw_ladderp4 ladderp4 vss {0.15f*cfac}
-Cw_ladderp5 ladderp5 vss {0.15f*cfac}
-Cw_ladderp6 ladderp6 vss {0.15f*cfac}
-Cw_ladderp7 ladderp7 vss {0.15f*cfac}
+Cw_leg_n8 leg_n8 vss {0.15f*cfac}
+Cw_leg_n7 leg_n7 vss {0.15f*cfac}
+Cw_leg_n6 leg_n6 vss {0.15f*cfac}
+Cw_leg_n5 leg_n5 vss {0.15f*cfac}
+Cw_leg_n4 leg_n4 vss {0.15f*cfac}
+Cw_leg_n3 leg_n3 vss {0.15f*cfac}
+Cw_leg_n2 leg_n2 vss {0.15f*cfac}
+Cw_leg_n1 leg_n1 vss {0.15f*cfac}
+Cw_leg_n0 leg_n0 vss {0.15f*cfac}
+Cw_leg_p8 leg_p8 vss {0.15f*cfac}
+Cw_leg_p7 leg_p7 vss {0.15f*cfac}
+Cw_leg_p6 leg_p6 vss {0.15f*cfac}
+Cw_leg_p5 leg_p5 vss {0.15f*cfac}
+Cw_leg_p4 leg_p4 vss {0.15f*cfac}
+Cw_leg_p3 leg_p3 vss {0.15f*cfac}
+Cw_leg_p2 leg_p2 vss {0.15f*cfac}
+Cw_leg_p1 leg_p1 vss {0.15f*cfac}
+Cw_leg_p0 leg_p0 vss {0.15f*cfac}
 Cw_dac_n dac_n vss {0.15f*cfac}
 Cw_dac_p dac_p vss {0.15f*cfac}
 

@@ -91,6 +91,18 @@ def test_code_phases_of_known_clocks():
     assert edge_errors == pytest.approx([1.5, 1.5], abs=0.01)
 
 
+def test_edge_error_keeps_to_one_code():
+    time_ps = np.arange(0, 1000, 0.25)
+    odd = np.where(time_ps < 480.0, clock(time_ps, 57.0 + PERIOD_PS / 2 + 1.5),
+                   clock(time_ps, 57.0 + PERIOD_PS / 2 + 3.5))
+    columns = {"ck_i": clock(time_ps, 10.0), "clk_e": clock(time_ps, 57.0), "clk_o": odd}
+    _, edge_errors = pi_bench.code_phases(time_ps, columns, [300.0], 480.0, 0.7)
+    assert edge_errors == pytest.approx([1.5], abs=0.01)
+    late = {**columns, "clk_o": clock(time_ps, 57.0 + PERIOD_PS / 2 - 0.8)}
+    _, edge_errors = pi_bench.code_phases(time_ps, late, [300.0], 480.0, 0.7)
+    assert edge_errors == pytest.approx([-0.8], abs=0.01)
+
+
 def test_wrong_count_or_nan_raises():
     with pytest.raises(ValueError):
         pi_bench.unwrap_delays(ideal_delays()[:63])
@@ -110,21 +122,70 @@ def test_double_winding_raises():
 
 def test_garbled_or_missing_table_raises(tmp_path):
     with pytest.raises(RuntimeError):
-        pi_bench.read_table(tmp_path / "absent.txt", ["ck_i"])
+        pi_bench.waveforms(tmp_path / "absent.txt", ["ck_i"])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(ck_i)\n0 0.1\n1e-12 abc\n2e-12 0.3\n")
     with pytest.raises(RuntimeError):
-        pi_bench.read_table(garbled, ["ck_i"])
+        pi_bench.waveforms(garbled, ["ck_i"])
     short = tmp_path / "short.txt"
     short.write_text("time v(ck_i)\n0 0.1\n1e-12\n2e-12 0.3\n")
     with pytest.raises(RuntimeError):
-        pi_bench.read_table(short, ["ck_i"])
+        pi_bench.waveforms(short, ["ck_i"])
     good = tmp_path / "good.txt"
-    good.write_text("time v(ck_i)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    good.write_text("time v(ck_i) v(xpi.sib)\n0 0.1 0.7\n1e-12 0.2 0.7\n2e-12 0.3 0.7\n")
     with pytest.raises(RuntimeError):
-        pi_bench.read_table(good, ["clk_e"])
-    time_ps, columns = pi_bench.read_table(good, ["ck_i"])
+        pi_bench.waveforms(good, ["clk_e"])
+    time_ps, columns = pi_bench.waveforms(good, ["ck_i", "xpi.sib"])
     assert time_ps == pytest.approx([0, 1, 2])
+    assert columns["xpi.sib"] == pytest.approx([0.7] * 3)
+
+
+def test_edge_faults_count_missing_and_extra_edges():
+    edges = 10.0 + PERIOD_PS * np.arange(8)
+    assert pi_bench.edge_faults(edges, 0, 1000) == 0
+    assert pi_bench.edge_faults(np.delete(edges, 4), 0, 1000) == 1
+    assert pi_bench.edge_faults(np.sort(np.append(edges, 447.5)), 0, 1000) == 2
+    shifted = edges.copy()
+    shifted[5:] += 2.0
+    assert pi_bench.edge_faults(shifted, 0, 1000) == 0
+
+
+def complement_columns(code, vdd, flip=None):
+    levels = dict(zip(pi_bench.PINS, pi_bench.pin_states(code)))
+    columns = {}
+    for pin, complement in pi_bench.COMPLEMENTS.items():
+        level = (1 - levels[pin]) * vdd
+        if complement == flip:
+            level = vdd - level
+        columns[f"xpi.{complement}"] = np.full(4, level)
+    return columns
+
+
+def test_control_state_check():
+    time_ps = np.array([0.0, 100.0, 200.0, 300.0])
+    pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 17, 150.0, 0.7)
+    with pytest.raises(RuntimeError):
+        pi_bench.check_controls(time_ps, complement_columns(17, 0.7, flip="wb3"), 17, 150.0, 0.7)
+    with pytest.raises(RuntimeError):
+        pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 18, 150.0, 0.7)
+    with pytest.raises(RuntimeError):
+        pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 17, 400.0, 0.7)
+
+
+def test_code_sources_move_one_pin_a_step():
+    lines = pi_bench.code_sources("", [15, 16, 15], [100.0, 400.0], 0.7)
+    moving = [line for line in lines if line.count("p ") > 1]
+    print(moving)
+    assert len(moving) == 1 and moving[0].startswith("Vsi ")
+    with pytest.raises(RuntimeError):
+        pi_bench.code_sources("", [0, 2], [100.0], 0.7)
+
+
+def test_clock_loads_put_three_slicers_on_clk_e():
+    lines = pi_bench.clock_loads("_x")
+    assert sum(line.startswith("Ntail_e") for line in lines) == 3
+    assert sum(line.startswith("Ntail_o") for line in lines) == 2
+    assert all("clk_e_x" in line or "clk_o_x" in line for line in lines)
 
 
 def test_mismatch_rewrites_every_transistor():
@@ -137,3 +198,21 @@ def test_mismatch_rewrites_every_transistor():
     assert "delvtrand=" in lines[1] and lines[1].endswith("; two fins")
     assert "delvtrand=" in lines[3]
     assert lines[2] == "R1 a b 1k"
+
+
+def test_lanes_keep_to_their_own_folders(tmp_path, monkeypatch):
+    launched = []
+
+    def fake_run_all(decks, folder, parallel):
+        assert parallel == 1
+        launched.append((folder, [name for name, _ in decks]))
+        return {name: f"log of {name}" for name, _ in decks}
+
+    monkeypatch.setattr(pi_bench, "run_all", fake_run_all)
+    jobs = [(f"deck{index}.sp", "") for index in range(5)]
+    logs, where = pi_bench.run_lanes(jobs, tmp_path, 2)
+    folders = {folder for folder, _ in launched}
+    print(launched)
+    assert len(folders) == 2 and tmp_path not in folders
+    assert sorted(logs) == sorted(name for name, _ in jobs)
+    assert where["deck0.sp"] != where["deck1.sp"] and where["deck0.sp"] == where["deck2.sp"]

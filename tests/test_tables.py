@@ -84,19 +84,45 @@ def test_crossing_rejects_bad_input():
         build_tables.crossing(time, np.zeros(101), 0.35, "up")
 
 
-def test_wrdata_reader(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text(" time v(a)\n 0.0 0.1\n 1e-12 0.2\n")
-    data = build_tables.read_wrdata(good)
-    assert data["v(a)"].tolist() == [0.1, 0.2]
+def sweep_file(path, rows=5, garble=None):
+    """A DC sweep as wrdata writes it, every device at 10 uA, 0.1 mS and 0.1 fF."""
+    names = ["v-sweep"]
+    for flavour in build_tables.FLAVOURS:
+        for bias in ("mid", "low"):
+            for kind in ("nmos", "pmos"):
+                names += [f"@n{kind}_{flavour}_{bias}[{p}]" for p in ("ids", "gm", "gds", "cgg")]
+    values = {"ids": 10e-6, "gm": 1e-4, "gds": 1e-6, "cgg": 1e-16}
+    lines = [" ".join(names)]
+    for row in range(rows):
+        fields = [f"{row * 0.01:.3f}"] + [f"{values[name.split('[')[1][:-1]]:.4e}" for name in names[1:]]
+        lines.append(" ".join(fields))
+    if garble:
+        lines[2] = garble
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
-    short = tmp_path / "short.txt"
-    short.write_text(" time v(a)\n 0.0 0.1 0.3\n")
-    with pytest.raises(ValueError):
-        build_tables.read_wrdata(short)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time v(a)\n 0.0 nan-ish\n")
-    with pytest.raises(ValueError):
-        build_tables.read_wrdata(garbled)
-    with pytest.raises(FileNotFoundError):
-        build_tables.read_wrdata(tmp_path / "missing.txt")
+
+def test_gmid_rows_from_a_sweep(tmp_path):
+    data = build_tables.read(sweep_file(tmp_path / "gmid.txt"))
+    rows = build_tables.gmid_rows(data, 0.7)
+    assert len(rows) == 2 * len(build_tables.FLAVOURS) * 2 * 5
+    assert rows[0]["gm_over_id"] == pytest.approx(10.0)
+    assert rows[0]["id_per_fin_ua"] == pytest.approx(10.0)
+    assert rows[0]["ft_ghz"] == pytest.approx(1e-4 / (2 * np.pi * 1e-16) * 1e-9)
+    assert {row["vds"] for row in rows} == {0.35, build_tables.VDS_LOW}
+
+
+def test_garbled_or_missing_sweep_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        build_tables.read(sweep_file(tmp_path / "short.txt", garble="0.01 1e-5"))
+    with pytest.raises(RuntimeError):
+        build_tables.read(sweep_file(tmp_path / "nan.txt", garble="0.01 " + " ".join(["nan"] * 48)))
+    with pytest.raises(RuntimeError):
+        build_tables.read(tmp_path / "missing.txt")
+
+
+def test_trip_points_from_the_log():
+    text = "Doing analysis\nv(trip_rvt) = 3.50e-01\nv(trip_lvt) = 3.40e-01\nv(trip_slvt) = 3.30e-01\n"
+    assert build_tables.trip_points(text) == {"rvt": 0.35, "lvt": 0.34, "slvt": 0.33}
+    with pytest.raises(RuntimeError):
+        build_tables.trip_points(text.replace("v(trip_lvt) = 3.40e-01", "v(trip_lvt) = nothing"))
