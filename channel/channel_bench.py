@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "channel"))
 
-from bench import run_deck  # noqa: E402
+from bench import ngspice  # noqa: E402
 import build_channel  # noqa: E402
 
 UI = 62.5e-12
@@ -21,10 +21,10 @@ AMPLITUDE = 0.8
 STOP = 10e-9
 STEP = 0.5e-12
 FFT_POINTS = 2 ** 16
-PLOT = ROOT / "doc" / "channel_loss.png"
 
 DECK = """channel bench
-.include channel/channel.sp
+.include header.spice
+.include {netlist}
 Vs_p sp 0 dc 0 ac 0.5 pulse(0 {half} {start} {edge} {edge} {flat} 1)
 Vs_n sn 0 dc 0 ac -0.5 pulse(0 {minus} {start} {edge} {edge} {flat} 1)
 Rs_p sp in_p 50
@@ -35,9 +35,7 @@ Rl_p out_p 0 50
 Rl_n out_n 0 50
 {receiver_pads}
 .control
-set wr_singlescale
-set wr_vecnames
-ac lin 2000 10meg 20g
+ac lin 3000 10meg 30g
 let vd = v(out_p) - v(out_n)
 wrdata ac.txt vd
 tran {step} {stop} 0 {step}
@@ -56,40 +54,19 @@ def log(message):
     sys.stderr.flush()
 
 
-def read_table(path, columns):
-    """Read a wrdata file with a header line, raising on anything that is not a clean table."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    rows = []
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise RuntimeError(f"{path}: expected {columns} columns, got {line!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise RuntimeError(f"{path}: unreadable line {line!r}") from error
-    table = np.array(rows)
-    if len(table) < 10 or not np.all(np.isfinite(table)):
-        raise RuntimeError(f"{path}: too few rows or non-finite values")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise RuntimeError(f"{path}: the sweep column is not increasing")
-    return table
-
-
 def read_ac(path):
     """Frequency and differential S21 from the .ac table of a 1 V differential source."""
-    table = read_table(path, 3)
-    return table[:, 0], 2 * (table[:, 1] + 1j * table[:, 2])
+    table = ngspice.read(path, ["frequency", "vd"])
+    if table["frequency"].size < 10 or not np.iscomplexobj(table["vd"]):
+        raise ngspice.SpiceError(f"{pathlib.Path(path).name}: too few rows or no complex column")
+    return table["frequency"], 2 * table["vd"]
 
 
 def read_tran(path):
-    table = read_table(path, 2)
-    return table[:, 0], table[:, 1]
+    table = ngspice.read(path, ["time", "vd"])
+    if table["time"].size < 10 or len(table) != 2:
+        raise ngspice.SpiceError(f"{pathlib.Path(path).name}: too few rows or extra columns")
+    return table["time"], table["vd"]
 
 
 def loss_db(freq, s21, at):
@@ -145,15 +122,15 @@ def simulate(folder, pads=False, amplitude=AMPLITUDE):
         (folder / name).unlink(missing_ok=True)
     driver = PADS.format(side="drv", p="in_p", n="in_n") if pads else ""
     receiver = PADS.format(side="rx", p="out_p", n="out_n") if pads else ""
-    deck = folder / "channel_bench.sp"
-    deck.write_text(DECK.format(half=amplitude / 2, minus=-amplitude / 2, start=START,
-                                edge=EDGE, flat=UI - EDGE, step=STEP, stop=STOP,
-                                driver_pads=driver, receiver_pads=receiver))
-    run_deck.run(deck, "tt", folder)
+    (folder / "header.spice").write_text(ngspice.corner_header("tt"))
+    deck = DECK.format(netlist=build_channel.NETLIST, half=amplitude / 2, minus=-amplitude / 2, start=START,
+                       edge=EDGE, flat=UI - EDGE, step=STEP, stop=STOP,
+                       driver_pads=driver, receiver_pads=receiver)
+    ngspice.run(("channel_bench.sp", deck), folder, ["ac.txt", "tran.txt"])
     return read_ac(folder / "ac.txt"), read_tran(folder / "tran.txt")
 
 
-def plot(freq, s21):
+def plot(freq, s21, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -167,15 +144,16 @@ def plot(freq, s21):
     axes.plot([8], [loss], "o", color="black")
     axes.annotate(f"{loss:.1f} dB at 8 GHz", (8, loss), textcoords="offset points",
                   xytext=(8, -14))
-    axes.set_xlim(0, 20)
+    axes.set_xlim(0, 30)
+    axes.set_title("make channel: ngspice .ac of channel/channel.sp")
     axes.invert_yaxis()
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Differential insertion loss (dB)")
     axes.grid(True, linewidth=0.4)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(PLOT)
-    log(f"wrote {PLOT.relative_to(ROOT)}")
+    figure.savefig(path)
+    log(f"wrote {path}")
 
 
 def cursors(folder):
@@ -193,7 +171,7 @@ def cursors(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--plot", help="write the insertion loss against the analytic channel to this PNG")
     parser.add_argument("--cursors", action="store_true")
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel")
@@ -204,6 +182,14 @@ def main():
     loss = loss_db(freq, s21, 8e9)
     log(f"loss at 8 GHz {loss:.2f} dB")
 
+    # Compare the netlist's S21 with the analytic one on the dense grid
+    deviation = 20 * np.log10(np.abs(build_channel.analytic_s21(freq))) - 20 * np.log10(np.abs(s21))
+    band = freq <= build_channel.DENSE_STOP
+    worst = float(np.max(np.abs(deviation[band])))
+    notch = build_channel.first_notch(freq, deviation)
+    log(f"worst S21 difference {worst:.3f} dB up to {build_channel.DENSE_STOP / 1e9:g} GHz, first section notch "
+        + ("none" if notch is None else f"{notch / 1e9:.2f} GHz"))
+
     # Compare the transient pulse with the analytic channel
     log("computing the FFT pulse from the analytic S21")
     points_time, reference = fft_pulse(model_transfer(STEP), STEP)
@@ -213,12 +199,13 @@ def main():
     log(f"pulse peak {1e3 * reference.max():.1f} mV (FFT), {1e3 * simulated.max():.1f} mV (ngspice)")
 
     if args.plot:
-        plot(freq, s21)
+        plot(freq, s21, args.plot)
     if args.cursors:
         cursors(folder)
 
     print(f"loss_8ghz_db = {loss:.3f}")
     print(f"pulse_fft_error_pct = {error:.3f}")
+    print(f"s21_error_db = {worst:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""Transistor lane bench."""
+import argparse
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import blocks, logic_bench, model_case, ngspice  # noqa: E402
+from model import link, measure, picode, prbs  # noqa: E402
+from model.slice_model import sign_magnitude, twos  # noqa: E402
+
+UI = blocks.UI
+BIT_RATE = 1 / UI
+CLOCK_PERIOD = blocks.CLOCK_PERIOD
+PRBS7_PERIOD = 127
+
+# Stimulus
+LANE_START = 0.2e-9
+LANE_BITS = 320
+WL2_BITS = 200
+
+# Alignment
+START_UP_BITS = 16
+LAG_WINDOW = 96
+LATENCIES = range(0, 64)
+SAMPLE_START = LANE_START + 16 * UI
+WORD_START = 0.6e-9
+
+# A 2 ps step limit cut the lane's CPU by a third against 1 ps and moved the
+# margin by 1 mV. At 3 ps the first-lane blocks stop on "timestep too small".
+MAX_STEP = 2e-12
+
+# Cursors of the model's margin, as the case's statistical eye takes them
+PRE, POST = model_case.PRE, model_case.POST
+
+SLICERS = [name for name, _, _ in blocks.SLICERS]
+
+# Pins of the logic's codes file, each with its width
+CODE_WIDTHS = {"ctle": 5, "cal": 1, "t2": 6, "t3": 6, "th_pe": 9, "th_ne": 9, "th_po": 9, "th_no": 9, "th_er": 9,
+               "force_e": 2, "force_o": 2, "si": 1, "sq": 1, "w": 16, "pi_code": 6}
+
+# A lag one PRBS7 period late must never fit
+assert LAG_WINDOW < PRBS7_PERIOD
+
+
+class CheckFailed(RuntimeError):
+    pass
+
+
+def log(message):
+    ngspice.log(message)
+
+
+def read_codes(path, case):
+    """The pins that the logic left in TRACK, from its codes file, as the lane's codes.
+
+    The file must hold every pin as an integer in range, cal and both forces
+    off, the case's CTLE code, and PI controls that are the legal state of its
+    PI code.
+    """
+    path = pathlib.Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, ValueError) as problem:
+        raise CheckFailed(f"no readable codes in {path}: {problem}") from None
+    if not isinstance(found, dict):
+        raise CheckFailed(f"{path} holds no table of codes")
+    for name, width in CODE_WIDTHS.items():
+        value = found.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 2 ** width:
+            raise CheckFailed(f"{path}: {name} is {value!r}, not a {width}-bit code")
+    for name in ("cal", "force_e", "force_o"):
+        if found[name]:
+            raise CheckFailed(f"{path}: the logic left {name} at {found[name]}")
+    if found["ctle"] != case["ctle_code"]:
+        raise CheckFailed(f"{path}: CTLE code {found['ctle']}, but the case was built at {case['ctle_code']}")
+    si, sq, weights = picode.pi_controls(found["pi_code"])
+    word = int("".join(map(str, weights)), 2)
+    if (found["si"], found["sq"], found["w"]) != (si, sq, word):
+        raise CheckFailed(f"{path}: PI controls si={found['si']} sq={found['sq']} w={found['w']:04x} are not "
+                          f"those of code {found['pi_code']}")
+    codes = blocks.Codes()
+    codes.ctle = found["ctle"]
+    codes.t2 = found["t2"]
+    codes.t3 = found["t3"]
+    for _, prefix, _ in blocks.SLICERS:
+        codes.th[prefix] = twos(found[f"th_{prefix[2:]}"])
+    codes.pi = found["pi_code"]
+    return codes
+
+
+def slicer_thresholds(codes, step):
+    """Thresholds (V) of the D+ and D- slicers on each side, at their codes."""
+    return {"e": (codes.th["thpe"] * step, codes.th["thne"] * step),
+            "o": (codes.th["thpo"] * step, codes.th["thno"] * step)}
+
+
+def case_pulse(case):
+    """Time (s after launch) and values (V) of a case's pulse."""
+    pulse = case["pulse"]
+    values = np.asarray(pulse["mv"], dtype=float) * 1e-3
+    return (pulse["start_ps"] + pulse["step_ps"] * np.arange(values.size)) * 1e-12, values
+
+
+def model_margins(case, codes, sent, sides):
+    """The model's noise-free margin (V) on each side over the lane's samples.
+
+    Each sample takes the cursors at its own measured phase, the case's path
+    offset and the taps of codes t2 and t3, and is judged against the thresholds
+    of the codes, as the lane's samples are.
+    """
+    time, pulse = case_pulse(case)
+    taps = {2: sign_magnitude(codes.t2) * case["tap2_step_mv"] * 1e-3,
+            3: sign_magnitude(codes.t3) * case["tap3_step_mv"] * 1e-3}
+    thresholds = slicer_thresholds(codes, case["threshold_step_mv"] * 1e-3)
+    margins = {}
+    for side, (edges, _, index) in sides.items():
+        phases = edges - LANE_START - index * UI
+        levels = link.levels_at(time, pulse, sent, index, phases, taps, case["path_offset_mv"] * 1e-3, PRE, POST)
+        margins[side] = measure.vertical_margin(levels, sent[index], sent[index - 1], *thresholds[side])
+    return margins
+
+
+def model_phases(case, code):
+    """Sampling phase (s) of each side after its bit's launch, modulo one UI, from the case's PI table."""
+    even = (case["clock_skew_ps"] + case["pi_delay_ps"][code]) * 1e-12
+    return {"e": even % UI, "o": (even + case["odd_edge_error_ps"] * 1e-12) % UI}
+
+
+def wrapped(value, period=UI):
+    return (value + period / 2) % period - period / 2
+
+
+def lane_deck(codes, sent, wlf, bias, nodes, max_step, vdd):
+    """The whole slice behind the channel, with the front end started at its operating point."""
+    levels = [blocks.DRIVER_SWING / 2 if bit else -blocks.DRIVER_SWING / 2 for bit in sent]
+    stop = LANE_START + (len(sent) + 4) * UI
+
+    # Start the sources' nodes too, because under uic a capacitor takes its first
+    # voltage from the .ic values and 0 V at every node that has none
+    start = [f"v(vsup)={vdd}", f"v(vcm)={blocks.VCM}", f"v(pad_p)={blocks.VCM}", f"v(pad_n)={blocks.VCM}"]
+    start += [f"v({name})={vdd}" for name, level in zip(*codes.pin_levels()) if level]
+    start += [f"v(iref)={bias['iref']:.6f}"]
+    start += [f"v(xdut.{node})={value:.6f}" for node, value in sorted(nodes.items())]
+    thresholds = []
+    for name in SLICERS:
+        gate_p, gate_n = blocks.ladder_pair(nodes, name)
+        thresholds.append(f"let th_{name} = v(xdut.{gate_n}) - v(xdut.{gate_p})")
+    saved = ["xdut.sum_e_p", "xdut.sum_e_n", "xdut.sum_o_p", "xdut.sum_o_n", "xdut.clk_e", "xdut.clk_o",
+             "pad_p", "pad_n", "clk2g"] + [f"q{b}" for b in range(8)]
+    saved += [f"xdut.{node}" for name in SLICERS for node in blocks.ladder_pair(nodes, name)]
+    return "\n".join([
+        blocks.supplies(),
+        blocks.driver_lines(levels, LANE_START),
+        blocks.quadrature_clocks(),
+        codes.lines(),
+        f"xdut {blocks.SLICE_PORTS} rx_slice wlf={wlf}",
+
+        # The latches and dividers keep the whole slice from finding an operating
+        # point, so it starts under uic. The driver at 0 V leaves the coupling
+        # capacitors uncharged.
+        *[f".ic {entry}" for entry in start],
+        ".options method=gear maxord=2 klu",
+        f".tran 0.5p {stop:.4e} 0 {max_step:.3e} uic",
+        ".control",
+        "save " + " ".join(f"v({name})" for name in saved) + " vdd#branch",
+        "run",
+        "let sum_e = v(xdut.sum_e_p) - v(xdut.sum_e_n)",
+        "let sum_o = v(xdut.sum_o_p) - v(xdut.sum_o_n)",
+        "let pad = v(pad_p) - v(pad_n)",
+        "let ivdd = -i(vdd)",
+        "let clk_e = v(xdut.clk_e)",
+        "let clk_o = v(xdut.clk_o)",
+        *thresholds,
+        "wrdata lane.dat sum_e sum_o clk_e clk_o pad ivdd clk2g " + " ".join(f"q{b}" for b in range(8)) + " "
+        + " ".join(f"th_{name}" for name in SLICERS),
+        ".endc",
+    ]), stop
+
+
+def side_samples(table, side, sent, vdd):
+    """Sampling edges of one clock phase after start-up, the slicer input there and each sample's bit."""
+    t = table["time"]
+    edges = measure.crossings(t, table[f"clk_{side}"], vdd / 2)
+    edges = edges[(edges > SAMPLE_START) & (edges < t[-1] - UI)]
+    values = measure.sample(t, table[f"sum_{side}"], edges)
+    index, _ = measure.bit_indices(edges, values, LANE_START, sent, UI, LATENCIES)
+    return edges, values, index
+
+
+def demux_stream(table, vdd):
+    """Demux words in the designed bit order, q0 the earliest bit of each word.
+
+    The words are read at the rising edge of clk2g, because the outputs change on its falling edge.
+    """
+    t = table["time"]
+    rises = measure.crossings(t, table["clk2g"], vdd / 2)
+    rises = rises[rises > WORD_START]
+    if rises.size < 2:
+        raise CheckFailed("the demux gave no words")
+    words = np.array([measure.sample(t, table[f"q{b}"], rises) > vdd / 2 for b in range(8)]).T.astype(int)
+    return words.reshape(-1)
+
+
+def evaluate(table, sent, vdd, thresholds):
+    """Bits, margins, phases, energy and pad level of a lane run.
+
+    thresholds holds the D+ and D- thresholds (V) of each side ("e", "o").
+    Returns the figures, each side's (edges, values, bit indices) over the
+    compared bits, and the first compared bit.
+    """
+    t = table["time"]
+
+    # Compare the demux words with the bits sent at one lag
+    stream = demux_stream(table, vdd)
+    errors, compared, lag = measure.align_bits(sent, stream, START_UP_BITS, LAG_WINDOW, PRBS7_PERIOD)
+    first, last = START_UP_BITS, START_UP_BITS + compared - 1
+
+    # Sample each side's slicer input and keep exactly the compared bits
+    sides = {}
+    for side in ("e", "o"):
+        edges, values, index = side_samples(table, side, sent, vdd)
+        keep = (index >= first) & (index <= last)
+        sides[side] = (edges[keep], values[keep], index[keep])
+    even_parity = sides["e"][2][0] % 2
+    if (sides["o"][2][0] % 2) == even_parity:
+        raise CheckFailed("the even and odd clocks sample bits of the same parity")
+    if (-lag) % 2 != even_parity:
+        raise CheckFailed(f"at lag {lag} the demux's even positions hold the odd slicers' bits")
+    sampled = sides["e"][2].size + sides["o"][2].size
+    if sampled != compared or np.any(np.diff(np.sort(np.concatenate([sides["e"][2], sides["o"][2]]))) != 1):
+        raise CheckFailed(f"the slicer inputs were sampled at {sampled} of the {compared} compared bits")
+
+    figures = {"bit_errors": errors, "bits_compared": compared, "lag_bits": lag}
+    margins = {}
+    for side, name in (("e", "even"), ("o", "odd")):
+        edges, values, index = sides[side]
+        margins[side] = measure.vertical_margin(values, sent[index], sent[index - 1], *thresholds[side])
+        figures[f"vmargin_{name}_mv"] = margins[side] * 1e3
+        figures[f"sample_phase_{name}_ps"] = float(np.median(edges - LANE_START - index * UI)) * 1e12
+    figures["vmargin_mv"] = min(margins.values()) * 1e3
+    figures["sample_phase_ps"] = figures["sample_phase_even_ps"]
+
+    # Energy and pad level over the compared bits
+    window = (min(sides["e"][0][0], sides["o"][0][0]) - UI, max(sides["e"][0][-1], sides["o"][0][-1]))
+    energy = measure.energy_per_bit(t, table["ivdd"], vdd, BIT_RATE, *window)
+    figures["energy_pj_per_bit"] = energy * 1e12
+    figures["pad_mean_mv"] = measure.time_mean(t, table["pad"], *window) * 1e3
+    return figures, sides, first
+
+
+def thresholds(table, sides, codes, step):
+    """Each slicer's threshold from its ladder nodes at its side's first compared bit, and its check."""
+    figures, wrong = {}, []
+    for name, prefix, side in blocks.SLICERS:
+        at = sides[side][0][0]
+        measured = float(measure.sample(table["time"], table[f"th_{name}"], [at])[0])
+        code = codes.th[prefix]
+        figures[f"threshold_{name}_mv"] = measured * 1e3
+        figures[f"threshold_{name}_code_mv"] = code * step * 1e3
+        if not measure.threshold_in_range(measured, code, step):
+            wrong.append(f"x{name} {measured * 1e3:.2f} mV at code {code} ({code * step * 1e3:.2f} mV)")
+    return figures, wrong
+
+
+def plot_eye(table, vdd, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = table["time"]
+    edges = measure.crossings(t, table["clk_e"], vdd / 2)
+    edges = edges[(edges > SAMPLE_START + 40 * UI) & (edges < t[-1] - CLOCK_PERIOD)]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
+    span = np.linspace(-UI, UI, 200)
+    for edge in edges:
+        axes.plot(span * 1e12, np.interp(edge + span, t, table["sum_e"]) * 1e3, color="tab:blue", lw=0.5)
+    axes.axvline(0, color="k", lw=0.8)
+    axes.set_xlabel("time from the clk_e sampling edge (ps)")
+    axes.set_ylabel("even slicer input, differential (mV)")
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    log(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the stated long-net loads")
+    parser.add_argument("--netlist", help="cells netlist in place of spice/*.sp ($SIGNOFF_NETLIST wins)")
+    parser.add_argument("--plot", help="write the eye at the even slicer input to this PNG")
+    parser.add_argument("--bits", type=int, help="PRBS7 bits sent")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="transient step limit (ps)")
+    parser.add_argument("--small-signal", action="store_true", help="build the case on the small-signal pulse")
+    parser.add_argument("--reuse", help="run folder whose case.json and codes.json stand in for the case and "
+                                        "the training, while debugging")
+    args = parser.parse_args()
+    wl2 = args.wlf != 1
+    bits = args.bits or (WL2_BITS if wl2 else LANE_BITS)
+    target = PRBS7_PERIOD if wl2 else 2 * PRBS7_PERIOD
+    label = "lane" + ("_wl2" if wl2 else "")
+    if args.bits or args.max_step != MAX_STEP * 1e12 or args.small_signal or args.reuse:
+        label += f"_{bits}b_{args.max_step:g}ps" + ("_small" if args.small_signal else "")
+        label += "_reuse" if args.reuse else ""
+    corner = blocks.Corner(args.corner, label, netlist=args.netlist)
+    command = f"python3 bench/lane.py lane --corner {corner.name}" + (f" --wlf {args.wlf:g}" if wl2 else "")
+    log(f"lane at {corner.name} in {corner.folder}")
+
+    # Build the corner's case and train the logic on it
+    case_path, codes_path = corner.folder / "case.json", corner.folder / "codes.json"
+    if args.reuse:
+        case_path, codes_path = pathlib.Path(args.reuse) / "case.json", pathlib.Path(args.reuse) / "codes.json"
+        log(f"reusing {case_path} and {codes_path}")
+    else:
+        # Fit the large-signal pulse for lane only, because lane_wl2 judges no model figure and the fit costs
+        # a 200-bit front-end run
+        large_signal = not (args.small_signal or wl2)
+        built = model_case.build(corner, LANE_START, args.wlf, large_signal=large_signal, own_offsets=True)
+        model_case.write_case(case_path, built.case, built.sources, command)
+        log(f"wrote {case_path}; cpu {ngspice.cpu_seconds():.0f} s")
+        log("logic on the model: reset into TRACK")
+        trained = logic_bench.train(case_path, codes_path, folder=corner.folder / "train")
+        log(f"  TRACK after {trained['words_to_track']} words; cpu {ngspice.cpu_seconds():.0f} s")
+    try:
+        case = json.loads(case_path.read_text())
+    except (OSError, ValueError) as problem:
+        raise CheckFailed(f"no readable case in {case_path}: {problem}") from None
+    codes = read_codes(codes_path, case)
+    step = case["threshold_step_mv"] * 1e-3
+    levels = slicer_thresholds(codes, step)
+    log(f"  codes: ctle {codes.ctle}, t2 {codes.t2}, t3 {codes.t3}, "
+        + ", ".join(f"{prefix} {value}" for prefix, value in codes.th.items()) + f", pi {codes.pi}")
+
+    # Start the lane from the operating point at the logic's codes
+    log("operating point at the logic's codes")
+    offset, bias, nodes = blocks.operating_point(corner, codes, args.wlf)
+    log(f"  path offset {offset * 1e3:.2f} mV")
+
+    # Run the whole lane
+    log(f"lane: {bits} bits of PRBS7, step limit {args.max_step:g} ps")
+    sent = prbs.prbs7(bits)
+    deck, stop = lane_deck(codes, sent, args.wlf, bias, nodes, args.max_step * 1e-12, corner.vdd)
+    before = blocks.child_cpu_seconds()
+    corner.run("lane", deck, ["lane.dat"])
+    lane_cpu = blocks.child_cpu_seconds() - before
+    names = ["sum_e", "sum_o", "clk_e", "clk_o", "pad", "ivdd", "clk2g"] + [f"q{b}" for b in range(8)] \
+        + [f"th_{name}" for name in SLICERS]
+    table = ngspice.read(corner.folder / "lane.dat", names)
+    if table["time"][-1] < stop * 0.999:
+        raise CheckFailed(f"the lane stopped at {table['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    result, sides, _ = evaluate(table, sent, corner.vdd, levels)
+    if result["bits_compared"] < target:
+        log(f"  only {result['bits_compared']} bits compared, {target} wanted")
+    threshold_figures, wrong = thresholds(table, sides, codes, step)
+
+    # Compare the model over the same bits, codes and sampling phases
+    margins = model_margins(case, codes, sent, sides)
+    expected = model_phases(case, codes.pi)
+    for side, name in (("e", "even"), ("o", "odd")):
+        result[f"model_vmargin_{name}_mv"] = margins[side] * 1e3
+        lane_phase = result[f"sample_phase_{name}_ps"] * 1e-12
+        result[f"phase_error_{name}_ps"] = wrapped(expected[side] - lane_phase) * 1e12
+    result["phase_error_ps"] = max(result["phase_error_even_ps"], result["phase_error_odd_ps"], key=abs)
+    model_margin = min(margins.values())
+    lane_margin = result["vmargin_mv"] * 1e-3
+    result["model_vmargin_mv"] = model_margin * 1e3
+    result["model_error_pct"] = abs(model_margin - lane_margin) / abs(lane_margin) * 100
+
+    # Print the codes and figures
+    result.update({"ctle_code": codes.ctle, "t2_code": codes.t2, "t3_code": codes.t3})
+    result.update({f"{prefix}_code": value for prefix, value in codes.th.items()})
+    result["pi_code"] = codes.pi
+    result.update(threshold_figures)
+    result["cpu_s_per_bit"] = lane_cpu / len(sent)
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    if args.plot:
+        plot_eye(table, corner.vdd, args.plot, f"{command} (schematic), {result['bits_compared']} bits compared")
+    log(f"lane ngspice {lane_cpu:.0f} CPU s, whole bench {ngspice.cpu_seconds():.0f} CPU s")
+    if wrong:
+        raise CheckFailed("thresholds off their codes by more than 1 LSB plus 5%: " + "; ".join(wrong))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # a bench that cannot finish must fail the run
+        log(f"lane: {type(error).__name__}: {error}")
+        sys.exit(1)

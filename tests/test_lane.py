@@ -1,0 +1,564 @@
+"""Lane bench evaluation on synthetic waveforms."""
+import numpy as np
+import pytest
+
+from bench import blocks, lane
+from model import link, prbs
+
+VDD = 0.7
+UI = lane.UI
+H1 = 0.03
+LEVELS = {"e": (H1, -H1), "o": (H1, -H1)}
+STEP = 1.2e-3
+
+
+def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, odd_amplitude=0.07,
+                   edit_stream=None, edit_levels=None):
+    """Waveforms of an ideal lane run.
+
+    Bit n sits at the slicer inputs for one UI from LANE_START + (n + latency) UI,
+    as amplitude x (d[n] + 0.3 d[n-1]). The even clock samples the even bits,
+    phase UI into each. The demux stream is the bits sent, lag bits late, in
+    words of q0 to q7 read at the rising edge of clk2g.
+    """
+    sent = prbs.prbs7(bits)
+    symbols = 2 * sent - 1
+    stop = lane.LANE_START + (bits + 4) * UI
+    t = np.arange(0.0, stop, 0.5e-12)
+
+    # Slicer inputs and clocks
+    position = (t - lane.LANE_START) / UI - latency
+    index = np.floor(position).astype(int)
+    valid = (index >= 1) & (index < bits)
+    level = np.zeros(t.size)
+    level[valid] = symbols[index[valid]] + 0.3 * symbols[index[valid] - 1]
+    if edit_levels:
+        for bit, scale in edit_levels.items():
+            level[index == bit] *= scale
+    cycle = np.mod(position - phase, 2.0)
+    table = {
+        "time": t,
+        "sum_e": even_amplitude * level,
+        "sum_o": odd_amplitude * level,
+        "clk_e": np.where(cycle < 1.0, VDD, 0.0),
+        "clk_o": np.where(cycle >= 1.0, VDD, 0.0),
+        "pad": np.zeros(t.size),
+        "ivdd": np.full(t.size, 10e-3),
+    }
+
+    # Demux words, q0 the earliest bit
+    first_word = 0.7e-9
+    words = int(np.ceil((stop - first_word) / (8 * UI)))
+    stream = np.zeros(8 * words, dtype=int)
+    for j in range(stream.size):
+        if 0 <= j - lag < bits:
+            stream[j] = sent[j - lag]
+    if edit_stream:
+        stream = edit_stream(stream)
+    word = np.floor((t - first_word + 4 * UI) / (8 * UI)).astype(int)
+    inside = (word >= 0) & (word < words)
+    for b in range(8):
+        q = np.zeros(t.size)
+        q[inside] = stream[8 * word[inside] + b] * VDD
+        table[f"q{b}"] = q
+    rising = np.mod(t - first_word, 8 * UI) < 4 * UI
+    table["clk2g"] = np.where(rising & (t >= first_word), VDD, 0.0)
+    return table, sent
+
+
+def judged(table, sent):
+    """Figures of the lane, or None when a check stops the evaluation."""
+    try:
+        figures, _, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    except lane.CheckFailed:
+        return None
+    return figures
+
+
+def test_clean_lane_known_answers():
+    table, sent = synthetic_lane()
+    figures, sides, first = lane.evaluate(table, sent, VDD, LEVELS)
+    assert figures["bit_errors"] == 0
+    assert figures["lag_bits"] == 52
+    assert first == lane.START_UP_BITS
+    words = np.ceil((table["time"][-1] - 0.7e-9) / (8 * UI))
+    assert figures["bits_compared"] == 8 * words - 52 - lane.START_UP_BITS
+    assert figures["vmargin_even_mv"] == pytest.approx(100.0, abs=0.5)
+    assert figures["vmargin_odd_mv"] == pytest.approx(70.0 - 9.0, abs=0.5)
+    assert figures["vmargin_mv"] == pytest.approx(61.0, abs=0.5)
+    assert figures["energy_pj_per_bit"] == pytest.approx(0.4375, rel=1e-3)
+    assert figures["pad_mean_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phases_are_measured_per_side():
+    table, sent = synthetic_lane(phase=0.4)
+    figures = judged(table, sent)
+    assert figures["sample_phase_even_ps"] == pytest.approx((20 + 0.4) * UI * 1e12, abs=0.6)
+    assert figures["sample_phase_odd_ps"] == pytest.approx((20 + 0.4) * UI * 1e12, abs=0.6)
+    assert figures["sample_phase_ps"] == figures["sample_phase_even_ps"]
+
+
+def test_worst_side_in_both_orders():
+    table, sent = synthetic_lane(even_amplitude=0.07, odd_amplitude=0.1)
+    figures = judged(table, sent)
+    assert figures["vmargin_even_mv"] == pytest.approx(61.0, abs=0.5)
+    assert figures["vmargin_odd_mv"] == pytest.approx(100.0, abs=0.5)
+    assert figures["vmargin_mv"] == pytest.approx(61.0, abs=0.5)
+
+
+def test_error_at_bit_30_counts():
+    def flip(stream):
+        stream = stream.copy()
+        stream[30 + 52] ^= 1
+        return stream
+    table, sent = synthetic_lane(edit_stream=flip)
+    figures = judged(table, sent)
+    assert figures["bit_errors"] == 1
+    assert figures["lag_bits"] == 52
+
+
+def test_margin_over_exactly_the_compared_bits():
+    # a closed bit during start-up is not compared, one after it is
+    table, sent = synthetic_lane(edit_levels={6: 0.2})
+    assert judged(table, sent)["vmargin_even_mv"] == pytest.approx(100.0, abs=0.5)
+    table, sent = synthetic_lane(edit_levels={30: -1.0})
+    assert judged(table, sent)["vmargin_even_mv"] < 0.0
+
+
+def test_swapped_even_and_odd_bits_fail():
+    def swap(stream):
+        pairs = stream.reshape(-1, 2)
+        return pairs[:, ::-1].reshape(-1)
+    table, sent = synthetic_lane(edit_stream=swap)
+    figures = judged(table, sent)
+    assert figures is None or figures["bit_errors"] > 10
+
+
+def test_word_one_pair_early_fails():
+    def slip(stream):
+        # from word 20 on, every word arrives one pair early
+        return np.concatenate([stream[:160], stream[162:], [0, 0]])
+    table, sent = synthetic_lane(edit_stream=slip)
+    figures = judged(table, sent)
+    assert figures is None or figures["bit_errors"] > 10
+
+
+def test_single_word_one_pair_early_fails():
+    def early(stream):
+        stream = stream.copy()
+        stream[200:208] = stream[202:210]
+        return stream
+    table, sent = synthetic_lane(edit_stream=early)
+    figures = judged(table, sent)
+    assert figures is None or figures["bit_errors"] > 0
+
+
+def test_lag_one_period_late_is_not_taken():
+    # the first period's bits are compared, so a stream one period late shows errors
+    table, sent = synthetic_lane(lag=52 + 127)
+    figures = judged(table, sent)
+    assert figures is None or figures["bit_errors"] > 20
+
+
+def test_missing_or_garbled_waveforms_fail():
+    table, sent = synthetic_lane()
+    broken = dict(table)
+    del broken["clk2g"]
+    with pytest.raises(KeyError):
+        lane.evaluate(broken, sent, VDD, LEVELS)
+    flat = dict(table)
+    flat["clk2g"] = np.zeros(table["time"].size)
+    with pytest.raises(lane.CheckFailed):
+        lane.evaluate(flat, sent, VDD, LEVELS)
+    stopped = dict(table)
+    stopped["clk_o"] = np.where(table["time"] < 10e-9, table["clk_o"], 0.0)
+    with pytest.raises((ValueError, lane.CheckFailed)):
+        lane.evaluate(stopped, sent, VDD, LEVELS)
+
+
+def threshold_table(table, codes, scale=1.0, shift=0.0):
+    table = dict(table)
+    for name, prefix, _ in blocks.SLICERS:
+        table[f"th_{name}"] = np.full(table["time"].size, codes.th[prefix] * STEP * scale + shift)
+    return table
+
+
+def codes_at(h1_code, error_code):
+    codes = blocks.Codes()
+    codes.th.update(thpe=h1_code, thne=-h1_code, thpo=h1_code, thno=-h1_code, ther=error_code)
+    return codes
+
+
+def test_thresholds_at_their_codes_pass():
+    table, sent = synthetic_lane()
+    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    codes = codes_at(25, 90)
+    figures, wrong = lane.thresholds(threshold_table(table, codes, scale=1.04), sides, codes, STEP)
+    assert wrong == []
+    assert figures["threshold_err_mv"] == pytest.approx(90 * STEP * 1.04e3)
+    assert figures["threshold_err_code_mv"] == pytest.approx(90 * STEP * 1e3)
+    assert figures["threshold_dne_mv"] == pytest.approx(-25 * STEP * 1.04e3)
+
+
+def test_unsettled_or_reversed_thresholds_fail():
+    table, sent = synthetic_lane()
+    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    codes = codes_at(25, 90)
+    _, wrong = lane.thresholds(threshold_table(table, codes, scale=0.5), sides, codes, STEP)
+    assert len(wrong) == 5
+    _, wrong = lane.thresholds(threshold_table(table, codes, scale=-1.0), sides, codes, STEP)
+    assert len(wrong) == 5
+
+    # 2.5 LSB is too far for the data slicers, and within 5% of the error slicer's 108 mV
+    _, wrong = lane.thresholds(threshold_table(table, codes, shift=2.5 * STEP), sides, codes, STEP)
+    assert len(wrong) == 4 and "xerr" not in " ".join(wrong)
+
+
+def test_threshold_sampled_at_first_compared_bit():
+    table, sent = synthetic_lane()
+    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    codes = codes_at(25, 90)
+    first = min(sides["e"][0][0], sides["o"][0][0])
+    for settled, failures in ((first - 2 * UI, 0), (first + UI, 5)):
+        ladders = threshold_table(table, codes)
+        for name, _, _ in blocks.SLICERS:
+            ladders[f"th_{name}"] = np.where(table["time"] >= settled, ladders[f"th_{name}"], 0.0)
+        _, wrong = lane.thresholds(ladders, sides, codes, STEP)
+        assert len(wrong) == failures
+
+
+def test_pulse_of_a_flat_response_is_the_driver_bit():
+    t, pulse = blocks.pulse_from_response(np.ones(blocks.AC_POINTS, dtype=complex))
+    assert pulse.max() == pytest.approx(blocks.DRIVER_SWING / 2, rel=0.02)
+    high = t[pulse > blocks.DRIVER_SWING / 4]
+    assert high[0] == pytest.approx(blocks.DRIVER_EDGE / 2, abs=1.5e-12)
+    assert high[-1] - high[0] == pytest.approx(UI, abs=2e-12)
+
+
+def test_pulse_follows_the_response_gain_and_delay():
+    frequency = np.arange(1, blocks.AC_POINTS + 1) * blocks.AC_STEP
+    delayed = 0.5 * np.exp(-2j * np.pi * frequency * 200e-12)
+    t, pulse = blocks.pulse_from_response(delayed)
+    _, through = blocks.pulse_from_response(np.ones(blocks.AC_POINTS, dtype=complex))
+    assert pulse.max() == pytest.approx(through.max() / 2, rel=0.02)
+    start = t[pulse > pulse.max() / 2][0] - t[through > through.max() / 2][0]
+    assert start == pytest.approx(200e-12, abs=1.5e-12)
+
+
+def test_codes_on_the_pins():
+    assert blocks.bus(-1, 9) == [1] * 9
+    assert blocks.bus(5, 5) == [0, 0, 1, 0, 1]
+    assert blocks.sign_magnitude(-0.0101, 1e-3) == (32 | 10, pytest.approx(-0.010))
+    assert blocks.sign_magnitude(0.5, 1e-3) == (31, pytest.approx(0.031))
+    assert blocks.threshold_code(0.0351, 1.17e-3) == 30
+    assert blocks.threshold_code(-1.0, 1.17e-3) == -256
+
+
+def test_slice_ports_follow_rx_slice():
+    text = (blocks.ROOT / "spice" / "rx_slice.sp").read_text()
+    header = text[text.index(".subckt rx_slice"):text.index("params:")]
+    ports = header.replace("+", " ").split()[2:]
+    assert blocks.SLICE_PORTS.replace("vsup 0", "vdd vss").split() == ports
+
+
+POINT_LOG = """Doing analysis at TEMP = 25
+point_offset 1.5e-03
+point_bias iref 3.1e-01
+point_nodes
+xdpe.dac_p = 5.400000e-01
+xdpe.dac_n = 5.750000e-01
+xdpe.nin_p#dbody = 1.0e-01
+xdne.x1.dac_p = 5.750000e-01
+xdne.x1.dac_n = 5.400000e-01
+xerr.dac_p = 5.000000e-01
+xerr.dac_n = 6.000000e-01
+xdpo.dac_p = 5.400000e-01
+xdpo.dac_n = 5.750000e-01
+xdno.dac_p = 5.750000e-01
+xdno.dac_n = 5.400000e-01
+xbias.pgate = 3.0e-01
+xctle.src_p = 1.2e-01
+xsum_e.tail = 1.0e-01
+xsum_o.tail = 1.0e-01
+ctle_p = 5.0e-01
+ctle_n = 5.0e-01
+sum_e_p = 6.3e-01
+sum_e_n = 6.3e-01
+sum_o_p = 6.3e-01
+sum_o_n = 6.3e-01
+vbn_ctle = 3.3e-01
+vbn_sum = 3.3e-01
+vbn_tap = 3.3e-01
+drv_p = 0.0e+00
+xchannel.xleg_p.s1 = 0.0e+00
+vpin_ctle4#branch = 0.0e+00
+point_end
+point_offset -0.5e-03
+"""
+
+
+def test_front_nodes_and_ladder_pairs_from_the_log():
+    nodes = blocks.front_nodes(POINT_LOG)
+    assert nodes["xbias.pgate"] == pytest.approx(0.3) and nodes["sum_e_p"] == pytest.approx(0.63)
+    for bench_node in ("drv_p", "xchannel.xleg_p.s1", "vpin_ctle4#branch", "xdpe.nin_p#dbody"):
+        assert bench_node not in nodes
+    assert blocks.ladder_pair(nodes, "dne") == ("xdne.x1.dac_p", "xdne.x1.dac_n")
+    gate_p, gate_n = blocks.ladder_pair(nodes, "err")
+    assert nodes[gate_n] - nodes[gate_p] == pytest.approx(0.1)
+    assert [value for _, value in blocks.echoed(POINT_LOG, "point_offset", 2)] == [1.5e-3, -0.5e-3]
+
+
+def test_missing_slicer_or_echo_fails():
+    with pytest.raises(RuntimeError):
+        blocks.front_nodes(POINT_LOG.replace("xdno.", "xdnx."))
+    with pytest.raises(RuntimeError):
+        blocks.front_nodes(POINT_LOG.replace("vbn_tap =", "vbn_tapx ="))
+    with pytest.raises(RuntimeError):
+        blocks.ladder_pair(blocks.front_nodes(POINT_LOG.replace("xerr.dac_n", "xerr.x2.dac_n = 0.6\nxerr.dac_n")), "err")
+    with pytest.raises(RuntimeError):
+        blocks.echoed(POINT_LOG, "point_offset", 3)
+    with pytest.raises(RuntimeError):
+        blocks.echoed("point_bias iref high\n", "point_bias")
+
+
+def test_header_cards_are_replaced_once():
+    header = "* tt\n.temp 25\n.param vdd=0.7\n.param rfac=1.0\n"
+    moved = blocks.replace_card(blocks.replace_card(header, r"\.temp\b.*", ".temp 105"),
+                                r"\.param\s+vdd\s*=.*", ".param vdd=0.665")
+    assert ".temp 105" in moved and ".param vdd=0.665" in moved and ".param rfac=1.0" in moved
+    with pytest.raises(ValueError):
+        blocks.replace_card("* tt\n", r"\.temp\b.*", ".temp 0")
+
+
+def test_lane_deck_starts_the_front_end_at_its_operating_point():
+    nodes = blocks.front_nodes(POINT_LOG)
+    codes = codes_at(25, 90)
+    deck, stop = lane.lane_deck(codes, prbs.prbs7(40), 1.0, {"iref": 0.31, "vbn_ctle": 0.33}, nodes, 2e-12, 0.7)
+    lines = deck.splitlines()
+    assert ".ic v(vsup)=0.7" in lines and ".ic v(vcm)=0.46" in lines
+    assert ".ic v(thpe4)=0.7" in lines and ".ic v(thpe5)=0.7" not in lines
+    assert ".ic v(iref)=0.310000" in lines
+    assert ".ic v(xdut.vbn_ctle)=0.330000" in lines
+    assert ".ic v(xdut.xbias.pgate)=0.300000" in lines
+    assert not any("drv_p" in line for line in lines if line.startswith(".ic"))
+    for node, value in nodes.items():
+        assert f".ic v(xdut.{node})={value:.6f}" in lines
+    assert "let th_dne = v(xdut.xdne.x1.dac_n) - v(xdut.xdne.x1.dac_p)" in lines
+    assert f".tran 0.5p {stop:.4e} 0 2.000e-12 uic" in lines
+    assert stop == pytest.approx(lane.LANE_START + 44 * UI)
+
+    # the driver holds 0 V until the first bit
+    driver = next(line for line in lines if line.startswith("Vdrv_p"))
+    assert driver.split("PWL(")[1].split()[:4] == ["0", "0", f"{lane.LANE_START:.6e}", "0.0000"]
+
+
+CASES = blocks.ROOT / "tests" / "cases"
+
+
+def stored_codes():
+    import json
+    return json.loads((CASES / "lane_codes.json").read_text())
+
+
+def write_codes(tmp_path, **changes):
+    import json
+    found = stored_codes()
+    found.update(changes)
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(found))
+    return path
+
+
+def test_stored_codes_reach_the_pins():
+    codes = lane.read_codes(CASES / "lane_codes.json", {"ctle_code": 22})
+    assert (codes.ctle, codes.t2, codes.t3, codes.pi) == (22, 48, 56, 28)
+    assert codes.th == {"thpe": 33, "thne": -32, "ther": 205, "thpo": 34, "thno": -40}
+    names, levels = codes.pin_levels()
+    pins = dict(zip(names, levels))
+    assert [pins[f"ctle{b}"] for b in range(4, -1, -1)] == [1, 0, 1, 1, 0]
+    assert [pins[f"t2_{b}"] for b in range(5, -1, -1)] == [1, 1, 0, 0, 0, 0]
+    assert [pins[f"thne{b}"] for b in range(8, -1, -1)] == [1, 1, 1, 1, 0, 0, 0, 0, 0]
+    assert (pins["si"], pins["sq"]) == (1, 0)
+    assert [pins[f"w{b}"] for b in range(15, -1, -1)] == [0] * 13 + [1, 1, 1]
+    assert pins["cal"] == 0 and pins["fe1"] == pins["fo0"] == 0
+
+
+def test_thresholds_of_each_side_follow_their_codes():
+    codes = lane.read_codes(CASES / "lane_codes.json", {"ctle_code": 22})
+    levels = lane.slicer_thresholds(codes, 1.25e-3)
+    assert levels["e"] == (pytest.approx(33 * 1.25e-3), pytest.approx(-32 * 1.25e-3))
+    assert levels["o"] == (pytest.approx(34 * 1.25e-3), pytest.approx(-40 * 1.25e-3))
+
+
+@pytest.mark.parametrize("changes", [
+    {"t2": 64}, {"th_pe": -1}, {"th_ne": "480"}, {"pi_code": 64}, {"w": 1.5}, {"ctle": True},
+    {"cal": 1}, {"force_e": 2}, {"ctle": 21}, {"w": 15}, {"si": 0}, {"pi_code": 29},
+])
+def test_garbled_codes_fail(tmp_path, changes):
+    with pytest.raises(lane.CheckFailed):
+        lane.read_codes(write_codes(tmp_path, **changes), {"ctle_code": 22})
+
+
+def test_missing_or_unreadable_codes_fail(tmp_path):
+    with pytest.raises(lane.CheckFailed):
+        lane.read_codes(tmp_path / "absent.json", {"ctle_code": 22})
+    found = stored_codes()
+    del found["th_er"]
+    path = tmp_path / "short.json"
+    path.write_text(__import__("json").dumps(found))
+    with pytest.raises(lane.CheckFailed):
+        lane.read_codes(path, {"ctle_code": 22})
+    cut = tmp_path / "cut.json"
+    cut.write_text((CASES / "lane_codes.json").read_text()[:200])
+    with pytest.raises(lane.CheckFailed):
+        lane.read_codes(cut, {"ctle_code": 22})
+    listed = tmp_path / "list.json"
+    listed.write_text("[22, 48]")
+    with pytest.raises(lane.CheckFailed):
+        lane.read_codes(listed, {"ctle_code": 22})
+
+
+# A pulse whose cursors at PHASE are q0 = 100 mV, q1 = 30 mV and q2 = 10 mV, the rest zero
+PHASE = 1.2e-9
+CURSORS = {0: 0.100, 1: 0.030, 2: 0.010}
+
+
+def margin_case(offset_mv=2.0):
+    ks = np.arange(-12, 50)
+    knots = PHASE + ks * UI
+    values = np.array([CURSORS.get(int(k), 0.0) for k in ks]) * 1e3
+    step = 0.5
+    grid = knots[0] + np.arange(int(round((knots[-1] - knots[0]) / (step * 1e-12)))) * step * 1e-12
+    return {"pulse": {"start_ps": grid[0] * 1e12, "step_ps": step, "mv": list(np.interp(grid, knots, values))},
+            "tap2_step_mv": 1.0, "tap3_step_mv": 0.7, "threshold_step_mv": 1.0, "path_offset_mv": offset_mv,
+            "clock_skew_ps": 50.0, "pi_delay_ps": [10.0 + 1.95 * code for code in range(64)],
+            "odd_edge_error_ps": -0.5, "ctle_code": 0}
+
+
+def margin_sides(sent, phases):
+    sides = {}
+    for side, phase in phases.items():
+        index = np.arange(40 + (side == "o"), 280, 2)
+        edges = lane.LANE_START + index * UI + phase
+        sides[side] = (edges, np.zeros(index.size), index)
+    return sides
+
+
+def margin_codes(t2):
+    codes = blocks.Codes()
+    codes.t2 = t2
+    codes.th.update(thpe=30, thne=-30, thpo=30, thno=-30)
+    return codes
+
+
+def test_model_margin_at_given_phases_known_answers():
+    sent = prbs.prbs7(320)
+    sides = margin_sides(sent, {"e": PHASE, "o": PHASE})
+    case = margin_case()
+
+    # taps at the postcursors leave q0 less the offset
+    margins = lane.model_margins(case, margin_codes(10), sent, sides)
+    assert margins["e"] == pytest.approx(0.098, abs=1e-6)
+    assert margins["o"] == pytest.approx(0.098, abs=1e-6)
+
+    # tap 2 off, then of the wrong sign
+    assert lane.model_margins(case, margin_codes(0), sent, sides)["e"] == pytest.approx(0.088, abs=1e-6)
+    assert lane.model_margins(case, margin_codes(32 | 10), sent, sides)["e"] == pytest.approx(0.078, abs=1e-6)
+
+    # the offset's sign is taken against the worse bit
+    assert lane.model_margins(margin_case(-3.0), margin_codes(10), sent, sides)["o"] == pytest.approx(0.097, abs=1e-6)
+
+
+def test_model_margin_takes_each_sides_own_phase_in_both_orders():
+    sent = prbs.prbs7(320)
+    case = margin_case()
+    late = PHASE + 20e-12
+    first = lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": PHASE, "o": late}))
+    second = lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": late, "o": PHASE}))
+    assert first["e"] == pytest.approx(0.098, abs=1e-6) and first["o"] < 0.09
+    assert second["o"] == pytest.approx(0.098, abs=1e-6) and second["e"] == pytest.approx(first["o"], abs=1e-3)
+
+
+def test_model_margin_outside_the_pulse_fails():
+    sent = prbs.prbs7(320)
+    case = margin_case()
+    with pytest.raises(ValueError):
+        lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": PHASE + 20 * UI, "o": PHASE}))
+
+
+def test_model_phases_from_the_pi_table():
+    case = margin_case()
+    phases = lane.model_phases(case, 40)
+    assert phases["e"] == pytest.approx(((50.0 + 10.0 + 1.95 * 40) * 1e-12) % UI)
+    assert phases["o"] == pytest.approx(((50.0 + 10.0 + 1.95 * 40 - 0.5) * 1e-12) % UI)
+    assert lane.wrapped(0.9 * UI) == pytest.approx(-0.1 * UI)
+    assert lane.wrapped(-0.4 * UI) == pytest.approx(-0.4 * UI)
+
+
+def test_levels_at_matches_the_stream_model():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    pulse = 0.2 * np.exp(-((t - 1.7e-9) / 40e-12) ** 2)
+    bits = prbs.prbs7(300)
+    k, q = link.cursors(t, pulse, 0.0, 1.7e-9, 2, 12)
+    taps = {2: float(q[k == 2][0]), 3: 0.004}
+    levels, first = link.lane_levels(bits, k, q, taps, 0.001)
+    index = np.arange(first, first + levels.size)
+    found = link.levels_at(t, pulse, bits, index, np.full(index.size, 1.7e-9), taps, 0.001, 2, 12)
+    assert np.allclose(found, levels, atol=1e-12)
+
+    # the driver sits at 0 before the first bit, so bit 0 sees only its precursors
+    symbols = 2 * bits - 1
+    expected = sum(float(q[k == -j][0]) * symbols[j] for j in range(3))
+    assert link.levels_at(t, pulse, bits, [0], [1.7e-9], {}, 0.0, 2, 12)[0] == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        link.levels_at(t, pulse, bits, [300], [1.7e-9], {}, 0.0, 2, 12)
+    with pytest.raises(ValueError):
+        link.levels_at(t, pulse, bits, [40, 42], [1.7e-9], {}, 0.0, 2, 12)
+
+
+def driven_wave(bits, pulse_of, launch=0.2e-9, step=0.5e-12):
+    symbols = 2 * np.asarray(bits) - 1.0
+    t = np.arange(0, launch + (len(bits) + 40) * UI, step)
+    wave = np.zeros(t.size)
+    for n, symbol in enumerate(symbols):
+        wave += symbol * pulse_of(t - launch - n * UI)
+    return t, wave
+
+
+def test_fitted_pulse_recovers_a_known_pulse():
+    def shape(t):
+        return np.where(t > 0, 0.15 * (t / 100e-12) * np.exp(1 - t / 100e-12), 0.0)
+
+    bits = prbs.prbs7(200)
+    t, wave = driven_wave(bits, shape)
+    grid, fitted, offsets, residual = link.fit_pulse(t, wave + 0.004, 0.2e-9, bits, range(-2, 30), UI / 16)
+    assert residual < 1e-6
+    assert np.allclose(offsets, 0.004, atol=1e-6)
+    assert np.allclose(fitted, shape(grid), atol=1e-5)
+    assert grid.min() == pytest.approx(-2 * UI) and grid.max() == pytest.approx(29 * UI + 15 * UI / 16)
+
+
+def test_fitted_pulse_keeps_a_compression_in_its_residual():
+    def shape(t):
+        return np.where(t > 0, 0.15 * (t / 100e-12) * np.exp(1 - t / 100e-12), 0.0)
+
+    bits = prbs.prbs7(200)
+    t, wave = driven_wave(bits, shape)
+    squeezed = 0.3 * np.tanh(wave / 0.3)
+    grid, fitted, _, residual = link.fit_pulse(t, squeezed, 0.2e-9, bits, range(-2, 30), UI / 16)
+    assert residual > 1e-3
+    assert fitted.max() < 0.98 * shape(grid).max()
+
+
+def test_fitted_pulse_refuses_bad_input():
+    bits = prbs.prbs7(200)
+    t = np.arange(0, 16e-9, 1e-12)
+    wave = np.zeros(t.size)
+    with pytest.raises(ValueError):
+        link.fit_pulse(t, np.full(t.size, np.nan), 0.2e-9, bits, range(0, 20), UI / 8)
+    with pytest.raises(ValueError):
+        link.fit_pulse(t, wave, 0.2e-9, 2 * bits, range(0, 20), UI / 8)
+    with pytest.raises(ValueError):
+        link.fit_pulse(t, wave, 0.2e-9, bits[:40], range(0, 30), UI / 8)
+    with pytest.raises(ValueError):
+        link.fit_pulse(t[:10], wave[:10], 0.2e-9, bits, range(0, 20), UI / 8)
