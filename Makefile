@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all install tables channel lane lane-behavioural eye model blocks test clean
+.PHONY: all install tables channel lane eye model blocks crossings test clean
 
 all: lane
 
@@ -18,25 +18,39 @@ channel:
 	$(PYTHON) channel/channel_bench.py --plot doc/channel_loss.png
 
 lane: install
-	$(PYTHON) model/lane.py lane --corner $(CORNER)
-
-lane-behavioural:
-	$(PYTHON) model/lane.py lane --corner tt --behavioural
+	$(PYTHON) bench/lane.py lane --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
 
 eye:
-	$(PYTHON) model/lane.py lane --corner tt --plot doc/lane_eye_tt.png
+	$(PYTHON) bench/lane.py lane --corner tt --plot doc/lane_eye_tt.png $(if $(NETLIST),--netlist $(NETLIST))
 
 model:
-	$(PYTHON) model/lane.py model --corner $(CORNER)
+	$(PYTHON) bench/model_bench.py --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
 
 blocks:
 	for deck in bench/*.sp; do $(PYTHON) bench/run_deck.py $$deck --corner $(CORNER) || exit 1; done
 
-test: install
+crossings:
+	for corner in ss_cold ff_hot_low ss_fast_rc ff_slow_rc; do $(MAKE) blocks CORNER=$$corner || exit 1; done
+
+test: install lint
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/blocks.toml
 	signoff run signoff/ennis.toml
 
 clean:
 	rm -rf build
+
+.PHONY: lint synth logic
+
+lint:
+	verilator --lint-only -Wall --top-module rx_top rtl/*.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/rx_top.vvp rtl/*.sv
+
+synth:
+	$(PYTHON) bench/logic_bench.py synth
+
+logic:
+	$(PYTHON) bench/logic_bench.py run

@@ -90,10 +90,14 @@ def vertical_margin(values, bits, previous, h1_pos, h1_neg):
     A wrong decision gives a negative margin.
     """
     values = np.asarray(values, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    previous = np.asarray(previous, dtype=int)
+    bits = np.asarray(bits)
+    previous = np.asarray(previous)
     if not values.size == bits.size == previous.size or values.size == 0:
         raise ValueError("values, bits and previous bits must have one equal, non-zero length")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite([h1_pos, h1_neg])):
+        raise ValueError("a sample or threshold is not finite")
+    if not (np.all(np.isin(bits, (0, 1))) and np.all(np.isin(previous, (0, 1)))):
+        raise ValueError("bits must be 0 or 1")
     threshold = np.where(previous == 1, h1_pos, h1_neg)
     sign = np.where(bits == 1, 1.0, -1.0)
     return float(np.min(sign * (values - threshold)))

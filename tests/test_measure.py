@@ -174,3 +174,17 @@ def test_energy_rejects_reversed_current():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
         measure.energy_per_bit(t, -np.ones(11) * 1e-3, 0.7, 16e9, 0, 1e-9)
+
+
+def test_margin_rejects_a_non_finite_sample_or_threshold():
+    with pytest.raises(ValueError):
+        measure.vertical_margin([0.1, float("nan")], [1, 0], [0, 1], 0.02, -0.02)
+    with pytest.raises(ValueError):
+        measure.vertical_margin([0.1, -0.1], [1, 0], [0, 1], float("inf"), -0.02)
+
+
+def test_margin_rejects_a_bit_other_than_0_and_1():
+    with pytest.raises(ValueError):
+        measure.vertical_margin([0.1, -0.1], [1, 2], [0, 1], 0.02, -0.02)
+    with pytest.raises(ValueError):
+        measure.vertical_margin([0.1, -0.1], [1, 0], [-1, 1], 0.02, -0.02)

@@ -1,6 +1,6 @@
 # ennis-tap
 
-ennis-tap is a 16 Gb/s NRZ receiver slice in ASAP7 FinFETs at 0.7 V. It takes the signal from the pads through a 100 Ω termination and one source-degenerated CTLE into two current-mode summers that subtract DFE taps 2 and 3, one summer for each half-rate clock phase. Four StrongARM data slicers carry the first tap unrolled as thresholds of +h1 and −h1, and a fifth slicer on the even phase is the error slicer that adaptation and clock recovery will use. A CMOS phase interpolator turns the bench's 8 GHz quadrature clocks into the sampling clock. The decisions are selected and held by the project's own latches at 8 GHz and demultiplexed to 8 data and 4 error bits at 2 GHz. It is a pre-layout design on the kit's predictive models, with ideal resistors and capacitors scaled by the corner.
+ennis-tap is a 16 Gb/s NRZ receiver slice in ASAP7 FinFETs at 0.7 V. It takes the signal from the pads through a 100 Ω termination and one source-degenerated CTLE into two current-mode summers that subtract DFE taps 2 and 3, one summer for each half-rate clock phase. Four StrongARM data slicers carry the first tap unrolled as thresholds of +h1 and −h1, and a fifth slicer on the even phase is the error slicer that adaptation and clock recovery will use. A CMOS phase interpolator turns the bench's 8 GHz quadrature clocks into the sampling clock. The decisions are selected and held by the project's own latches at 8 GHz and demultiplexed to 8 data and 4 error bits at 2 GHz. SystemVerilog logic in rtl/ trims the slicers, adapts the taps and thresholds, recovers the clock and holds the registers, and a Python link model in model/ predicts the eye, the budgets and tracking through supply and temperature drift. It is a pre-layout design on the kit's predictive models, with ideal resistors and capacitors scaled by the corner.
 
 ```
 pad_p/n ─ rx_term ─ ctle ─┬─ dfe_summer E ─┬─ slicer D+E ┐
@@ -13,63 +13,70 @@ ck_i, ck_q, ck_ib, ck_qb (8 GHz) ─ pi ─ clkbuf ─ clk_e, clk_o
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ennis.toml` on this tree (verdict SIGNOFF OPEN), on the schematic with the kit's models. Lane figures are measured on transistors in ngspice, and model figures come from the link model in model/.
+The figures below come from single bench runs on this revision, each named in the last column, on the schematic with the kit's models. Lane figures are measured on transistors in ngspice, with the codes that the logic found by training on the model at the same corner. Model figures come from the link model with the logic closed around it, and its rates are estimates.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | 0 | 0 (275) | 0 (275) | 0 (275) | schematic | lane |
-| Vertical margin at the slicer input (mV) | ≥ 30 at ss | 150.5 | 123.8 | 105.7 | schematic | lane |
-| Energy (pJ/bit) | ≤ 1.1 at tt | 0.327 | 0.279 | 0.386 | schematic | lane |
-| Mean differential at the pads (mV) | | −1.97 | −2.17 | −1.73 | schematic | lane |
-| Model against lane margin (%) | ≤ 20 | 15.5 | 17.4 | 17.4 | model and schematic | lane |
-| Vertical margin, wire loads doubled (mV) | ≥ 20 (stretch) | 143.7 | 135.2 | 102.5 | schematic | lane_wl2 |
-| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 3.75 | 2.75 | 3.75 | schematic | slicer |
-| Threshold range (mV) | ≥ 80 at ss | 300.7 | 285.3 | 316.8 | schematic | slicer |
-| Largest threshold step (mV) | ≤ 2.5 at ss | 1.172 | 1.113 | 1.231 | schematic | slicer |
-| PI INL (ps) | ≤ 5.5 | 2.517 | 1.863 | 3.733 | schematic | pi |
-| PI reversals | 0 | 0 | 0 | 0 | schematic | pi |
-| Odd-edge error (ps) | 1 (budget) | 2.739 | 2.835 | 4.685 | schematic | pi |
-| Main cursor at the slicer input (mV) | | 208.3 | 208.6 | 150.5 | model | model |
-| Noise-free margin over PRBS7 at the model's phase (mV) | | 179.2 | 184.8 | 124.6 | model | model |
-| Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | model |
-| Channel loss at 8 GHz (dB) | 15 to 16 | 15.552 | | | channel model | channel |
-| Channel pulse against the FFT of S21 (%) | ≤ 5 | 1.958 | | | channel model | channel |
+| PRBS7 bit errors (bits compared) | 0 | 0 (266) | 0 (265) | 0 (266) | schematic | `bench/lane.py lane` |
+| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 149.3 | 117.6 | 160.2 | schematic | `bench/lane.py lane` |
+| Energy (pJ/bit) | ≤ 1.1 at tt | 0.500 | 0.372 | 0.688 | schematic | `bench/lane.py lane` |
+| Mean differential at the pads (mV) | | −0.42 | −0.93 | −0.44 | schematic | `bench/lane.py lane` |
+| Model against lane margin (%) | ≤ 20 | 4.3 | 2.7 | 3.5 | model and schematic | `bench/lane.py lane` |
+| Model's sampling phase against the lane's (ps) | | −0.56 | −1.84 | 1.14 | model and schematic | `bench/lane.py lane` |
+| Codes found by the logic (CTLE, PI) | | 22, 29 | 12, 52 | 31, 34 | logic on the model | `bench/lane.py lane` |
+| Lane CPU time (s a bit) | ≤ 3 (design review) | 5.35 | 5.20 | 5.59 | schematic | `bench/lane.py lane`, with six other runs on the machine |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 2.25 | | | schematic | `bench/slicer_bench.py` |
+| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 317.9 / 1.269 | | | schematic | `bench/slicer_bench.py` |
+| Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.02 / 1.019 | | | schematic | `bench/slicer_bench.py` |
+| PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.66 / 0 | 1.45 / 0 | 3.86 / 0 | schematic | `bench/pi_bench.py` |
+| Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.001 | 0.069 | 0.015 | schematic | `bench/pi_bench.py` |
+| Odd-edge error, worst of 20 seeds (ps) | | 1.31 | 2.73 | 0.84 | schematic | `bench/pi_bench.py --seeds 20` |
+| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.291 | 0.276 | 0.299 | model | `bench/model_bench.py` |
+| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.59 | 0.53 | 0.59 | model | `bench/model_bench.py` |
+| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.029 / 0.0558 against 0.0559 | 0.026 / 0.0671 against 0.0671 | 0.033 / 0.0498 against 0.0497 | model | `bench/model_bench.py` |
+| Vertical margin at 1e-12, statistical eye (mV) | | 139.5 | 105.4 | 143.6 | model | `bench/model_bench.py` |
+| Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | `bench/model_bench.py` |
+| Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | `bench/logic_bench.py run` |
 
-The behavioural lane (`make lane-behavioural`, spice/behavioural/ for every active block) carried 273 PRBS7 bits with no error and a margin of 90.4 mV before the first transistor block went in. One lane run at tt took 2072 CPU seconds in that run, ngspice included.
-
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
 
 ## Getting started
 
-You need the tools that this machine's image carries: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with pip, and the project's sign-off command `signoff`. Two commands do the rest.
+You need the tools that this machine's image carries: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, Python 3.11 with pip, and the project's sign-off command `signoff`. Two commands do the rest.
 
 ```
-make lane      # installs the Python packages, runs the lane at tt and prints bits, errors, margin and energy
-make test      # installs the Python packages, runs the unit tests and the whole sign-off run
+make lane      # installs the Python packages, trains the logic on the model and runs the lane at tt
+make test      # installs the Python packages, lints the logic, runs the unit tests and both sign-off configurations
 ```
 
-`make lane CORNER=ss` runs another corner, `make lane-behavioural` runs the same lane on the behavioural views in spice/behavioural/, and `make eye` writes the eye plot. Block benches run one at a time with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, or all of them with `make blocks CORNER=tt`.
+`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, and `make model CORNER=tt` runs the model bench. Block benches run one at a time with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and at every crossing with `make crossings`.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/ennis.toml` runs every bench at every corner and holds each figure to the specification's limits, which signoff/ennis.limits.toml carries unchanged. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/ennis.toml` runs every bench at every corner and holds each figure to the specification's limits, which signoff/ennis.limits.toml carries unchanged. `signoff run signoff/blocks.toml` runs the short block benches at the crossings and holds the project's own rows there. The last line of each run's output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, with the reason for every size beside the device; rx_slice.sp wires them with the stated long-net loads |
-| spice/behavioural/ | behavioural views with the same ports, for the first lane only; they never appear in a sign-off deck |
-| bench/ | block benches (plain ngspice decks), the slicer and PI sign-off benches, and the corner runner |
+| rtl/ | the logic, one SystemVerilog module a file; doc/registers.md holds its ports and registers |
+| bench/ | block benches (plain ngspice decks), the slicer, PI, lane, model and logic benches, and the shared ngspice runner |
 | channel/ | the channel generator, the generated ladder and the channel bench |
-| model/ | the link model, the lane and model benches, the PRBS source and the lane's measurements |
+| model/ | the link model: pulse, peak distortion, statistical eye, budgets, tracking, the word-level slice model and the PRBS source |
 | sizing/ | the gm/ID and delay table generator and its generated tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, design failures and plots |
-| tests/ | unit tests of the project's own measurement code; tests/cases/ for inputs the project writes, tests/fixtures/ for outside files |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, design failures, the register map and plots |
+| tests/ | unit tests of the project's own code; tests/cases/ for inputs the project writes, tests/fixtures/ for outside files |
 
 ## How the lane bench works
 
-`model/lane.py` serves as the `model` and `lane` benches. At the corner it first runs the blocks: a small-signal sweep of the front end from the driver through channel, termination, CTLE and summers to the slicer inputs for every second CTLE code, the summer's tap steps at full code, the slicers' threshold step, and the PI and clock buffer at a few codes. It forms the pulse response at the slicer input from the small-signal response and the driver's bit, picks the CTLE code and sampling phase that open the peak-distortion eye most, sets taps 2 and 3 and ±h1 to the postcursors, and chooses the PI code whose clk_e edge lands on that phase. These codes come from a reference computation, not yet from the logic.
+`bench/lane.py` first runs the blocks at the corner: a small-signal sweep of the front end from the driver through channel, termination, CTLE and summers for every CTLE code it needs, a 200-bit PRBS7 run of the front end to fit the large-signal pulse, the summer's tap steps, the slicers' threshold step, the front end's noise and the PI at every fourth code. From these it writes the model's case, and the logic (rx_top in Icarus) trains on the model from reset through TRIM, ADAPT and LOCK into TRACK. The lane takes the codes that the logic left (CTLE, taps, the five thresholds and the PI controls) and prints them.
 
-The lane then runs the whole slice on transistors with the channel and the bench driver: 350 bits of PRBS7 at 16 Gb/s, 0.8 Vppd open-circuit, 50 Ω a leg, 15 ps edges, with the driver held at 0 V differential until the data starts. The coupling capacitors start at the common mode and the bias lines at their operating point, because the latches and dividers keep the whole slice's operating point from converging. It reads the demux words, aligns them with the bits sent and counts the errors, and it measures the margin at the slicer inputs at the clock edges, the energy from the mean vdd current, and the mean differential at the pads. The model's noise-free margin over the same bits, codes and sampling phases gives model_error_pct.
+The lane then runs the whole slice on transistors with the channel and the bench driver: 320 bits of PRBS7 at 16 Gb/s, 0.8 Vppd open-circuit, 50 Ω a leg, 15 ps edges, with the driver held at 0 V differential until the data starts. Every front-end node starts from the operating point at the logic's codes, because the latches and dividers keep the whole slice's operating point from converging. The demux words are compared with the bits sent in the demux's bit order, at one lag searched within the start-up window, over at least 254 bits. The margin is taken at the clock edges over exactly the compared bits, for each side, and each slicer's threshold is read from its ladder nodes at the first compared bit and must lie within 1 LSB plus 5% of its code. The model's noise-free margin over the same bits, codes and sampling phases gives model_error_pct, and phase_error_ps is the model's sampling phase less the lane's.
+
+lane_wl2 (`--wlf 2`) doubles the stated long-net loads, trains the logic on its own case from the small-signal pulse and sends 200 bits, one PRBS7 period after start-up.
+
+## The model
+
+`python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9` prints the peak distortion of an RC pulse, and `python3 -m model noise --snr-db 10` the noise variance at a signal power of 1. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace.

@@ -7,6 +7,7 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - A plain lumped LC ladder gave a pulse error of 53% against the FFT of S21 at 50 sections, and needed 800 sections to reach 1.65%, because lumped LC delay disperses over a 1.6 ns line. The ladder now carries only the loss branches, and lossless T lines carry L and C.
 - With one T line per element and no `rel`, a 20 ns transient of the channel took 323 s, because pulse breakpoints multiplied through 128 lines. One T line per segment with rel=10 takes 12.9 s.
 - A dielectric fit with three fixed corner frequencies left ±15% ripple in G and 0.4 dB too little loss at 8 GHz. The corner frequencies are now optimised, with five skin and four dielectric branches fitted from 50 MHz to 30 GHz.
+- The ladder's 32 lossless sections of 49.9 ps left a 3.1 dB notch at 9.7 GHz, and the generator checked only 1, 4, 8 and 16 GHz. 64 sections still notched at 19.3 GHz, because the loss branches pull the section resonance down. The channel has 80 sections (first notch at 24.2 GHz, at most 0.6 dB from the analytic S21 on a dense grid to 16 GHz), and the generator refuses a netlist that fails that check.
 
 ## Termination, bias and CTLE
 
@@ -14,6 +15,13 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The cal dummies, with their gates at vdd and their tail off, connected the two CTLE outputs through their floating source and cost 0.8 dB of DC gain. The dummy gates now follow cal and are off in normal mode.
 - With their gates at vdd, the dummies sat at the triode edge in cal (−12 mV of saturation margin at tt, −22 mV at ss). Their gates now sit at 0.82 vdd from a divider that cal switches on.
 - A consumer tail whose drain sits lower than the reference device lost current through DIBL, so the CTLE tail needed 16 times the reference, not 15.
+
+- Covering the R×C spread with plain binary degeneration capacitors gave a first step of about 1.7 dB with slow passives, because the peaking at 8 GHz is steepest at the low codes. Each of the five code bits now switches a pair of branches with one time constant of 34 ps: a DC branch that loses its DC path, lowering the DC gain, and a series R and split C that raises the high-frequency gain. The steps stay within 0.59 dB at every corner and crossing.
+- With the load-tracking bias, a 512-fin input pair left 5.7 mV of tail saturation margin at ss_fast_rc. The pair has 1024 fins a side (59 mV).
+- The dummies' gate divider at 0.82 vdd left them 3.7 mV out of saturation at ff_slow_rc. The dummies now copy the input pair, with one shared tail the size of both main tails and their gates on the input common mode sensed through 2 × 20 kΩ.
+- At one code at ff_slow_rc ngspice returned an operating point with nodes near 1e45 V and no error, and the AC run then showed a flat gain. The CTLE bench gives `.nodeset` values and checks each code's own operating point before its AC run.
+- The CTLE's gain at 8 GHz depends on the summer's input load, which moved the peaking by about 0.45 dB while the summer was resized. The CTLE bench loads the stage with both real summers.
+- An off-state check of the tails at 1 µA failed at 105 °C, where leakage is 1.6 to 5.4 µA. The limit is 1% of the supply current.
 
 ## Slicer
 
@@ -23,21 +31,48 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The fix for all three is a threshold pair equal to the input pair on the same tail, driven by two R-2R ladders of ideal resistors. The threshold is the ladder difference, the loading does not depend on the code, and no bias line is needed. A single ladder against a fixed reference moved the pair's common mode with the code (1.9 mV a code up, 1.25 mV a code down), so a second ladder takes the complement code.
 - A NAND SR latch on the latch nodes gave ±45 mV of hysteresis from state-dependent gate load, and an output PMOS gated straight from a latch node made decisions alternate within ±1.5 mV. The latch nodes now drive two inverter stages before the output drivers.
 - With the bench's inputs at 0.55 V the step was 0.92 mV at ss. The step depends on how close the input common mode sits to the ladders' own (0.786 vdd), and the bench now uses that.
+- The threshold ladders settled with a time constant of about 18 ns at tt and the first lane started them at 0 V, so over its 21 ns the unrolled first tap and the error threshold were never in force. The ladders now settle within 1.40 ns at ss_cold (`python3 bench/run_deck.py bench/slicer.sp --corner ss_cold`), every ladder node starts at its code's value, and the lane checks each slicer's threshold on its ladder nodes (within 1.2 mV of its code at tt, ss and ff).
 
 ## Unrolled mux and demux
 
 - The first mux took 24 ps from data to latch l at tt. The clock gating moved into the tri-state enables, two series stages were removed and the stages were upsized (15 ps at tt, 20 ps at ss).
 - The demux's operating point did not converge (gmin and source stepping failed, and the pseudo-transient ran for over 10 minutes), because its flops and dividers are bistable. Its bench starts with `uic`, and the dividers start in any state. The lane met the same fault for the whole slice and starts the same way, with the coupling capacitors and bias lines set to their operating point.
+- With the fast-ladder slicers, the unroll_mux bench found no transient operating point at the slow, cold crossing ("timestep too small" at ck_e_in), because the four latching slicers leave the operating point without a unique solution. Gmin and source stepping and more iterations did not help. A 1 TΩ shunt on every node (`.option rshunt=1e12`) lets it start, and the bench then gave 17.4 ps of latch slack there (`python3 bench/run_deck.py bench/unroll_mux.sp --corner ss_cold`).
 
 ## Phase interpolator and clock buffer
 
 - A 24 fF mixing capacitor collapsed the mixing node's swing at ss and gave code reversals, and 12 fF bent the ff steps into a 6.5 ps bow within a quadrant. The mixing node carries 14 fF.
 - The odd-edge error differed by 4 ps between code 0 and code 32 at ss, because switching kicked the weak internal complements of the select and weight lines. Each complement holds 2 fF, driven by 2-fin SLVT inverters (3 fF on 1-fin RVT inverters settled too slowly at ss and gave one false reversal).
-- With equal restoring-inverter sizes the odd-edge error reached 5.8 ps at ss. The restoring inverter is 3N/2P and the clock buffer carries a small offset (a 1-fin pass gate and a 4-fin odd PMOS). The error is still 2.7 to 4.7 ps against the 1 ps of the timing budget, and a duty-cycle trim is still to come.
+- With equal restoring-inverter sizes the odd-edge error reached 5.8 ps at ss, and a clock buffer that made clk_o by inverting the interpolator's output left the odd edge 2.7 to 4.7 ps off half a period, following the mixer's duty cycle. Twin interpolators, the second fed the inverted phases, now give both edges as rising edges through identical chains (at most 0.07 ps at every corner).
+- Sixteen unit slices cannot give 64 codes with one control moving a step, because a select may change only at zero weight, which costs a step of its own at each quadrant boundary. Each phase now has 15 moving slices and a fixed half-weight leg, so a select flip is an ordinary one-unit step. w15 is held low and drives nothing, and code 0 sits half a step after the I edge.
+- After the twin interpolator, three slicers on clk_e against two on clk_o put the odd edge 0.55 ps early at tt. clk_o carries a dummy copy of one slicer's clock devices.
+- The mixing node does not reach the rail within half a period at ss, so an edge needs about two periods to settle after a code step. Two-period windows showed false edge errors of 0.3 to 0.6 ps, and a jump of 21 codes left about 1 ps after three periods. The pi bench holds each code for three periods, pairs the odd edge within the same window and holds five periods after a jump.
+- Over 20 mismatch seeds the threshold of one 3N/2P restoring inverter on the slow mixing ramp dominated the odd edge's spread (2.3 ps worst at tt). Six unit inverters in parallel bring it to 1.3 ps worst at tt, and stronger output couplers made it worse. The spread at ss is still 2.7 ps against the 1 ps budget line, because every stage of each chain adds to it, the input buffers most.
+- The old boundary-step deck found no operating point with slow transistors at 0 °C, because every clock-load drain shared one resistor-loaded node. The pi bench starts its decks under uic and its clock loads share no node.
+- The unrolled mux's 1.2 ps of latch slack at ss came from the mux bench's stand-in for the slicer, a flop about 10 ps slower than the StrongARM at 1 mV. The bench now drives the mux from four real slicers and prints l_slack_ps (12.4 ps at ss).
 
 ## DFE summer
 
 - One shared d2 driver loading three summers gave 60 ps edges and 52 ps of tap settling at ss in the summer bench. Each tap net is driven by its own inverter with 15 ps edges, as the latches in the slice do.
+- The summer's tail current was fixed while its load is 170 Ω × rfac, so its gain and taps followed the passives: 2.5 dB of gain and taps of 35.9 and 19.9 mV with slow transistors and fast passives, and tap 3 at 20.2 mV at ff. The summer and the CTLE are now biased from a reference that tracks their load resistor, and the bench gave 6.40 dB with taps of 55.2 and 35.2 mV at ss_cold (`python3 bench/run_deck.py bench/dfe_summer.sp --corner ss_cold`).
+- The slicers' threshold pair shares the tail with the input pair, so the threshold step followed the summer's output common mode, and full-scale taps moved that level by 32 to 39 mV. The summer's output common mode is now regulated to the slicers' ladder level, taps included (0.10 mV worst at ss_cold in the same run).
+
+## Logic and adaptation
+
+- PRBS15 biased the tap loops: its bits satisfy d(n)·d(n−14)·d(n−15) = −1, which pushed b1 and b3 about 1.5 codes off the postcursors. The logic bench trains on PRBS31.
+- With a 12.5 mV precursor the residual ISI has a gap of about ±5.5 mV around zero, where sign-sign LMS has no restoring force, and b1 and b3 wandered by ±4 codes. A pseudo-random dither of −8 to +7 codes rides on the error threshold in the A and B epochs, and the threshold wait leaves it out.
+- The scan of eight PI codes at the start of ADAPT carried the loops from one code to the next, so the comparison of dLev was unfair, and on one case it chose a code 0.43 UI late and adaptation diverged. The loops restart at every scanned code and again at the best one.
+- LOCK went to TRACK before the CDR had moved, carrying tap values from the wrong phase. LOCK now also waits for dLev and b1 to settle.
+- Fast tracking gains left ±4 codes of wander, and very slow ones never converged. The loop gain steps down by state (step shifts +1 in LOCK and +3 in TRACK) with the dither, and the proportional vote threshold is 15, which holds the PI code within ±1 code.
+
+## Model
+
+- The statistical eye first ignored the cursors after 12 UI, whose peak sum still counts at 1e-12 (1.7 mV of contour). It takes cursors from −4 to 40 UI, and builds the ISI distribution on a 10 µV grid, which also brought one eye from 3.5 s to under 1 s.
+- The model bench's PI sweep paired the last clk_e edge of a code with a clk_o edge that came after the next code change, which read as 4.7 ps of odd-edge error at tt. It takes the clk_o edge before it in that case.
+- The ramp tables were first taken at the model's predicted lock code, while the logic locked one UI away (code 51 against 19 at ss). The model bench trains first, takes the tables at the trained code, and fails if the second training settles elsewhere.
+- The frozen-CDR known-answer case read 0.0472 UI against a delay change of 0.0544 UI at tt, because each checkpoint took its own taps and tap adaptation moved the eye edge. The taps are held at the run's median, and the two agree within 1e-4 UI.
+- The bang-bang loop's own wander is as large as its lag behind the ramp. The lag is averaged over 257 words against a settled reference, and the bench prints the steady wander beside it.
+- With the thresholds in force, the lane's model_error_pct read 30.2% at tt, because the model's pulse came from the small-signal response while the summer compresses at the driver's swing (q1 of 38 mV in the lane against 55 mV in the model, and about 12 mV rms of pattern residual). The lane's case now takes a pulse fitted to a 200-bit PRBS7 run of the front end (207.5 mV peak against 226.1 mV small-signal at tt, 4.19 mV rms fit residual), and the model agrees within 4.3% at tt, 2.7% at ss and 3.5% at ff (`python3 bench/lane.py lane`).
 
 ## Tools and benches
 
@@ -50,3 +85,9 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - Vectors made with `let` belong to the current plot, so they are gone after the next `op`. The lane's tap measurement echoes each value straight after its own operating point.
 - In the first whole-slice deck, every block inside rx_slice drew nothing from the supply: ngspice's expanded netlist showed the supply node passed into the slice as the literal `{vdd}`, because the top-level net had the same name as the `vdd` parameter. The lane's decks name the top-level supply net `vsup`, and the cause inside ngspice was not pinned down.
 - The lane's first pulse run drove the single bit without returning the driver to 0 V, so the pulse became a step. The pulse now comes from the small-signal response of the whole front end (one run for all CTLE codes), which also cut the pulse stage from about 200 s a code to about 15 s.
+- Under `uic` ngspice takes each capacitor's starting voltage from the `.ic` values, with 0 V at any node that has none, the supply included. rx_bias's 0.2 pF capacitor from its PMOS gate to vdd therefore started 0.39 V above the supply, the bias lines sagged for about 8 ns, and one lane showed 32 mV and then −27 mV of margin with no bit error. The lane sets `.ic` on the supply, vcm and every code pin, and starts every front-end node from the operating point at its codes.
+- Starting only the bias lines and the ladders left the new bias and summer loops settling for about 6 ns of the run. Every front-end node now starts from the operating point at the chosen codes.
+- A 3 ps step limit stopped the first-lane deck with "timestep too small" at iref. The lane runs with a 2 ps limit, which gave 134.2 mV against 134.7 mV at 1 ps at tt and cut the CPU from 4.36 to 2.71 s a bit.
+- `ngspice.run` rewrote `.spiceinit` at every launch, so seed runs started in parallel in one folder sometimes read a half-written file and stopped with "incomplete or empty netlist". The file is now replaced atomically and only when it differs.
+- In ngspice's control language `<` inside `let` is read as a redirection, a vector named `c` is the speed of light, there is no `min()` (use `vecmin`), a `let` whose vectors are missing is skipped without an error, and `ac lin 2` gives one point. The CTLE bench starts every check as failed, so a skipped `let` cannot pass, and going straight to source stepping (`.options noopiter gminsteps=0`) cut its run from 51 to 14 s.
+- `ngspice.read` needs two data rows, so the sizing tables' one-row trip points are read from the log.

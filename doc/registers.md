@@ -159,6 +159,6 @@ The logic bench (`make logic`, the sign-off bench `logic`) runs rx_top in Icarus
 | 7 kappa lock | PI code within 2 codes of the model's lock for kappa 0.0625 | pass, at 31.5 against 31.4 |
 | 8 registers | every register written and read back, reset values, each loop held by its freeze and forced by its override | pass |
 
-The results are from `python3 bench/logic_bench.py run`, which took 25.3 CPU seconds for 71174 words, and gave `failures = 0` and `reset_unknown_outputs = 0`. `python3 bench/logic_bench.py run --seed N` repeats the bench with other noise and data seeds, and seeds 1 to 11 all gave `failures = 0`. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
+The results are from `python3 bench/logic_bench.py run`, which took 83.9 CPU seconds for 71174 words with other simulations on the machine, and gave `failures = 0` and `reset_unknown_outputs = 0`. `python3 bench/logic_bench.py run --seed N` repeats the bench with other noise and data seeds, and seeds 1 to 11 all gave `failures = 0`. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
 
 `make lint` runs Verilator with -Wall and builds the logic in Icarus, and `make synth` maps rx_top onto the kit's RVT cells at TT with Yosys. It gave 7558 cells and 913 µm², with 971 flops on the kit's DFFASRHQNx1 because every flop is reset asynchronously.
