@@ -134,9 +134,9 @@ Cw_mb_e mb_e vss {3f*cfac}
 Cw_m_o m_o vss {3f*cfac}
 Cw_mb_o mb_o vss {3f*cfac}
 
-* Shunt every node to ground with 1 Tohm: at the slow, cold crossing the four
-* latching slicers leave the transient's operating point without a unique
-* solution, and Newton stalls at ck_e_in; 1 Tohm draws at most 0.74 pA from a node
+* Shunt every node to ground with 1 Tohm, because the four latching slicers
+* leave the transient's operating point without a unique solution and Newton
+* stalls at ck_e_in at ss_cold. 1 Tohm draws at most 0.74 pA from a node.
 .option rshunt=1e12
 
 .control
