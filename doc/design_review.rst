@@ -46,9 +46,9 @@ Every run below was made while other simulations shared the machine's eight core
    * - ``signoff run signoff/blocks.toml``
      - the four crossings
      - SIGNOFF PASS, 18 of 18 rows. Its figures are in the run's table (build/signoff/ennis-blocks/spec/table.md and spec/values.csv) and its decks' logs.
-   * - The slicer bench at ff, the lane with doubled wire loads (``--wlf 2``), the channel bench, ``signoff run signoff/ennis.toml`` and .ci/run
-     -
-     - not in this revision's record
+   * - ``bash .ci/run`` (``make test``: lint, pytest, ``signoff run signoff/blocks.toml`` and ``signoff run signoff/ennis.toml``)
+     - tt, ss, ff and the four crossings
+     - exit 0 in 3506 s of wall time and 370 CPU minutes. SIGNOFF PASS for the blocks, and SIGNOFF OPEN for the slice with only the six flow rows open. It ran the slicer bench at ff (``offset_trimmed_mv`` 2.25 to 2.75 mV over the corners), the lane with doubled wire loads (``vmargin_mv`` 132.8, 98.5 and 138.2 mV at tt, ss and ff) and the channel bench (15.332 dB at 8 GHz, 1.99% pulse error).
    * - ``python3 -m pytest -q`` on tests/test_lane.py, test_channel.py, test_picode.py, test_measure.py, test_model_tracking.py, test_model_bench.py, test_model_budget.py, test_pi_bench.py, test_slicer_bench.py and test_slice_model.py
      -
      - 190 passed
@@ -219,7 +219,7 @@ Review of the first lane
      - medium
      - The lane runs with a 2 ps step limit, gear of order 2 and KLU and sends 320 bits, and lane_wl2 sends 200 bits for one PRBS7 period after start-up. No [[fault]] entry is written yet. .ci/run prints its CPU and wall time however it ends.
      - The lane prints ``cpu_s_per_bit`` (target at most 3 CPU s a bit at tt).
-     - ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: ``cpu_s_per_bit`` = 5.35, 5.20 and 5.59, which is not met against 3. The whole benches took 2371, 2289 and 2449 CPU s. No run of .ci/run is in this revision's record.
+     - ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: ``cpu_s_per_bit`` = 5.35, 5.20 and 5.59, which is not met against 3. The whole benches took 2371, 2289 and 2449 CPU s. ``bash .ci/run`` on a clean clone with an empty HOME passed in 3506 s of wall time and 370 CPU minutes on 8 cores, with the lane at 5.83, 5.60 and 6.13 CPU s a bit. A 2-core machine would need about 185 minutes, so the cost is not met, and it stays in signoff/pending (lane-cost).
    * - 24
      - The pi bench's boundary-step deck found no operating point at ss_cold, latch l left 1.2 ps of a UI at ss, and the model's offset was taken at code 0 and its phase differed from the lane's.
      - medium

@@ -24,9 +24,10 @@ The figures below come from single bench runs on this revision, each named in th
 | Model against lane margin (%) | ≤ 20 | 4.3 | 2.7 | 3.5 | model and schematic | `bench/lane.py lane` |
 | Model's sampling phase against the lane's (ps) | | −0.56 | −1.84 | 1.14 | model and schematic | `bench/lane.py lane` |
 | Codes found by the logic (CTLE, PI) | | 22, 29 | 12, 52 | 31, 34 | logic on the model | `bench/lane.py lane` |
+| Vertical margin with the stated loads doubled, worse side (mV) | ≥ 20 (stretch) | 132.8 | 98.5 | 138.2 | schematic | `bench/lane.py lane --wlf 2` in `.ci/run` |
 | Lane CPU time (s a bit) | ≤ 3 (design review) | 5.35 | 5.20 | 5.59 | schematic | `bench/lane.py lane`, with six other runs on the machine |
-| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 2.25 | | | schematic | `bench/slicer_bench.py` |
-| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 317.9 / 1.269 | | | schematic | `bench/slicer_bench.py` |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 2.25 | 2.75 | 2.25 | schematic | `bench/slicer_bench.py` (ff in `.ci/run`) |
+| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 317.9 / 1.269 | 302.2 / 1.206 | | schematic | `bench/slicer_bench.py` |
 | Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.02 / 1.019 | | | schematic | `bench/slicer_bench.py` |
 | PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.66 / 0 | 1.45 / 0 | 3.86 / 0 | schematic | `bench/pi_bench.py` |
 | Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.001 | 0.069 | 0.015 | schematic | `bench/pi_bench.py` |
@@ -38,7 +39,7 @@ The figures below come from single bench runs on this revision, each named in th
 | Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | `bench/model_bench.py` |
 | Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | `bench/logic_bench.py run` |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3506 s of wall time and 370 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above. lane_wl2 trains on the small-signal pulse, so its model_error_pct (18.8 to 23.5%) is printed but judged by no row. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
 
 ## Getting started
 
