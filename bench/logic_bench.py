@@ -7,7 +7,6 @@ import os
 import pathlib
 import re
 import shutil
-import signal
 import subprocess
 import sys
 
@@ -61,12 +60,9 @@ def simulate(scenario, folder, timeout, extra=None):
                        GPI_LOG_LEVEL=os.environ.get("GPI_LOG_LEVEL", "WARNING"))
     environment.update(extra or {})
     command = [sys.executable, str(pathlib.Path(__file__).resolve()), "_simulate", "--folder", str(folder)]
-    child = subprocess.Popen(command, env=environment, start_new_session=True)
     try:
-        code = child.wait(timeout=timeout)
+        code = ngspice.run_child(command, environment, timeout)
     except subprocess.TimeoutExpired:
-        os.killpg(child.pid, signal.SIGKILL)
-        child.wait()
         log(f"logic: simulation passed its time-out of {timeout} s")
         raise SystemExit(3)
     if code != 0:

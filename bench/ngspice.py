@@ -2,6 +2,7 @@
 import os
 import pathlib
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -43,6 +44,21 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_child(command, environment, timeout):
+    """Run a command in its own process group and return its exit code.
+
+    On a time-out the whole group is killed, Icarus under cocotb included, and
+    subprocess.TimeoutExpired is raised.
+    """
+    child = subprocess.Popen(command, env=environment, start_new_session=True)
+    try:
+        return child.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(child.pid, signal.SIGKILL)
+        child.wait()
+        raise
 
 
 def corner_header(corner, seed=1, vdd=None, temp=None):
