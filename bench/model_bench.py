@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import pathlib
-import signal
 import subprocess
 import sys
 
@@ -239,7 +238,7 @@ async def model_loop(dut):
 def jitter_eye(plan, model, kept, kappa):
     """Eye edges (s) around the settled phase at the nominal corner, the closed-loop deduction and the anchor."""
     case = model.case
-    budget = closed_budget(plan["front_noise_mv"], plan["corner"], case)
+    budget = closed_budget(plan["front_noise_mv"], budgets.measured_terms(plan["corner"], lock_cursor(case)))
     kept = np.array(kept, dtype=float)
     anchor = model.lock_phase(kappa) * 1e-12
     phases = main_phase(kept[:, KEPT.index("phase_mean")] * 1e-12, anchor)
@@ -261,8 +260,8 @@ def lock_cursor(case):
     return link.main_cursor(k, q)
 
 
-def closed_budget(front_noise_mv, corner, case):
-    measured = budgets.measured_terms(corner, lock_cursor(case))
+def closed_budget(front_noise_mv, measured):
+    """Closed-loop budget with the odd-edge and mismatch terms that budgets.measured_terms gives."""
     return budgets.Budget(front_noise=budgets.Term(front_noise_mv, "mV rms", "front end"), **measured).closed_loop()
 
 
@@ -440,12 +439,9 @@ def simulate(folder, plan):
                        COCOTB_LOG_LEVEL=os.environ.get("COCOTB_LOG_LEVEL", "WARNING"),
                        GPI_LOG_LEVEL=os.environ.get("GPI_LOG_LEVEL", "WARNING"))
     command = [sys.executable, str(pathlib.Path(__file__).resolve()), "_simulate", str(folder)]
-    child = subprocess.Popen(command, env=environment, start_new_session=True)
     try:
-        code = child.wait(timeout=SIMULATION_TIMEOUT_S)
+        code = ngspice.run_child(command, environment, SIMULATION_TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        os.killpg(child.pid, signal.SIGKILL)
-        child.wait()
         raise BenchFailure(f"the logic simulation passed its time-out of {SIMULATION_TIMEOUT_S} s") from None
     if code != 0:
         raise BenchFailure(f"the logic simulation exited with {code}")
@@ -574,7 +570,8 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
     dither_source = (f"CDR dither {dither_codes:.0f} code{'' if dither_codes == 1 else 's'} peak to peak over "
                      f"{STEADY_WORDS} words of the logic on "
                      f"the model at {corner.name}, {dither * 1e12:.2f} ps largest from the mean")
-    closed = closed_budget(front_noise * 1e3, corner.name, case)
+    measured = budgets.measured_terms(corner.name, lock_cursor(case))
+    closed = closed_budget(front_noise * 1e3, measured)
     ramp, series = ramp_figures(case, tables, tables.delay_at(*nominal), output["start"]["kept"],
                                 output["ramp"]["kept"], case["kappa"], closed)
     frozen = frozen_figures(case, tables, output["frozen"]["kept"], closed)
@@ -584,7 +581,7 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
     budget = budgets.Budget(front_noise=budgets.Term(front_noise * 1e3, "mV rms", case["sources"]["input_noise_mv"]),
                             cdr_dither=budgets.Term(dither * 1e12, "ps", dither_source),
                             tracking_lag=budgets.Term(ramp["tracking_lag_ui"] * UI_PS, "ps", lag_source),
-                            **budgets.measured_terms(corner.name, lock_cursor(case)))
+                            **measured)
     eye = budget_tables(case, corner.name, mean_phase, output["steady"]["kept"], budget, dither_source)
     burst = burst_length(case, mean_phase, codes)
 
