@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all install tables channel lane eye model blocks crossings test clean
+.PHONY: all install tables wire_loads channel lane eye model blocks crossings test clean
 
 all: lane
 
@@ -12,6 +12,9 @@ install:
 
 tables:
 	$(PYTHON) sizing/build_tables.py
+
+wire_loads:
+	$(PYTHON) sizing/wire_loads.py
 
 channel:
 	$(PYTHON) channel/build_channel.py

@@ -16,7 +16,7 @@ from model import measure, picode  # noqa: E402
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 
-# Bench sources
+# Set the bench sources
 VCM = 0.46
 IREF = "20u"
 DRIVER_SWING = 0.8
@@ -25,7 +25,7 @@ DRIVER_PAD = "200f"
 CLOCK_EDGE = 20e-12
 CLOCK_START = 50e-12
 
-# Small-signal grid of the front end
+# Set the small-signal grid of the front end
 AC_POINTS = 512
 AC_STEP = 125e6
 
@@ -62,8 +62,9 @@ def child_cpu_seconds():
 class Corner:
     """Run folder, header and cells of one corner."""
 
-    def __init__(self, name, label, vdd=None, temp=None, netlist=None):
+    def __init__(self, name, label, vdd=None, temp=None, netlist=None, wlf=1.0):
         self.name = os.environ.get("SIGNOFF_CORNER", name)
+        self.wlf = wlf
         if self.name not in ngspice.CORNERS:
             raise ValueError(f"unknown corner {self.name}")
         signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -74,7 +75,7 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         ngspice.spiceinit(self.folder)
 
-        # Header from signoff, with the supply and temperature moved for the tracking tables
+        # Take the header from signoff, with the supply and temperature moved for the tracking tables
         given = os.environ.get("SIGNOFF_HEADER")
         if given and not shifted:
             self.header = pathlib.Path(given)
@@ -93,7 +94,7 @@ class Corner:
             self.vdd = ngspice.CORNERS[self.name]["vdd"]
         self.temp = temp if temp is not None else float(os.environ.get("SIGNOFF_TEMP", ngspice.CORNERS[self.name]["temp"]))
 
-        # Cells: signoff's netlist, a given file, or every block in spice/
+        # Take the cells from signoff's netlist, a given file, or every block in spice/
         if os.environ.get("SIGNOFF_NETLIST"):
             self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         elif netlist:
@@ -148,24 +149,40 @@ def supplies():
     ])
 
 
-def driver_lines(levels=None, start=0.0):
+def behavioural_pwl(name, node, points):
+    """A B source that follows (time, volts) points and, unlike a PWL source, sets no breakpoints."""
+    pairs = [f"{time:.6e},{volts:.4f}" for time, volts in points]
+    lines = [f"B{name} {node} 0 V = pwl(time,"]
+    for first in range(0, len(pairs), 8):
+        lines.append("+ " + ",".join(pairs[first:first + 8]) + ("," if first + 8 < len(pairs) else ")"))
+    return "\n".join(lines)
+
+
+def driver_lines(levels=None, start=0.0, stop=None):
     """Differential driver, 50 ohm a leg behind its pad, into the channel.
 
     With no levels the driver is a small-signal source of 1 V differential.
+    With a stop time the levels come from B sources, whose edges set no
+    breakpoints: at two breakpoints a bit, a PRBS run spent a third of its
+    time points on the driver's corners.
     """
     if levels is None:
         sources = ["Vdrv_p drv_p 0 dc 0 ac 0.5", "Vdrv_n drv_n 0 dc 0 ac -0.5"]
     else:
-        points_p, points_n = ["0 0"], ["0 0"]
+        points = [(0.0, 0.0)]
         previous = 0.0
         for index, level in enumerate(levels):
             edge = start + index * UI
             if level != previous:
-                points_p += [f"{edge:.6e} {previous / 2:.4f}", f"{edge + DRIVER_EDGE:.6e} {level / 2:.4f}"]
-                points_n += [f"{edge:.6e} {-previous / 2:.4f}", f"{edge + DRIVER_EDGE:.6e} {-level / 2:.4f}"]
+                points += [(edge, previous / 2), (edge + DRIVER_EDGE, level / 2)]
                 previous = level
-        sources = ["Vdrv_p drv_p 0 PWL(" + " ".join(points_p) + ")",
-                   "Vdrv_n drv_n 0 PWL(" + " ".join(points_n) + ")"]
+        if stop is None:
+            sources = [f"Vdrv_{leg} drv_{leg} 0 PWL(" + " ".join(f"{t:.6e} {sign * v:.4f}" for t, v in points) + ")"
+                       for leg, sign in (("p", 1), ("n", -1))]
+        else:
+            points.append((stop + UI, previous / 2))
+            sources = [behavioural_pwl(f"drv_{leg}", f"drv_{leg}", [(t, sign * v) for t, v in points])
+                       for leg, sign in (("p", 1), ("n", -1))]
     return "\n".join(sources + [
         "Rdrv_p drv_p tx_p 50",
         "Rdrv_n drv_n tx_n 50",
@@ -175,14 +192,25 @@ def driver_lines(levels=None, start=0.0):
     ])
 
 
-def quadrature_clocks():
-    """Bench clocks at 8 GHz, CMOS levels, 20 ps edges, 100 ohm source."""
+def quadrature_clocks(stop=None, vdd=None):
+    """Bench clocks at 8 GHz, CMOS levels, 20 ps edges, 100 ohm source.
+
+    With a stop time and the supply they are B sources, which set no breakpoints.
+    """
     lines = []
     for index, name in enumerate(["ck_i", "ck_q", "ck_ib", "ck_qb"]):
         delay = CLOCK_START + index * CLOCK_PERIOD / 4
         width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-        lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                     f"{width:.4e} {CLOCK_PERIOD:.4e})")
+        if stop is None:
+            lines.append(f"Vsrc_{name} src_{name} 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                         f"{width:.4e} {CLOCK_PERIOD:.4e})")
+        else:
+            points, rise = [(0.0, 0.0)], delay
+            while rise < stop + CLOCK_PERIOD:
+                points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + CLOCK_EDGE + width, vdd),
+                           (rise + 2 * CLOCK_EDGE + width, 0.0)]
+                rise += CLOCK_PERIOD
+            lines.append(behavioural_pwl(f"src_{name}", f"src_{name}", points))
         lines.append(f"Rsrc_{name} src_{name} {name} 100")
     return "\n".join(lines)
 
@@ -236,6 +264,10 @@ class Codes:
         return pins(*self.pin_levels())
 
 
+# Nets of the front end that carry a wire load of the slice's table
+FRONT_WIRES = ["pad_p", "pad_n", "ctle_p", "ctle_n", "sum_e_p", "sum_e_n", "sum_o_p", "sum_o_n"]
+
+
 def front_deck(codes, wlf=1.0, levels=None, start=0.0):
     """Driver to slicer inputs with the clocks low, for operating points, small-signal runs and PRBS runs.
 
@@ -248,22 +280,19 @@ def front_deck(codes, wlf=1.0, levels=None, start=0.0):
     instances = []
     for name, prefix, side in SLICERS:
         instances.append(f"x{name} sum_{side}_p sum_{side}_n 0 " + " ".join(f"{prefix}{b}" for b in range(8, -1, -1))
-                         + f" q_{name} qb_{name} vsup 0 slicer")
+                         + f" q_{name} qb_{name} vsup 0 slicer wlf={wlf}")
     return "\n".join([
         supplies(),
         driver_lines(levels, start),
         "xterm pad_p pad_n vcm vsup 0 rx_term",
         "xbias iref vbn_ctle vbn_sum vbn_tap vsup 0 rx_bias",
         f"xctle pad_p pad_n ctle_p ctle_n {' '.join(ctle_names)} cal vbn_ctle vsup 0 ctle",
-        f"xsum_e ctle_p ctle_n sum_e_p sum_e_n d2 d2b d3 d3b {tap_ports} vbn_sum vbn_tap vsup 0 dfe_summer",
-        f"xsum_o ctle_p ctle_n sum_o_p sum_o_n d2 d2b d3 d3b {tap_ports} vbn_sum vbn_tap vsup 0 dfe_summer",
+        f"xsum_e ctle_p ctle_n sum_e_p sum_e_n d2 d2b d3 d3b {tap_ports} vbn_sum vbn_tap vsup 0 dfe_summer wlf={wlf}",
+        f"xsum_o ctle_p ctle_n sum_o_p sum_o_n d2 d2b d3 d3b {tap_ports} vbn_sum vbn_tap vsup 0 dfe_summer wlf={wlf}",
         *instances,
 
-        # stated wire loads, as rx_slice carries them
-        f"Cpad_p pad_p 0 {{5f*cfac*{wlf}}}", f"Cpad_n pad_n 0 {{5f*cfac*{wlf}}}",
-        f"Cctle_p ctle_p 0 {{4f*cfac*{wlf}}}", f"Cctle_n ctle_n 0 {{4f*cfac*{wlf}}}",
-        f"Csum_e_p sum_e_p 0 {{3f*cfac*{wlf}}}", f"Csum_e_n sum_e_n 0 {{3f*cfac*{wlf}}}",
-        f"Csum_o_p sum_o_p 0 {{3f*cfac*{wlf}}}", f"Csum_o_n sum_o_n 0 {{3f*cfac*{wlf}}}",
+        # Load the nets with their wires, as rx_slice does
+        *[f"Cw_{net} {net} 0 {{wire_{net}*cfac*{wlf}}}" for net in FRONT_WIRES],
         "Vd2 d2 0 {vdd}", "Vd2b d2b 0 0", "Vd3 d3 0 {vdd}", "Vd3b d3b 0 0",
         pins(ctle_names + ["cal"], ctle_levels + [0]),
         pins(*codes.tap_pins()),
@@ -416,7 +445,7 @@ def pulse_from_response(response):
     shift = np.exp(-1j * omega * (UI + DRIVER_EDGE) / 2)
     spectrum = (DRIVER_SWING / 2) * UI * width * edge * shift
 
-    # pad the spectrum to reach a time step near 1 ps
+    # Pad the spectrum to reach a time step near 1 ps
     points = 16 * AC_POINTS
     pulse = np.fft.irfft(spectrum * gain, n=points) * points * AC_STEP
     t = np.arange(points) / (points * AC_STEP)
@@ -471,7 +500,7 @@ def pi_delay(corner, code):
     The interpolator and clock buffer run alone, loaded as in the pi bench,
     because the whole slice finds no operating point.
     """
-    from bench.pi_bench import clock_loads
+    from bench.pi_bench import clock_path
     si, sq, weights = picode.pi_controls(code)
     controls = ["si", "sq"] + [f"w{b}" for b in range(15, -1, -1)]
     data = f"clock_{code}.dat"
@@ -482,11 +511,7 @@ def pi_delay(corner, code):
         "Rload_p load_p vdd_load 1k",
         quadrature_clocks(),
         pins(controls, [si, sq] + list(weights)),
-        "xpi ck_i ck_q ck_ib ck_qb " + " ".join(controls) + " ck_e ck_o vsup 0 pi",
-        "xbuf ck_e ck_o clk_e clk_o vsup 0 clkbuf",
-        "Cwire_ck_e ck_e 0 {0.15f*cfac}",
-        "Cwire_ck_o ck_o 0 {0.15f*cfac}",
-        *clock_loads(""),
+        *clock_path("", " ".join(controls), "vsup", "vsup", corner.wlf),
         f".tran 0.5p {CLOCK_START + 5 * CLOCK_PERIOD:.4e} 0 0.5p",
         ".control",
         "run",

@@ -1,19 +1,22 @@
 * Demux bench
 
 .include spice/demux.sp
+.include spice/wire_loads.sp
+* Scale the wire loads of the slice's table, 2 for the doubled-load runs
+.param wlf=1
 
-* Supplies
+* Set the supplies
 Vdd vdd 0 {vdd}
 Vdd_demux vdd_demux 0 {vdd}
 Vss vss 0 0
 
-* Clock sources behind 100 ohm
+* Drive the clocks through 100 ohm
 Vck_e ck_e_src 0 PULSE(0 {vdd} 50p 20p 20p 42.5p 125p)
 Vck_o ck_o_src 0 PULSE({vdd} 0 50p 20p 20p 42.5p 125p)
 Rck_e ck_e_src ck_e_in 100
 Rck_o ck_o_src ck_o_in 100
 
-* Clock buffers to clk_e and clk_o
+* Buffer clk_e and clk_o
 Nbe1_n ck_e_mid ck_e_in vss vss nmos_slvt l=20n nfin=3
 Nbe1_p ck_e_mid ck_e_in vdd vdd pmos_slvt l=20n nfin=3
 Nbe2_n clk_e ck_e_mid vss vss nmos_slvt l=20n nfin=8
@@ -22,8 +25,8 @@ Nbo1_n ck_o_mid ck_o_in vss vss nmos_slvt l=20n nfin=3
 Nbo1_p ck_o_mid ck_o_in vdd vdd pmos_slvt l=20n nfin=3
 Nbo2_n clk_o ck_o_mid vss vss nmos_slvt l=20n nfin=8
 Nbo2_p clk_o ck_o_mid vdd vdd pmos_slvt l=20n nfin=8
-Cw_clk_e clk_e vss {8f*cfac}
-Cw_clk_o clk_o vss {8f*cfac}
+Cw_clk_e clk_e vss {wire_clk_e*cfac*wlf}
+Cw_clk_o clk_o vss {wire_clk_o*cfac*wlf}
 
 * Decision stand-in
 * A flop launches each input on the clock edge that moves it in the lane, about 25 ps after the edge.
@@ -44,7 +47,7 @@ Cw_delay1 delay1 vss {1.0f*cfac}
 Cw_delay2 delay2 vss {1.0f*cfac}
 .ends decision_q
 
-* Bit patterns
+* Generate the bit patterns
 * The data are PRBS7 (x^7 + x^6 + 1, seed 0x41), even bits first. The error bits are PRBS7 from seed 0x1D, skipping 17 bits.
 Veven_bit even_bit 0 PWL(
 + 0.0p {vdd} 180.0p {vdd} 190.0p 0 805.0p 0 815.0p {vdd} 1055.0p {vdd}
@@ -80,7 +83,7 @@ Verr_bit err_bit 0 PWL(
 + 4877.5p {vdd} 5242.5p {vdd} 5252.5p 0 5367.5p 0 5377.5p {vdd} 5742.5p {vdd}
 + 5752.5p 0 5992.5p 0 6002.5p {vdd} 6242.5p {vdd} 6252.5p 0)
 
-* Inputs with lane timing
+* Launch the inputs with lane timing
 Xm_e even_bit clk_o clk_e m_e vdd vss decision_q
 Xm_o odd_bit clk_e clk_o m_o vdd vss decision_q
 Xerr_e err_bit clk_e clk_o err_e vdd vss decision_q
@@ -88,10 +91,10 @@ Cw_m_e m_e vss {3f*cfac}
 Cw_m_o m_o vss {3f*cfac}
 Cw_err_e err_e vss {2f*cfac}
 
-* Device under test
+* Place the demux
 Xdemux m_e m_o err_e clk_e clk_o q7 q6 q5 q4 q3 q2 q1 q0 e3 e2 e1 e0 clk2g clk1g vdd_demux vss demux
 
-* Logic inputs and clock tree loads
+* Load the outputs and clocks
 Cq7 q7 vss {1f*cfac}
 Cq6 q6 vss {1f*cfac}
 Cq5 q5 vss {1f*cfac}
@@ -252,10 +255,10 @@ if best_offset lt 0
   quit 1
 end
 
-* Latency from the sampling edge of q0 to the edge where its word is valid
+* Measure the latency from the sampling edge of q0 to the edge where its word is valid
 let latency = r_clk2g[first] - r_clk_e[best_offset]
 
-* Clock frequencies and supply current
+* Measure the clock frequencies and supply current
 let clk2g_ghz = (nr_clk2g - first - 1) / (r_clk2g[nr_clk2g - 1] - r_clk2g[first]) / 1e9
 let first1 = 0
 while r_clk1g[first1] lt tcheck
@@ -266,7 +269,7 @@ let i0 = floor((r_clk2g[first] - t0) / dt)
 let i1 = floor((r_clk2g[nr_clk2g - 1] - t0) / dt)
 let demux_current_ma = -mean(i(vdd_demux)[i0,i1]) * 1e3
 
-* Report
+* Report the results
 echo "results"
 let word_setup_ps = setup * 1e12
 let word_hold_ps = hold * 1e12

@@ -3,19 +3,22 @@
 .include spice/dfe_summer.sp
 .include spice/rx_bias.sp
 .include spice/slicer.sp
+.include spice/wire_loads.sp
+* Scale the wire loads of the slice's table, 2 for the doubled-load runs
+.param wlf=1
 
-* Supplies, one source per summer
+* Give each block its own supply
 Vref vdd_ref 0 {vdd}
 Veven vdd_even 0 {vdd}
 Vodd vdd_odd 0 {vdd}
 Vquiet vdd_quiet 0 {vdd}
 Vladder vdd_ladder 0 {vdd}
 
-* Bias from the real rx_bias
+* Bias the summers from rx_bias
 Iref vdd_ref iref 20u
 Xbias iref vbn_ctle vbn vbt vdd_ref 0 rx_bias
 
-* CTLE output as a Thevenin source
+* Model the CTLE output as a Thevenin source
 * The CTLE's current tracks its load, so its output common mode is a fixed
 * fraction of the supply (0.476 V at tt).
 Vcm cm 0 {0.68*vdd}
@@ -25,12 +28,12 @@ Rsrc_p src_p in_p {150*rfac}
 Rsrc_n src_n in_n {150*rfac}
 Rquiet_p src_p in_quiet_p {150*rfac} noisy=0
 Rquiet_n src_n in_quiet_n {150*rfac} noisy=0
-Cwire_quiet_p in_quiet_p 0 {4f*cfac}
-Cwire_quiet_n in_quiet_n 0 {4f*cfac}
-Cwire_in_p in_p 0 {4f*cfac}
-Cwire_in_n in_n 0 {4f*cfac}
+Cwire_quiet_p in_quiet_p 0 {wire_ctle_p*cfac*wlf}
+Cwire_quiet_n in_quiet_n 0 {wire_ctle_n*cfac*wlf}
+Cwire_in_p in_p 0 {wire_ctle_p*cfac*wlf}
+Cwire_in_n in_n 0 {wire_ctle_n*cfac*wlf}
 
-* Tap codes, shared by every summer
+* Share the tap codes
 * Each magnitude source is split into bit levels, so one DC sweep steps all 32
 * codes and starts every point from the last solution.
 Vmag2 mag2 0 0
@@ -48,9 +51,9 @@ Bt3_2 t3_2 0 v = {vdd}*(floor((v(mag3)+0.5)/4) - 2*floor((v(mag3)+0.5)/8))
 Bt3_1 t3_1 0 v = {vdd}*(floor((v(mag3)+0.5)/2) - 2*floor((v(mag3)+0.5)/4))
 Bt3_0 t3_0 0 v = {vdd}*(floor(v(mag3)+0.5) - 2*floor((v(mag3)+0.5)/2))
 
-* Tap data for the even summer
+* Drive the even tap data
 * Complementary PWL edges of 15 ps drive one inverter per net, so d2 and d2b
-* cross together, and each net carries 3 fF of wire.
+* cross together, and each net carries its wire from the slice's table.
 Vd2_drive d2_drive 0 dc 0 pwl(0 0 100p 0 115p {vdd})
 Vd2b_drive d2b_drive 0 dc {vdd} pwl(0 {vdd} 100p {vdd} 115p 0)
 Vd3_drive d3_drive 0 dc 0
@@ -63,38 +66,38 @@ Nd3b_n d3b d3_drive 0 0 nmos_slvt l=20n nfin=8
 Nd3b_p d3b d3_drive vdd_ref vdd_ref pmos_slvt l=20n nfin=8
 Nd3_n d3 d3b_drive 0 0 nmos_slvt l=20n nfin=8
 Nd3_p d3 d3b_drive vdd_ref vdd_ref pmos_slvt l=20n nfin=8
-Cwire_d2 d2 0 {3f*cfac}
-Cwire_d2b d2b 0 {3f*cfac}
-Cwire_d3 d3 0 {3f*cfac}
-Cwire_d3b d3b 0 {3f*cfac}
+Cwire_d2 d2 0 {wire_l_e*cfac*wlf}
+Cwire_d2b d2b 0 {wire_lb_e*cfac*wlf}
+Cwire_d3 d3 0 {wire_m_o*cfac*wlf}
+Cwire_d3b d3b 0 {wire_mb_o*cfac*wlf}
 
-* Static tap data for the other summers
+* Hold the other taps static
 Vstatic_low static_low 0 0
 Vstatic_high static_high 0 {vdd}
 
-* Summers
+* Place the summers
 Xeven in_p in_n out_ep out_en d2 d2b d3 d3b t2_5 t2_4 t2_3 t2_2 t2_1 t2_0
-+ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_even 0 dfe_summer
++ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_even 0 dfe_summer wlf={wlf}
 Xodd in_p in_n out_op out_on static_low static_high static_low static_high t2_5 t2_4 t2_3 t2_2 t2_1 t2_0
-+ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_odd 0 dfe_summer
++ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_odd 0 dfe_summer wlf={wlf}
 
-* Copy of the even summer behind noiseless source resistors
+* Copy the even summer behind noiseless source resistors
 * It also takes equal and opposite AC currents at its outputs in a second AC
 * run, which gives the admittance of one side with its loads, and equal ones
 * in a third, which shows any peaking of the common-mode loop.
 Xquiet in_quiet_p in_quiet_n out_qp out_qn static_low static_high static_low static_high t2_5 t2_4 t2_3 t2_2 t2_1 t2_0
-+ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_quiet 0 dfe_summer
++ t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 vbn vbt vdd_quiet 0 dfe_summer wlf={wlf}
 Iport_p 0 out_qp dc 0 ac 0
 Iport_n 0 out_qn dc 0 ac 0 180
 
-* Slicer whose ladders give the level the summer must hold
-Xladder ladder_in ladder_in 0 0 0 0 0 0 0 0 0 0 ladder_q ladder_qb vdd_ladder 0 slicer
+* Take the level the summer must hold from a slicer's ladders
+Xladder ladder_in ladder_in 0 0 0 0 0 0 0 0 0 0 ladder_q ladder_qb vdd_ladder 0 slicer wlf={wlf}
 Vladder_in ladder_in 0 {0.72*vdd}
 
-* Corner factor as a node voltage, for the control block
+* Pass rfac to the control block as a node voltage
 Vrfac rfac_probe 0 {rfac}
 
-* Slicer inputs and wire
+* Load the outputs with slicer inputs and wire
 * Each slicer leg is a 6-fin SLVT input device held in saturation.
 Vslicer_drain slicer_drain 0 0.35
 Nload_ep1 slicer_drain out_ep 0 0 nmos_slvt l=20n nfin=6
@@ -107,22 +110,23 @@ Nload_op1 slicer_drain out_op 0 0 nmos_slvt l=20n nfin=6
 Nload_op2 slicer_drain out_op 0 0 nmos_slvt l=20n nfin=6
 Nload_on1 slicer_drain out_on 0 0 nmos_slvt l=20n nfin=6
 Nload_on2 slicer_drain out_on 0 0 nmos_slvt l=20n nfin=6
-Cwire_ep out_ep 0 {3f*cfac}
-Cwire_en out_en 0 {3f*cfac}
-Cwire_op out_op 0 {3f*cfac}
-Cwire_on out_on 0 {3f*cfac}
+Cwire_ep out_ep 0 {(wire_sum_e_p + 3*wire_slicer_in_p)*cfac*wlf}
+Cwire_en out_en 0 {(wire_sum_e_n + 3*wire_slicer_in_n)*cfac*wlf}
+Cwire_op out_op 0 {(wire_sum_o_p + 2*wire_slicer_in_p)*cfac*wlf}
+Cwire_on out_on 0 {(wire_sum_o_n + 2*wire_slicer_in_n)*cfac*wlf}
 Nload_qp1 slicer_drain out_qp 0 0 nmos_slvt l=20n nfin=6
 Nload_qp2 slicer_drain out_qp 0 0 nmos_slvt l=20n nfin=6
 Nload_qp3 slicer_drain out_qp 0 0 nmos_slvt l=20n nfin=6
 Nload_qn1 slicer_drain out_qn 0 0 nmos_slvt l=20n nfin=6
 Nload_qn2 slicer_drain out_qn 0 0 nmos_slvt l=20n nfin=6
 Nload_qn3 slicer_drain out_qn 0 0 nmos_slvt l=20n nfin=6
-Cwire_qp out_qp 0 {3f*cfac}
-Cwire_qn out_qn 0 {3f*cfac}
+Cwire_qp out_qp 0 {(wire_sum_e_p + 3*wire_slicer_in_p)*cfac*wlf}
+Cwire_qn out_qn 0 {(wire_sum_e_n + 3*wire_slicer_in_n)*cfac*wlf}
 
 * Shunt every node by 1 Gohm, because the operating points at ff failed both
-* gmin and source stepping without it.
-.option method=gear rshunt=1e9
+* gmin and source stepping without it. The tap sweeps get 200 iterations a
+* point, because the default 50 stopped the tap 3 sweep at code 24 at ss.
+.option method=gear rshunt=1e9 itl2=200
 .control
 * Keep results in the const plot
 * Every analysis opens a new plot, and only const vectors stay visible.

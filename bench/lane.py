@@ -19,21 +19,24 @@ BIT_RATE = 1 / UI
 CLOCK_PERIOD = blocks.CLOCK_PERIOD
 PRBS7_PERIOD = 127
 
-# Stimulus
+# Set the stimulus
 LANE_START = 0.2e-9
 LANE_BITS = 320
 WL2_BITS = 200
 
-# Alignment
+# Set the alignment window
 START_UP_BITS = 16
 LAG_WINDOW = 96
 LATENCIES = range(0, 64)
 SAMPLE_START = LANE_START + 16 * UI
 WORD_START = 0.6e-9
 
-# A 2 ps step limit cut the lane's CPU by a third against 1 ps and moved the
-# margin by 1 mV. At 3 ps the first-lane blocks stop on "timestep too small".
-MAX_STEP = 2e-12
+# Limit the step to 2.5 ps and loosen the tolerances to reltol 5e-3, vntol 0.1 mV and abstol 1 nA.
+# With the driver and clocks as B sources, which set no breakpoints, a 320-bit
+# run at tt took 2.78 CPU s a bit against 4.33 with PWL sources, a 2 ps limit
+# and the default tolerances, and its margin moved by 1.2 mV. At 2.75 ps the
+# lane stopped on "timestep too small".
+MAX_STEP = 2.5e-12
 
 # Cursors of the model's margin, as the case's statistical eye takes them
 PRE, POST = model_case.PRE, model_case.POST
@@ -156,8 +159,8 @@ def lane_deck(codes, sent, wlf, bias, nodes, max_step, vdd):
     saved += [f"xdut.{node}" for name in SLICERS for node in blocks.ladder_pair(nodes, name)]
     return "\n".join([
         blocks.supplies(),
-        blocks.driver_lines(levels, LANE_START),
-        blocks.quadrature_clocks(),
+        blocks.driver_lines(levels, LANE_START, stop),
+        blocks.quadrature_clocks(stop, vdd),
         codes.lines(),
         f"xdut {blocks.SLICE_PORTS} rx_slice wlf={wlf}",
 
@@ -165,7 +168,7 @@ def lane_deck(codes, sent, wlf, bias, nodes, max_step, vdd):
         # point, so it starts under uic. The driver at 0 V leaves the coupling
         # capacitors uncharged.
         *[f".ic {entry}" for entry in start],
-        ".options method=gear maxord=2 klu",
+        ".options method=gear maxord=2 klu reltol=5e-3 vntol=1e-4 abstol=1e-9",
         f".tran 0.5p {stop:.4e} 0 {max_step:.3e} uic",
         ".control",
         "save " + " ".join(f"v({name})" for name in saved) + " vdd#branch",
@@ -246,7 +249,7 @@ def evaluate(table, sent, vdd, thresholds):
     figures["vmargin_mv"] = min(margins.values()) * 1e3
     figures["sample_phase_ps"] = figures["sample_phase_even_ps"]
 
-    # Energy and pad level over the compared bits
+    # Measure the energy and pad level over the compared bits
     window = (min(sides["e"][0][0], sides["o"][0][0]) - UI, max(sides["e"][0][-1], sides["o"][0][-1]))
     energy = measure.energy_per_bit(t, table["ivdd"], vdd, BIT_RATE, *window)
     figures["energy_pj_per_bit"] = energy * 1e12
@@ -308,7 +311,7 @@ def main():
     if args.bits or args.max_step != MAX_STEP * 1e12 or args.small_signal or args.reuse:
         label += f"_{bits}b_{args.max_step:g}ps" + ("_small" if args.small_signal else "")
         label += "_reuse" if args.reuse else ""
-    corner = blocks.Corner(args.corner, label, netlist=args.netlist)
+    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
     command = f"python3 bench/lane.py lane --corner {corner.name}" + (f" --wlf {args.wlf:g}" if wl2 else "")
     log(f"lane at {corner.name} in {corner.folder}")
 

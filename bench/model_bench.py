@@ -26,7 +26,7 @@ WORD_BITS = 16
 WORD = WORD_BITS * UI
 PRE, POST = model_case.PRE, model_case.POST
 
-# Words of each closed-loop stage, one word a nanosecond
+# Size each closed-loop stage in words, one word a nanosecond
 SETTLE_WORDS = 3000
 STEADY_WORDS = 2000
 START_WORDS = 4000
@@ -44,14 +44,14 @@ LAG_WINDOW = 257
 FROZEN_TIMES = (0.0, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6, 4e-6, 6e-6, 8e-6, 10e-6)
 FROZEN_TOLERANCE_UI = 0.01
 
-# Sinusoidal jitter search
+# Bound the sinusoidal jitter search
 JITTER_FREQUENCY = 80e6
 JITTER_LOW, JITTER_HIGH, JITTER_RESOLUTION = 0.0, 1.0, 0.02
 JITTER_SETTLE_WORDS = 300
 JITTER_WORDS = 1000
 JITTER_RECOVER_WORDS = 500
 
-# Error bursts: forced decisions over a stretch of PRBS31
+# Force error bursts over a stretch of PRBS31
 BURST_BITS = 3000
 BURST_EDGE = 100
 
@@ -59,7 +59,7 @@ FREEZE_CDR = 1 << 6
 SIMULATION_TIMEOUT_S = 1200
 MARGIN_LIMIT_UI = 0.15
 
-# Columns kept for every word of a closed-loop stage
+# Keep these columns for every word of a closed-loop stage
 KEPT = ("word", "code", "phase_min", "phase_max", "phase_mean", "t2", "t3", "th_pe", "th_ne", "step")
 
 
@@ -71,7 +71,7 @@ def log(message):
     ngspice.log(message)
 
 
-# Simulator side
+# Drive the model in the simulator
 
 class DrivenModel(SliceModel):
     """Slice model whose hooks are set before each word and whose sampling phases can be kept."""
@@ -250,7 +250,7 @@ def jitter_eye(plan, model, kept, kappa):
     return edges, deduction, anchor
 
 
-# Measurement
+# Measure the runs
 
 def lock_cursor(case):
     """Main cursor (V) at the case's lock phase."""
@@ -422,7 +422,7 @@ def burst_length(case, phase, codes):
                for forced in range(BURST_EDGE, BURST_BITS - BURST_EDGE))
 
 
-# Runs
+# Run the simulations
 
 def simulate(folder, plan):
     """Run the logic around the model in Icarus in a child process and return its results."""
@@ -526,7 +526,8 @@ def ramp_runs(corner, case, code, netlist):
     """Block results at the ramp's four corners, at the PI code that the logic holds, saved for the simulator."""
     log(f"ramp tables at PI code {code}")
     ratio = case["threshold_step_mv"] * 1e-3 / slicer_bench.nominal_lsb(corner.vdd)
-    tables = model_runs.ramp_tables(corner.name, "model_bench", case["ctle_code"], code, netlist,
+    label = "model_bench" + (f"_wl{corner.wlf:g}" if corner.wlf != 1 else "")
+    tables = model_runs.ramp_tables(corner.name, label, case["ctle_code"], code, netlist, wlf=corner.wlf,
                                     delay_at=model_case.pi_delay, step_ratio=ratio)
     path = corner.folder / "ramp_tables.npz"
     np.savez(path, **table_arrays(tables, case))
@@ -625,13 +626,15 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
     parser.add_argument("--netlist", help="cells netlist in place of spice/*.sp ($SIGNOFF_NETLIST wins)")
     parser.add_argument("--plot", help="write the tracking run to this PNG")
+    parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
     args = parser.parse_args()
-    corner = blocks.Corner(args.corner, "model_bench", netlist=args.netlist)
+    label = "model_bench" + (f"_wl{args.wlf:g}" if args.wlf != 1 else "")
+    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
     log(f"model bench at {corner.name} in {corner.folder}")
-    command = f"python3 bench/model_bench.py --corner {corner.name}"
+    command = f"python3 bench/model_bench.py --corner {corner.name}" + (f" --wlf {args.wlf:g}" if args.wlf != 1 else "")
 
     # Build the case from the corner's block runs and train the logic on it
-    built = model_case.build(corner)
+    built = model_case.build(corner, wlf=args.wlf)
     case_path = corner.folder / "case.json"
     model_case.write_case(case_path, built.case, built.sources, command)
     log(f"wrote {case_path}")

@@ -28,10 +28,10 @@ PRE, POST = 4, 40
 # Pulse kept around its peak, in UI, enough for the eye's cursors and the PI's reach
 KEEP_BEFORE, KEEP_AFTER = 8, 46
 
-# CTLE search: a coarse set, then the codes around the peak of a parabola through the best three
+# Search the CTLE over a coarse set, then around the peak of a parabola through the best three
 CTLE_COARSE = (0, 8, 16, 24, 31)
 
-# PI sweep: every fourth code, two periods each after three periods of start-up
+# Sweep every fourth PI code, two periods each after three periods of start-up
 PI_CODES = tuple(range(0, picode.CODES, 4))
 PI_SETTLE_PERIODS = 3
 PI_HOLD_PERIODS = 2
@@ -40,12 +40,12 @@ PI_SETTLED = 100e-12
 CODE_EDGE = 15e-12
 CONTROLS = ["si", "sq"] + [f"w{bit}" for bit in range(picode.SLICES - 1, -1, -1)]
 
-# Large-signal pulse: PRBS7 bits of the front-end run, and the fit's phase grid
+# Fit the large-signal pulse to PRBS7 bits of the front-end run on this phase grid
 FIT_BITS = 200
 FIT_START = 0.2e-9
 FIT_STEP = UI / 64
 
-# Stated terms
+# Take these terms as stated
 SLICER_OFFSET_MV = {"pe": 9.0, "ne": -13.0, "po": 6.0, "no": -4.0, "er": 11.0}
 LADDER_TAU_PS = 400.0
 PRBS_ORDER = 31
@@ -143,12 +143,12 @@ def code_levels(code):
     return [si, sq] + list(weights)
 
 
-def pi_sweep_deck(codes, vdd):
+def pi_sweep_deck(codes, vdd, wlf=1.0):
     """Interpolator and clock buffer stepped through codes, as blocks.pi_delay runs one code.
 
     Returns the deck body, the window start of every code and the stop time.
     """
-    from bench.pi_bench import clock_loads
+    from bench.pi_bench import clock_path
     start = blocks.CLOCK_START + PI_SETTLE_PERIODS * PERIOD
     starts = [start + index * PI_HOLD_PERIODS * PERIOD for index in range(len(codes))]
     stop = starts[-1] + PI_HOLD_PERIODS * PERIOD
@@ -167,11 +167,7 @@ def pi_sweep_deck(codes, vdd):
         "Rload_p load_p vdd_load 1k",
         blocks.quadrature_clocks(),
         *sources,
-        "xpi ck_i ck_q ck_ib ck_qb " + " ".join(CONTROLS) + " ck_e ck_o vsup 0 pi",
-        "xbuf ck_e ck_o clk_e clk_o vsup 0 clkbuf",
-        "Cwire_ck_e ck_e 0 {0.15f*cfac}",
-        "Cwire_ck_o ck_o 0 {0.15f*cfac}",
-        *clock_loads(""),
+        *clock_path("", " ".join(CONTROLS), "vsup", "vsup", wlf),
         f".tran 0.5p {stop:.5e} 0 {PI_MAX_STEP:.3e} uic",
         ".control",
         "run",
@@ -220,7 +216,7 @@ def signed_worst(values):
 
 def pi_delays(corner, codes=PI_CODES):
     """clk_e delay (s) and odd edge error (s) at each code, from one transient."""
-    body, starts, stop = pi_sweep_deck(list(codes), corner.vdd)
+    body, starts, stop = pi_sweep_deck(list(codes), corner.vdd, corner.wlf)
     corner.run("pi_sweep", body, ["pi_sweep.dat"])
     table = ngspice.read(corner.folder / "pi_sweep.dat", ["v(clk_e)", "v(clk_o)"])
     return window_delays(table["time"], table["v(clk_e)"], table["v(clk_o)"], corner.vdd, starts, stop)
@@ -299,6 +295,8 @@ def build(corner, launch=None, wlf=1.0, large_signal=False, own_offsets=False):
     carry the offset that the threshold-step run measures, in place of the
     stated mismatch set.
     """
+    if wlf != corner.wlf:
+        raise ValueError(f"the case is built at wire-load factor {wlf}, but the corner's clock runs at {corner.wlf}")
     if launch is None:
         from bench.lane import LANE_START
         launch = LANE_START

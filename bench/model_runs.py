@@ -22,7 +22,7 @@ CTLE_CODES = range(0, 32, 2)
 LANE_PRE, LANE_POST = 2, 12
 PRE, POST = 4, 40
 
-# Noise sweep, dense enough for the trapezoid rule on a log grid
+# Sweep the noise densely enough for the trapezoid rule on a log grid
 NOISE_START = 1e6
 NOISE_STOP = 2e12
 NOISE_PER_DECADE = 20
@@ -170,7 +170,7 @@ def ramp_tables(name, label, ctle_code, pi_code, netlist=None, wlf=1.0, given_st
     for vdd in tracking.SUPPLY:
         for temp in tracking.TEMPERATURE:
             log(f"ramp point {vdd} V, {temp:g} C")
-            corner = blocks.Corner(name, label, vdd=vdd, temp=temp, netlist=netlist)
+            corner = blocks.Corner(name, label, vdd=vdd, temp=temp, netlist=netlist, wlf=wlf)
             responses, _, _ = blocks.front_responses(corner, [ctle_code], wlf)
             time, pulse = blocks.pulse_from_response(responses[ctle_code])
             delay = delay_at(corner, pi_code)
@@ -297,7 +297,7 @@ def main():
     parser.add_argument("--plot", help="write the bathtub to this PNG")
     args = parser.parse_args()
     label = "model_runs"
-    corner = blocks.Corner(args.corner, label, netlist=args.netlist)
+    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
     log(f"model runs at {corner.name} in {corner.folder}")
 
     # Run the front end, taps and thresholds at the corner

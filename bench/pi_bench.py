@@ -37,7 +37,7 @@ SKEW_PS = {"si": 3.0, "sq": -2.0}
 SKEW_PS.update({f"w{j}": float((7 * j) % 5 - 2) for j in range(SLICES)})
 
 
-# Measurement
+# Measure the waveforms
 
 def waveforms(path, names):
     """Read a wrdata table and return time in ps and each named node voltage."""
@@ -173,7 +173,7 @@ def check_controls(time_ps, columns, code, at_ps, vdd, tag=""):
                                f"not {expected:.3f} V for code {code}")
 
 
-# Deck
+# Write the deck
 
 def pin_states(code):
     si, sq, weights = pi_controls(code)
@@ -214,17 +214,26 @@ def clock_sources(vdd):
     return lines
 
 
-def clock_loads(tag):
+WIRES = ROOT / "spice" / "wire_loads.sp"
+
+
+def clock_loads(tag, wlf=1.0):
     """Return the wire and clock-pin load of clk_e and clk_o as the slice wires them.
 
-    Each gate is a transistor of the pin's own size with its channel tied to its
-    source: the slicer's tail and precharge devices, the muxes' clock inverters
-    (3 fins on their own clock, 2 on the other) and the demux's 4-fin inverter.
+    The buffer drives clk_e_drv and clk_o_drv (tag before _drv), and each net reaches its pins
+    through the pi section of the slice's wire-load table. Each gate is a
+    transistor of the pin's own size with its channel tied to its source: the
+    slicer's tail and precharge devices with the slicer's own clock wire, the
+    muxes' clock inverters (3 fins on their own clock, 2 on the other) and the
+    demux's 4-fin inverter. wlf scales the wires' capacitance.
     """
-    lines = []
+    lines = [f".include {WIRES}"]
     for phase, slicers in [("e", 3), ("o", 2)]:
         net = f"clk_{phase}{tag}"
-        lines.append(f"Cwire_{phase}{tag} {net} 0 {{8f*cfac}}")
+        driver = f"{net}_drv"
+        lines += [f"Cw_{phase}_drv{tag} {driver} 0 {{wire_clk_{phase}*cfac*{wlf:g}/2}}",
+                  f"Rw_{phase}{tag} {driver} {net} {{wire_r_clk_{phase}*rfac}}",
+                  f"Cw_{phase}{tag} {net} 0 {{(wire_clk_{phase}/2 + {slicers}*wire_slicer_clk)*cfac*{wlf:g}}}"]
         for index in range(slicers):
             lines.append(f"Ntail_{phase}{index}{tag} 0 {net} 0 0 nmos_slvt l=20n nfin=12")
             lines.append(f"Npre_{phase}{index}{tag} vdd_load {net} vdd_load vdd_load pmos_slvt l=20n nfin=8")
@@ -235,14 +244,29 @@ def clock_loads(tag):
     return lines
 
 
-def instance(tag):
-    pins = " ".join(f"{pin}{tag}" for pin in PINS)
-    return [
-        f"Xpi{tag} ck_i ck_q ck_ib ck_qb {pins} ck_e{tag} ck_o{tag} vdd_pi 0 pi",
-        f"Cw_ck_e{tag} ck_e{tag} 0 {{0.15f*cfac}}",
-        f"Cw_ck_o{tag} ck_o{tag} 0 {{0.15f*cfac}}",
-        f"Xclkbuf{tag} ck_e{tag} ck_o{tag} clk_e{tag} clk_o{tag} vdd_clkbuf 0 clkbuf",
-    ] + clock_loads(tag)
+def clock_path(tag, controls, pi_supply, buffer_supply, wlf=1.0):
+    """Return the interpolator and clock buffer with the slice's wires, from ck_i to the clock pins.
+
+    Each quadrature input reaches the interpolator through its own pi section,
+    so copies with other tags share the sources but not the wires.
+    """
+    lines = [f".include {WIRES}"]
+    for phase in ("i", "q", "ib", "qb"):
+        net, far = f"ck_{phase}", f"ck_{phase}_pi{tag}"
+        lines += [f"Cw_ck_{phase}_src{tag} {net} 0 {{wire_ck_{phase}*cfac*{wlf:g}/2}}",
+                  f"Rw_ck_{phase}{tag} {net} {far} {{wire_r_ck_{phase}*rfac}}",
+                  f"Cw_ck_{phase}_pi{tag} {far} 0 {{wire_ck_{phase}*cfac*{wlf:g}/2}}"]
+    lines += [
+        f"Xpi{tag} ck_i_pi{tag} ck_q_pi{tag} ck_ib_pi{tag} ck_qb_pi{tag} {controls} ck_e{tag} ck_o{tag} {pi_supply} 0 pi",
+        f"Cw_ck_e{tag} ck_e{tag} 0 {{wire_ck_e*cfac*{wlf:g}}}",
+        f"Cw_ck_o{tag} ck_o{tag} 0 {{wire_ck_o*cfac*{wlf:g}}}",
+        f"Xclkbuf{tag} ck_e{tag} ck_o{tag} clk_e{tag}_drv clk_o{tag}_drv {buffer_supply} 0 clkbuf",
+    ]
+    return lines + clock_loads(tag, wlf)
+
+
+def instance(tag, wlf=1.0):
+    return clock_path(tag, " ".join(f"{pin}{tag}" for pin in PINS), "vdd_pi", "vdd_clkbuf", wlf)
 
 
 def deck(title, includes, vdd, body, stop_ps, vectors, data_name, average=None):
@@ -279,25 +303,25 @@ def state_vectors(tag=""):
     return [f"xpi{tag}.{complement}" for complement in COMPLEMENTS.values()]
 
 
-def sweep_deck(includes, vdd):
+def sweep_deck(includes, vdd, wlf=1.0):
     """Walk the code up through all 64 codes and back to 0, three periods a code."""
     codes = list(range(CODES)) + [0]
     change, starts, stop = walk(codes)
-    body = code_sources("", codes, change, vdd) + instance("")
+    body = code_sources("", codes, change, vdd) + instance("", wlf)
     text = deck("PI code sweep", includes, vdd, body, stop,
                 ["ck_i", "clk_e", "clk_o"] + state_vectors(), "sweep.txt",
                 average=(SETTLE_PS, stop))
     return text, starts, stop
 
 
-def step_decks(includes, vdd):
+def step_decks(includes, vdd, wlf=1.0):
     """Step down and back up across each select boundary, at spread times within the period."""
     decks = []
     for index, boundary in enumerate(BOUNDARIES):
         tag = f"_b{index}"
         codes = [boundary, (boundary - 1) % CODES, boundary]
         change = [SETTLE_PS + step * STEP_HOLD_PS + ((2 * index + step) * PERIOD_PS / 8) for step in range(2)]
-        body = code_sources(tag, codes, change, vdd) + instance(tag)
+        body = code_sources(tag, codes, change, vdd) + instance(tag, wlf)
         vectors = [f"clk_e{tag}", f"clk_o{tag}"] + state_vectors(tag)
         text = deck(f"PI steps at code {boundary}", includes, vdd, body, SETTLE_PS + 2 * STEP_HOLD_PS + PERIOD_PS,
                     vectors, f"steps{tag}.txt")
@@ -305,14 +329,14 @@ def step_decks(includes, vdd):
     return decks, SETTLE_PS + 2 * STEP_HOLD_PS + PERIOD_PS
 
 
-def mismatch_deck(includes, vdd, data_name):
+def mismatch_deck(includes, vdd, data_name, wlf=1.0):
     """Visit a few codes on a netlist with mismatch.
 
     A jump of many codes leaves about 1 ps in the mixing node after three periods at ss,
     so each code is held for five.
     """
     change, starts, stop = walk(MISMATCH_CODES, JUMP_HOLD_PS)
-    body = code_sources("", MISMATCH_CODES, change, vdd, single=False) + instance("")
+    body = code_sources("", MISMATCH_CODES, change, vdd, single=False) + instance("", wlf)
     text = deck("PI mismatch", includes, vdd, body, stop,
                 ["ck_i", "clk_e", "clk_o"] + state_vectors(), data_name)
     return text, starts, stop
@@ -331,7 +355,7 @@ def with_mismatch(netlist_text, seed, sigma=MISMATCH_SIGMA_V):
     return "\n".join(lines) + "\n"
 
 
-# Runs
+# Run the decks
 
 def run_lanes(jobs, folder, parallel):
     """Run (name, text) decks in parallel lanes, each lane one ngspice at a time in its own folder.
@@ -350,7 +374,7 @@ def run_lanes(jobs, folder, parallel):
     return logs, where
 
 
-def setup(corner):
+def setup(corner, wlf=1.0):
     """Return the run folder, corner, includes and supply of this run."""
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
@@ -360,7 +384,7 @@ def setup(corner):
         vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"]))
         header = pathlib.Path(header)
     else:
-        folder = ROOT / "build" / "pi_bench" / corner
+        folder = ROOT / "build" / ("pi_bench" + (f"_wl{wlf:g}" if wlf != 1 else "")) / corner
         netlists = [ROOT / "spice" / "pi.sp", ROOT / "spice" / "clkbuf.sp"]
         vdd = CORNERS[corner]["vdd"]
         header = None
@@ -374,14 +398,14 @@ def setup(corner):
     return folder, corner, header.resolve(), [p.resolve() for p in netlists], vdd
 
 
-def seed_runs(folder, header, netlists, vdd, seeds, parallel):
+def seed_runs(folder, header, netlists, vdd, seeds, parallel, wlf=1.0):
     """Return the worst odd edge error over the mismatch seeds."""
     source = "".join(path.read_text() for path in netlists)
     jobs = []
     for seed in range(1, seeds + 1):
         netlist = folder / f"netlist_seed{seed}.sp"
         netlist.write_text(with_mismatch(source, seed))
-        text, starts, stop = mismatch_deck([header, netlist], vdd, f"mismatch_seed{seed}.txt")
+        text, starts, stop = mismatch_deck([header, netlist], vdd, f"mismatch_seed{seed}.txt", wlf)
         jobs.append((f"mismatch_seed{seed}.sp", text))
     log(f"running {seeds} mismatch seeds at codes {MISMATCH_CODES}")
     _, where = run_lanes(jobs, folder, parallel)
@@ -397,10 +421,10 @@ def seed_runs(folder, header, netlists, vdd, seeds, parallel):
     return worst_error
 
 
-def code_runs(folder, includes, vdd, parallel):
+def code_runs(folder, includes, vdd, parallel, wlf=1.0):
     """Run the code sweep and the boundary steps and return their figures."""
-    sweep_text, starts, sweep_stop = sweep_deck(includes, vdd)
-    steps, step_stop = step_decks(includes, vdd)
+    sweep_text, starts, sweep_stop = sweep_deck(includes, vdd, wlf)
+    steps, step_stop = step_decks(includes, vdd, wlf)
     log("running the code sweep and the boundary steps")
     logs, where = run_lanes([("sweep.sp", sweep_text)] + [(name, text) for name, text, _, _ in steps],
                             folder, parallel)
@@ -460,13 +484,14 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--seeds", type=int, help=f"mismatch seeds, 0 to skip them (default {SEEDS} at tt, 0 elsewhere)")
     parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
     args = parser.parse_args()
 
-    folder, corner, header, netlists, vdd = setup(args.corner)
+    folder, corner, header, netlists, vdd = setup(args.corner, args.wlf)
     log(f"pi bench at {corner}, vdd {vdd} V, in {folder}")
     began = time.time()
 
-    figures = code_runs(folder, [header] + netlists, vdd, args.parallel)
+    figures = code_runs(folder, [header] + netlists, vdd, args.parallel, args.wlf)
 
     # Run the mismatch seeds at tt unless asked, because they double the bench's CPU
     if args.seeds is None:
@@ -474,7 +499,7 @@ def main():
         if not args.seeds:
             log(f"mismatch seeds run at tt by default; --seeds {SEEDS} runs them at {corner}")
     if args.seeds:
-        worst_error = seed_runs(folder, header, netlists, vdd, args.seeds, args.parallel)
+        worst_error = seed_runs(folder, header, netlists, vdd, args.seeds, args.parallel, args.wlf)
         figures.update({"edge_error_seeds_ps": f"{worst_error:.3f}", "mismatch_seeds": f"{args.seeds}"})
 
     usage = os.times()

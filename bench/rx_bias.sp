@@ -1,19 +1,19 @@
 * rx_bias testbench
 .include spice/rx_bias.sp
 
-* Supply and reference
+* Set the supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Xbias iref vbn_ctle vbn_sum vbn_tap vdd 0 rx_bias
 
-* Line loads
+* Load the bias lines
 * Each line sees its consumers' gates and wire, which the decoupling
 * capacitors inside the block dwarf, so only the wire is added here.
 Cw_ctle vbn_ctle 0 {0.15f*cfac}
 Cw_sum vbn_sum 0 {0.15f*cfac}
 Cw_tap vbn_tap 0 {0.15f*cfac}
 
-* Corner factor as a node voltage, for the control block
+* Pass rfac to the control block as a node voltage
 Vrfac rfac_probe 0 {rfac}
 
 .control

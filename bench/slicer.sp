@@ -1,8 +1,11 @@
 * Slicer block bench
 
 .include spice/slicer.sp
+.include spice/wire_loads.sp
+* Scale the wire loads of the slice's table, 2 for the doubled-load runs
+.param wlf=1
 
-* Supplies and the input common mode, at the ladders' level for code 0
+* Set the supplies, and the input common mode at the ladders' level for code 0
 .param vcm={807/1121*vdd}
 Vdd vdd 0 {vdd}
 Vhigh high 0 {vdd}
@@ -12,16 +15,16 @@ Vsup_top vdd_top 0 {vdd}
 Vsup_bottom vdd_bottom 0 {vdd}
 Vhalf half 0 {vdd/2}
 
-* Clock, 8 GHz with 20 ps edges through a CMOS buffer
+* Drive an 8 GHz clock with 20 ps edges through a CMOS buffer
 Vck ck_src 0 pulse(0 {vdd} 90p 20p 20p 42.5p 125p)
 Rck ck_src ck_in 100
 Nck1_p ck_mid ck_in vdd vdd pmos_slvt l=20n nfin=4
 Nck1_n ck_mid ck_in 0 0 nmos_slvt l=20n nfin=4
 Nck2_p clk ck_mid vdd vdd pmos_slvt l=20n nfin=12
 Nck2_n clk ck_mid 0 0 nmos_slvt l=20n nfin=12
-Cck clk 0 {8f*cfac}
+Cck clk 0 {wire_clk_e*cfac*wlf}
 
-* Alternating inputs at 1, 5 and 50 mV overdrive, code 0
+* Alternate the inputs at 1, 5 and 50 mV overdrive, code 0
 * The input flips 50 ps before each rising clk edge, so q toggles every cycle.
 Vod1_p od1_p 0 pulse({vcm-0.0005} {vcm+0.0005} 58p 5p 5p 120p 250p)
 Vod1_n od1_n 0 pulse({vcm+0.0005} {vcm-0.0005} 58p 5p 5p 120p 250p)
@@ -29,23 +32,23 @@ Vod5_p od5_p 0 pulse({vcm-0.0025} {vcm+0.0025} 58p 5p 5p 120p 250p)
 Vod5_n od5_n 0 pulse({vcm+0.0025} {vcm-0.0025} 58p 5p 5p 120p 250p)
 Vod50_p od50_p 0 pulse({vcm-0.025} {vcm+0.025} 58p 5p 5p 120p 250p)
 Vod50_n od50_n 0 pulse({vcm+0.025} {vcm-0.025} 58p 5p 5p 120p 250p)
-Xod1 od1_p od1_n clk 0 0 0 0 0 0 0 0 0 q1 qb1 vdd 0 slicer
-Xod5 od5_p od5_n clk 0 0 0 0 0 0 0 0 0 q5 qb5 vdd 0 slicer
-Xod50 od50_p od50_n clk 0 0 0 0 0 0 0 0 0 q50 qb50 vdd_toggle 0 slicer
-Cq1 q1 0 {2.5f*cfac}
-Cq5 q5 0 {2.5f*cfac}
-Cq50 q50 0 {2.5f*cfac}
-Cqb1 qb1 0 {2.5f*cfac}
-Cqb5 qb5 0 {2.5f*cfac}
-Cqb50 qb50 0 {2.5f*cfac}
+Xod1 od1_p od1_n clk 0 0 0 0 0 0 0 0 0 q1 qb1 vdd 0 slicer wlf={wlf}
+Xod5 od5_p od5_n clk 0 0 0 0 0 0 0 0 0 q5 qb5 vdd 0 slicer wlf={wlf}
+Xod50 od50_p od50_n clk 0 0 0 0 0 0 0 0 0 q50 qb50 vdd_toggle 0 slicer wlf={wlf}
+Cq1 q1 0 {(1.5f + wire_dpe*wlf)*cfac}
+Cq5 q5 0 {(1.5f + wire_dpe*wlf)*cfac}
+Cq50 q50 0 {(1.5f + wire_dpe*wlf)*cfac}
+Cqb1 qb1 0 {wire_dpeb*cfac*wlf}
+Cqb5 qb5 0 {wire_dpeb*cfac*wlf}
+Cqb50 qb50 0 {wire_dpeb*cfac*wlf}
 
-* Ladder current with the clock held low, at code 0 and both ends
-Xstill vcm_node vcm_node 0 0 0 0 0 0 0 0 0 0 qs qbs vdd_still 0 slicer
-Xtop vcm_node vcm_node 0 0 high high high high high high high high qt qbt vdd_top 0 slicer
-Xbottom vcm_node vcm_node 0 high 0 0 0 0 0 0 0 0 qbot qbbot vdd_bottom 0 slicer
+* Hold the clock low for the ladder current at code 0 and both ends
+Xstill vcm_node vcm_node 0 0 0 0 0 0 0 0 0 0 qs qbs vdd_still 0 slicer wlf={wlf}
+Xtop vcm_node vcm_node 0 0 high high high high high high high high qt qbt vdd_top 0 slicer wlf={wlf}
+Xbottom vcm_node vcm_node 0 high 0 0 0 0 0 0 0 0 qbot qbbot vdd_bottom 0 slicer wlf={wlf}
 Vcm_node vcm_node 0 {vcm}
 
-* Threshold ramps
+* Ramp the inputs through the threshold
 * Each input rises by 20 mV over 6 ns, 0.4 mV per cycle, from 10 mV below the
 * nominal threshold, so the first rising q marks the threshold.
 Vr0 r0_p 0 pwl(0 {vcm-0.01} 6.1n {vcm+0.01})
@@ -58,13 +61,13 @@ Vr64 r64_p 0 pwl(0 {vcm+0.04-0.01} 6.1n {vcm+0.04+0.01})
 Vr64n r64_n 0 {vcm-0.04}
 Vrm64 rm64_p 0 pwl(0 {vcm-0.04-0.01} 6.1n {vcm-0.04+0.01})
 Vrm64n rm64_n 0 {vcm+0.04}
-Xr0 r0_p r0_n clk 0 0 0 0 0 0 0 0 0 qr0 qbr0 vdd 0 slicer
-Xr16 r16_p r16_n clk 0 0 0 0 high 0 0 0 0 qr16 qbr16 vdd 0 slicer
-Xrm16 rm16_p rm16_n clk high high high high high 0 0 0 0 qrm16 qbrm16 vdd 0 slicer
-Xr64 r64_p r64_n clk 0 0 high 0 0 0 0 0 0 qr64 qbr64 vdd 0 slicer
-Xrm64 rm64_p rm64_n clk high high high 0 0 0 0 0 0 qrm64 qbrm64 vdd 0 slicer
+Xr0 r0_p r0_n clk 0 0 0 0 0 0 0 0 0 qr0 qbr0 vdd 0 slicer wlf={wlf}
+Xr16 r16_p r16_n clk 0 0 0 0 high 0 0 0 0 qr16 qbr16 vdd 0 slicer wlf={wlf}
+Xrm16 rm16_p rm16_n clk high high high high high 0 0 0 0 qrm16 qbrm16 vdd 0 slicer wlf={wlf}
+Xr64 r64_p r64_n clk 0 0 high 0 0 0 0 0 0 qr64 qbr64 vdd 0 slicer wlf={wlf}
+Xrm64 rm64_p rm64_n clk high high high 0 0 0 0 0 0 qrm64 qbrm64 vdd 0 slicer wlf={wlf}
 
-* Full-scale code steps for the ladder settling
+* Step the code full scale for the ladder settling
 * One flop-level inverter drives every code pin, from -256 (th8 alone high) to
 * +255 at 1.2 ns and back at 3.7 ns, while the slicer keeps deciding at 8 GHz.
 Vcode_rise code_rise_src 0 pwl(0 {vdd} 1.2n {vdd} 1.215n 0 3.7n 0 3.715n {vdd})
@@ -73,11 +76,11 @@ Ncode_rise_n code_low code_rise_src 0 0 nmos_slvt l=20n nfin=4
 Ncode_rise_p code_low code_rise_src vdd vdd pmos_slvt l=20n nfin=4
 Ncode_fall_n code_high code_fall_src 0 0 nmos_slvt l=20n nfin=4
 Ncode_fall_p code_high code_fall_src vdd vdd pmos_slvt l=20n nfin=4
-Cw_code_low code_low 0 {3f*cfac}
-Cw_code_high code_high 0 {3f*cfac}
-Xstep vcm_node vcm_node clk code_high code_low code_low code_low code_low code_low code_low code_low code_low qst qbst vdd 0 slicer
-Cqst qst 0 {2.5f*cfac}
-Cqbst qbst 0 {2.5f*cfac}
+Cw_code_low code_low 0 {wire_thpe0*cfac*wlf}
+Cw_code_high code_high 0 {wire_thpe8*cfac*wlf}
+Xstep vcm_node vcm_node clk code_high code_low code_low code_low code_low code_low code_low code_low code_low qst qbst vdd 0 slicer wlf={wlf}
+Cqst qst 0 {(1.5f + wire_dpe*wlf)*cfac}
+Cqbst qbst 0 {wire_dpeb*cfac*wlf}
 
 .option method=gear maxstep=1p
 .tran 1p 6.2n
@@ -86,7 +89,7 @@ Cqbst qbst 0 {2.5f*cfac}
 run
 let half = v(half)[0]
 
-* Clock to q, the later of the rising and falling outputs
+* Measure clock to q, the later of the rising and falling outputs
 meas tran tq1_rise trig v(clk) val=$&half rise=11 targ v(q1) val=$&half rise=1 td=1.33n
 meas tran tq1_fall trig v(clk) val=$&half rise=10 targ v(q1) val=$&half fall=1 td=1.2n
 meas tran tq5_rise trig v(clk) val=$&half rise=11 targ v(q5) val=$&half rise=1 td=1.33n
@@ -94,13 +97,13 @@ meas tran tq5_fall trig v(clk) val=$&half rise=10 targ v(q5) val=$&half fall=1 t
 meas tran tq50_rise trig v(clk) val=$&half rise=11 targ v(q50) val=$&half rise=1 td=1.33n
 meas tran tq50_fall trig v(clk) val=$&half rise=10 targ v(q50) val=$&half fall=1 td=1.2n
 
-* Supply and ladder currents
+* Measure the supply and ladder currents
 meas tran i_toggle avg i(vsup_toggle) from=1.09n to=3.09n
 meas tran i_still avg i(vsup_still) from=1.09n to=3.09n
 meas tran i_top avg i(vsup_top) from=1.09n to=3.09n
 meas tran i_bottom avg i(vsup_bottom) from=1.09n to=3.09n
 
-* Thresholds from the ramps
+* Read the thresholds from the ramps
 meas tran th0 find v(r0_p) when v(qr0)=$&half rise=1 td=0.5n
 meas tran ref0 find v(r0_n) when v(qr0)=$&half rise=1 td=0.5n
 meas tran th16 find v(r16_p) when v(qr16)=$&half rise=1 td=0.5n

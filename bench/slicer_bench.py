@@ -302,8 +302,8 @@ class Runner:
                 f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
                 f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
                 f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
-                f"Cq{index} q{index} 0 {{2.5f*cfac}}",
-                f"Cqb{index} qb{index} 0 {{2.5f*cfac}}",
+                f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
+                f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
             ]
         stop = START + cycles * PERIOD
         probes = " ".join(f"v(q{index})" for index in range(len(instances)))
@@ -467,6 +467,10 @@ def ladder_levels(runner, level, codes):
         f"Vcm cm 0 {level:.6f}",
         *[f"Vt{bit} t{bit} 0 0" for bit in range(8, -1, -1)],
         "X1 cm cm 0 t8 t7 t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer",
+
+        # Go straight to source stepping, because gmin stepping settled code 32
+        # on a wrong state at ss (-254 mV) once the wire loads were in
+        ".options noopiter gminsteps=0",
         ".control",
     ]
     for code in codes:

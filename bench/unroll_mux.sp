@@ -2,20 +2,23 @@
 
 .include spice/unroll_mux.sp
 .include spice/slicer.sp
+.include spice/wire_loads.sp
+* Scale the wire loads of the slice's table, 2 for the doubled-load runs
+.param wlf=1
 
-* Supplies, the muxes on their own
+* Give the muxes their own supplies
 Vdd vdd 0 {vdd}
 Vdd_e vdd_e 0 {vdd}
 Vdd_o vdd_o 0 {vdd}
 Vss vss 0 0
 
-* Clock sources behind 100 ohm
+* Drive the clocks through 100 ohm
 Vck_e ck_e_src 0 PULSE(0 {vdd} 50p 20p 20p 42.5p 125p)
 Vck_o ck_o_src 0 PULSE({vdd} 0 50p 20p 20p 42.5p 125p)
 Rck_e ck_e_src ck_e_in 100
 Rck_o ck_o_src ck_o_in 100
 
-* Clock buffers to clk_e and clk_o
+* Buffer clk_e and clk_o
 Nbe1_n ck_e_mid ck_e_in vss vss nmos_slvt l=20n nfin=3
 Nbe1_p ck_e_mid ck_e_in vdd vdd pmos_slvt l=20n nfin=3
 Nbe2_n clk_e ck_e_mid vss vss nmos_slvt l=20n nfin=8
@@ -24,12 +27,12 @@ Nbo1_n ck_o_mid ck_o_in vss vss nmos_slvt l=20n nfin=3
 Nbo1_p ck_o_mid ck_o_in vdd vdd pmos_slvt l=20n nfin=3
 Nbo2_n clk_o ck_o_mid vss vss nmos_slvt l=20n nfin=8
 Nbo2_p clk_o ck_o_mid vdd vdd pmos_slvt l=20n nfin=8
-Cw_clk_e clk_e vss {8f*cfac}
-Cw_clk_o clk_o vss {8f*cfac}
+Cw_clk_e clk_e vss {wire_clk_e*cfac*wlf}
+Cw_clk_o clk_o vss {wire_clk_o*cfac*wlf}
 
-* Data slicers at 1 mV overdrive
-* Every decision is made at 1 mV with 2.5 fF on each output, as in the slicer bench, so dp and dn arrive a slicer's
-* slowest clock-to-q after the edge. On q the mux pin and 1 fF of wire make up the 2.5 fF. The bits are PRBS7
+* Slice the data at 1 mV overdrive
+* Every decision is made at 1 mV with the slice's loads on each output, as in the slicer bench, so dp and dn arrive
+* a slicer's slowest clock-to-q after the edge. q carries the mux pin and its net's wire, qb only its wire. The bits are PRBS7
 * (x^7 + x^6 + 1, seed 0x5A, from bit 30), even bits first. The first four go to D+ and D- alike so the loop starts
 * on known selects. After that the unused slicer always disagrees, as it does with b1 inside the speculation band.
 .param vcm={0.7857*vdd} vhigh={vcm+0.0005} vlow={vcm-0.0005}
@@ -71,24 +74,24 @@ Vdn_o_n dn_o_in_n 0 PWL(0.0p {vlow} 180.0p {vlow} 190.0p {vhigh} 305.0p {vhigh} 
 + 2065.0p {vhigh} 2180.0p {vhigh} 2190.0p {vlow} 2430.0p {vlow} 2440.0p {vhigh} 2555.0p {vhigh}
 + 2565.0p {vlow} 2680.0p {vlow} 2690.0p {vhigh} 2805.0p {vhigh} 2815.0p {vlow} 3055.0p {vlow}
 + 3065.0p {vhigh} 3180.0p {vhigh} 3190.0p {vlow})
-Xdp_e dp_e_in_p dp_e_in_n clk_e vss vss vss vss vss vss vss vss vss dp_e dp_e_b vdd vss slicer
-Xdn_e dn_e_in_p dn_e_in_n clk_e vss vss vss vss vss vss vss vss vss dn_e dn_e_b vdd vss slicer
-Xdp_o dp_o_in_p dp_o_in_n clk_o vss vss vss vss vss vss vss vss vss dp_o dp_o_b vdd vss slicer
-Xdn_o dn_o_in_p dn_o_in_n clk_o vss vss vss vss vss vss vss vss vss dn_o dn_o_b vdd vss slicer
-Cw_dp_e dp_e vss {1f*cfac}
-Cw_dn_e dn_e vss {1f*cfac}
-Cw_dp_o dp_o vss {1f*cfac}
-Cw_dn_o dn_o vss {1f*cfac}
-Cw_dp_e_b dp_e_b vss {2.5f*cfac}
-Cw_dn_e_b dn_e_b vss {2.5f*cfac}
-Cw_dp_o_b dp_o_b vss {2.5f*cfac}
-Cw_dn_o_b dn_o_b vss {2.5f*cfac}
+Xdp_e dp_e_in_p dp_e_in_n clk_e vss vss vss vss vss vss vss vss vss dp_e dp_e_b vdd vss slicer wlf={wlf}
+Xdn_e dn_e_in_p dn_e_in_n clk_e vss vss vss vss vss vss vss vss vss dn_e dn_e_b vdd vss slicer wlf={wlf}
+Xdp_o dp_o_in_p dp_o_in_n clk_o vss vss vss vss vss vss vss vss vss dp_o dp_o_b vdd vss slicer wlf={wlf}
+Xdn_o dn_o_in_p dn_o_in_n clk_o vss vss vss vss vss vss vss vss vss dn_o dn_o_b vdd vss slicer wlf={wlf}
+Cw_dp_e dp_e vss {wire_dpe*cfac*wlf}
+Cw_dn_e dn_e vss {wire_dne*cfac*wlf}
+Cw_dp_o dp_o vss {wire_dpo*cfac*wlf}
+Cw_dn_o dn_o vss {wire_dno*cfac*wlf}
+Cw_dp_e_b dp_e_b vss {wire_dpeb*cfac*wlf}
+Cw_dn_e_b dn_e_b vss {wire_dneb*cfac*wlf}
+Cw_dp_o_b dp_o_b vss {wire_dpob*cfac*wlf}
+Cw_dn_o_b dn_o_b vss {wire_dnob*cfac*wlf}
 
-* Muxes cross-coupled as in the lane
+* Cross-couple the muxes as in the lane
 Xmux_e dp_e dn_e l_o vss vss clk_e clk_o l_e lb_e m_e mb_e vdd_e vss unroll_mux
 Xmux_o dp_o dn_o l_e vss vss clk_o clk_e l_o lb_o m_o mb_o vdd_o vss unroll_mux
 
-* Tap DAC loads
+* Load the taps like the DACs
 * Each tap pin sees the summer's sign pass gate into its switch gate, 24 fins for tap 2 and 12 for tap 3.
 Ntg_le_n l_e vdd sw_le vss nmos_slvt l=20n nfin=4
 Ntg_le_p l_e vss sw_le vdd pmos_slvt l=20n nfin=4
@@ -115,16 +118,16 @@ Ntg_mbo_n mb_o vdd sw_mbo vss nmos_slvt l=20n nfin=4
 Ntg_mbo_p mb_o vss sw_mbo vdd pmos_slvt l=20n nfin=4
 Nsw_mbo tap_node sw_mbo tap_node vss nmos_slvt l=20n nfin=12
 
-* DAC switch sources near 0.25 V
+* Hold the DAC switch sources near 0.25 V
 Vtap tap_node 0 0.25
 
-* Demux inputs on m
+* Load m with the demux inputs
 Ndx_e_n dx_e m_e vss vss nmos_slvt l=20n nfin=2
 Ndx_e_p dx_e m_e vdd vdd pmos_slvt l=20n nfin=2
 Ndx_o_n dx_o m_o vss vss nmos_slvt l=20n nfin=2
 Ndx_o_p dx_o m_o vdd vdd pmos_slvt l=20n nfin=2
 
-* Wire on every tap net
+* Add wire to every tap net
 Cw_l_e l_e vss {3f*cfac}
 Cw_lb_e lb_e vss {3f*cfac}
 Cw_l_o l_o vss {3f*cfac}
@@ -353,19 +356,20 @@ if (arrivals eq 0) | (l_events eq 0) | (m_events eq 0) | (mux_events eq 0)
   quit 1
 end
 
-* Supply current of each mux
+* Measure the supply current of each mux
 let i0 = floor((rc[2] - t0) / dt)
 let i1 = floor((rc[nb - 2] - t0) / dt)
 let current_e = -mean(i(vdd_e)[i0,i1])
 let current_o = -mean(i(vdd_o)[i0,i1])
 
-* Report
+* Report the results
 echo "results"
 let l_delay_ps = l_delay * 1e12
 let m_delay_ps = m_delay * 1e12
 let mux_delay_ps = mux_delay * 1e12
 let l_valid_ps = l_valid * 1e12
 let l_slack_ps = (ui - l_valid) * 1e12
+let m_slack_ps = (ui - m_delay) * 1e12
 let data_arrival_ps = arrival_sum / arrivals * 1e12
 let data_arrival_max_ps = arrival_max * 1e12
 let tap2_hold_ps = tap2_hold * 1e12
@@ -378,6 +382,7 @@ echo "m_delay_ps = $&m_delay_ps"
 echo "mux_delay_ps = $&mux_delay_ps"
 echo "l_valid_ps = $&l_valid_ps"
 echo "l_slack_ps = $&l_slack_ps"
+echo "m_slack_ps = $&m_slack_ps"
 echo "tap2_hold_ps = $&tap2_hold_ps"
 echo "tap3_hold_ps = $&tap3_hold_ps"
 echo "tap_checks = $&checks"

@@ -11,7 +11,7 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "channel" / "channel.sp"
 
-# Stripline, one leg of the pair
+# Model one leg of the stripline pair
 LENGTH = 0.25
 Z0 = 50.0
 DK = 3.8
@@ -20,25 +20,25 @@ DK_FREQ = 8e9
 R_DC = 10.0
 SKIN = 3.35e-3
 
-# Djordjevic-Sarkar dielectric band
+# Bound the Djordjevic-Sarkar dielectric band
 DS_LOW = 1e3
 DS_HIGH = 1e12
 
-# Lumped pieces, per leg
+# Size the lumped pieces per leg
 VIA_C = 100e-15
 VIA_L = 250e-12
 PACKAGE_L = (300e-12, 500e-12, 300e-12)
 PACKAGE_C = (150e-15, 200e-15, 100e-15)
 COUPLING_C = 100e-9
 
-# Ladder
+# Size the ladder
 SECTIONS = 80
 SKIN_CORNERS = (20e6, 150e6, 1e9, 6e9, 40e9)
 DEBYE_CORNERS = (100e6, 1e9, 10e9, 100e9)
 FIT_LOW = 50e6
 FIT_HIGH = 30e9
 
-# Dense check of the ladder against the analytic channel
+# Check the ladder densely against the analytic channel
 DENSE_STEP = 10e6
 DENSE_STOP = 16e9
 SCAN_STOP = 60e9

@@ -78,10 +78,10 @@ class Budget:
 
 # Odd edge against the even one, worst of 20 mismatch seeds (ps)
 # From edge_error_seeds_ps of `python3 bench/pi_bench.py --corner C --seeds 20` at each corner.
-ODD_EDGE_SEEDS_PS = {"tt": 1.309, "ss": 2.726, "ff": 0.842}
+ODD_EDGE_SEEDS_PS = {"tt": 1.377, "ss": 2.565, "ff": 0.884}
 
 # Even and odd paths over 20 mismatch seeds, from `python3 bench/slicer_bench.py --corner tt`
-STEP_MISMATCH_MV = 5.018
+STEP_MISMATCH_MV = 5.268
 PATH_GAIN_RATIO = 1.019
 
 

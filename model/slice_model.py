@@ -158,7 +158,7 @@ class SliceModel:
         self.random = np.random.default_rng(int(case["noise_seed"]))
         self.decode = pi_decode_table()
 
-        # Cursors k that can reach a sample anywhere in the PI's range
+        # Find the cursors k that can reach a sample anywhere in the PI's range
         lowest = self.skew + self.delay.min() - 3 * self.ui
         highest = self.skew + self.delay.max() + 3 * self.ui
         k_first = math.floor((self.pulse_time[0] - highest) / self.ui)
@@ -166,12 +166,12 @@ class SliceModel:
         self.k = np.arange(k_first, k_last + 1)
         self.lead_words = max(0, k_last) // WORD_BITS + 2
 
-        # Per-word hooks
+        # Set the per-word hooks
         self.phase_offset_ps = 0.0
         self.gain = 1.0
         self.cut = False
 
-        # State
+        # Reset the state
         self.word_index = 0
         self.wraps = 0
         self.code = None
@@ -185,7 +185,7 @@ class SliceModel:
     def from_file(cls, path):
         return cls(load_case(path))
 
-    # Sampling phase
+    # Map codes to the sampling phase
     def pi_code(self, codes):
         """Code that the PI's control state samples at; an illegal state raises."""
         key = (codes.si & 1, codes.sq & 1, codes.w & 0xFFFF)
@@ -232,7 +232,7 @@ class SliceModel:
         target = (phase - self.skew - self.delay[0]) % period + self.delay[0]
         return float(np.interp(target, delays, np.arange(len(delays)))) % picode.CODES
 
-    # One word
+    # Run one word
     def _track_code(self, code):
         """Count whole turns of the PI, so a wrap slips the bit grid by two bits."""
         if self.code is not None and code != self.code:
@@ -251,12 +251,12 @@ class SliceModel:
         n = (self.word_index + self.lead_words) * WORD_BITS + np.arange(WORD_BITS)
         odd = n & 1
 
-        # Sampling instants with hooks and jitter
+        # Place the sampling instants with hooks and jitter
         phase = (self.even_phase(self.code) + self.phase_offset_ps + odd * self.odd_error
                  + self.jitter * self.random.standard_normal(WORD_BITS))
         self.last_phase = self.even_phase(self.code) + self.phase_offset_ps
 
-        # Signal at the slicer input from the symbols sent
+        # Sum the signal at the slicer input from the symbols sent
         sent = n + 2 * self.wraps
         q = np.interp(self.k[None, :] * self.ui + phase[:, None], self.pulse_time, self.pulse_mv,
                       left=0.0, right=0.0)
@@ -271,7 +271,7 @@ class SliceModel:
         signal = signal + self.input_noise * self.random.standard_normal(WORD_BITS)
         decision_noise = self.slicer_noise * self.random.standard_normal((len(SLICERS), WORD_BITS))
 
-        # Thresholds moving toward their codes
+        # Move the thresholds toward their codes
         targets = self.step * np.array([twos(codes.th[name]) for name in SLICERS], dtype=float)
         since = np.arange(WORD_BITS) * self.ui + np.maximum(phase - self.skew, 0.0)
         settle = np.exp(-since / self.tau)
@@ -305,7 +305,7 @@ class SliceModel:
             data |= int(bit) << i
         self.history = history
 
-        # Bit errors against the symbols sent, for the bench's record
+        # Count bit errors against the symbols sent, for the bench's record
         if not codes.cal and not codes.force_e and not codes.force_o and not self.cut:
             expected = self.symbols[sent - main] > 0
             received = (data >> np.arange(WORD_BITS)) & 1

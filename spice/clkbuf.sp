@@ -26,7 +26,7 @@ Nx_o_p clk_e clk_o vdd vdd pmos_slvt l=20n nfin=4
 Ndum_n vss clk_o vss vss nmos_slvt l=20n nfin=12 ; the slicer's 12-fin tail
 Ndum_p vdd clk_o vdd vdd pmos_slvt l=20n nfin=8 ; its four 2-fin precharge devices
 
-* Wire load of internal nets
+* Load the internal nets
 Cw_mid_e mid_e vss {0.15f*cfac}
 Cw_mid_o mid_o vss {0.15f*cfac}
 

@@ -5,7 +5,7 @@
 Rload_p vdd out_p {150*rfac} ; 1.5 mA sets the output common mode 0.225 V below vdd
 Rload_n vdd out_n {150*rfac} ; matches Rload_p
 
-* Amplify
+* Amplify the input
 Nin_p out_n in_p src_p vss nmos_slvt l=20n nfin=4 nf=256 ; 1024 fins at 1.5 uA/fin keep the sources high enough for the tails at ss_fast_rc
 Nin_n out_p in_n src_n vss nmos_slvt l=20n nfin=4 nf=256 ; matches Nin_p
 
@@ -32,6 +32,7 @@ Cbase base_p base_n {100f*cfac} ; 34 ps with the 340 ohm of the branch
 * and its hold devices only set the plates to vss while the bit is high.
 * Switch fins scale with the branch, so every bit keeps its binary weight.
 * Bits 1 to 4 repeat bit 0 at 2, 4, 8 and 16 times its conductance.
+* The bit inverters are minimum size because their control is static.
 Rdc0_p src_p dc0_p {10.9k*rfac} ; 21.8 kohm branch, one unit of DC conductance
 Rdc0_n src_n dc0_n {10.9k*rfac} ; matches Rdc0_p
 Cdc0 dc0_p dc0_n {1.56f*cfac} ; 34 ps with the branch
@@ -43,8 +44,8 @@ Chf0_n hf0_n plate0_n {32.7f*cfac} ; matches Chf0_p
 Nsw0 plate0_p ctle0 plate0_n vss nmos_slvt l=20n nfin=20 ; about 12% of the branch at tt
 Nhold0_p plate0_p ctle0 vss vss nmos_slvt l=20n nfin=1 ; only sets the plate DC level
 Nhold0_n plate0_n ctle0 vss vss nmos_slvt l=20n nfin=1 ; matches Nhold0_p
-Ninv0_n ctle0_b ctle0 vss vss nmos_slvt l=20n nfin=2 ; static control, minimum drive
-Ninv0_p ctle0_b ctle0 vdd vdd pmos_slvt l=20n nfin=2 ; static control, minimum drive
+Ninv0_n ctle0_b ctle0 vss vss nmos_slvt l=20n nfin=2
+Ninv0_p ctle0_b ctle0 vdd vdd pmos_slvt l=20n nfin=2
 
 Rdc1_p src_p dc1_p {5.45k*rfac}
 Rdc1_n src_n dc1_n {5.45k*rfac}
@@ -115,23 +116,27 @@ Ndum_n out_p gate_pair src_dummy vss nmos_slvt l=20n nfin=4 nf=256 ; equal to Ni
 Ntail_dummy src_dummy gate_dummy vss vss nmos_slvt l=20n nfin=312 ; both main tails
 
 * Invert cal
-Ninv_n calb cal vss vss nmos_slvt l=20n nfin=2 ; static control, minimum drive
-Ninv_p calb cal vdd vdd pmos_slvt l=20n nfin=2 ; static control, minimum drive
+* The inverter is minimum size because cal is static.
+Ninv_n calb cal vss vss nmos_slvt l=20n nfin=2
+Ninv_p calb cal vdd vdd pmos_slvt l=20n nfin=2
 
 * Pass the input common mode to the dummy gates in cal
-Npass_pair_n cm_sense cal gate_pair vss nmos_slvt l=20n nfin=2 ; carries no DC current
-Npass_pair_p cm_sense calb gate_pair vdd pmos_slvt l=20n nfin=2 ; carries no DC current
+* The 2-fin pass gate carries no DC current.
+Npass_pair_n cm_sense cal gate_pair vss nmos_slvt l=20n nfin=2
+Npass_pair_p cm_sense calb gate_pair vdd pmos_slvt l=20n nfin=2
 Noff_pair gate_pair calb vss vss nmos_slvt l=20n nfin=2 ; holds the dummies off in normal mode
 
 * Steer the main tail gate
-Npass_main_n vbn calb gate_main vss nmos_slvt l=20n nfin=2 ; carries no DC current
-Npass_main_p vbn cal gate_main vdd pmos_slvt l=20n nfin=2 ; carries no DC current
+* The 2-fin pass gate carries no DC current.
+Npass_main_n vbn calb gate_main vss nmos_slvt l=20n nfin=2
+Npass_main_p vbn cal gate_main vdd pmos_slvt l=20n nfin=2
 Noff_main gate_main cal vss vss nmos_slvt l=20n nfin=2 ; turns the main tails off in cal
 Cgate_main gate_main vss {200f*cfac} ; holds the tail gate against source coupling behind the pass gate
 
 * Steer the dummy tail gate
-Npass_dummy_n vbn cal gate_dummy vss nmos_slvt l=20n nfin=2 ; carries no DC current
-Npass_dummy_p vbn calb gate_dummy vdd pmos_slvt l=20n nfin=2 ; carries no DC current
+* The 2-fin pass gate carries no DC current.
+Npass_dummy_n vbn cal gate_dummy vss nmos_slvt l=20n nfin=2
+Npass_dummy_p vbn calb gate_dummy vdd pmos_slvt l=20n nfin=2
 Noff_dummy gate_dummy calb vss vss nmos_slvt l=20n nfin=2 ; turns the dummy tail off in normal mode
 Cgate_dummy gate_dummy vss {200f*cfac} ; matches Cgate_main
 

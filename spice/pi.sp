@@ -451,7 +451,7 @@ Nout1_o_p ck_o mix_b_o vdd vdd pmos_slvt l=20n nfin=2
 Nout2_o_n ck_o mix_b_o vss vss nmos_slvt l=20n nfin=2
 Nout2_o_p ck_o mix_b_o vdd vdd pmos_slvt l=20n nfin=2
 
-* Wire load of internal nets
+* Load the internal nets
 Cw_sib sib vss {0.15f*cfac}
 Cw_sqb sqb vss {0.15f*cfac}
 Cw_wb0 wb0 vss {0.15f*cfac}

@@ -1,8 +1,10 @@
 * StrongARM slicer with threshold ladders
 
-.subckt slicer in_p in_n clk th8 th7 th6 th5 th4 th3 th2 th1 th0 q qb vdd vss
+.include spice/wire_loads.sp
 
-* Input pair and clocked tail
+.subckt slicer in_p in_n clk th8 th7 th6 th5 th4 th3 th2 th1 th0 q qb vdd vss params: wlf=1
+
+* Integrate the input difference
 * Each side and each tail is six 1-fin devices, so the pair and the threshold
 * pair average their mismatch and the step of one slicer stays within a few
 * percent of the next. Six fins put about 0.3 fF on each summer output (cgg
@@ -27,7 +29,7 @@ Ntail4 tail clk vss vss nmos_slvt l=20n nfin=1
 Ntail5 tail clk vss vss nmos_slvt l=20n nfin=1
 Ntail6 tail clk vss vss nmos_slvt l=20n nfin=1
 
-* Regenerative pair
+* Regenerate the latch
 * Six fins a side give a latch tau of about 1.9 ps at ss, between the 4 and
 * 8 fin rows of delay_ss, and cut 5 ps from clk to q. They are six 1-fin
 * units, because this pair sets most of the offset and a large offset works
@@ -48,35 +50,40 @@ Nlat_n6 latch_n latch_p integ_n vss nmos_slvt l=20n nfin=1
 Nlatp_p latch_p latch_n vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins pull the losing node back to vdd for the buffer
 Nlatp_n latch_n latch_p vdd vdd pmos_slvt l=20n nfin=4 ; matches Nlatp_p
 
-* Precharge
+* Precharge latch and integration nodes
 Npre_p latch_p clk vdd vdd pmos_slvt l=20n nfin=2 ; resets a latch node well within the 62.5 ps low phase
 Npre_n latch_n clk vdd vdd pmos_slvt l=20n nfin=2 ; matches Npre_p
 Npri_p integ_p clk vdd vdd pmos_slvt l=20n nfin=2 ; resets the integration node within the low phase
 Npri_n integ_n clk vdd vdd pmos_slvt l=20n nfin=2 ; matches Npri_p
 
-* Latch node buffers
-Nbuf_pp set_p latch_p vdd vdd pmos_slvt l=20n nfin=3 ; only inverters load the latch nodes, so the held output cannot add hysteresis
-Nbuf_pn set_p latch_p vss vss nmos_slvt l=20n nfin=3 ; 3 fins drive the 8 fins of the next stage near FO3, 7 ps at ss
-Nbuf_np set_n latch_n vdd vdd pmos_slvt l=20n nfin=3 ; matches Nbuf_pp
-Nbuf_nn set_n latch_n vss vss nmos_slvt l=20n nfin=3 ; matches Nbuf_pn
-Npull_pp pull_p set_p vdd vdd pmos_slvt l=20n nfin=4 ; second stage, drives the 6-fin output PMOS
-Npull_pn pull_p set_p vss vss nmos_slvt l=20n nfin=4 ; matches Npull_pp
-Npull_np pull_n set_n vdd vdd pmos_slvt l=20n nfin=4 ; matches Npull_pp
-Npull_nn pull_n set_n vss vss nmos_slvt l=20n nfin=4 ; matches Npull_pp
+* Buffer the latch nodes
+* Only inverters load the latch nodes, so the held output cannot add
+* hysteresis. The 3-fin first stage drives the 8 fins of the second near FO3
+* (7 ps at ss), and the 4-fin second stage drives the 6-fin output PMOS.
+Nbuf_pp set_p latch_p vdd vdd pmos_slvt l=20n nfin=3
+Nbuf_pn set_p latch_p vss vss nmos_slvt l=20n nfin=3
+Nbuf_np set_n latch_n vdd vdd pmos_slvt l=20n nfin=3
+Nbuf_nn set_n latch_n vss vss nmos_slvt l=20n nfin=3
+Npull_pp pull_p set_p vdd vdd pmos_slvt l=20n nfin=4
+Npull_pn pull_p set_p vss vss nmos_slvt l=20n nfin=4
+Npull_np pull_n set_n vdd vdd pmos_slvt l=20n nfin=4
+Npull_nn pull_n set_n vss vss nmos_slvt l=20n nfin=4
 
-* Output drivers
+* Drive q and qb
 Ndrv_qp q pull_p vdd vdd pmos_slvt l=20n nfin=6 ; drives the 2.5 fF mux load and the keeper in about 6 ps at ss
 Ndrv_qn q set_n vss vss nmos_slvt l=20n nfin=4 ; 4 NMOS fins match 6 PMOS fins
 Ndrv_qbp qb pull_n vdd vdd pmos_slvt l=20n nfin=6 ; matches Ndrv_qp
 Ndrv_qbn qb set_p vss vss nmos_slvt l=20n nfin=4 ; matches Ndrv_qn
 
-* Output keeper
-Nkeep_qp q qb vdd vdd pmos_slvt l=20n nfin=1 ; holds q through precharge, weak so the drivers win at once
-Nkeep_qn q qb vss vss nmos_slvt l=20n nfin=1 ; matches Nkeep_qp
-Nkeep_qbp qb q vdd vdd pmos_slvt l=20n nfin=1 ; matches Nkeep_qp
-Nkeep_qbn qb q vss vss nmos_slvt l=20n nfin=1 ; matches Nkeep_qp
+* Hold q and qb
+* The 1-fin keepers hold the outputs through precharge and are weak enough
+* for the drivers to win at once.
+Nkeep_qp q qb vdd vdd pmos_slvt l=20n nfin=1
+Nkeep_qn q qb vss vss nmos_slvt l=20n nfin=1
+Nkeep_qbp qb q vdd vdd pmos_slvt l=20n nfin=1
+Nkeep_qbn qb q vss vss nmos_slvt l=20n nfin=1
 
-* Threshold pair
+* Subtract the threshold
 * Equal to the input pair, unit for unit, so the threshold equals
 * v(dac_n) - v(dac_p) at any swing. The pair has its own clocked tail. On a
 * shared tail the two pairs split its current by their common modes, which
@@ -108,52 +115,56 @@ Ndac_n6 integ_n dac_n tail_dac vss nmos_slvt l=20n nfin=1
 * second, so both ladders get their own driver of the same size. Drivers scale
 * with the leg conductance down to one fin, which holds the on-resistance near
 * 0.7% of the leg from bit 4 up. Offset binary is the code with th8 inverted,
-* so th8 reaches dac_n through one inverter and dac_p through two.
-Nfirst_n8 leg_n8 th8 vss vss nmos_slvt l=20n nfin=16 ; 43.75 kohm leg
-Nfirst_p8 leg_n8 th8 vdd vdd pmos_slvt l=20n nfin=16 ; matches Nfirst_n8
-Nsecond_n8 leg_p8 leg_n8 vss vss nmos_slvt l=20n nfin=16 ; matches Nfirst_n8
-Nsecond_p8 leg_p8 leg_n8 vdd vdd pmos_slvt l=20n nfin=16 ; matches Nfirst_n8
-Nfirst_n7 leg_p7 th7 vss vss nmos_slvt l=20n nfin=8 ; 87.5 kohm leg
-Nfirst_p7 leg_p7 th7 vdd vdd pmos_slvt l=20n nfin=8 ; matches Nfirst_n7
-Nsecond_n7 leg_n7 leg_p7 vss vss nmos_slvt l=20n nfin=8 ; matches Nfirst_n7
-Nsecond_p7 leg_n7 leg_p7 vdd vdd pmos_slvt l=20n nfin=8 ; matches Nfirst_n7
-Nfirst_n6 leg_p6 th6 vss vss nmos_slvt l=20n nfin=4 ; 175 kohm leg
-Nfirst_p6 leg_p6 th6 vdd vdd pmos_slvt l=20n nfin=4 ; matches Nfirst_n6
-Nsecond_n6 leg_n6 leg_p6 vss vss nmos_slvt l=20n nfin=4 ; matches Nfirst_n6
-Nsecond_p6 leg_n6 leg_p6 vdd vdd pmos_slvt l=20n nfin=4 ; matches Nfirst_n6
-Nfirst_n5 leg_p5 th5 vss vss nmos_slvt l=20n nfin=2 ; 350 kohm leg
-Nfirst_p5 leg_p5 th5 vdd vdd pmos_slvt l=20n nfin=2 ; matches Nfirst_n5
-Nsecond_n5 leg_n5 leg_p5 vss vss nmos_slvt l=20n nfin=2 ; matches Nfirst_n5
-Nsecond_p5 leg_n5 leg_p5 vdd vdd pmos_slvt l=20n nfin=2 ; matches Nfirst_n5
-Nfirst_n4 leg_p4 th4 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
-Nfirst_p4 leg_p4 th4 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n4
-Nsecond_n4 leg_n4 leg_p4 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n4
-Nsecond_p4 leg_n4 leg_p4 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n4
-Nfirst_n3 leg_p3 th3 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
-Nfirst_p3 leg_p3 th3 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n3
-Nsecond_n3 leg_n3 leg_p3 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n3
-Nsecond_p3 leg_n3 leg_p3 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n3
-Nfirst_n2 leg_p2 th2 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
-Nfirst_p2 leg_p2 th2 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n2
-Nsecond_n2 leg_n2 leg_p2 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n2
-Nsecond_p2 leg_n2 leg_p2 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n2
-Nfirst_n1 leg_p1 th1 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
-Nfirst_p1 leg_p1 th1 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n1
-Nsecond_n1 leg_n1 leg_p1 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n1
-Nsecond_p1 leg_n1 leg_p1 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n1
-Nfirst_n0 leg_p0 th0 vss vss nmos_slvt l=20n nfin=1 ; 700 kohm leg and above
-Nfirst_p0 leg_p0 th0 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n0
-Nsecond_n0 leg_n0 leg_p0 vss vss nmos_slvt l=20n nfin=1 ; matches Nfirst_n0
-Nsecond_p0 leg_n0 leg_p0 vdd vdd pmos_slvt l=20n nfin=1 ; matches Nfirst_n0
+* so th8 reaches dac_n through one inverter and dac_p through two. The four
+* devices of a bit have the same size. Bit 8 has 16 fins for its 43.75 kohm
+* leg, the fins halve with each bit down to one at bit 4 (700 kohm), and bits
+* 3 to 0 keep one fin.
+Nfirst_n8 leg_n8 th8 vss vss nmos_slvt l=20n nfin=16
+Nfirst_p8 leg_n8 th8 vdd vdd pmos_slvt l=20n nfin=16
+Nsecond_n8 leg_p8 leg_n8 vss vss nmos_slvt l=20n nfin=16
+Nsecond_p8 leg_p8 leg_n8 vdd vdd pmos_slvt l=20n nfin=16
+Nfirst_n7 leg_p7 th7 vss vss nmos_slvt l=20n nfin=8
+Nfirst_p7 leg_p7 th7 vdd vdd pmos_slvt l=20n nfin=8
+Nsecond_n7 leg_n7 leg_p7 vss vss nmos_slvt l=20n nfin=8
+Nsecond_p7 leg_n7 leg_p7 vdd vdd pmos_slvt l=20n nfin=8
+Nfirst_n6 leg_p6 th6 vss vss nmos_slvt l=20n nfin=4
+Nfirst_p6 leg_p6 th6 vdd vdd pmos_slvt l=20n nfin=4
+Nsecond_n6 leg_n6 leg_p6 vss vss nmos_slvt l=20n nfin=4
+Nsecond_p6 leg_n6 leg_p6 vdd vdd pmos_slvt l=20n nfin=4
+Nfirst_n5 leg_p5 th5 vss vss nmos_slvt l=20n nfin=2
+Nfirst_p5 leg_p5 th5 vdd vdd pmos_slvt l=20n nfin=2
+Nsecond_n5 leg_n5 leg_p5 vss vss nmos_slvt l=20n nfin=2
+Nsecond_p5 leg_n5 leg_p5 vdd vdd pmos_slvt l=20n nfin=2
+Nfirst_n4 leg_p4 th4 vss vss nmos_slvt l=20n nfin=1
+Nfirst_p4 leg_p4 th4 vdd vdd pmos_slvt l=20n nfin=1
+Nsecond_n4 leg_n4 leg_p4 vss vss nmos_slvt l=20n nfin=1
+Nsecond_p4 leg_n4 leg_p4 vdd vdd pmos_slvt l=20n nfin=1
+Nfirst_n3 leg_p3 th3 vss vss nmos_slvt l=20n nfin=1
+Nfirst_p3 leg_p3 th3 vdd vdd pmos_slvt l=20n nfin=1
+Nsecond_n3 leg_n3 leg_p3 vss vss nmos_slvt l=20n nfin=1
+Nsecond_p3 leg_n3 leg_p3 vdd vdd pmos_slvt l=20n nfin=1
+Nfirst_n2 leg_p2 th2 vss vss nmos_slvt l=20n nfin=1
+Nfirst_p2 leg_p2 th2 vdd vdd pmos_slvt l=20n nfin=1
+Nsecond_n2 leg_n2 leg_p2 vss vss nmos_slvt l=20n nfin=1
+Nsecond_p2 leg_n2 leg_p2 vdd vdd pmos_slvt l=20n nfin=1
+Nfirst_n1 leg_p1 th1 vss vss nmos_slvt l=20n nfin=1
+Nfirst_p1 leg_p1 th1 vdd vdd pmos_slvt l=20n nfin=1
+Nsecond_n1 leg_n1 leg_p1 vss vss nmos_slvt l=20n nfin=1
+Nsecond_p1 leg_n1 leg_p1 vdd vdd pmos_slvt l=20n nfin=1
+Nfirst_n0 leg_p0 th0 vss vss nmos_slvt l=20n nfin=1
+Nfirst_p0 leg_p0 th0 vdd vdd pmos_slvt l=20n nfin=1
+Nsecond_n0 leg_n0 leg_p0 vss vss nmos_slvt l=20n nfin=1
+Nsecond_p0 leg_n0 leg_p0 vdd vdd pmos_slvt l=20n nfin=1
 
-* Threshold ladders
+* Sum the ladder legs
 * Each ladder sums binary-weighted legs of the 11.2 Mohm unit onto its node.
 * dac_n takes the offset-binary code and dac_p its complement. With the fixed
 * legs of 551 units up and 59 down on dac_n, and 552 up and 58 down on dac_p,
 * both nodes sit at 807/1121 vdd (0.72 vdd) at code 0, and the threshold
 * v(dac_n) - v(dac_p) moves by 2 vdd/1121 a code (1.249 mV at tt). The node
 * resistance is 10 kohm, so with Cdac the ladder settles with a 0.15 ns time
-* constant at tt.
+* constant at tt. Cdac_n and Cdac_p share the kickback of the threshold pair
+* and still settle within 2 ns at ss.
 Rdacn_b8 leg_n8 dac_n {11.2meg/256*rfac}
 Rdacn_b7 leg_n7 dac_n {11.2meg/128*rfac}
 Rdacn_b6 leg_n6 dac_n {11.2meg/64*rfac}
@@ -165,7 +176,7 @@ Rdacn_b1 leg_n1 dac_n {11.2meg/2*rfac}
 Rdacn_b0 leg_n0 dac_n {11.2meg*rfac}
 Rdacn_up vdd dac_n {11.2meg/551*rfac}
 Rdacn_down vss dac_n {11.2meg/59*rfac}
-Cdac_n dac_n vss {15f*cfac} ; shares the kickback of the threshold pair, yet settles within 2 ns at ss
+Cdac_n dac_n vss {15f*cfac}
 
 Rdacp_b8 leg_p8 dac_p {11.2meg/256*rfac}
 Rdacp_b7 leg_p7 dac_p {11.2meg/128*rfac}
@@ -178,38 +189,52 @@ Rdacp_b1 leg_p1 dac_p {11.2meg/2*rfac}
 Rdacp_b0 leg_p0 dac_p {11.2meg*rfac}
 Rdacp_up vdd dac_p {11.2meg/552*rfac}
 Rdacp_down vss dac_p {11.2meg/58*rfac}
-Cdac_p dac_p vss {15f*cfac} ; shares the kickback of the threshold pair, yet settles within 2 ns at ss
+Cdac_p dac_p vss {15f*cfac}
 
-* Internal net loads
-Cw_tail tail vss {0.15f*cfac}
-Cw_tail_dac tail_dac vss {0.15f*cfac}
-Cw_integ_p integ_p vss {0.15f*cfac}
-Cw_integ_n integ_n vss {0.15f*cfac}
-Cw_latch_p latch_p vss {0.15f*cfac}
-Cw_latch_n latch_n vss {0.15f*cfac}
-Cw_set_p set_p vss {0.15f*cfac}
-Cw_set_n set_n vss {0.15f*cfac}
-Cw_pull_p pull_p vss {0.15f*cfac}
-Cw_pull_n pull_n vss {0.15f*cfac}
-Cw_leg_n8 leg_n8 vss {0.15f*cfac}
-Cw_leg_n7 leg_n7 vss {0.15f*cfac}
-Cw_leg_n6 leg_n6 vss {0.15f*cfac}
-Cw_leg_n5 leg_n5 vss {0.15f*cfac}
-Cw_leg_n4 leg_n4 vss {0.15f*cfac}
-Cw_leg_n3 leg_n3 vss {0.15f*cfac}
-Cw_leg_n2 leg_n2 vss {0.15f*cfac}
-Cw_leg_n1 leg_n1 vss {0.15f*cfac}
-Cw_leg_n0 leg_n0 vss {0.15f*cfac}
-Cw_leg_p8 leg_p8 vss {0.15f*cfac}
-Cw_leg_p7 leg_p7 vss {0.15f*cfac}
-Cw_leg_p6 leg_p6 vss {0.15f*cfac}
-Cw_leg_p5 leg_p5 vss {0.15f*cfac}
-Cw_leg_p4 leg_p4 vss {0.15f*cfac}
-Cw_leg_p3 leg_p3 vss {0.15f*cfac}
-Cw_leg_p2 leg_p2 vss {0.15f*cfac}
-Cw_leg_p1 leg_p1 vss {0.15f*cfac}
-Cw_leg_p0 leg_p0 vss {0.15f*cfac}
-Cw_dac_n dac_n vss {0.15f*cfac}
-Cw_dac_p dac_p vss {0.15f*cfac}
+* Load every net with its wire from the floorplan estimate
+Cw_tail tail vss {wire_slicer_tail*cfac*wlf}
+Cw_tail_dac tail_dac vss {wire_slicer_tail_dac*cfac*wlf}
+Cw_integ_p integ_p vss {wire_slicer_integ_p*cfac*wlf}
+Cw_integ_n integ_n vss {wire_slicer_integ_n*cfac*wlf}
+Cw_latch_p latch_p vss {wire_slicer_latch_p*cfac*wlf}
+Cw_latch_n latch_n vss {wire_slicer_latch_n*cfac*wlf}
+Cw_set_p set_p vss {wire_slicer_set_p*cfac*wlf}
+Cw_set_n set_n vss {wire_slicer_set_n*cfac*wlf}
+Cw_pull_p pull_p vss {wire_slicer_pull_p*cfac*wlf}
+Cw_pull_n pull_n vss {wire_slicer_pull_n*cfac*wlf}
+Cw_leg_n8 leg_n8 vss {wire_slicer_leg_n8*cfac*wlf}
+Cw_leg_n7 leg_n7 vss {wire_slicer_leg_n7*cfac*wlf}
+Cw_leg_n6 leg_n6 vss {wire_slicer_leg_n6*cfac*wlf}
+Cw_leg_n5 leg_n5 vss {wire_slicer_leg_n5*cfac*wlf}
+Cw_leg_n4 leg_n4 vss {wire_slicer_leg_n4*cfac*wlf}
+Cw_leg_n3 leg_n3 vss {wire_slicer_leg_n3*cfac*wlf}
+Cw_leg_n2 leg_n2 vss {wire_slicer_leg_n2*cfac*wlf}
+Cw_leg_n1 leg_n1 vss {wire_slicer_leg_n1*cfac*wlf}
+Cw_leg_n0 leg_n0 vss {wire_slicer_leg_n0*cfac*wlf}
+Cw_leg_p8 leg_p8 vss {wire_slicer_leg_p8*cfac*wlf}
+Cw_leg_p7 leg_p7 vss {wire_slicer_leg_p7*cfac*wlf}
+Cw_leg_p6 leg_p6 vss {wire_slicer_leg_p6*cfac*wlf}
+Cw_leg_p5 leg_p5 vss {wire_slicer_leg_p5*cfac*wlf}
+Cw_leg_p4 leg_p4 vss {wire_slicer_leg_p4*cfac*wlf}
+Cw_leg_p3 leg_p3 vss {wire_slicer_leg_p3*cfac*wlf}
+Cw_leg_p2 leg_p2 vss {wire_slicer_leg_p2*cfac*wlf}
+Cw_leg_p1 leg_p1 vss {wire_slicer_leg_p1*cfac*wlf}
+Cw_leg_p0 leg_p0 vss {wire_slicer_leg_p0*cfac*wlf}
+Cw_dac_n dac_n vss {wire_slicer_dac_n*cfac*wlf}
+Cw_dac_p dac_p vss {wire_slicer_dac_p*cfac*wlf}
+Cw_clk clk vss {wire_slicer_clk*cfac*wlf}
+Cw_in_n in_n vss {wire_slicer_in_n*cfac*wlf}
+Cw_in_p in_p vss {wire_slicer_in_p*cfac*wlf}
+Cw_q q vss {wire_slicer_q*cfac*wlf}
+Cw_qb qb vss {wire_slicer_qb*cfac*wlf}
+Cw_th0 th0 vss {wire_slicer_th0*cfac*wlf}
+Cw_th1 th1 vss {wire_slicer_th1*cfac*wlf}
+Cw_th2 th2 vss {wire_slicer_th2*cfac*wlf}
+Cw_th3 th3 vss {wire_slicer_th3*cfac*wlf}
+Cw_th4 th4 vss {wire_slicer_th4*cfac*wlf}
+Cw_th5 th5 vss {wire_slicer_th5*cfac*wlf}
+Cw_th6 th6 vss {wire_slicer_th6*cfac*wlf}
+Cw_th7 th7 vss {wire_slicer_th7*cfac*wlf}
+Cw_th8 th8 vss {wire_slicer_th8*cfac*wlf}
 
 .ends slicer

@@ -3,78 +3,96 @@
 .subckt unroll_mux dp dn sel force1 force0 clk clkb l lb m mb vdd vss
 
 * Invert both clock phases
-Nclk_n clk_n clk vss vss nmos_slvt l=20n nfin=3 ; 15 fins of NOR, keeper and buffer gates, FO2.5 (slvt FO4 7.1 ps tt)
-Nclk_p clk_n clk vdd vdd pmos_slvt l=20n nfin=3 ; 15 fins of NOR, keeper and buffer gates, FO2.5 (slvt FO4 7.1 ps tt)
-Nclk_bn clk_buf clk_n vss vss nmos_slvt l=20n nfin=1 ; drives one 1-fin keeper gate
-Nclk_bp clk_buf clk_n vdd vdd pmos_slvt l=20n nfin=1 ; drives one 1-fin keeper gate
-Nclkb_n clkb_n clkb vss vss nmos_slvt l=20n nfin=2 ; 7 fins of TG, keeper and buffer gates, FO2
-Nclkb_p clkb_n clkb vdd vdd pmos_slvt l=20n nfin=2 ; 7 fins of TG, keeper and buffer gates, FO2
-Nclkb_bn clkb_buf clkb_n vss vss nmos_slvt l=20n nfin=2 ; 3 fins of TG and keeper gates
-Nclkb_bp clkb_buf clkb_n vdd vdd pmos_slvt l=20n nfin=2 ; 3 fins of TG and keeper gates
+* clk_n drives 15 fins of NOR, keeper and buffer gates at FO2.5 (the slvt FO4
+* is 7.1 ps at tt), and clk_buf drives one 1-fin keeper gate. clkb_n drives 7
+* fins of TG, keeper and buffer gates (FO2), and clkb_buf drives 3 fins of TG
+* and keeper gates.
+Nclk_n clk_n clk vss vss nmos_slvt l=20n nfin=3
+Nclk_p clk_n clk vdd vdd pmos_slvt l=20n nfin=3
+Nclk_bn clk_buf clk_n vss vss nmos_slvt l=20n nfin=1
+Nclk_bp clk_buf clk_n vdd vdd pmos_slvt l=20n nfin=1
+Nclkb_n clkb_n clkb vss vss nmos_slvt l=20n nfin=2
+Nclkb_p clkb_n clkb vdd vdd pmos_slvt l=20n nfin=2
+Nclkb_bn clkb_buf clkb_n vss vss nmos_slvt l=20n nfin=2
+Nclkb_bp clkb_buf clkb_n vdd vdd pmos_slvt l=20n nfin=2
 
 * Decode select and force
-Nf0_n force0_b force0 vss vss nmos_slvt l=20n nfin=1 ; static trim pin, minimum size
-Nf0_p force0_b force0 vdd vdd pmos_slvt l=20n nfin=1 ; static trim pin, minimum size
-Naoi_na sel_b sel aoi_n vss nmos_slvt l=20n nfin=2 ; 10 fins of NOR and inverter load, a UI of slack on the select
-Naoi_nb aoi_n force0_b vss vss nmos_slvt l=20n nfin=2 ; in series with the select device, same size
-Naoi_nc sel_b force1 vss vss nmos_slvt l=20n nfin=1 ; static trim pin, minimum size
-Naoi_pc aoi_p force1 vdd vdd pmos_slvt l=20n nfin=2 ; in series with the select device, same size
-Naoi_pa sel_b sel aoi_p vdd pmos_slvt l=20n nfin=2 ; 10 fins of NOR and inverter load, a UI of slack on the select
-Naoi_pb sel_b force0_b aoi_p vdd pmos_slvt l=20n nfin=1 ; static trim pin, minimum size
-Nsel_n sel_t sel_b vss vss nmos_slvt l=20n nfin=2 ; 6 fins of NOR inputs, FO1.5
-Nsel_p sel_t sel_b vdd vdd pmos_slvt l=20n nfin=2 ; 6 fins of NOR inputs, FO1.5
+* The select devices drive 10 fins of NOR and inverter load with a UI of
+* slack, and the devices in series with them have the same size. The other
+* devices on the static trim pins are minimum size. sel_t drives 6 fins of NOR
+* inputs (FO1.5).
+Nf0_n force0_b force0 vss vss nmos_slvt l=20n nfin=1
+Nf0_p force0_b force0 vdd vdd pmos_slvt l=20n nfin=1
+Naoi_na sel_b sel aoi_n vss nmos_slvt l=20n nfin=2
+Naoi_nb aoi_n force0_b vss vss nmos_slvt l=20n nfin=2
+Naoi_nc sel_b force1 vss vss nmos_slvt l=20n nfin=1
+Naoi_pc aoi_p force1 vdd vdd pmos_slvt l=20n nfin=2
+Naoi_pa sel_b sel aoi_p vdd pmos_slvt l=20n nfin=2
+Naoi_pb sel_b force0_b aoi_p vdd pmos_slvt l=20n nfin=1
+Nsel_n sel_t sel_b vss vss nmos_slvt l=20n nfin=2
+Nsel_p sel_t sel_b vdd vdd pmos_slvt l=20n nfin=2
 
 * Gate the clock into each tri-state enable
 * Latch l opens through these NORs, so it follows clk by two gate delays and the taps keep that much more hold time.
-Nen_p_na en_dp_n clk_n vss vss nmos_slvt l=20n nfin=2 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_p_nb en_dp_n sel_b vss vss nmos_slvt l=20n nfin=2 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_p_pb en_dp_pm sel_b vdd vdd pmos_slvt l=20n nfin=4 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_p_pa en_dp_n clk_n en_dp_pm vdd pmos_slvt l=20n nfin=4 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_p_in en_dp_p en_dp_n vss vss nmos_slvt l=20n nfin=3 ; 12-fin PMOS enable, FO2
-Nen_p_ip en_dp_p en_dp_n vdd vdd pmos_slvt l=20n nfin=3 ; 12-fin PMOS enable, FO2
-Nen_n_na en_dn_n clk_n vss vss nmos_slvt l=20n nfin=2 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_n_nb en_dn_n sel_t vss vss nmos_slvt l=20n nfin=2 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_n_pb en_dn_pm sel_t vdd vdd pmos_slvt l=20n nfin=4 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_n_pa en_dn_n clk_n en_dn_pm vdd pmos_slvt l=20n nfin=4 ; 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin), 2-high PMOS doubled
-Nen_n_in en_dn_p en_dn_n vss vss nmos_slvt l=20n nfin=3 ; 12-fin PMOS enable, FO2
-Nen_n_ip en_dn_p en_dn_n vdd vdd pmos_slvt l=20n nfin=3 ; 12-fin PMOS enable, FO2
+* Each NOR drives 18 fins of enable and inverter gates (1.1 fF at 61 aF/fin) and has its 2-high PMOS doubled.
+* Each inverter drives a 12-fin PMOS enable (FO2).
+Nen_p_na en_dp_n clk_n vss vss nmos_slvt l=20n nfin=2
+Nen_p_nb en_dp_n sel_b vss vss nmos_slvt l=20n nfin=2
+Nen_p_pb en_dp_pm sel_b vdd vdd pmos_slvt l=20n nfin=4
+Nen_p_pa en_dp_n clk_n en_dp_pm vdd pmos_slvt l=20n nfin=4
+Nen_p_in en_dp_p en_dp_n vss vss nmos_slvt l=20n nfin=3
+Nen_p_ip en_dp_p en_dp_n vdd vdd pmos_slvt l=20n nfin=3
+Nen_n_na en_dn_n clk_n vss vss nmos_slvt l=20n nfin=2
+Nen_n_nb en_dn_n sel_t vss vss nmos_slvt l=20n nfin=2
+Nen_n_pb en_dn_pm sel_t vdd vdd pmos_slvt l=20n nfin=4
+Nen_n_pa en_dn_n clk_n en_dn_pm vdd pmos_slvt l=20n nfin=4
+Nen_n_in en_dn_p en_dn_n vss vss nmos_slvt l=20n nfin=3
+Nen_n_ip en_dn_p en_dn_n vdd vdd pmos_slvt l=20n nfin=3
 
 * Write D+ or D- into latch l while clk is high
 * The data devices sit next to the output because the data arrives after the enables.
-Ndp_pe dp_pu en_dp_p vdd vdd pmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndp_pd l_store dp dp_pu vdd pmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndp_nd l_store dp dp_pd vss nmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndp_ne dp_pd en_dp_n vss vss nmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndn_pe dn_pu en_dn_p vdd vdd pmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndn_pd l_store dn dn_pu vdd pmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndn_nd l_store dn dn_pd vss nmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
-Ndn_ne dn_pd en_dn_n vss vss nmos_slvt l=20n nfin=12 ; 24 fins on each data pin (1.5 fF), two-high into the 28-fin l driver, effort 3
+* The 12-fin devices put 24 fins (1.5 fF) on each data pin and drive the 28-fin l driver two-high at an effort of 3.
+Ndp_pe dp_pu en_dp_p vdd vdd pmos_slvt l=20n nfin=12
+Ndp_pd l_store dp dp_pu vdd pmos_slvt l=20n nfin=12
+Ndp_nd l_store dp dp_pd vss nmos_slvt l=20n nfin=12
+Ndp_ne dp_pd en_dp_n vss vss nmos_slvt l=20n nfin=12
+Ndn_pe dn_pu en_dn_p vdd vdd pmos_slvt l=20n nfin=12
+Ndn_pd l_store dn dn_pu vdd pmos_slvt l=20n nfin=12
+Ndn_nd l_store dn dn_pd vss nmos_slvt l=20n nfin=12
+Ndn_ne dn_pd en_dn_n vss vss nmos_slvt l=20n nfin=12
 
 * Drive l and lb
-Nl_on l l_store vss vss nmos_slvt l=20n nfin=14 ; 5.9 fF of wire, tap-2 switch, lb, keeper and select, FO3.5 (42 uA/fin)
-Nl_op l l_store vdd vdd pmos_slvt l=20n nfin=14 ; 5.9 fF of wire, tap-2 switch, lb, keeper and select, FO3.5 (34 uA/fin)
-Nlb_on lb l vss vss nmos_slvt l=20n nfin=8 ; 4.7 fF of wire, tap-2 switch and latch m, FO5
-Nlb_op lb l vdd vdd pmos_slvt l=20n nfin=8 ; 4.7 fF of wire, tap-2 switch and latch m, FO5
+* l drives 5.9 fF of wire, tap-2 switch, lb, keeper and select at FO3.5
+* (42 uA/fin in the NMOS and 34 uA/fin in the PMOS). lb drives 4.7 fF of
+* wire, tap-2 switch and latch m (FO5).
+Nl_on l l_store vss vss nmos_slvt l=20n nfin=14
+Nl_op l l_store vdd vdd pmos_slvt l=20n nfin=14
+Nlb_on lb l vss vss nmos_slvt l=20n nfin=8
+Nlb_op lb l vdd vdd pmos_slvt l=20n nfin=8
 
 * Hold latch l while clk is low
-Nl_kpd l_kp l vdd vdd pmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nl_kpc l_store clk_buf l_kp vdd pmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nl_knc l_store clk_n l_kn vss nmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nl_knd l_kn l vss vss nmos_slvt l=20n nfin=1 ; keeper, minimum size
+* The keeper devices are minimum size.
+Nl_kpd l_kp l vdd vdd pmos_slvt l=20n nfin=1
+Nl_kpc l_store clk_buf l_kp vdd pmos_slvt l=20n nfin=1
+Nl_knc l_store clk_n l_kn vss nmos_slvt l=20n nfin=1
+Nl_knd l_kn l vss vss nmos_slvt l=20n nfin=1
 
-* Latch m, open while clkb is high
-Nm_tn lb clkb_buf m_store vss nmos_slvt l=20n nfin=2 ; lb settles a UI ahead, 1.5 kohm into 0.5 fF is ample
-Nm_tp lb clkb_n m_store vdd pmos_slvt l=20n nfin=2 ; lb settles a UI ahead, 1.5 kohm into 0.5 fF is ample
-Nm_on m m_store vss vss nmos_slvt l=20n nfin=4 ; 4.4 fF of wire, tap-3 switch, demux and mb, 110 ps to settle
-Nm_op m m_store vdd vdd pmos_slvt l=20n nfin=4 ; 4.4 fF of wire, tap-3 switch, demux and mb, 110 ps to settle
-Nmb_on mb m vss vss nmos_slvt l=20n nfin=4 ; 3.8 fF of wire and tap-3 switch
-Nmb_op mb m vdd vdd pmos_slvt l=20n nfin=4 ; 3.8 fF of wire and tap-3 switch
-Nm_kpd m_kp m vdd vdd pmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nm_kpc m_store clkb_buf m_kp vdd pmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nm_knc m_store clkb_n m_kn vss nmos_slvt l=20n nfin=1 ; keeper, minimum size
-Nm_knd m_kn m vss vss nmos_slvt l=20n nfin=1 ; keeper, minimum size
+* Open latch m while clkb is high
+* lb settles a UI ahead, so 1.5 kohm into 0.5 fF is ample for the TG. m drives
+* 4.4 fF of wire, tap-3 switch, demux and mb and settles in 110 ps, mb drives
+* 3.8 fF of wire and tap-3 switch, and the keeper devices are minimum size.
+Nm_tn lb clkb_buf m_store vss nmos_slvt l=20n nfin=2
+Nm_tp lb clkb_n m_store vdd pmos_slvt l=20n nfin=2
+Nm_on m m_store vss vss nmos_slvt l=20n nfin=4
+Nm_op m m_store vdd vdd pmos_slvt l=20n nfin=4
+Nmb_on mb m vss vss nmos_slvt l=20n nfin=4
+Nmb_op mb m vdd vdd pmos_slvt l=20n nfin=4
+Nm_kpd m_kp m vdd vdd pmos_slvt l=20n nfin=1
+Nm_kpc m_store clkb_buf m_kp vdd pmos_slvt l=20n nfin=1
+Nm_knc m_store clkb_n m_kn vss nmos_slvt l=20n nfin=1
+Nm_knd m_kn m vss vss nmos_slvt l=20n nfin=1
 
-* Local wiring
+* Load the local nets
 Cw_clk_n clk_n vss {0.15f*cfac}
 Cw_clk_buf clk_buf vss {0.15f*cfac}
 Cw_clkb_n clkb_n vss {0.15f*cfac}

@@ -26,7 +26,7 @@ def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, 
     stop = lane.LANE_START + (bits + 4) * UI
     t = np.arange(0.0, stop, 0.5e-12)
 
-    # Slicer inputs and clocks
+    # Build the slicer inputs and clocks
     position = (t - lane.LANE_START) / UI - latency
     index = np.floor(position).astype(int)
     valid = (index >= 1) & (index < bits)
@@ -46,7 +46,7 @@ def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, 
         "ivdd": np.full(t.size, 10e-3),
     }
 
-    # Demux words, q0 the earliest bit
+    # Build the demux words, q0 the earliest bit
     first_word = 0.7e-9
     words = int(np.ceil((stop - first_word) / (8 * UI)))
     stream = np.zeros(8 * words, dtype=int)
@@ -347,9 +347,23 @@ def test_lane_deck_starts_the_front_end_at_its_operating_point():
     assert f".tran 0.5p {stop:.4e} 0 2.000e-12 uic" in lines
     assert stop == pytest.approx(lane.LANE_START + 44 * UI)
 
-    # the driver holds 0 V until the first bit
-    driver = next(line for line in lines if line.startswith("Vdrv_p"))
-    assert driver.split("PWL(")[1].split()[:4] == ["0", "0", f"{lane.LANE_START:.6e}", "0.0000"]
+    # the driver holds 0 V until the first bit, from B sources that set no breakpoints
+    first = lines.index("Bdrv_p drv_p 0 V = pwl(time,")
+    assert lines[first + 1].split(",")[:4] == ["+ 0.000000e+00", "0.0000", f"{lane.LANE_START:.6e}", "0.0000"]
+    assert not any(line.startswith(("Vdrv", "Vsrc_ck")) for line in lines)
+    clock = lines.index("Bsrc_ck_i src_ck_i 0 V = pwl(time,")
+    assert lines[clock + 1].startswith(f"+ 0.000000e+00,0.0000,{blocks.CLOCK_START:.6e},0.0000,")
+
+
+def test_behavioural_clock_matches_the_pulse_source():
+    text = blocks.quadrature_clocks(1e-9, 0.7).split("Rsrc_ck_i")[0]
+    values = [float(word) for line in text.splitlines() if line.startswith("+")
+              for word in line[1:].replace(")", "").split(",") if word.strip()]
+    times, volts = values[0::2], values[1::2]
+    rise = next(index for index, volt in enumerate(volts) if volt == 0.7)
+    assert times[rise] - times[rise - 1] == pytest.approx(blocks.CLOCK_EDGE)
+    assert times[rise + 1] - times[rise - 1] == pytest.approx(blocks.CLOCK_PERIOD / 2)
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
 
 
 CASES = blocks.ROOT / "tests" / "cases"

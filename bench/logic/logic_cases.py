@@ -190,7 +190,7 @@ class Bench:
         self.link = Link(dut, SliceModel(self.main_case))
         self.figures = {}
 
-    # Register port
+    # Write and read registers
     async def write(self, name, value):
         address = REGISTERS[name][0] if name in REGISTERS else name
         self.dut.reg_addr.value = address
@@ -248,7 +248,7 @@ class Bench:
         self.link.pins_code = model.pi_code(Codes(si=self.link.controls[0], sq=self.link.controls[1],
                                                   w=self.link.controls[2])) if self.link.controls else 0
 
-    # Training
+    # Train the loops
     async def train(self, kappa, label, limit=TRAIN_LIMIT):
         """Restart from IDLE and wait for TRACK, returning the states passed."""
         await self.write("kappa", round(kappa / KAPPA_LSB) & 0x7F)
@@ -306,7 +306,7 @@ class Bench:
                 misses.append(f"{name} {means[name]:.1f} against {expected[name]:.1f}")
         return expected, misses
 
-    # Cases
+    # Run the cases
     async def reset_test(self):
         """Power-up with reset asserted, release, then count unknown output bits."""
         await self.words(6)
@@ -457,7 +457,7 @@ class Bench:
         await self.words(3)
         await self.set_bits("override", 1 << LOOPS["cdr"], False)
 
-        # Each quadrant boundary crossed both ways
+        # Check that each quadrant boundary is crossed both ways
         codes = [r[8] for r in self.link.trace[first:]]
         crossings = set()
         for a, b in zip(codes, codes[1:]):
@@ -496,7 +496,7 @@ class Bench:
             raise CaseFailure("lock values off: " + "; ".join(misses))
         window = (await self.read("los")) >> 8
 
-        # Short cut: loss of signal, loops frozen, then recovery in TRACK
+        # Cut the input briefly, then expect loss of signal, frozen loops and recovery in TRACK
         model.cut = True
         cut_word = self.link.word
         declared = await self.until(lambda p: p["los"], 4 * window + 16)
@@ -550,7 +550,7 @@ class Bench:
         if raised is None or lowered is None:
             misses.append("the dLev floor did not declare or clear loss of signal")
 
-        # Long cut: back to ADAPT after the time-out, and up again
+        # Cut the input for longer, then expect ADAPT after the time-out and TRACK again
         timeout = await self.read("los_timeout")
         model.cut = True
         left = await self.until(lambda p: p["state"] == ADAPT, timeout + 4 * window + 64)
@@ -615,11 +615,11 @@ class Bench:
     async def case_registers(self):
         misses = []
 
-        # Freeze and override of each loop in TRACK
+        # Freeze and override each loop in TRACK
         await self.ensure_track()
         misses += await self.check_loops()
 
-        # Every register written and read back, with the sequencer held in IDLE
+        # Write and read back every register, with the sequencer held in IDLE
         await self.write("ctrl", 0x0)
         await self.until(lambda p: p["state"] == IDLE, 10)
         for name, (address, mask, default) in REGISTERS.items():
@@ -652,7 +652,7 @@ class Bench:
                 misses.append(f"th_{name} register differs from its pins")
         say(f"  {len(REGISTERS)} control registers written and read back, {len(READ_ONLY)} status registers read")
 
-        # Defaults after a reset
+        # Check the defaults after a reset
         await self.reset()
         for name, (address, mask, default) in REGISTERS.items():
             value = await self.read(name)
@@ -689,7 +689,7 @@ class Bench:
         def distance(name, value, reference):
             return abs(circular(value, reference)) if name == "cdr" else abs(value - reference)
 
-        # Converged codes, which every loop must come back to
+        # Take the converged codes, which every loop must come back to
         baseline = self.mean_codes(self.window(1000))
         references = {name: round(baseline[name]) for name in loops}
         references["cdr"] = round(baseline["pi"]) % 64

@@ -18,12 +18,12 @@ CASES = ROOT / "tests" / "cases"
 UI_PS = 62.5
 KAPPA_LSB = 1 / 32
 
-# Bench driver and pads
+# Model the bench driver and pads
 DRIVER_VOLTS = 0.4
 DRIVER_EDGE_PS = 15.0
 PAD_POLE_HZ = 1 / (2 * math.pi * 25.0 * 200e-15)
 
-# CTLE and summer at tt
+# Set the CTLE and summer at tt
 CTLE_DC_GAIN_DB = -5.0
 CTLE_POLES_HZ = (10e9, 30e9)
 CTLE_ZEROS_HZ = np.geomspace(1.95e9, 4.3e9, 32)[::-1]
@@ -31,7 +31,7 @@ CTLE_CODE = 16
 SUMMER_GAIN_DB = 6.6
 SUMMER_POLE_HZ = 1 / (2 * math.pi * 170.0 * 20e-15)
 
-# Slicers, taps and clock
+# Set the slicers, taps and clock
 THRESHOLD_STEP_MV = 1.172
 TAP2_STEP_MV = 44.0 / 31
 TAP3_STEP_MV = 27.5 / 31
@@ -44,7 +44,7 @@ JITTER_PS = 0.3
 ODD_EDGE_ERROR_PS = 0.5
 EYE_CENTRE_CODE = 26.3
 
-# Cursors of the loss-of-signal case at its lock, k = -2 .. 6
+# Set the loss-of-signal case, with its cursors at lock for k = -2 .. 6
 CUT_CURSORS_MV = (2.0, 12.5, 110.0, 40.0, 15.0, 8.0, 4.0, 2.0, 1.0)
 CUT_KAPPA = 0.25
 CUT_ROLL_OFF = 0.5
@@ -89,12 +89,12 @@ def channel_pulse(zero_hz, points=32768, step_ps=1.0):
     s21[1:] = build_channel.analytic_s21(freq[1:], coupling=False)
     s21[0] = abs(s21[1])
 
-    # Driver symbol with its edges, pads at both ends
+    # Shape the driver symbol with its edges, and the pads at both ends
     symbol = DRIVER_VOLTS * UI_PS * 1e-12 * np.sinc(freq * UI_PS * 1e-12) * np.sinc(freq * DRIVER_EDGE_PS * 1e-12)
     symbol = symbol * np.exp(-s * (UI_PS + DRIVER_EDGE_PS) * 0.5e-12)
     pads = 1 / (1 + s / (2 * np.pi * PAD_POLE_HZ)) ** 2
 
-    # CTLE zero and poles, summer gain and pole
+    # Add the CTLE zero and poles, and the summer gain and pole
     ctle = 10 ** (CTLE_DC_GAIN_DB / 20) * (1 + s / (2 * np.pi * zero_hz))
     for pole in CTLE_POLES_HZ:
         ctle = ctle / (1 + s / (2 * np.pi * pole))

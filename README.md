@@ -18,28 +18,28 @@ The figures below come from single bench runs on this revision, each named in th
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors (bits compared) | 0 | 0 (266) | 0 (265) | 0 (266) | schematic | `bench/lane.py lane` |
-| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 149.3 | 117.6 | 160.2 | schematic | `bench/lane.py lane` |
-| Energy (pJ/bit) | ≤ 1.1 at tt | 0.500 | 0.372 | 0.688 | schematic | `bench/lane.py lane` |
-| Mean differential at the pads (mV) | | −0.42 | −0.93 | −0.44 | schematic | `bench/lane.py lane` |
-| Model against lane margin (%) | ≤ 20 | 4.3 | 2.7 | 3.5 | model and schematic | `bench/lane.py lane` |
-| Model's sampling phase against the lane's (ps) | | −0.56 | −1.84 | 1.14 | model and schematic | `bench/lane.py lane` |
-| Codes found by the logic (CTLE, PI) | | 22, 29 | 12, 52 | 31, 34 | logic on the model | `bench/lane.py lane` |
-| Vertical margin with the stated loads doubled, worse side (mV) | ≥ 20 (stretch) | 132.8 | 98.5 | 138.2 | schematic | `bench/lane.py lane --wlf 2` in `.ci/run` |
-| Lane CPU time (s a bit) | ≤ 3 (design review) | 5.35 | 5.20 | 5.59 | schematic | `bench/lane.py lane`, with six other runs on the machine |
-| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 2.25 | 2.75 | 2.25 | schematic | `bench/slicer_bench.py` (ff in `.ci/run`) |
-| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 317.9 / 1.269 | 302.2 / 1.206 | | schematic | `bench/slicer_bench.py` |
-| Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.02 / 1.019 | | | schematic | `bench/slicer_bench.py` |
-| PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.66 / 0 | 1.45 / 0 | 3.86 / 0 | schematic | `bench/pi_bench.py` |
-| Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.001 | 0.069 | 0.015 | schematic | `bench/pi_bench.py` |
-| Odd-edge error, worst of 20 seeds (ps) | | 1.31 | 2.73 | 0.84 | schematic | `bench/pi_bench.py --seeds 20` |
-| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.291 | 0.276 | 0.299 | model | `bench/model_bench.py` |
-| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.59 | 0.53 | 0.59 | model | `bench/model_bench.py` |
-| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.029 / 0.0558 against 0.0559 | 0.026 / 0.0671 against 0.0671 | 0.033 / 0.0498 against 0.0497 | model | `bench/model_bench.py` |
-| Vertical margin at 1e-12, statistical eye (mV) | | 139.5 | 105.4 | 143.6 | model | `bench/model_bench.py` |
+| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 155.2 | 104.9 | 158.7 | schematic | `bench/lane.py lane` |
+| Energy (pJ/bit) | ≤ 1.1 at tt | 0.505 | 0.375 | 0.685 | schematic | `bench/lane.py lane` |
+| Mean differential at the pads (mV) | | −0.43 | −0.88 | −0.45 | schematic | `bench/lane.py lane` |
+| Model against lane margin (%) | ≤ 20 | 1.9 | 3.5 | 5.6 | model and schematic | `bench/lane.py lane` |
+| Model's sampling phase against the lane's (ps) | | −1.23 | −3.26 | −0.86 | model and schematic | `bench/lane.py lane` |
+| Codes found by the logic (CTLE, PI) | | 22, 26 | 12, 51 | 31, 32 | logic on the model | `bench/lane.py lane` |
+| Vertical margin with the wire loads doubled, worse side (mV) | ≥ 20 (stretch) | 140.0 | 108.2 | 139.1 | schematic | `bench/lane.py lane --wlf 2` |
+| Lane CPU time (s a bit) | ≤ 3 (design review) | 2.31 | 2.24 | 2.41 | schematic | `bench/lane.py lane`, with up to eleven other runs on the machine |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 1.75 | 1.75 | 1.75 | schematic | `bench/slicer_bench.py` |
+| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 318.3 / 1.269 | 302.2 / 1.206 | 335.7 / 1.331 | schematic | `bench/slicer_bench.py` |
+| Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.27 / 1.019 | | | schematic | `bench/slicer_bench.py` |
+| PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.63 / 0 | 1.44 / 0 | 3.84 / 0 | schematic | `bench/pi_bench.py` |
+| Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.187 | 0.031 | schematic | `bench/pi_bench.py` |
+| Odd-edge error, worst of 20 seeds (ps) | | 1.38 | 2.57 | 0.88 | schematic | `bench/pi_bench.py --seeds 20` |
+| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.291 | 0.274 | 0.275 | model | `bench/model_bench.py` |
+| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.56 | 0.52 | 0.48 | model | `bench/model_bench.py` |
+| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.021 / 0.0539 against 0.0539 | 0.039 / 0.0737 against 0.0737 | 0.024 / 0.0484 against 0.0485 | model | `bench/model_bench.py` |
+| Vertical margin at 1e-12, statistical eye (mV) | | 139.4 | 104.7 | 144.3 | model | `bench/model_bench.py` |
 | Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | `bench/model_bench.py` |
 | Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | `bench/logic_bench.py run` |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3506 s of wall time and 370 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above. lane_wl2 trains on the small-signal pulse, so its model_error_pct (18.8 to 23.5%) is printed but judged by no row. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. What is not met yet, and every part not built yet, is listed in signoff/pending with its reason.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3506 s of wall time and 370 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above. lane_wl2 trains on the small-signal pulse, so its model_error_pct (14.7, 9.3 and 20.0%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met yet, and every part not built yet, in signoff/pending with its reason.
 
 ## Getting started
 
@@ -50,7 +50,7 @@ make lane      # installs the Python packages, trains the logic on the model and
 make test      # installs the Python packages, lints the logic, runs the unit tests and both sign-off configurations
 ```
 
-`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, and `make model CORNER=tt` runs the model bench. Block benches run one at a time with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and at every crossing with `make crossings`.
+`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, and `make model CORNER=tt` runs the model bench. You run one block bench with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and all of them at every crossing with `make crossings`.
 
 ## Sign-off
 
@@ -60,14 +60,14 @@ make test      # installs the Python packages, lints the logic, runs the unit te
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, with the reason for every size beside the device; rx_slice.sp wires them with the stated long-net loads |
+| spice/ | one subcircuit a block, with the reason for every size beside its device or under its group's label. rx_slice.sp wires them, and wire_loads.sp (generated) holds the wire load of every net |
 | rtl/ | the logic, one SystemVerilog module a file; doc/registers.md holds its ports and registers |
 | bench/ | block benches (plain ngspice decks), the slicer, PI, lane, model and logic benches, and the shared ngspice runner |
 | channel/ | the channel generator, the generated ladder and the channel bench |
 | model/ | the link model: pulse, peak distortion, statistical eye, budgets, tracking, the word-level slice model and the PRBS source |
-| sizing/ | the gm/ID and delay table generator and its generated tables |
+| sizing/ | the gm/ID and delay table generator and its generated tables, and the floorplan estimate that writes the wire-load table |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, design failures, the register map and plots |
+| doc/ | the design review table, design failures, the register map, the wire loads and their margin report, and plots |
 | tests/ | unit tests of the project's own code; tests/cases/ for inputs the project writes, tests/fixtures/ for outside files |
 
 ## How the lane bench works
@@ -76,8 +76,8 @@ make test      # installs the Python packages, lints the logic, runs the unit te
 
 The lane then runs the whole slice on transistors with the channel and the bench driver: 320 bits of PRBS7 at 16 Gb/s, 0.8 Vppd open-circuit, 50 Ω a leg, 15 ps edges, with the driver held at 0 V differential until the data starts. Every front-end node starts from the operating point at the logic's codes, because the latches and dividers keep the whole slice's operating point from converging. The demux words are compared with the bits sent in the demux's bit order, at one lag searched within the start-up window, over at least 254 bits. The margin is taken at the clock edges over exactly the compared bits, for each side, and each slicer's threshold is read from its ladder nodes at the first compared bit and must lie within 1 LSB plus 5% of its code. The model's noise-free margin over the same bits, codes and sampling phases gives model_error_pct, and phase_error_ps is the model's sampling phase less the lane's.
 
-lane_wl2 (`--wlf 2`) doubles the stated long-net loads, trains the logic on its own case from the small-signal pulse and sends 200 bits, one PRBS7 period after start-up.
+lane_wl2 (`--wlf 2`) doubles every capacitance of the wire-load table (doc/wire_loads.md), trains the logic on its own case from the small-signal pulse and sends 200 bits, enough to compare one PRBS7 period after start-up.
 
 ## The model
 
-`python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9` prints the peak distortion of an RC pulse, and `python3 -m model noise --snr-db 10` the noise variance at a signal power of 1. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace.
+You can print the peak distortion of an RC pulse with `python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9`, and the noise variance at a signal power of 1 with `python3 -m model noise --snr-db 10`. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace.

@@ -57,6 +57,12 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The summer's tail current was fixed while its load is 170 Ω × rfac, so its gain and taps followed the passives: 2.5 dB of gain and taps of 35.9 and 19.9 mV with slow transistors and fast passives, and tap 3 at 20.2 mV at ff. The summer and the CTLE are now biased from a reference that tracks their load resistor, and the bench gave 6.40 dB with taps of 55.2 and 35.2 mV at ss_cold (`python3 bench/run_deck.py bench/dfe_summer.sp --corner ss_cold`).
 - The slicers' threshold pair shares the tail with the input pair, so the threshold step followed the summer's output common mode, and full-scale taps moved that level by 32 to 39 mV. The summer's output common mode is now regulated to the slicers' ladder level, taps included (0.10 mV worst at ss_cold in the same run).
 
+## Wire loads
+
+- With the floorplan's wire loads in the summer, the dfe_summer bench stopped at ss in its tap 3 sweep at code 24 ("trouble with node iref"), which the same deck had passed with the stated loads. The sweeps now take up to 200 iterations a point (`itl2=200`).
+- With the wire loads in the slicer, the slicer bench stopped at ss with "threshold falls with code": gmin stepping had settled the ladder's operating point at code 32 on a wrong state (−254 mV against +37.7 mV). The ladder deck now goes straight to source stepping, which gave all 35 codes in order.
+- A first run of the floorplan generator placed the bias block beside the termination, which put the pads' route across it (51 µm and 9.5 fF a leg). The bias block now sits under the CTLE, and the pads' route is 8.6 µm.
+
 ## Logic and adaptation
 
 - PRBS15 biased the tap loops: its bits satisfy d(n)·d(n−14)·d(n−15) = −1, which pushed b1 and b3 about 1.5 codes off the postcursors. The logic bench trains on PRBS31.
@@ -90,4 +96,5 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - A 3 ps step limit stopped the first-lane deck with "timestep too small" at iref. The lane runs with a 2 ps limit, which gave 134.2 mV against 134.7 mV at 1 ps at tt and cut the CPU from 4.36 to 2.71 s a bit.
 - `ngspice.run` rewrote `.spiceinit` at every launch, so seed runs started in parallel in one folder sometimes read a half-written file and stopped with "incomplete or empty netlist". The file is now replaced atomically and only when it differs.
 - In ngspice's control language `<` inside `let` is read as a redirection, a vector named `c` is the speed of light, there is no `min()` (use `vecmin`), a `let` whose vectors are missing is skipped without an error, and `ac lin 2` gives one point. The CTLE bench starts every check as failed, so a skipped `let` cannot pass, and going straight to source stepping (`.options noopiter gminsteps=0`) cut its run from 51 to 14 s.
+- The lane's driver and quadrature clocks were PWL and PULSE sources, whose corners are breakpoints that ngspice must step on, two a bit and four a clock period. As B sources that follow the same points they set no breakpoints. With them, a 2.5 ps step limit and looser tolerances (reltol 5e-3, vntol 0.1 mV, abstol 1 nA), a 320-bit lane at tt on the same codes took 2.78 CPU s a bit against 4.33 with the old deck on the same day, with 148.1 mV of margin against 149.3 mV and 34864 Newton iterations against 59251 (matrix load, the BSIM-CMG evaluation, was 89% of the run). Before the wire-load table, the same set stopped with "timestep too small" at ff.
 - `ngspice.read` needs two data rows, so the sizing tables' one-row trip points are read from the log.

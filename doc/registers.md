@@ -60,7 +60,7 @@ ADAPT first tries eight PI codes 8 apart. At each it restarts the loops from dLe
 | TRACK | 4 | ADAPT after loss of signal that outlasts its time-out | LOS time-out, ADAPT |
 | FAIL | 5 | IDLE on restart | FAIL time-out, IDLE (0 never) |
 
-Writing enable low holds the logic in IDLE, and writing restart sends it to IDLE from any state.
+You hold the logic in IDLE by writing enable low, and you send it to IDLE from any state by writing restart.
 
 ## Adaptation
 
@@ -134,13 +134,13 @@ Other addresses read as 0 and ignore writes.
 
 ## Training on a case
 
-The lane bench trains the logic on a case file of the slice model (the fields are listed in model/slice_model.py) and reads the codes that it found.
+The lane bench trains the logic on a case file of the slice model (the fields are listed in model/slice_model.py) and reads the codes that it found. You can do the same from the command line:
 
 ```
 python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --out codes.json --trace trace.png
 ```
 
-The command runs rx_top in Icarus from reset with the case's kappa (or --kappa), fails when TRACK is not reached and writes the pin codes 600 words into TRACK: ctle, t2, t3, the five threshold codes, si, sq, w and the PI code, together with the trace of every word. From Python, bench.logic_bench.train(case, out) returns the same codes. The figure below was made by `python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --trace doc/training_trace.png`, on the tt case.
+The command runs rx_top in Icarus from reset with the case's kappa (or --kappa), fails when TRACK is not reached and writes the pin codes 600 words into TRACK: ctle, t2, t3, the five threshold codes, si, sq, w and the PI code, together with the trace of every word. From Python, you get the same codes from bench.logic_bench.train(case, out). The figure below was made by `python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --trace doc/training_trace.png`, on the tt case.
 
 ![Codes against words while the logic trains on the tt case](training_trace.png)
 
@@ -159,6 +159,6 @@ The logic bench (`make logic`, the sign-off bench `logic`) runs rx_top in Icarus
 | 7 kappa lock | PI code within 2 codes of the model's lock for kappa 0.0625 | pass, at 31.5 against 31.4 |
 | 8 registers | every register written and read back, reset values, each loop held by its freeze and forced by its override | pass |
 
-The results are from `python3 bench/logic_bench.py run`, which took 83.9 CPU seconds for 71174 words with other simulations on the machine, and gave `failures = 0` and `reset_unknown_outputs = 0`. `python3 bench/logic_bench.py run --seed N` repeats the bench with other noise and data seeds, and seeds 1 to 11 all gave `failures = 0`. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
+The results are from `python3 bench/logic_bench.py run`, which took 83.9 CPU seconds for 71174 words with other simulations on the machine, and gave `failures = 0` and `reset_unknown_outputs = 0`. You can repeat the bench with other noise and data seeds with `python3 bench/logic_bench.py run --seed N`, and seeds 1 to 11 all gave `failures = 0`. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
 
 `make lint` runs Verilator with -Wall and builds the logic in Icarus, and `make synth` maps rx_top onto the kit's RVT cells at TT with Yosys. It gave 7558 cells and 913 µm², with 971 flops on the kit's DFFASRHQNx1 because every flop is reset asynchronously.
