@@ -238,7 +238,8 @@ async def model_loop(dut):
 def jitter_eye(plan, model, kept, kappa):
     """Eye edges (s) around the settled phase at the nominal corner, the closed-loop deduction and the anchor."""
     case = model.case
-    budget = closed_budget(plan["front_noise_mv"], budgets.measured_terms(plan["corner"], lock_cursor(case)))
+    measured = budgets.measured_terms(plan["corner"], lock_cursor(case), case["odd_edge_error_ps"])
+    budget = closed_budget(plan["front_noise_mv"], measured)
     kept = np.array(kept, dtype=float)
     anchor = model.lock_phase(kappa) * 1e-12
     phases = main_phase(kept[:, KEPT.index("phase_mean")] * 1e-12, anchor)
@@ -571,7 +572,7 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
     dither_source = (f"CDR dither {dither_codes:.0f} code{'' if dither_codes == 1 else 's'} peak to peak over "
                      f"{STEADY_WORDS} words of the logic on "
                      f"the model at {corner.name}, {dither * 1e12:.2f} ps largest from the mean")
-    measured = budgets.measured_terms(corner.name, lock_cursor(case))
+    measured = budgets.measured_terms(corner.name, lock_cursor(case), case["odd_edge_error_ps"])
     closed = closed_budget(front_noise * 1e3, measured)
     ramp, series = ramp_figures(case, tables, tables.delay_at(*nominal), output["start"]["kept"],
                                 output["ramp"]["kept"], case["kappa"], closed)

@@ -85,13 +85,20 @@ STEP_MISMATCH_MV = 5.268
 PATH_GAIN_RATIO = 1.019
 
 
-def measured_terms(corner, q0):
-    """Odd-edge and even/odd mismatch terms from the pi and slicer benches' seeds, for a main cursor q0 (V)."""
+def measured_terms(corner, q0, odd_edge_ps=None):
+    """Odd-edge and even/odd mismatch terms from the pi and slicer benches' seeds, for a main cursor q0 (V).
+
+    odd_edge_ps is the nominal odd edge that the case's own PI sweep measured,
+    which stands in for the seeds' worst when it is the larger.
+    """
     where = corner if corner in ODD_EDGE_SEEDS_PS else max(ODD_EDGE_SEEDS_PS, key=ODD_EDGE_SEEDS_PS.get)
     source = f"pi bench at {where}, edge_error_seeds_ps, worst of 20 seeds"
     if where != corner:
         source += f" (the worst corner, because the pi bench does not run at {corner})"
     odd_edge = Term(ODD_EDGE_SEEDS_PS[where], "ps", source)
+    if odd_edge_ps is not None and abs(odd_edge_ps) > odd_edge.value:
+        odd_edge = Term(abs(odd_edge_ps), "ps", f"the case's PI sweep at {corner}, nominal, above the seeds' "
+                                                f"worst of {odd_edge.value:g} ps")
 
     # Take the gain ratio as a step at the main cursor
     value = STEP_MISMATCH_MV + (PATH_GAIN_RATIO - 1) * q0 * 1e3

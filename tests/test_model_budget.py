@@ -107,6 +107,13 @@ def test_measured_terms_take_the_corner_and_the_gain_ratio():
     assert abs(terms["mismatch"].value - expected) < 1e-9
 
 
+def test_measured_terms_take_the_larger_of_the_seeds_and_the_nominal_odd_edge():
+    seeds = budgets.ODD_EDGE_SEEDS_PS["tt"]
+    assert budgets.measured_terms("tt", 0.2, 0.5 * seeds)["odd_edge"].value == seeds
+    assert budgets.measured_terms("tt", 0.2, -3 * seeds)["odd_edge"].value == 3 * seeds
+    assert "PI sweep" in budgets.measured_terms("tt", 0.2, 3 * seeds)["odd_edge"].source
+
+
 def test_measured_terms_at_an_unmeasured_corner_take_the_worst():
     terms = budgets.measured_terms("ss_cold", 0.2)
     assert terms["odd_edge"].value == max(budgets.ODD_EDGE_SEEDS_PS.values())

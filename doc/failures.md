@@ -80,6 +80,8 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The bang-bang loop's own wander is as large as its lag behind the ramp. The lag is averaged over 257 words against a settled reference, and the bench prints the steady wander beside it.
 - With the thresholds in force, the lane's model_error_pct read 30.2% at tt, because the model's pulse came from the small-signal response while the summer compresses at the driver's swing (q1 of 38 mV in the lane against 55 mV in the model, and about 12 mV rms of pattern residual). The lane's case now takes a pulse fitted to a 200-bit PRBS7 run of the front end (207.5 mV peak against 226.1 mV small-signal at tt, 4.19 mV rms fit residual), and the model agrees within 4.3% at tt, 2.7% at ss and 3.5% at ff (`python3 bench/lane.py lane`).
 
+- The model's timing budget took the odd edge only from the pi bench's 20 seeds, typed into model/budget.py, and not from the corner's own PI sweep. A clock buffer whose odd driver had 6 fins in place of 16 put 15.4 ps between the edges at ss, yet moved the timing margin only through the loop. The budget now takes the larger of the seeds' worst and the case's nominal odd edge (`python3 bench/model_bench.py --corner ss` on that netlist gave 0.070 UI, 0.153 at tt and 0.181 at ff).
+
 ## Tools and benches
 
 - A loop counter kept in a `let` vector was lost after `reset` or `ac` in an ngspice control block. Loops use `foreach`.
