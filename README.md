@@ -39,7 +39,7 @@ The figures below come from single bench runs on this revision, each named in th
 | Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | `bench/model_bench.py` |
 | Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | `bench/logic_bench.py run` |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3506 s of wall time and 370 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above. lane_wl2 trains on the small-signal pulse, so its model_error_pct (14.7, 9.3 and 20.0%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met yet, and every part not built yet, in signoff/pending with its reason.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3572 s of wall time and 338 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above, except the lane's CPU time, which read 3.18, 3.03 and 3.34 s a bit with the other benches on the machine. lane_wl2 trains on the small-signal pulse, so its model_error_pct (14.7, 9.3 and 20.0%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met yet, and every part not built yet, in signoff/pending with its reason.
 
 ## Getting started
 
@@ -54,7 +54,7 @@ make test      # installs the Python packages, lints the logic, runs the unit te
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/ennis.toml` runs every bench at every corner and holds each figure to the specification's limits, which signoff/ennis.limits.toml carries unchanged. `signoff run signoff/blocks.toml` runs the short block benches at the crossings and holds the project's own rows there. The last line of each run's output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/ennis.toml` runs every bench at every corner and holds each figure to the specification's limits, which signoff/ennis.limits.toml carries unchanged. `signoff run signoff/blocks.toml` runs the short block benches at the crossings and holds the project's own rows there. The last line of each run's output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The configuration also lists the project's faults: each applies a patch from tests/faults/ to a copy of the project, a slip that a designer could make, and sign-off requires the named row to fail on that copy.
 
 ## Layout
 
