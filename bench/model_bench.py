@@ -527,7 +527,7 @@ def ramp_runs(corner, case, code, netlist):
     """Block results at the ramp's four corners, at the PI code that the logic holds, saved for the simulator."""
     log(f"ramp tables at PI code {code}")
     ratio = case["threshold_step_mv"] * 1e-3 / slicer_bench.nominal_lsb(corner.vdd)
-    label = "model_bench" + (f"_wl{corner.wlf:g}" if corner.wlf != 1 else "")
+    label = ngspice.wire_label("model_bench", corner.wlf)
     tables = model_runs.ramp_tables(corner.name, label, case["ctle_code"], code, netlist, wlf=corner.wlf,
                                     delay_at=model_case.pi_delay, step_ratio=ratio)
     path = corner.folder / "ramp_tables.npz"
@@ -629,8 +629,8 @@ def main():
     parser.add_argument("--plot", help="write the tracking run to this PNG")
     parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
     args = parser.parse_args()
-    label = "model_bench" + (f"_wl{args.wlf:g}" if args.wlf != 1 else "")
-    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
+    corner = blocks.Corner(args.corner, ngspice.wire_label("model_bench", args.wlf), netlist=args.netlist,
+                           wlf=args.wlf)
     log(f"model bench at {corner.name} in {corner.folder}")
     command = f"python3 bench/model_bench.py --corner {corner.name}" + (f" --wlf {args.wlf:g}" if args.wlf != 1 else "")
 

@@ -34,6 +34,11 @@ class SpiceError(RuntimeError):
     pass
 
 
+def wire_label(label, wlf):
+    """Run-folder label of a bench at a wire-load factor, the plain label at 1."""
+    return label + (f"_wl{wlf:g}" if wlf != 1 else "")
+
+
 def log(message):
     sys.stderr.write(message + "\n")
     sys.stderr.flush()

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench.ngspice import CORNERS, SpiceError, corner_header, log, measures, read, run_all  # noqa: E402
+from bench.ngspice import CORNERS, SpiceError, corner_header, log, measures, read, run_all, wire_label  # noqa: E402
 from model.picode import CODES, MOVING, PERIOD_PS, SLICES, pi_controls  # noqa: E402
 
 PINS = ["si", "sq"] + [f"w{j}" for j in range(SLICES - 1, -1, -1)]
@@ -225,9 +225,10 @@ def clock_loads(tag, wlf=1.0):
     transistor of the pin's own size with its channel tied to its source: the
     slicer's tail and precharge devices with the slicer's own clock wire, the
     muxes' clock inverters (3 fins on their own clock, 2 on the other) and the
-    demux's 4-fin inverter. wlf scales the wires' capacitance.
+    demux's 4-fin inverter. wlf scales the wires' capacitance. The caller
+    includes WIRES, as clock_path does.
     """
-    lines = [f".include {WIRES}"]
+    lines = []
     for phase, slicers in [("e", 3), ("o", 2)]:
         net = f"clk_{phase}{tag}"
         driver = f"{net}_drv"
@@ -384,7 +385,7 @@ def setup(corner, wlf=1.0):
         vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS[corner]["vdd"]))
         header = pathlib.Path(header)
     else:
-        folder = ROOT / "build" / ("pi_bench" + (f"_wl{wlf:g}" if wlf != 1 else "")) / corner
+        folder = ROOT / "build" / wire_label("pi_bench", wlf) / corner
         netlists = [ROOT / "spice" / "pi.sp", ROOT / "spice" / "clkbuf.sp"]
         vdd = CORNERS[corner]["vdd"]
         header = None

@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench.ngspice import CORNERS, corner_header, run as run_spice, spiceinit  # noqa: E402,F401
+from bench.ngspice import CORNERS, corner_header, run as run_spice, spiceinit, wire_label  # noqa: E402,F401
 
 
 def run(deck, corner, folder=None, extra="", wlf=1.0):
@@ -16,8 +16,7 @@ def run(deck, corner, folder=None, extra="", wlf=1.0):
     A wire-load factor other than 1 replaces the deck's .param wlf=1 line.
     """
     deck = pathlib.Path(deck)
-    label = deck.stem + (f"_wl{wlf:g}" if wlf != 1 else "")
-    folder = pathlib.Path(folder or ROOT / "build" / "bench" / label / corner)
+    folder = pathlib.Path(folder or ROOT / "build" / "bench" / wire_label(deck.stem, wlf) / corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corner_header(corner))
     body = deck.read_text().splitlines()

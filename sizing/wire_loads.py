@@ -493,7 +493,7 @@ def write_table(rows, layers, path):
                              "load_ff": f"{load_ff(row):.3f}", "r_ohm": f"{row['r_ohm']:.1f}"})
 
 
-def plot(blocks, outline, rows, cells, path):
+def plot(blocks, outline, rows, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -522,6 +522,15 @@ def plot(blocks, outline, rows, cells, path):
     figure.savefig(path)
 
 
+def stale_files(rows, layers, scratch):
+    """Committed table and include that differ from the ones these rows give, written into scratch to compare."""
+    scratch.mkdir(parents=True, exist_ok=True)
+    write_table(rows, layers, scratch / TABLE.name)
+    write_include(rows, scratch / INCLUDE.name)
+    return [str(path.relative_to(ROOT)) for path in (TABLE, INCLUDE)
+            if not path.is_file() or path.read_text() != (scratch / path.name).read_text()]
+
+
 def build():
     """Floorplan, rows of every tabled net, block rectangles and outline."""
     cells = read_cells(ROOT / "spice")
@@ -530,7 +539,7 @@ def build():
     for name in DETAILED:
         block = next(b for b in blocks.values() if b.cell == name)
         rows += inner_table(cells[name], block.width, layers, vias)
-    return rows, blocks, outline, cells, layers
+    return rows, blocks, outline, layers
 
 
 def main():
@@ -539,7 +548,7 @@ def main():
     args = parser.parse_args()
 
     log(f"reading spice/, {TECH_LEF} and {SET_RC}")
-    rows, blocks, outline, cells, layers = build()
+    rows, blocks, outline, layers = build()
     width, height = outline[2] - outline[0], outline[3] - outline[1]
     log(f"slice {width:.1f} x {height:.1f} um, {len(rows)} nets")
     for block in blocks.values():
@@ -547,12 +556,7 @@ def main():
             f"at ({block.x:6.2f}, {block.y:6.2f})")
 
     if args.check:
-        scratch = ROOT / "build" / "wire_loads"
-        scratch.mkdir(parents=True, exist_ok=True)
-        write_table(rows, layers, scratch / TABLE.name)
-        write_include(rows, scratch / INCLUDE.name)
-        stale = [str(path.relative_to(ROOT)) for path in (TABLE, INCLUDE)
-                 if not path.is_file() or path.read_text() != (scratch / path.name).read_text()]
+        stale = stale_files(rows, layers, ROOT / "build" / "wire_loads")
         if stale:
             log("out of date: " + ", ".join(stale) + " (run python3 sizing/wire_loads.py)")
             return 1
@@ -561,7 +565,7 @@ def main():
 
     write_table(rows, layers, TABLE)
     write_include(rows, INCLUDE)
-    plot(blocks, outline, rows, cells, PICTURE)
+    plot(blocks, outline, rows, PICTURE)
     log(f"wrote {TABLE.relative_to(ROOT)}, {INCLUDE.relative_to(ROOT)} and {PICTURE.relative_to(ROOT)}")
     return 0
 

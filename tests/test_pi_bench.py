@@ -183,10 +183,9 @@ def test_code_sources_move_one_pin_a_step():
 
 def test_clock_loads_put_three_slicers_on_clk_e():
     lines = pi_bench.clock_loads("_x")
-    assert lines[0] == f".include {pi_bench.WIRES}"
     assert sum(line.startswith("Ntail_e") for line in lines) == 3
     assert sum(line.startswith("Ntail_o") for line in lines) == 2
-    assert all("clk_e_x" in line or "clk_o_x" in line for line in lines[1:])
+    assert all("clk_e_x" in line or "clk_o_x" in line for line in lines)
 
 
 def test_clock_wires_are_pi_sections_from_the_buffer():
@@ -195,6 +194,7 @@ def test_clock_wires_are_pi_sections_from_the_buffer():
     assert "Cw_e_drv_x clk_e_x_drv 0 {wire_clk_e*cfac*2/2}" in lines
     assert "Cw_o_x clk_o_x 0 {(wire_clk_o/2 + 2*wire_slicer_clk)*cfac*2}" in lines
     path = pi_bench.clock_path("_x", "si sq", "vdd_pi", "vdd_clkbuf")
+    assert path[0] == f".include {pi_bench.WIRES}" and path.count(path[0]) == 1
     assert any(line.startswith("Xclkbuf_x ck_e_x ck_o_x clk_e_x_drv clk_o_x_drv ") for line in path)
     assert "Rw_ck_i_x ck_i ck_i_pi_x {wire_r_ck_i*rfac}" in path
 

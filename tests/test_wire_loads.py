@@ -81,13 +81,8 @@ def test_missing_kit_data_fails(monkeypatch, tmp_path):
 
 
 def test_committed_table_and_include_are_the_generators():
-    rows, _, _, _, layers = wire_loads.build()
-    scratch = ROOT / "build" / "wire_loads_test"
-    scratch.mkdir(parents=True, exist_ok=True)
-    wire_loads.write_table(rows, layers, scratch / "table.csv")
-    wire_loads.write_include(rows, scratch / "include.sp")
-    assert (scratch / "table.csv").read_text() == wire_loads.TABLE.read_text()
-    assert (scratch / "include.sp").read_text() == wire_loads.INCLUDE.read_text()
+    rows, _, _, layers = wire_loads.build()
+    assert wire_loads.stale_files(rows, layers, ROOT / "build" / "wire_loads_test") == []
 
 
 def test_every_tabled_net_is_loaded_in_its_netlist():
