@@ -80,4 +80,4 @@ lane_wl2 (`--wlf 2`) doubles every capacitance of the wire-load table (doc/wire_
 
 ## The model
 
-You can print the peak distortion of an RC pulse with `python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9`, and the noise variance at a signal power of 1 with `python3 -m model noise --snr-db 10`. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace.
+You can print the peak distortion of an RC pulse with `python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9`, and the noise variance at a signal power of 1 with `python3 -m model noise --snr-db 10`. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace. These plots and doc/lane_eye_tt.png were made on the revision before the wire-load table and were not made again with it.

@@ -61,6 +61,7 @@ Each entry is a failure met while building the slice, with its cause and the fix
 
 - With the floorplan's wire loads in the summer, the dfe_summer bench stopped at ss in its tap 3 sweep at code 24 ("trouble with node iref"), which the same deck had passed with the stated loads. The sweeps now take up to 200 iterations a point (`itl2=200`).
 - With the wire loads in the slicer, the slicer bench stopped at ss with "threshold falls with code": gmin stepping had settled the ladder's operating point at code 32 on a wrong state (−254 mV against +37.7 mV). The ladder deck now goes straight to source stepping, which gave all 35 codes in order.
+- With every wire of the table doubled, a slicer decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase at ss (`python3 bench/run_deck.py bench/slicer.sp --corner ss --wlf 2`). Runs with one group of wires doubled at a time put it on the slicer's latch and buffer nets. It is not fixed: the lane makes no error with doubled loads, and doc/wire_loads.md reports it.
 - A first run of the floorplan generator placed the bias block beside the termination, which put the pads' route across it (51 µm and 9.5 fF a leg). The bias block now sits under the CTLE, and the pads' route is 8.6 µm.
 
 ## Logic and adaptation
