@@ -265,6 +265,24 @@ while r_clk1g[first1] lt tcheck
   let first1 = first1 + 1
 end
 let clk1g_ghz = (nr_clk1g - first1 - 1) / (r_clk1g[nr_clk1g - 1] - r_clk1g[first1]) / 1e9
+* Measure the lag of clk1g behind the clk2g edge it follows
+let lag_min = 1n
+let lag_max = -1n
+let k1 = first1
+let k2 = first
+while k1 < nr_clk1g
+  while (k2 < nr_clk2g - 1) & (r_clk2g[k2 + 1] le r_clk1g[k1])
+    let k2 = k2 + 1
+  end
+  let lag = r_clk1g[k1] - r_clk2g[k2]
+  if lag lt lag_min
+    let lag_min = lag
+  end
+  if lag gt lag_max
+    let lag_max = lag
+  end
+  let k1 = k1 + 1
+end
 let i0 = floor((r_clk2g[first] - t0) / dt)
 let i1 = floor((r_clk2g[nr_clk2g - 1] - t0) / dt)
 let demux_current_ma = -mean(i(vdd_demux)[i0,i1]) * 1e3
@@ -281,6 +299,10 @@ echo "word_setup_ps = $&word_setup_ps"
 echo "word_hold_ps = $&word_hold_ps"
 echo "clk2g_ghz = $&clk2g_ghz"
 echo "clk1g_ghz = $&clk1g_ghz"
+let clk1g_lag_min_ps = lag_min * 1e12
+let clk1g_lag_max_ps = lag_max * 1e12
+echo "clk1g_lag_min_ps = $&clk1g_lag_min_ps"
+echo "clk1g_lag_max_ps = $&clk1g_lag_max_ps"
 echo "demux_current_ma = $&demux_current_ma"
 .endc
 

@@ -1,0 +1,27 @@
+# rx_top on the stock flow
+export PLATFORM         = asap7
+export DESIGN_NAME      = rx_top
+export DESIGN_NICKNAME  = rx_top
+
+export VERILOG_FILES    = $(sort $(wildcard $(ENNIS_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE         = $(ENNIS_ROOT)/flow/constraint.sdc
+
+# Super-low-threshold cells, because RVT misses 1 GHz at the slow corner by 2 ns
+export ASAP7_USE_VT     = SLVT
+
+# Synthesise on the slow corner, repair at both
+export CORNER           = WC
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+# Repair hold with margin, because the report times each corner alone
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 10
