@@ -137,10 +137,21 @@ Cw_mb_e mb_e vss {3f*cfac}
 Cw_m_o m_o vss {3f*cfac}
 Cw_mb_o mb_o vss {3f*cfac}
 
-* Shunt every node to ground with 1 Tohm, because the four latching slicers
-* leave the transient's operating point without a unique solution and Newton
-* stalls at ck_e_in at ss_cold. 1 Tohm draws at most 0.74 pA from a node.
+* Shunt every node to ground with 1 Tohm
+* The shunts started the deck at ss_cold before the latches below were held.
+* 1 Tohm draws at most 0.74 pA from a node.
 .option rshunt=1e12
+
+* Hold every latch at its t=0 state for the operating point
+* Unheld, the slicers' latches and keepers sit metastable in the operating point, and at ff Newton finds
+* no solution. clk_e starts low and clk_o high, so the even slicers are in reset and the odd ones hold the
+* first bit (1 on D+ and D- alike), as do latch l of mux_e and latch m of mux_o. The transient releases
+* these nodes, and the ladders and every other node come from the operating point.
+.ic v(dp_e)={vdd} v(dp_e_b)=0 v(dn_e)={vdd} v(dn_e_b)=0
+.ic v(dp_o)={vdd} v(dp_o_b)=0 v(dn_o)={vdd} v(dn_o_b)=0
+.ic v(xdp_o.latch_p)=0 v(xdp_o.latch_n)={vdd} v(xdn_o.latch_p)=0 v(xdn_o.latch_n)={vdd}
+.ic v(l_e)={vdd} v(lb_e)=0 v(xmux_e.l_store)=0
+.ic v(m_o)={vdd} v(mb_o)=0 v(xmux_o.m_store)=0
 
 .control
 echo "running the transient"

@@ -37,7 +37,8 @@ Each entry is a failure met while building the slice, with its cause and the fix
 
 - The first mux took 24 ps from data to latch l at tt. The clock gating moved into the tri-state enables, two series stages were removed and the stages were upsized (15 ps at tt, 20 ps at ss).
 - The demux's operating point did not converge (gmin and source stepping failed, and the pseudo-transient ran for over 10 minutes), because its flops and dividers are bistable. Its bench starts with `uic`, and the dividers start in any state. The lane met the same fault for the whole slice and starts the same way, with the coupling capacitors and bias lines set to their operating point.
-- With the fast-ladder slicers, the unroll_mux bench found no transient operating point at the slow, cold crossing ("timestep too small" at ck_e_in), because the four latching slicers leave the operating point without a unique solution. Gmin and source stepping, more iterations, node sets on the clock nodes and the transient operating point (`optran`) did not help. A 1 TΩ shunt on every node (`.option rshunt=1e12`) starts it at tt, ss and the four crossings but not at ff, and shunts of 1 to 300 GΩ start it at ff but not at ss_cold. The deck keeps 1 TΩ, and its run at ff stays open in signoff/pending.
+- With the fast-ladder slicers, the unroll_mux bench found no transient operating point at the slow, cold crossing ("timestep too small" at ck_e_in), because the four latching slicers leave the operating point without a unique solution. Gmin and source stepping, more iterations, node sets on the clock nodes and the transient operating point (`optran`) did not help. A 1 TΩ shunt on every node (`.option rshunt=1e12`) starts it at tt, ss and the four crossings but not at ff, and shunts of 1 to 300 GΩ start it at ff but not at ss_cold. The deck kept 1 TΩ, and its run at ff stayed open.
+- That run at ff still stopped with 1 TΩ shunts, its solution NaN at every node after gmin and source stepping. At tt the operating point had settled on metastable points of the latches (the odd slicers' latch nodes at 0.34 V, their outputs at 0.29 V), whose Jacobian is nearly singular, so whether Newton reached one depended on the corner and the shunt. The deck now holds each slicer's outputs, the odd slicers' latch nodes and the muxes' first latches at their t=0 state with `.ic` and no `uic`, so ngspice releases them when the transient starts and the ladders and bias still come from the operating point. It runs at ff (l_slack_ps 31.0 ps, no wrong tap over 48 checks), and at tt, ss and the four crossings every figure stays within 0.04 ps of the earlier runs (`python3 bench/run_deck.py bench/unroll_mux.sp --corner C`).
 
 ## Phase interpolator and clock buffer
 

@@ -57,4 +57,4 @@ The table gives every margin with the table's loads (×1) and with every capacit
 | Odd edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.161 | 0.187 | 0.417 | 0.031 | 0.083 | pi bench |
 | Clock buffer supply current (mA) | | 0.208 | 0.314 | 0.208 | 0.312 | 0.215 | 0.305 | pi bench |
 
-Every row of the specification that the lane and the model judge holds with the loads doubled, and the lane's smallest margin with them is 108.2 mV at ss against the stretch row's 20 mV. The slicer bench's offset and threshold rows were not run with doubled loads. The margins that the doubled loads take away are the slicer's and the first tap's timing at small overdrive. At ss a decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase, so the slicer bench reads no clock-to-q and the unroll_mux bench, whose slicers decide at 1 mV, sees no latch switch. Four runs of the slicer bench at ss with one group of wires doubled at a time show which nets drive it: the clock net gave 44.0 ps (44.2 ps with none doubled), the outputs 49.7 ps, the integration nodes integ_p and integ_n 46.5 ps, and the latch and buffer nets (latch_p, latch_n, set_p, set_n, pull_p, pull_n, q and qb inside the slicer) no decision, as with every wire doubled. The lane itself makes no error there, because its decisions come at tens of mV of overdrive. The latch figures at ff come from the unroll_mux deck with 1 GΩ shunts, because the deck as committed finds no operating point at ff (signoff/pending, unroll-mux-ff).
+Every row of the specification that the lane and the model judge holds with the loads doubled, and the lane's smallest margin with them is 108.2 mV at ss against the stretch row's 20 mV. The slicer bench's offset and threshold rows were not run with doubled loads. The margins that the doubled loads take away are the slicer's and the first tap's timing at small overdrive. At ss a decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase, so the slicer bench reads no clock-to-q and the unroll_mux bench, whose slicers decide at 1 mV, sees no latch switch. Four runs of the slicer bench at ss with one group of wires doubled at a time show which nets drive it: the clock net gave 44.0 ps (44.2 ps with none doubled), the outputs 49.7 ps, the integration nodes integ_p and integ_n 46.5 ps, and the latch and buffer nets (latch_p, latch_n, set_p, set_n, pull_p, pull_n, q and qb inside the slicer) no decision, as with every wire doubled. The lane itself makes no error there, because its decisions come at tens of mV of overdrive. The latch figures at ff come from the unroll_mux deck, which starts its latches from held states (doc/failures.md).
