@@ -45,7 +45,7 @@ test: install lint
 clean:
 	rm -rf build
 
-.PHONY: lint synth logic
+.PHONY: lint synth logic flow layout
 
 lint:
 	verilator --lint-only -Wall --top-module rx_top rtl/*.sv
@@ -57,3 +57,9 @@ synth:
 
 logic:
 	$(PYTHON) bench/logic_bench.py run
+
+flow:
+	$(PYTHON) flow/flow.py
+
+layout:
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/rx_top/base/6_final.gds doc/layout.png

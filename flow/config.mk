@@ -17,10 +17,10 @@ export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 
 # Repair hold with margin, because the report times each corner alone
 export HOLD_SLACK_MARGIN = 20

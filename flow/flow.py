@@ -55,7 +55,7 @@ def make_variable(command, name):
 
 def run_flow(command, work):
     """Run every stage to the final layout, logging to the work folder."""
-    log(f"flow: running the stock flow in {work.relative_to(ROOT)} (log flow.log)")
+    log(f"flow: running the stock flow in {work} (log flow.log)")
     started = time.time()
     with open(work / "flow.log", "w") as output:
         try:
@@ -118,15 +118,15 @@ def corner_timing(home, command, results, work, corner, variable):
         fail(f"the {corner} timing run ran past {STA_TIMEOUT_S} s")
     path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        fail(f"the {corner} timing run failed (see {path.relative_to(ROOT)})")
+        fail(f"the {corner} timing run failed (see {path})")
     figures = dict(re.findall(r"^corner_(\w+) = (\S+)$", result.stdout, re.M))
     if set(figures) != {"setup_slack", "hold_slack", "setup_tns", "time_unit"}:
         fail(f"the {corner} timing run printed {sorted(figures)}")
-    if float(figures["time_unit"]) != 1e-12:
+    if abs(float(figures["time_unit"]) / 1e-12 - 1) > 1e-6:
         fail(f"the {corner} timing run works in {figures['time_unit']} s, not ps")
     unconstrained = re.search(r"unconstrained endpoints", result.stdout, re.I)
     if unconstrained or re.search(r"^Warning: There (is|are) \d+ (unclocked|unconstrained)", result.stdout, re.M):
-        fail(f"check_setup found untimed endpoints at the {corner} corner (see {path.relative_to(ROOT)})")
+        fail(f"check_setup found untimed endpoints at the {corner} corner (see {path})")
     return float(figures["setup_slack"]), float(figures["hold_slack"])
 
 
@@ -134,11 +134,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "4")))
     parser.add_argument("--config", default=str(CONFIG), help="flow configuration in place of flow/config.mk")
+    parser.add_argument("--work", default=str(BUILD), help="work folder in place of build/flow")
     parser.add_argument("--reuse", action="store_true", help="report on the last run without running the flow")
     args = parser.parse_args()
 
     home = flow_home()
-    work = BUILD
+    work = pathlib.Path(args.work).resolve()
     command = make_command(home, work, pathlib.Path(args.config).resolve(), args.cores)
     results = work / "results" / "asap7" / DESIGN / "base"
     reports = work / "reports" / "asap7" / DESIGN / "base"

@@ -62,16 +62,22 @@ module rx_adapt (
     localparam int B2 = 3;
     localparam int B3 = 4;
 
+    logic              running, restarting;
     logic [7:0]        epoch_count;
     logic              epoch_step;
     logic [1:0]        m_pattern;
+    logic              epoch_end;
+    logic [2:0]        next_epoch;
+    logic [1:0]        next_m_pattern;
     logic [4:0]        wait_count;
     logic [18:0]       bits;
     logic              in_m;
     logic              pattern_d, pattern_d1;
     logic              usable;
 
-    logic signed [4:0] sum_main, sum_d2, sum_d3;
+    logic [7:0]        matched, above, above_d2, above_d3;
+    logic [3:0]        count_matched, count_above, count_above_d2, count_above_d3;
+    logic signed [4:0] sum_main, sum_d2, sum_d3, sum_main_negated;
     logic signed [4:0] vote_dlev, vote_delta, vote_b1, vote_b2, vote_b3;
     logic              votes_valid;
 
@@ -82,7 +88,7 @@ module rx_adapt (
 
     logic [3:0]        extra;
     logic signed [11:0] sum_dlev, sum_delta, sum_b1, sum_b2, sum_b3;
-    logic signed [11:0] limit_dlev, limit_delta, limit_b1, limit_taps;
+    logic [10:0]        limit_dlev, limit_delta, limit_b1, limit_taps;
     logic               hold_dlev, hold_delta, hold_b1, hold_b2, hold_b3;
 
     logic [3:0]        seen, now_seen;
@@ -90,48 +96,77 @@ module rx_adapt (
 
     logic signed [9:0]  sum_p, sum_n;
     logic signed [10:0] sum_er;
-    logic signed [15:0] kappa_product;
+    logic [10:0]        er_level;
+    logic signed [12:0] kappa_low;
+    logic signed [10:0] kappa_high;
+    logic signed [7:0]  kappa_low_part;
+    logic signed [10:0] kappa_high_part;
     logic signed [9:0]  kappa_term;
     logic signed [8:0]  next_pe, next_ne, next_po, next_no, next_er;
+    logic signed [8:0]  er_target;
+    logic               er_dither;
+    logic               er_pending;
     logic [9:0]         er_change;
+    logic [3:0]         er_length;
+    logic               er_hold;
     logic [4:0]         er_wait;
     logic [8:0]         er_base;
     logic [15:0]        lfsr, lfsr_next;
     logic signed [4:0]  dither;
     logic [2:0]         dither_shift;
 
+    // Take run and restart from flops, so both act one word late. The sequencer
+    // decodes restart from its next state, which is too late to steer the loops.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running    <= 1'b0;
+            restarting <= 1'b0;
+        end else begin
+            running    <= run;
+            restarting <= restart;
+        end
+    end
+
     // Bits -3 .. 15 of this word, previous word first
     assign bits = {data, data_last};
 
     // Pattern of the current epoch: A+, M, A-, M, B+, M, B-, M
     assign in_m = epoch[0];
-    assign pattern_d = in_m ? ~m_pattern[0] : ~epoch[1];
-    assign pattern_d1 = in_m ? ~(m_pattern[0] ^ m_pattern[1]) : ~(epoch[1] ^ epoch[2]);
 
-    // The word after an epoch change was sampled at the old threshold
-    assign usable = run && wait_count == 5'd0 && !epoch_step;
+    // The word after an epoch change was sampled at the old threshold, and so was
+    // the word in which a new error threshold waits in its pipeline register.
+    assign usable = running && !restarting && wait_count == 5'd0 && !epoch_step && !er_pending && !er_hold;
 
-    // Sum the signed error samples that match the epoch's pattern
+    // Mark the samples that match the epoch's pattern
     always_comb begin
-        sum_main = '0;
-        sum_d2 = '0;
-        sum_d3 = '0;
         for (int i = 0; i < 8; i++) begin
-            logic d, d1, d2, d3, d_next;
-            logic signed [4:0] sign;
-            d      = bits[2*i+3];
-            d1     = bits[2*i+2];
-            d2     = bits[2*i+1];
-            d3     = bits[2*i];
-            d_next = bits[2*i+4];
-            sign   = err[i] ? 5'sd1 : -5'sd1;
-            if (usable && d == pattern_d && d1 == pattern_d1 && (!in_m || d_next != d1)) begin
-                sum_main = sum_main + sign;
-                sum_d2 = sum_d2 + (d2 ? sign : -sign);
-                sum_d3 = sum_d3 + (d3 ? sign : -sign);
-            end
+            logic d, d1, d_next;
+            d           = bits[2*i+3];
+            d1          = bits[2*i+2];
+            d_next      = bits[2*i+4];
+            matched[i]  = d == pattern_d && d1 == pattern_d1 && (!in_m || d_next != d1);
+            above[i]    = matched[i] && err[i];
+            above_d2[i] = matched[i] && err[i] == bits[2*i+1];
+            above_d3[i] = matched[i] && err[i] == bits[2*i];
         end
     end
+
+    function automatic logic [3:0] count_of(input logic [7:0] flags);
+        count_of = '0;
+        for (int i = 0; i < 8; i++)
+            count_of = count_of + 4'(flags[i]);
+    endfunction
+
+    // Sum the signed error samples as the matches above less those below
+    assign count_matched = count_of(matched);
+    assign count_above = count_of(above);
+    assign count_above_d2 = count_of(above_d2);
+    assign count_above_d3 = count_of(above_d3);
+
+    assign sum_main = usable ? 5'(2 * count_above) - 5'(count_matched) : 5'sd0;
+    assign sum_main_negated = usable ? 5'(count_matched) - 5'(2 * count_above) : 5'sd0;
+    assign sum_d2 = usable ? 5'(2 * count_above_d2) - 5'(count_matched) : 5'sd0;
+    assign sum_d3 = usable ? 5'(2 * count_above_d3) - 5'(count_matched) : 5'sd0;
 
     // Register the votes of each loop
     always_ff @(posedge clk or negedge rst_n) begin
@@ -145,13 +180,13 @@ module rx_adapt (
             cdr_vote       <= '0;
             cdr_vote_valid <= 1'b0;
         end else begin
-            vote_dlev      <= pattern_d ? sum_main : -sum_main;
+            vote_dlev      <= pattern_d ? sum_main : sum_main_negated;
             vote_delta     <= sum_main;
-            vote_b1        <= pattern_d1 ? sum_main : -sum_main;
+            vote_b1        <= pattern_d1 ? sum_main : sum_main_negated;
             vote_b2        <= sum_d2;
             vote_b3        <= sum_d3;
             votes_valid    <= usable && !in_m;
-            cdr_vote       <= pattern_d1 ? sum_main : -sum_main;
+            cdr_vote       <= pattern_d1 ? sum_main : sum_main_negated;
             cdr_vote_valid <= usable && in_m;
         end
     end
@@ -159,30 +194,80 @@ module rx_adapt (
     // Add the extra shift of LOCK or TRACK to every loop
     assign extra = gear[1] ? shift_track : gear[0] ? shift_lock : 4'd0;
 
-    function automatic logic signed [11:0] limit_of(input logic [3:0] shift, input logic [3:0] added);
+    // Keep each limit, a power of two, as the mask of the count bits at and above it
+    function automatic logic [10:0] limit_of(input logic [3:0] shift, input logic [3:0] added);
         logic [4:0] total;
         total = {1'b0, shift} + {1'b0, added};
-        return 12'sd1 <<< (total > 5'd10 ? 5'd10 : total);
+        return 11'h7ff << (total > 5'd10 ? 5'd10 : total);
+    endfunction
+
+    function automatic logic reaches_up(input logic signed [11:0] count, input logic [10:0] limit);
+        return !count[11] && |(count[10:0] & limit);
+    endfunction
+
+    function automatic logic reaches_down(input logic signed [11:0] count, input logic [10:0] limit);
+        return count[11] && (|(~count[10:0] & limit) || !(|(count[10:0] & ~limit)));
+    endfunction
+
+    // Register the limits, which follow a gear change one word late
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            limit_dlev  <= '1;
+            limit_delta <= '1;
+            limit_b1    <= '1;
+            limit_taps  <= '1;
+        end else begin
+            limit_dlev  <= limit_of(shift_dlev, extra);
+            limit_delta <= limit_of(shift_delta, extra);
+            limit_b1    <= limit_of(shift_b1, extra);
+            limit_taps  <= limit_of(shift_taps, extra);
+        end
+    end
+
+    // Add a vote to a count, selecting the upper bits by the carry of the lower ones
+    function automatic logic signed [11:0] add_vote(input logic signed [11:0] count, input logic signed [4:0] vote);
+        logic [5:0] low;
+        logic [6:0] high;
+        low = {1'b0, count[4:0]} + {1'b0, vote};
+        if (low[5] && !vote[4])
+            high = count[11:5] + 7'd1;
+        else if (!low[5] && vote[4])
+            high = count[11:5] - 7'd1;
+        else
+            high = count[11:5];
+        return {high, low[4:0]};
     endfunction
 
     // Count net votes since each loop's last step
-    always_comb begin
-        sum_dlev = acc_dlev + 12'(vote_dlev);
-        sum_delta = acc_delta + 12'(vote_delta);
-        sum_b1 = acc_b1 + 12'(vote_b1);
-        sum_b2 = acc_b2 + 12'(vote_b2);
-        sum_b3 = acc_b3 + 12'(vote_b3);
-        limit_dlev = limit_of(shift_dlev, extra);
-        limit_delta = limit_of(shift_delta, extra);
-        limit_b1 = limit_of(shift_b1, extra);
-        limit_taps = limit_of(shift_taps, extra);
-    end
+    assign sum_dlev = add_vote(acc_dlev, vote_dlev);
+    assign sum_delta = add_vote(acc_delta, vote_delta);
+    assign sum_b1 = add_vote(acc_b1, vote_b1);
+    assign sum_b2 = add_vote(acc_b2, vote_b2);
+    assign sum_b3 = add_vote(acc_b3, vote_b3);
 
-    assign hold_dlev = frozen[DLEV] || !run || !votes_valid;
-    assign hold_delta = frozen[DELTA] || los_freeze || !run || !votes_valid;
-    assign hold_b1 = frozen[B1] || los_freeze || !run || !votes_valid;
-    assign hold_b2 = frozen[B2] || los_freeze || !run || !votes_valid;
-    assign hold_b3 = frozen[B3] || los_freeze || !run || !votes_valid;
+    assign hold_dlev = frozen[DLEV] || !running || !votes_valid;
+    assign hold_delta = frozen[DELTA] || los_freeze || !running || !votes_valid;
+    assign hold_b1 = frozen[B1] || los_freeze || !running || !votes_valid;
+    assign hold_b2 = frozen[B2] || los_freeze || !running || !votes_valid;
+    assign hold_b3 = frozen[B3] || los_freeze || !running || !votes_valid;
+
+    // Step codes by one from gates, because synthesis would otherwise share one adder
+    // between both directions and steer its operand from the compare.
+    function automatic logic [8:0] incremented(input logic [8:0] code);
+        logic [8:0] carries;
+        carries[0] = 1'b1;
+        for (int i = 1; i < 9; i++)
+            carries[i] = carries[i-1] & code[i-1];
+        return code ^ carries;
+    endfunction
+
+    function automatic logic [8:0] decremented(input logic [8:0] code);
+        logic [8:0] borrows;
+        borrows[0] = 1'b1;
+        for (int i = 1; i < 9; i++)
+            borrows[i] = borrows[i-1] & !code[i-1];
+        return code ^ borrows;
+    endfunction
 
     // Step every loop by sign-sign LMS, one code per limit of net votes.
     // A frozen loop drops its votes, an idle one keeps them.
@@ -204,17 +289,17 @@ module rx_adapt (
             if (overridden[DLEV]) begin
                 dlev_code <= {1'b0, override_dlev};
                 acc_dlev  <= '0;
-            end else if (restart) begin
+            end else if (restarting) begin
                 dlev_code <= {1'b0, dlev_init};
                 acc_dlev  <= '0;
             end else if (hold_dlev) begin
                 if (frozen[DLEV])
                     acc_dlev <= '0;
-            end else if (sum_dlev >= limit_dlev) begin
-                dlev_code <= (dlev_code == 9'sd255) ? dlev_code : dlev_code + 9'sd1;
+            end else if (reaches_up(sum_dlev, limit_dlev)) begin
+                dlev_code <= (dlev_code == 9'sd255) ? dlev_code : incremented(dlev_code);
                 acc_dlev  <= '0;
-            end else if (sum_dlev <= -limit_dlev) begin
-                dlev_code <= (dlev_code == 9'sd0) ? dlev_code : dlev_code - 9'sd1;
+            end else if (reaches_down(sum_dlev, limit_dlev)) begin
+                dlev_code <= (dlev_code == 9'sd0) ? dlev_code : decremented(dlev_code);
                 acc_dlev  <= '0;
             end else begin
                 acc_dlev <= sum_dlev;
@@ -224,17 +309,17 @@ module rx_adapt (
             if (overridden[DELTA]) begin
                 delta_code <= override_delta;
                 acc_delta  <= '0;
-            end else if (restart) begin
+            end else if (restarting) begin
                 delta_code <= '0;
                 acc_delta  <= '0;
             end else if (hold_delta) begin
                 if (frozen[DELTA] || los_freeze)
                     acc_delta <= '0;
-            end else if (sum_delta >= limit_delta) begin
-                delta_code <= (delta_code == 8'sd127) ? delta_code : delta_code + 8'sd1;
+            end else if (reaches_up(sum_delta, limit_delta)) begin
+                delta_code <= (delta_code == 8'sd127) ? delta_code : 8'(incremented(9'(delta_code)));
                 acc_delta  <= '0;
-            end else if (sum_delta <= -limit_delta) begin
-                delta_code <= (delta_code == -8'sd127) ? delta_code : delta_code - 8'sd1;
+            end else if (reaches_down(sum_delta, limit_delta)) begin
+                delta_code <= (delta_code == -8'sd127) ? delta_code : 8'(decremented(9'(delta_code)));
                 acc_delta  <= '0;
             end else begin
                 acc_delta <= sum_delta;
@@ -244,17 +329,17 @@ module rx_adapt (
             if (overridden[B1]) begin
                 b1_code <= override_b1;
                 acc_b1  <= '0;
-            end else if (restart) begin
+            end else if (restarting) begin
                 b1_code <= '0;
                 acc_b1  <= '0;
             end else if (hold_b1) begin
                 if (frozen[B1] || los_freeze)
                     acc_b1 <= '0;
-            end else if (sum_b1 >= limit_b1) begin
-                b1_code <= (b1_code == 8'sd127) ? b1_code : b1_code + 8'sd1;
+            end else if (reaches_up(sum_b1, limit_b1)) begin
+                b1_code <= (b1_code == 8'sd127) ? b1_code : 8'(incremented(9'(b1_code)));
                 acc_b1  <= '0;
-            end else if (sum_b1 <= -limit_b1) begin
-                b1_code <= (b1_code == -8'sd127) ? b1_code : b1_code - 8'sd1;
+            end else if (reaches_down(sum_b1, limit_b1)) begin
+                b1_code <= (b1_code == -8'sd127) ? b1_code : 8'(decremented(9'(b1_code)));
                 acc_b1  <= '0;
             end else begin
                 acc_b1 <= sum_b1;
@@ -264,17 +349,17 @@ module rx_adapt (
             if (overridden[B2]) begin
                 b2_code <= override_b2;
                 acc_b2  <= '0;
-            end else if (restart) begin
+            end else if (restarting) begin
                 b2_code <= '0;
                 acc_b2  <= '0;
             end else if (hold_b2) begin
                 if (frozen[B2] || los_freeze)
                     acc_b2 <= '0;
-            end else if (sum_b2 >= limit_taps) begin
-                b2_code <= (b2_code == 6'sd31) ? b2_code : b2_code + 6'sd1;
+            end else if (reaches_up(sum_b2, limit_taps)) begin
+                b2_code <= (b2_code == 6'sd31) ? b2_code : 6'(incremented(9'(b2_code)));
                 acc_b2  <= '0;
-            end else if (sum_b2 <= -limit_taps) begin
-                b2_code <= (b2_code == -6'sd31) ? b2_code : b2_code - 6'sd1;
+            end else if (reaches_down(sum_b2, limit_taps)) begin
+                b2_code <= (b2_code == -6'sd31) ? b2_code : 6'(decremented(9'(b2_code)));
                 acc_b2  <= '0;
             end else begin
                 acc_b2 <= sum_b2;
@@ -283,17 +368,17 @@ module rx_adapt (
             if (overridden[B3]) begin
                 b3_code <= override_b3;
                 acc_b3  <= '0;
-            end else if (restart) begin
+            end else if (restarting) begin
                 b3_code <= '0;
                 acc_b3  <= '0;
             end else if (hold_b3) begin
                 if (frozen[B3] || los_freeze)
                     acc_b3 <= '0;
-            end else if (sum_b3 >= limit_taps) begin
-                b3_code <= (b3_code == 6'sd31) ? b3_code : b3_code + 6'sd1;
+            end else if (reaches_up(sum_b3, limit_taps)) begin
+                b3_code <= (b3_code == 6'sd31) ? b3_code : 6'(incremented(9'(b3_code)));
                 acc_b3  <= '0;
-            end else if (sum_b3 <= -limit_taps) begin
-                b3_code <= (b3_code == -6'sd31) ? b3_code : b3_code - 6'sd1;
+            end else if (reaches_down(sum_b3, limit_taps)) begin
+                b3_code <= (b3_code == -6'sd31) ? b3_code : 6'(decremented(9'(b3_code)));
                 acc_b3  <= '0;
             end else begin
                 acc_b3 <= sum_b3;
@@ -302,29 +387,48 @@ module rx_adapt (
     end
 
     // Step through the epochs, leaving out M while the CDR is off
+    assign epoch_end = epoch_count + 8'd1 >= epoch_words;
+
+    always_comb begin
+        next_epoch = epoch;
+        next_m_pattern = m_pattern;
+        if (restarting || !running) begin
+            next_epoch = '0;
+        end else if (epoch_end) begin
+            if (in_m || m_enable) begin
+                next_epoch = epoch + 3'd1;
+                if (!in_m)
+                    next_m_pattern = m_pattern + 2'd1;
+            end else begin
+                next_epoch = epoch + 3'd2;
+            end
+        end
+    end
+
+    // Register the epoch's pattern with the epoch
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             epoch       <= '0;
-            epoch_count <= '0;
-            epoch_step  <= 1'b0;
             m_pattern   <= '0;
-        end else if (restart || !run) begin
-            epoch       <= '0;
+            pattern_d   <= 1'b1;
+            pattern_d1  <= 1'b1;
             epoch_count <= '0;
             epoch_step  <= 1'b0;
-        end else if (epoch_count + 8'd1 >= epoch_words) begin
-            epoch_count <= '0;
-            epoch_step  <= 1'b1;
-            if (in_m || m_enable) begin
-                epoch <= epoch + 3'd1;
-                if (!in_m)
-                    m_pattern <= m_pattern + 2'd1;
-            end else begin
-                epoch <= epoch + 3'd2;
-            end
         end else begin
-            epoch_count <= epoch_count + 8'd1;
-            epoch_step  <= 1'b0;
+            epoch      <= next_epoch;
+            m_pattern  <= next_m_pattern;
+            pattern_d  <= next_epoch[0] ? ~next_m_pattern[0] : ~next_epoch[1];
+            pattern_d1 <= next_epoch[0] ? ~(next_m_pattern[0] ^ next_m_pattern[1]) : ~(next_epoch[1] ^ next_epoch[2]);
+            if (restarting || !running) begin
+                epoch_count <= '0;
+                epoch_step  <= 1'b0;
+            end else if (epoch_end) begin
+                epoch_count <= '0;
+                epoch_step  <= 1'b1;
+            end else begin
+                epoch_count <= epoch_count + 8'd1;
+                epoch_step  <= 1'b0;
+            end
         end
     end
 
@@ -337,51 +441,86 @@ module rx_adapt (
         return 9'(value);
     endfunction
 
-    // Register kappa dLev, which moves with dLev alone
-    assign kappa_product = $signed(kappa) * dlev_code;
+    // Register kappa dLev, which moves with dLev alone, over two words. The products
+    // of dLev's low five and high four bits are registered first, then added.
+    assign kappa_low = 13'($signed(kappa)) * 13'($signed({1'b0, dlev_code[4:0]}));
+    assign kappa_high = 11'($signed(kappa)) * 11'($signed(dlev_code[8:5]));
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            kappa_term <= '0;
-        else
-            kappa_term <= 10'(kappa_product >>> 5);
+        if (!rst_n) begin
+            kappa_low_part  <= '0;
+            kappa_high_part <= '0;
+            kappa_term      <= '0;
+        end else begin
+            kappa_low_part  <= 8'(kappa_low >>> 5);
+            kappa_high_part <= kappa_high;
+            kappa_term      <= 10'(kappa_high_part + 11'(kappa_low_part));
+        end
     end
+
+    // Add four terms and two carries, negated terms being inverted with a carry.
+    // The first two additions are carry-save, because a chain of three adders is too slow.
+    function automatic logic [10:0] add_four(input logic [10:0] first, input logic [10:0] second,
+                                             input logic [10:0] third, input logic [10:0] fourth,
+                                             input logic carry_third, input logic carry_fourth);
+        logic [10:0] partial, carries, total, total_carries;
+        partial = first ^ second ^ third;
+        carries = ((first & second) | (first & third) | (second & third)) << 1 | 11'(carry_third);
+        total = partial ^ carries ^ fourth;
+        total_carries = ((partial & carries) | (partial & fourth) | (carries & fourth)) << 1 | 11'(carry_fourth);
+        return total + total_carries;
+    endfunction
 
     // Sum trim, path offset, first tap and the epoch's level into the next codes
     always_comb begin
-        sum_p = run ? 10'(delta_code) + 10'(b1_code) : 10'sd0;
-        sum_n = run ? 10'(delta_code) - 10'(b1_code) : 10'sd0;
+        sum_p = running ? 10'(delta_code) + 10'(b1_code) : 10'sd0;
+        sum_n = running ? 10'(delta_code) - 10'(b1_code) : 10'sd0;
         next_pe = saturate(11'($signed(trim_pe)) + 11'(sum_p));
         next_ne = saturate(11'($signed(trim_ne)) + 11'(sum_n));
         next_po = saturate(11'($signed(trim_po)) + 11'(sum_p));
         next_no = saturate(11'($signed(trim_no)) + 11'(sum_n));
-        sum_er = 11'($signed(trim_er));
-        if (run) begin
-            sum_er = sum_er + 11'(delta_code) + (pattern_d ? 11'(dlev_code) : -11'(dlev_code));
-            if (in_m)
-                sum_er = sum_er + (pattern_d1 ? 11'(kappa_term) : -11'(kappa_term));
-            else
-                sum_er = sum_er + (pattern_d1 ? 11'(b1_code) : -11'(b1_code));
-        end
+        er_level = in_m ? 11'(kappa_term) : 11'(b1_code);
+        sum_er = add_four(11'($signed(trim_er)),
+                          running ? 11'(delta_code) : 11'd0,
+                          running ? 11'(dlev_code) ^ {11{!pattern_d}} : 11'd0,
+                          running ? er_level ^ {11{!pattern_d1}} : 11'd0,
+                          running && !pattern_d, running && !pattern_d1);
         next_er = saturate(sum_er);
-        er_change = (next_er > $signed(er_base)) ? 10'(next_er - $signed(er_base))
-                                                  : 10'($signed(er_base) - next_er);
     end
 
+    // Register the error threshold before it is dithered and timed
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            er_target <= '0;
+            er_dither <= 1'b0;
+        end else begin
+            er_target <= next_er;
+            er_dither <= running && !in_m && dither_bits != 3'd0;
+        end
+    end
+
+    // Measure the step from the threshold in use
+    assign er_pending = er_target != $signed(er_base);
+    assign er_change = (er_target > $signed(er_base)) ? 10'(er_target - $signed(er_base))
+                                                      : 10'($signed(er_base) - er_target);
+
     // Wait longer for larger steps, by the bit length of the step
-    function automatic logic [4:0] settle_words(input logic [9:0] change, input logic [3:0] base,
-                                                input logic [3:0] slope);
-        logic [3:0] length;
-        logic [7:0] total;
-        length = '0;
+    function automatic logic [3:0] length_of(input logic [9:0] change);
+        length_of = '0;
         for (int i = 0; i < 10; i++)
             if (change[i])
-                length = 4'(i + 1);
-        total = 8'(base) + ((8'(length) * 8'(slope)) >> 2);
-        return (total > 8'd31) ? 5'd31 : total[4:0];
+                length_of = 4'(i + 1);
     endfunction
 
-    assign er_wait = settle_words(er_change, wait_base, wait_slope);
+    // Leave the first word of the wait out of the count, because the hold flag serves it
+    function automatic logic [4:0] settle_words(input logic [3:0] length, input logic [3:0] base,
+                                                input logic [3:0] slope);
+        logic [7:0] total;
+        total = 8'(base) + ((8'(length) * 8'(slope)) >> 2);
+        return (total > 8'd31) ? 5'd30 : (total == 8'd0) ? 5'd0 : 5'(total - 8'd1);
+    endfunction
+
+    assign er_wait = settle_words(er_length, wait_base, wait_slope);
 
     // Dither the error threshold of the A and B epochs by a new random number of codes
     // every word, so that sign-sign LMS keeps a restoring force where the residual ISI
@@ -403,7 +542,7 @@ module rx_adapt (
     end
 
     assign dither_shift = 3'd5 - (dither_bits > 3'd5 ? 3'd5 : dither_bits);
-    assign dither = (run && !in_m && dither_bits != 3'd0) ? $signed(lfsr[4:0]) >>> dither_shift : 5'sd0;
+    assign dither = er_dither ? $signed(lfsr[4:0]) >>> dither_shift : 5'sd0;
 
     // Drive thresholds and taps from flops. After a large step of the error threshold,
     // hold off error samples long enough to cover the ladder and the slice's own latency.
@@ -415,6 +554,8 @@ module rx_adapt (
             th_no      <= '0;
             th_er      <= '0;
             er_base    <= '0;
+            er_length  <= '0;
+            er_hold    <= 1'b0;
             t2         <= '0;
             t3         <= '0;
             wait_count <= '0;
@@ -423,13 +564,15 @@ module rx_adapt (
             th_ne <= next_ne;
             th_po <= next_po;
             th_no <= next_no;
-            th_er <= saturate(11'(next_er) + 11'(dither));
-            er_base <= next_er;
-            t2 <= run ? {b2_code[5], b2_code[5] ? 5'(-b2_code) : b2_code[4:0]} : 6'd0;
-            t3 <= run ? {b3_code[5], b3_code[5] ? 5'(-b3_code) : b3_code[4:0]} : 6'd0;
-            if (!run || restart) begin
+            th_er <= saturate(11'(er_target) + 11'(dither));
+            er_base <= er_target;
+            er_length <= length_of(er_change);
+            er_hold <= er_change > {6'd0, wait_free};
+            t2 <= running ? {b2_code[5], b2_code[5] ? 5'(-b2_code) : b2_code[4:0]} : 6'd0;
+            t3 <= running ? {b3_code[5], b3_code[5] ? 5'(-b3_code) : b3_code[4:0]} : 6'd0;
+            if (!running || restarting) begin
                 wait_count <= {1'b0, wait_base};
-            end else if (er_change > {6'd0, wait_free}) begin
+            end else if (er_hold) begin
                 wait_count <= (er_wait > wait_count) ? er_wait : wait_count;
             end else if (wait_count != 5'd0) begin
                 wait_count <= wait_count - 5'd1;

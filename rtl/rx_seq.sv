@@ -70,13 +70,13 @@ module rx_seq (
     logic [2:0]  next_fail_slicer;
 
     logic [7:0]        window_count;
-    logic [7:0]        ref_dlev, ref_b1;
+    logic [7:0]        low_dlev, high_dlev;
+    logic signed [7:0] b1_signed, low_b1, high_b1;
     logic [5:0]        ref_pi;
-    logic signed [8:0] low_dlev, high_dlev, low_b1, high_b1;
     logic signed [5:0] low_pi, high_pi;
     logic              window_end;
-    logic              taps_settled, pi_settled;
-    logic signed [8:0] dev_dlev, dev_b1;
+    logic              taps_within, pi_within;
+    logic              adapt_settled, lock_settled;
     logic signed [5:0] dev_pi;
     logic [7:0]        floor;
 
@@ -86,52 +86,69 @@ module rx_seq (
     assign los = state == TRACK && (pattern_missing || dlev_low);
 
     // Settling of dLev, b1 and the PI code over a window
-    assign dev_dlev = $signed({1'b0, dlev}) - $signed({1'b0, ref_dlev});
-    assign dev_b1 = 9'($signed(b1)) - 9'($signed(ref_b1));
+    assign b1_signed = $signed(b1);
     assign dev_pi = $signed(cdr_code - ref_pi);
     assign window_end = window_count + 8'd1 >= settle_words;
 
+    // Keep the extremes of dLev and b1 themselves, which span the same range as their
+    // deviations from the first sample. The new sample is then checked by its distance
+    // to each extreme, so no subtraction waits on a comparison. The PI code wraps and
+    // keeps its deviation.
+    function automatic logic span_fits(input logic signed [8:0] low, input logic signed [8:0] high,
+                                       input logic signed [8:0] sample, input logic [3:0] span);
+        logic signed [8:0] limit;
+        limit = $signed({5'd0, span});
+        return high - low <= limit && sample - low <= limit && high - sample <= limit;
+    endfunction
+
     always_comb begin
-        logic signed [8:0] span_dlev, span_b1;
         logic signed [5:0] span_pi;
-        span_dlev = ((dev_dlev > high_dlev) ? dev_dlev : high_dlev) - ((dev_dlev < low_dlev) ? dev_dlev : low_dlev);
-        span_b1 = ((dev_b1 > high_b1) ? dev_b1 : high_b1) - ((dev_b1 < low_b1) ? dev_b1 : low_b1);
         span_pi = ((dev_pi > high_pi) ? dev_pi : high_pi) - ((dev_pi < low_pi) ? dev_pi : low_pi);
-        taps_settled = span_dlev <= $signed({5'd0, settle_span_taps}) && span_b1 <= $signed({5'd0, settle_span_taps});
-        pi_settled = span_pi <= $signed({2'd0, settle_span_pi});
+        taps_within = span_fits($signed({1'b0, low_dlev}), $signed({1'b0, high_dlev}), $signed({1'b0, dlev}), settle_span_taps)
+                   && span_fits(9'(low_b1), 9'(high_b1), 9'(b1_signed), settle_span_taps);
+        pi_within = span_pi <= $signed({2'd0, settle_span_pi});
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= '0;
-            ref_dlev     <= '0;
-            ref_b1       <= '0;
-            ref_pi       <= '0;
             low_dlev     <= '0;
             high_dlev    <= '0;
             low_b1       <= '0;
             high_b1      <= '0;
+            ref_pi       <= '0;
             low_pi       <= '0;
             high_pi      <= '0;
         end else if (window_end || next_state != state) begin
             window_count <= '0;
-            ref_dlev     <= dlev;
-            ref_b1       <= b1;
+            low_dlev     <= dlev;
+            high_dlev    <= dlev;
+            low_b1       <= b1_signed;
+            high_b1      <= b1_signed;
             ref_pi       <= cdr_code;
-            low_dlev     <= '0;
-            high_dlev    <= '0;
-            low_b1       <= '0;
-            high_b1      <= '0;
             low_pi       <= '0;
             high_pi      <= '0;
         end else begin
             window_count <= window_count + 8'd1;
-            if (dev_dlev < low_dlev) low_dlev <= dev_dlev;
-            if (dev_dlev > high_dlev) high_dlev <= dev_dlev;
-            if (dev_b1 < low_b1) low_b1 <= dev_b1;
-            if (dev_b1 > high_b1) high_b1 <= dev_b1;
+            if (dlev < low_dlev) low_dlev <= dlev;
+            if (dlev > high_dlev) high_dlev <= dlev;
+            if (b1_signed < low_b1) low_b1 <= b1_signed;
+            if (b1_signed > high_b1) high_b1 <= b1_signed;
             if (dev_pi < low_pi) low_pi <= dev_pi;
             if (dev_pi > high_pi) high_pi <= dev_pi;
+        end
+    end
+
+    // Judge each window one word after it closes. A verdict is dropped when the
+    // state changes in that word, so that a window from one state never passes
+    // the test of the next.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            adapt_settled <= 1'b0;
+            lock_settled  <= 1'b0;
+        end else begin
+            adapt_settled <= window_end && next_state == state && step == CONVERGE && taps_within && dlev >= dlev_min;
+            lock_settled  <= window_end && next_state == state && pi_within && taps_within;
         end
     end
 
@@ -157,7 +174,7 @@ module rx_seq (
                     next_fail_slicer = trim_pending_slicer;
                 end
             ADAPT:
-                if (step == CONVERGE && window_end && taps_settled && dlev >= dlev_min) begin
+                if (adapt_settled) begin
                     next_state = LOCK;
                 end else if (timer >= adapt_timeout) begin
                     next_state = FAIL;
@@ -165,7 +182,7 @@ module rx_seq (
                     next_fail_slicer = NO_SLICER;
                 end
             LOCK:
-                if (window_end && pi_settled && taps_settled) begin
+                if (lock_settled) begin
                     next_state = TRACK;
                 end else if (timer >= lock_timeout) begin
                     next_state = FAIL;
@@ -254,14 +271,27 @@ module rx_seq (
     end
 
     // Controls of the other blocks
-    assign trim_run = state == TRIM;
     assign trim_start = next_state == TRIM && state != TRIM;
-    assign adapt_run = state == ADAPT || state == LOCK || state == TRACK;
     assign adapt_restart = (next_state == ADAPT && state != ADAPT) || step_restart;
-    assign adapt_gear = {state == TRACK, state == LOCK};
-    assign cdr_run = state == LOCK || state == TRACK;
-    assign cdr_load = state == ADAPT;
     assign cdr_load_code = (step == BEST_MOVE || step == CONVERGE) ? best_code : {scan_index, 3'b000};
-    assign lock = state == TRACK;
+
+    // Register the state decodes from next_state
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_run   <= 1'b0;
+            adapt_run  <= 1'b0;
+            adapt_gear <= 2'b00;
+            cdr_run    <= 1'b0;
+            cdr_load   <= 1'b0;
+            lock       <= 1'b0;
+        end else begin
+            trim_run   <= next_state == TRIM;
+            adapt_run  <= next_state == ADAPT || next_state == LOCK || next_state == TRACK;
+            adapt_gear <= {next_state == TRACK, next_state == LOCK};
+            cdr_run    <= next_state == LOCK || next_state == TRACK;
+            cdr_load   <= next_state == ADAPT;
+            lock       <= next_state == TRACK;
+        end
+    end
 
 endmodule
