@@ -117,7 +117,9 @@ module rx_regs (
             shift_taps       <= 4'd2;
             shift_lock       <= 4'd1;
             shift_track      <= 4'd3;
-            shift_trim       <= 4'd3;
+            // A trim step takes 16 net votes, because with 8 the trim outran the words
+            // from its code to the decisions it counts and stopped up to two codes short
+            shift_trim       <= 4'd4;
             prop_votes       <= 4'd15;
             int_shift        <= 4'd14;
             kappa            <= 7'd0;

@@ -1,6 +1,6 @@
 # ennis-tap
 
-ennis-tap is a 16 Gb/s NRZ receiver slice in ASAP7 FinFETs at 0.7 V. It takes the signal from the pads through a 100 Ω termination and one source-degenerated CTLE into two current-mode summers that subtract DFE taps 2 and 3, one summer for each half-rate clock phase. Four StrongARM data slicers carry the first tap unrolled as thresholds of +h1 and −h1, and a fifth slicer on the even phase is the error slicer that adaptation and clock recovery will use. A CMOS phase interpolator turns the bench's 8 GHz quadrature clocks into the sampling clock. The decisions are selected and held by the project's own latches at 8 GHz and demultiplexed to 8 data and 4 error bits at 2 GHz. SystemVerilog logic in rtl/ trims the slicers, adapts the taps and thresholds, recovers the clock and holds the registers, and a Python link model in model/ predicts the eye, the budgets and tracking through supply and temperature drift. It is a pre-layout design on the kit's predictive models, with ideal resistors and capacitors scaled by the corner.
+ennis-tap is a 16 Gb/s NRZ receiver slice in ASAP7 FinFETs at 0.7 V. It takes the signal from the pads through a 100 Ω termination and one source-degenerated CTLE into two current-mode summers that subtract DFE taps 2 and 3, one summer for each half-rate clock phase. Four StrongARM data slicers carry the first tap unrolled as thresholds of +h1 and −h1, and a fifth slicer on the even phase is the error slicer that adaptation and clock recovery will use. A CMOS phase interpolator turns the bench's 8 GHz quadrature clocks into the sampling clock. The decisions are selected and held by the project's own latches at 8 GHz and demultiplexed to 8 data and 4 error bits at 2 GHz. SystemVerilog logic in rtl/ trims the slicers, adapts the taps and thresholds, recovers the clock and holds the registers, and is routed by the kit's stock OpenROAD flow. A Python link model in model/ predicts the eye, the budgets and tracking through supply and temperature drift. It is a pre-layout design on the kit's predictive models, with ideal resistors and capacitors scaled by the corner.
 
 ```
 pad_p/n ─ rx_term ─ ctle ─┬─ dfe_summer E ─┬─ slicer D+E ┐
@@ -43,14 +43,14 @@ Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and cap
 
 ## Getting started
 
-You need the tools that this machine's image carries: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, Python 3.11 with pip, and the project's sign-off command `signoff`. Two commands do the rest.
+You need the tools that this machine's image carries: ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Python 3.11 with pip, and the project's sign-off command `signoff`. Two commands do the rest.
 
 ```
 make lane      # installs the Python packages, trains the logic on the model and runs the lane at tt
 make test      # installs the Python packages, lints the logic, runs the unit tests and both sign-off configurations
 ```
 
-`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, and `make model CORNER=tt` runs the model bench. You run one block bench with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and all of them at every crossing with `make crossings`.
+`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, `make flow` routes it with the stock OpenROAD flow and prints its slacks and router violations, `make layout` draws doc/layout.png from the routed GDS, and `make model CORNER=tt` runs the model bench. You run one block bench with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and all of them at every crossing with `make crossings`.
 
 ## Sign-off
 
@@ -62,12 +62,13 @@ make test      # installs the Python packages, lints the logic, runs the unit te
 |---|---|
 | spice/ | one subcircuit a block, with the reason for every size beside its device or under its group's label. rx_slice.sp wires them, and wire_loads.sp (generated) holds the wire load of every net |
 | rtl/ | the logic, one SystemVerilog module a file; doc/registers.md holds its ports and registers |
+| flow/ | the stock OpenROAD flow's configuration and constraints for rx_top, the script that runs it and times the routed layout at each corner alone, and the layout picture's script |
 | bench/ | block benches (plain ngspice decks), the slicer, PI, lane, model and logic benches, and the shared ngspice runner |
 | channel/ | the channel generator, the generated ladder and the channel bench |
 | model/ | the link model: pulse, peak distortion, statistical eye, budgets, tracking, the word-level slice model and the PRBS source |
 | sizing/ | the gm/ID and delay table generator and its generated tables, and the floorplan estimate that writes the wire-load table |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, design failures, the register map, the wire loads and their margin report, and plots |
+| doc/ | the datasheet, the design review table, design failures, the register map, the wire loads and their margin report, and plots |
 | tests/ | unit tests of the project's own code; tests/cases/ for inputs the project writes, tests/fixtures/ for outside files |
 
 ## How the lane bench works

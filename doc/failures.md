@@ -22,7 +22,6 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - At one code at ff_slow_rc ngspice returned an operating point with nodes near 1e45 V and no error, and the AC run then showed a flat gain. The CTLE bench gives `.nodeset` values and checks each code's own operating point before its AC run.
 - The CTLE's gain at 8 GHz depends on the summer's input load, which moved the peaking by about 0.45 dB while the summer was resized. The CTLE bench loads the stage with both real summers.
 - An off-state check of the tails at 1 µA failed at 105 °C, where leakage is 1.6 to 5.4 µA. The limit is 1% of the supply current.
-
 - At ff the lane's CTLE choice takes code 31, the top of the range, because its eye still grows there. The choice scores each code by the peak-distortion eye of the small-signal pulse with taps 1 to 3 taken as exact (bench/model_case.py), which reads 175.9 mV at code 31 against 175.2 mV at 30, and a parabola through codes 20 to 31 peaks near code 35 at about 177.2 mV. With the passives 20% low the branches' pole sits at 7.3 GHz, so the top code still gives less boost than the ff pulse can use. The binary units make the first step the largest (0.587 dB at ff_slow_rc against 0.6) and code 0 may rise only to 4 dB, so the range cannot simply be stretched. Three attempts, each scored with the same functions at every code:
   1. Every branch capacitor scaled by 1.4 (47.6 ps) moved the ff peak to codes 27 and 28, but the chosen eye fell by 10.3 mV at tt and 7.3 mV at ss. Scaled by 1.2 it left ff at code 31.
   2. A larger DC degeneration resistor (1100 Ω) with larger DC units lowered the ff eye to 169.3 mV and left it rising at code 31. A larger base branch and high-frequency unit (137 Ω, 1.2 times the unit) raised every eye (186.9 mV at ff) and also left it rising.
@@ -78,6 +77,8 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The scan of eight PI codes at the start of ADAPT carried the loops from one code to the next, so the comparison of dLev was unfair, and on one case it chose a code 0.43 UI late and adaptation diverged. The loops restart at every scanned code and again at the best one.
 - LOCK went to TRACK before the CDR had moved, carrying tap values from the wrong phase. LOCK now also waits for dLev and b1 to settle.
 - Fast tracking gains left ±4 codes of wander, and very slow ones never converged. The loop gain steps down by state (step shifts +1 in LOCK and +3 in TRACK) with the dither, and the proportional vote threshold is 15, which holds the PI code within ±1 code.
+- The trim stepped a slicer's code after 8 net votes, about one word, while a new code reaches the decisions it counts several words later. The code swung two to three codes around its target and stopped at its fourth reversal on a swing. At ss the four data slicers stopped 1.3 to 2 codes short, which put the first tap in force 2.1 mV above q1, and the model's threshold INL and h1 line read 4.17 mV against 3. The trim now steps after 16 net votes (GEAR reset 0x0431), and on the logic before the timing restructure every trim ended within 1 mV and the line read 2.76, 1.36 and 2.15 mV at tt, ss and ff (`python3 bench/model_bench.py --corner C`).
+- The first pass of the stock flow over rx_top on RVT cells left −2.05 ns of setup slack on clk1g at the slow corner after floorplan and −1.75 ns after placement repair (`python3 flow/flow.py`), with 1439 endpoints negative before repair. The longest paths ran from the epoch flops through the four-term error-threshold sum, its saturation, the step length and the wait count in rx_adapt, from dLev through the settle spans into the next state and every register it enables in rx_seq, and through the count of ones into the trim codes. SLVT cells alone left −816 ps. The sequencer now judges each settle window one word after it closes from registered verdicts and drives its controls from flops, the error threshold is staged over two clocks with the word in flight blocked from voting, kappa × dLev takes two clocks, the trim decides its step against the ones still needed in parallel with the count, and the CDR's phase and integral sums are carry-save. Every module then had at least 145 ps of slack at the floorplan on SLVT, and the logic bench still passed every case (`python3 bench/logic_bench.py run`). The blocked word costs about a tenth of the A and B vote words.
 
 ## Model
 
@@ -89,6 +90,8 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - With the thresholds in force, the lane's model_error_pct read 30.2% at tt, because the model's pulse came from the small-signal response while the summer compresses at the driver's swing (q1 of 38 mV in the lane against 55 mV in the model, and about 12 mV rms of pattern residual). The lane's case now takes a pulse fitted to a 200-bit PRBS7 run of the front end (207.5 mV peak against 226.1 mV small-signal at tt, 4.19 mV rms fit residual), and the model agrees within 4.3% at tt, 2.7% at ss and 3.5% at ff (`python3 bench/lane.py lane`).
 
 - The model's timing budget took the odd edge only from the pi bench's 20 seeds, typed into model/budget.py, and not from the corner's own PI sweep. A clock buffer whose odd driver had 6 fins in place of 16 put 15.4 ps between the edges at ss, yet moved the timing margin only through the loop. The budget now takes the larger of the seeds' worst and the case's nominal odd edge (`python3 bench/model_bench.py --corner ss` on that netlist gave 0.070 UI, 0.153 at tt and 0.181 at ff).
+
+- The budget-lines row stays open after three attempts. The tracking lag at ss (0.039 UI against 0.02) is the bang-bang loop's slow wander, not lag behind the ramp. Its largest value falls at 7.3 µs on the temperature ramp, and the steady wander without a ramp is 0.030 UI. Seven proportional votes in place of 15 gave 0.029 UI but cut the timing margin along the ramp to 0.241 UI and the jitter tolerance to 0.47 UIpp, and the integral path at shift 10 gave 0.040 UI (`python3 bench/model_bench.py --corner ss`). Neither was kept. Over noise seeds 7 to 9 the logic gives 0.021 to 0.035 UI at tt and 0.025 to 0.039 UI at ss. The third attempt, the slower trim above, met the threshold INL and h1 line. The residual ISI line is set by the tail after tap 3 (41.3 mV at tt, q4 −17.9 mV) and the precursor (16.5 mV), not by the taps' range. Lower CTLE codes meet 40 mV only by losing more main cursor than ISI, and a fourth tap would give 37.6 mV at tt and 35.2 mV at ss. The noise line is set by the summer (1.36 mV rms) and the CTLE (1.11 mV rms) at ss, with 0.32 mV rms from the channel, termination and driver, so 11 mV needs 44% less front-end noise power. The even and odd mismatch has no loop to correct it, because the error slicer sits on the even path only, and the odd edge has no duty-cycle trim.
 
 ## Tools and benches
 

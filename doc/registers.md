@@ -43,7 +43,7 @@ Everything after the 8:16 step runs on clk1g, so one clock is one word of 16 bit
 | reg_wdata | in | 16 | register write data |
 | reg_rdata | out | 16 | data of the register addressed at the previous clock |
 
-Every output comes straight from a flop. A write takes effect at the clock edge that samples reg_we, and a read returns on reg_rdata one clock after reg_addr is set.
+Every output except los comes straight from a flop, and los is decoded from the state, the pattern check and the dLev floor compare. A write takes effect at the clock edge that samples reg_we, and a read returns on reg_rdata one clock after reg_addr is set.
 
 ## Link-up
 
@@ -68,7 +68,7 @@ The error slicer's threshold steps through the epochs A+, M, A-, M, B+, M, B-, M
 
 In epoch M the threshold is trim + δ + d dLev + kappa dLev d-1, and a sample counts only if d+1 = -d-1. Each such sample votes s d-1 for the CDR, which puts the lock where q1 - q-1 = kappa q0, whatever b1 is. The four M epochs of a round take the four patterns in turn. M epochs are left out while the CDR is off, during the scan and the rest of ADAPT.
 
-After the error threshold moves by more than the free step, error samples are ignored for the wait base plus slope x L / 4 words, where L is the bit length of the step. The word after an epoch change is always ignored. The wait base must cover the slice's own latency from a threshold pin to an error bit at the deserialiser output, which is about 3 words in the bench. Within an A or B epoch the threshold also carries a dither, a new pseudo-random number of codes every word (from -2^(n-1) to 2^(n-1) - 1 for dither bits n). Without it the loops wander inside the gap that a precursor leaves in the residual ISI, because sign-sign LMS has no restoring force there.
+After the error threshold moves by more than the free step, error samples are ignored for the wait base plus slope x L / 4 words, where L is the bit length of the step. The word after an epoch change is always ignored, and so is every word in which a new error threshold is still on its way to the pin, because the threshold takes two clocks from the loop codes to the pin. The wait base must cover the slice's own latency from a threshold pin to an error bit at the deserialiser output, which is about 3 words in the bench. Within an A or B epoch the threshold also carries a dither, a new pseudo-random number of codes every word (from -2^(n-1) to 2^(n-1) - 1 for dither bits n). Without it the loops wander inside the gap that a precursor leaves in the residual ISI, because sign-sign LMS has no restoring force there.
 
 ## Clock recovery
 
@@ -97,7 +97,7 @@ Reset values are in hexadecimal where a register holds several fields. Codes in 
 | 0x0A | SETTLE | [7:0] window words, [11:8] tap span, [15:12] PI span | 0x3680 | settling test of ADAPT and LOCK |
 | 0x0B | WAIT | [3:0] base, [7:4] slope, [11:8] free step, [14:12] dither bits | 0x4224 | threshold wait and dither |
 | 0x0C | STEP | [3:0] dLev, [7:4] δ, [11:8] b1, [15:12] b2 and b3 | 0x2121 | step shifts in ADAPT |
-| 0x0D | GEAR | [3:0] LOCK shift, [7:4] TRACK shift, [11:8] trim shift | 0x0331 | shifts added in LOCK and TRACK, and trim's |
+| 0x0D | GEAR | [3:0] LOCK shift, [7:4] TRACK shift, [11:8] trim shift | 0x0431 | shifts added in LOCK and TRACK, and trim's |
 | 0x0E | CDR | [3:0] proportional votes, [7:4] integral shift | 0x00EF | integral shift 0 turns the integral path off |
 | 0x0F | KAPPA | [6:0] | 0 | kappa in steps of 1/32, two's complement |
 | 0x10 | PHASE_OFFSET | [5:0] | 0 | added to the CDR code |
