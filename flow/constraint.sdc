@@ -24,14 +24,14 @@ set_driving_cell -lib_cell INVx1_ASAP7_75t_SL -pin Y $demux_inputs
 set_input_delay -clock clk2g -clock_fall -max 20 $demux_inputs
 set_input_delay -clock clk2g -clock_fall -min 0 $demux_inputs
 
-# Register port from the host on clk1g
+# Register port from the host on clk1g, whose flops, drivers and wires take a fifth of the period
 set host_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set host_outputs [get_ports {reg_rdata[*] data[*] state[*] fail_step[*] fail_slicer[*] lock los}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_SL -pin Y $host_inputs
-set_input_delay -clock clk1g -max 300 $host_inputs
+set_input_delay -clock clk1g -max 200 $host_inputs
 set_input_delay -clock clk1g -min 0 $host_inputs
 set_load 5 $host_outputs
-set_output_delay -clock clk1g -max 300 $host_outputs
+set_output_delay -clock clk1g -max 200 $host_outputs
 set_output_delay -clock clk1g -min 0 $host_outputs
 
 # Reset: asserted at any time, released through the two-flop synchronisers.
