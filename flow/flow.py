@@ -15,7 +15,7 @@ FLOW = ROOT / "flow"
 BUILD = ROOT / "build" / "flow"
 CONFIG = FLOW / "config.mk"
 DESIGN = "rx_top"
-FLOW_TIMEOUT_S = 3600
+FLOW_TIMEOUT_S = 5400
 STA_TIMEOUT_S = 600
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 

@@ -275,7 +275,17 @@ The bathtub and the tracking plot come from the model bench at tt, and the eye f
 
 ## Logic layout
 
-The flow bench takes rx_top through the kit's stock OpenROAD flow and times it at the kit's slow and fast Liberty corners with a 5% derate.
+rx_top is routed by the kit's stock OpenROAD flow (`make flow`, the sign-off bench `flow`) from flow/config.mk and flow/constraint.sdc. It is synthesised on the slow corner's Liberty, placed at 30% core utilisation on SLVT cells and repaired at the slow and fast corners together with 20 ps of hold margin. The script then times the routed layout with its extracted parasitics at each corner alone. The constraints are in ps and fF.
+
+| Constraint | Value |
+|---|---|
+| clk2g, clk1g | 500 ps and 1000 ps, rising edges aligned, clk1g 10 to 30 ps behind clk2g (the demux bench measures 13.6 to 21.7 ps) |
+| Uncertainty | 10 ps setup, 5 ps hold |
+| Derate | 0.95 early and 1.05 late, on cells and wires |
+| q, e | launched 0 to 20 ps after the falling edge of clk2g by an INVx1 (the demux bench measures 3.2 to 7.7 ps) |
+| Register port and status | 200 ps of the clk1g period outside the block, BUFx2 drivers, 5 fF loads |
+| Code outputs | settled within 500 ps of clk1g into 8 fF (4.9 fF of wire at most, plus switch gates) |
+| rst_n | asynchronous, at most 1000 ps to the synchronisers, no hold check |
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -286,15 +296,12 @@ The flow bench takes rx_top through the kit's stock OpenROAD flow and times it a
 | Router violations after detailed routing | 0 | FLOW_TBD |
 | Derate applied, early and late (%) | ≥ 5 | FLOW_TBD |
 
-![Routed layout of rx_top](layout.png)
+![Routed layout of rx_top, metals M1 to M7](layout.png)
 
 ## Known limits
 
-The sign-off run ended SIGNOFF PASS for the block configuration and SIGNOFF OPEN for the slice, with only the six layout rows open. Every item below is listed in signoff/pending, and the slice will not be released while any of them remains.
+Every item below is listed in signoff/pending, and doc/failures.md records the three attempts made on each.
 
-- The routed layout of the logic is not built. rx_top maps onto the kit's cells in Yosys (`make synth`), but the flow bench does not exist yet, so the six rows of the logic layout table are not measured.
-- Two of the four planted faults are written, both in circuits: a transposed digit in the slicer's dac_p ladder, which the threshold step row at ss catches, and the clock buffer's odd PMOS driver at 6 fins in place of 16, which the model's timing margin at ss catches. Both failed their rows in the sign-off run as required. The logic fault and the layout fault are not written.
-- At ff the model chooses CTLE code 31, the top of the range, because its eye (175.9 mV) is still larger than at code 30 (175.2 mV). The best code is therefore not inside the range there.
-- The lane takes 3.238, 3.159 and 3.619 CPU s a bit at tt, ss and ff in the sign-off run, where the other benches share the machine, against a target of 3. The whole run took 3581 s of wall time and about 347 CPU minutes, which does not fit CI's 120 minutes on a 2-core machine.
-- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI at tt and ss, noise, even and odd mismatch, threshold INL and h1 quantization at ss, the CDR dither at ss and ff, the odd edge at tt and ss, and the tracking lag. The total still leaves at least 99.32 mV against 45 mV and a timing margin well above 0.15 UI. No duty-cycle trim is built for the odd edge.
-- The unroll_mux deck finds no transient operating point at ff with its 1 TΩ shunts. The latch figures at ff come from a variant with 1 GΩ shunts, outside the sign-off run.
+- At ff the model chooses CTLE code 31, the top of the range, because its eye (175.9 mV) is still larger than at code 30 (175.2 mV), and a fit places the best code near 35. The best code is therefore not inside the range there. Stretching the range broke the CTLE's 0.6 dB step at ff_slow_rc.
+- The lane takes LANE_CPU_TBD CPU s a bit at tt, ss and ff in the sign-off run, where the other benches share the machine, against a target of 3. The whole run took CI_WALL_TBD s of wall time and CI_CPU_TBD CPU minutes, which does not fit CI's 120 minutes on a 2-core machine.
+- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI, noise, even and odd mismatch, the odd edge and the tracking lag. The totals still leave at least VMIN_TBD mV against 45 mV and a timing margin well above 0.15 UI. The residual ISI is set by the tail after tap 3, the noise by the summer and CTLE, the mismatch by the odd path, which no loop corrects, and the odd edge by mismatch along the clock chains, for which no duty-cycle trim is built.

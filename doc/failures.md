@@ -111,3 +111,4 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - In ngspice's control language `<` inside `let` is read as a redirection, a vector named `c` is the speed of light, there is no `min()` (use `vecmin`), a `let` whose vectors are missing is skipped without an error, and `ac lin 2` gives one point. The CTLE bench starts every check as failed, so a skipped `let` cannot pass, and going straight to source stepping (`.options noopiter gminsteps=0`) cut its run from 51 to 14 s.
 - The lane's driver and quadrature clocks were PWL and PULSE sources, whose corners are breakpoints that ngspice must step on, two a bit and four a clock period. As B sources that follow the same points they set no breakpoints. With them, a 2.5 ps step limit and looser tolerances (reltol 5e-3, vntol 0.1 mV, abstol 1 nA), a 320-bit lane at tt on the same codes took 2.78 CPU s a bit against 4.33 with the old deck on the same day, with 148.1 mV of margin against 149.3 mV and 34864 Newton iterations against 59251 (matrix load, the BSIM-CMG evaluation, was 89% of the run). Before the wire-load table, the same set stopped with "timestep too small" at ff.
 - `ngspice.read` needs two data rows, so the sizing tables' one-row trip points are read from the log.
+- The lane-cost row stays open after three attempts on the lane deck, each recorded above: the 2 ps and then 2.5 ps step limit (4.36 to 2.71 CPU s a bit on the first lane), the driver and clocks as B sources without breakpoints, and looser tolerances (2.78 against 4.33 CPU s a bit on the same codes). Matrix load, the BSIM-CMG evaluation, is 89% of what is left. Single runs now take LANE_SINGLE_TBD CPU s a bit, but the sign-off run's lanes take LANE_CPU_TBD at tt, ss and ff while the other benches share the cores, and the whole run needs more than 120 minutes on 2 cores.
