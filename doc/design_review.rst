@@ -5,7 +5,7 @@ ennis-tap is a half-rate 16 Gb/s NRZ receiver slice in ASAP7 at 0.7 V. The signa
 
 The design review records the faults that were shown, each with a worked failing case, in the plan (findings 1 to 12, in the design review's first table) and in the first transistor lane (findings 15 to 24, in the design review, section Review of the first lane). Findings 13 and 14 are not in the design review. They come from the previous revision of this table, and their failing cases are kept here as that revision stated them. The tables below give, for every finding, the fix as the project now carries it, the test or run that shows it, and the figure from that run. You can rerun any command from the repository root to get the figure again.
 
-Every figure comes from a run log of the revision before the wire-load table (commit eb1f6dc), on the schematic with the kit's models, or from a pytest file run on that revision. The slice has since taken the wire loads of its floorplan estimate in place of the stated loads, and doc/wire_loads.md gives the margins with those loads and with them doubled. The findings' runs were not repeated with the wire loads. A run that is not in this revision's record is named as such, and a figure beyond its target is marked as not met. Rows named here are the specification's (signoff/ennis.toml) or, for the block rows, the project's own (signoff/blocks.toml). Corners are tt, ss and ff as in the specification. ss_cold is slow transistors at 0.665 V and 0 °C with resistors and capacitors 20% high, ff_hot_low is fast transistors at 0.665 V and 105 °C with them 20% low, and ss_fast_rc and ff_slow_rc swap the passives of ss and ff.
+Every figure comes from a run log of the revision before the wire-load table (commit eb1f6dc), on the schematic with the kit's models, or from a pytest file run on that revision. The slice has since taken the wire loads of its floorplan estimate in place of the stated loads, and doc/wire_loads.md gives the margins with those loads and with them doubled. The findings' runs were not repeated with the wire loads. Three things have changed since that revision, and doc/failures.md records each: the unroll_mux deck now starts at ff as well, the logic was restructured to meet 1 GHz at the slow corner in the stock OpenROAD flow, and the trim steps after 16 net votes. The plan's estimate of about 900 ps of logic at 1 GHz on the slow Liberty did not hold for the first RTL, which needed 3.1 ns on RVT cells. A run that is not in this revision's record is named as such, and a figure beyond its target is marked as not met. Rows named here are the specification's (signoff/ennis.toml) or, for the block rows, the project's own (signoff/blocks.toml). Corners are tt, ss and ff as in the specification. ss_cold is slow transistors at 0.665 V and 0 °C with resistors and capacitors 20% high, ff_hot_low is fast transistors at 0.665 V and 105 °C with them 20% low, and ss_fast_rc and ff_slow_rc swap the passives of ss and ff.
 
 Runs
 ----

@@ -13,33 +13,37 @@ ck_i, ck_q, ck_ib, ck_qb (8 GHz) ─ pi ─ clkbuf ─ clk_e, clk_o
 
 ## Results
 
-The figures below come from single bench runs on this revision, each named in the last column, on the schematic with the kit's models. Lane figures are measured on transistors in ngspice, with the codes that the logic found by training on the model at the same corner. Model figures come from the link model with the logic closed around it, and its rates are estimates.
+The figures below come from the sign-off run of commit e0cc30a (`bash .ci/run` on a clean clone), whose circuits, logic and benches this revision keeps unchanged, on the schematic with the kit's models, and doc/datasheet.md gives the same run in full. Lane figures are measured on transistors in ngspice, with the codes that the logic found by training on the model at the same corner. Model figures come from the link model with the logic closed around it, and its rates are estimates. The last column names the sign-off bench, which you run alone with the command in the Getting started section.
 
-| Figure | Limit | tt | ss | ff | Source | Run |
+| Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors (bits compared) | 0 | 0 (266) | 0 (265) | 0 (266) | schematic | `bench/lane.py lane` |
-| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 155.2 | 104.9 | 158.7 | schematic | `bench/lane.py lane` |
-| Energy (pJ/bit) | ≤ 1.1 at tt | 0.505 | 0.375 | 0.685 | schematic | `bench/lane.py lane` |
-| Mean differential at the pads (mV) | | −0.43 | −0.88 | −0.45 | schematic | `bench/lane.py lane` |
-| Model against lane margin (%) | ≤ 20 | 1.9 | 3.5 | 5.6 | model and schematic | `bench/lane.py lane` |
-| Model's sampling phase against the lane's (ps) | | −1.23 | −3.26 | −0.86 | model and schematic | `bench/lane.py lane` |
-| Codes found by the logic (CTLE, PI) | | 22, 26 | 12, 51 | 31, 32 | logic on the model | `bench/lane.py lane` |
-| Vertical margin with the wire loads doubled, worse side (mV) | ≥ 20 (stretch) | 140.0 | 108.2 | 139.1 | schematic | `bench/lane.py lane --wlf 2` |
-| Lane CPU time (s a bit) | ≤ 3 (design review) | 2.31 | 2.24 | 2.41 | schematic | `bench/lane.py lane`, with up to eleven other runs on the machine |
-| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 1.75 | 1.75 | 1.75 | schematic | `bench/slicer_bench.py` |
-| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 318.3 / 1.269 | 302.2 / 1.206 | 335.7 / 1.331 | schematic | `bench/slicer_bench.py` |
-| Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.27 / 1.019 | | | schematic | `bench/slicer_bench.py` |
-| PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.63 / 0 | 1.44 / 0 | 3.84 / 0 | schematic | `bench/pi_bench.py` |
-| Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.187 | 0.031 | schematic | `bench/pi_bench.py` |
-| Odd-edge error, worst of 20 seeds (ps) | | 1.38 | 2.57 | 0.88 | schematic | `bench/pi_bench.py --seeds 20` |
-| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.291 | 0.274 | 0.275 | model | `bench/model_bench.py` |
-| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.56 | 0.52 | 0.48 | model | `bench/model_bench.py` |
-| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.021 / 0.0539 against 0.0539 | 0.039 / 0.0737 against 0.0737 | 0.024 / 0.0484 against 0.0485 | model | `bench/model_bench.py` |
-| Vertical margin at 1e-12, statistical eye (mV) | | 139.4 | 104.7 | 144.3 | model | `bench/model_bench.py` |
-| Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | `bench/model_bench.py` |
-| Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | `bench/logic_bench.py run` |
+| PRBS7 bit errors (bits compared) | 0 | 0 (266) | 0 (264) | 0 (266) | schematic | lane |
+| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 153.0 | 102.6 | 160.8 | schematic | lane |
+| Energy (pJ/bit) | ≤ 1.1 at tt | 0.505 | 0.373 | 0.685 | schematic | lane |
+| Mean differential at the pads (mV) | | −0.46 | −1.32 | −0.45 | schematic | lane |
+| Model against lane margin (%) | ≤ 20 | 6.2 | 4.8 | 4.0 | model and schematic | lane |
+| Model's sampling phase against the lane's (ps) | | −1.07 | −2.81 | −0.86 | model and schematic | lane |
+| Codes found by the logic (CTLE, PI) | | 22, 25 | 12, 19 | 31, 32 | logic on the model | lane |
+| Lane CPU time (s a bit) | ≤ 3 (design review) | 2.62 | 2.57 | 3.05 | schematic | lane, with the other benches on the machine |
+| Vertical margin with the wire loads doubled, worse side (mV) | ≥ 20 (stretch) | 138.0 | 103.4 | 155.0 | schematic | lane_wl2 |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 1.75 | 1.75 | 1.75 | schematic | slicer |
+| Threshold range (mV) / largest step (mV) | ≥ 80 / ≤ 2.5 at ss | 318.3 / 1.269 | 302.2 / 1.206 | 335.7 / 1.331 | schematic | slicer |
+| Even/odd path difference over 20 seeds (mV) / gain ratio | | 5.27 / 1.019 | | | schematic | slicer |
+| PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.63 / 0 | 1.44 / 0 | 3.84 / 0 | schematic | pi |
+| Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.187 | 0.031 | schematic | pi |
+| Odd-edge error, worst of 20 seeds (ps) | | 1.38 | | | schematic | pi |
+| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.280 | 0.266 | 0.294 | model | model |
+| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.59 | 0.53 | 0.59 | model | model |
+| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.028 / 0.0539 against 0.0540 | 0.036 / 0.0730 against 0.0730 | 0.021 / 0.0485 against 0.0485 | model | model |
+| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.5 | 144.9 | model | model |
+| Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | model |
+| Channel loss at 8 GHz (dB) / pulse against the FFT of S21 (%) | 15 to 16 / ≤ 5 | 15.33 / 1.99 | | | channel model | channel |
+| Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | logic |
+| Routed logic, setup / hold slack at the slow corner (ps) | ≥ 0 / ≥ 0 | 141.5 / 37.5 | | | layout, stock OpenROAD flow | flow |
+| Routed logic, setup / hold slack at the fast corner (ps) | ≥ 0 / ≥ 0 | 224.2 / 19.6 | | | layout, stock OpenROAD flow | flow |
+| Router violations / derate applied (%) | 0 / ≥ 5 | 0 / 5.0 | | | layout, stock OpenROAD flow | flow |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). `bash .ci/run` on a clean clone took 3572 s of wall time and 338 CPU minutes on 8 cores, and its runs gave the same lane, model, pi and slicer figures as the single runs above, except the lane's CPU time, which read 3.18, 3.03 and 3.34 s a bit with the other benches on the machine. lane_wl2 trains on the small-signal pulse, so its model_error_pct (14.7, 9.3 and 20.0%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met yet, and every part not built yet, in signoff/pending with its reason.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). The flow rows are timed on the kit's own slow and fast Liberty (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), each corner alone, with a 5% derate. The run ended with SIGNOFF PASS for both configurations, every row of the specification met and all four faults caught, and took 5422 s of wall time and 463 CPU minutes on 8 cores. lane_wl2 trains on the small-signal pulse, so its model_error_pct (19.2, 3.5 and 8.9%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met, with the attempts made on it, in signoff/pending.
 
 ## Getting started
 
@@ -81,4 +85,4 @@ lane_wl2 (`--wlf 2`) doubles every capacitance of the wire-load table (doc/wire_
 
 ## The model
 
-You can print the peak distortion of an RC pulse with `python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9`, and the noise variance at a signal power of 1 with `python3 -m model noise --snr-db 10`. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace. These plots and doc/lane_eye_tt.png were made on the revision before the wire-load table and were not made again with it.
+You can print the peak distortion of an RC pulse with `python3 -m model pda --rc 400 4.7e-12 --bit-rate 16e9`, and the noise variance at a signal power of 1 with `python3 -m model noise --snr-db 10`. `bench/model_bench.py` builds the case at a corner, trains the logic, reruns the blocks at 0.665 and 0.735 V by 0 and 105 °C, and closes the logic's CDR around the model while the supply ramps from 0.665 to 0.735 V in 1 µs and the temperature from 0 to 105 °C in 10 µs. It prints the voltage and timing budgets at 1e-12, timing_margin_ui (the smallest margin along the ramp), the frozen-CDR known answer, the jitter tolerance at 80 MHz and the error burst after a forced wrong decision. doc/bathtub.png and doc/tracking.png are its plots, and doc/training_trace.png is the logic's training trace. These plots and doc/lane_eye_tt.png were made on the revision before the wire-load table and were not made again with it. doc/layout.png is the routed logic from `make flow` and `make layout` on this revision.

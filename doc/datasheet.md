@@ -42,11 +42,11 @@ The training trace above comes from `python3 bench/logic_bench.py train --case t
 
 ### Loss of signal
 
-In TRACK the logic declares loss of signal (los high, STATUS bit 10) when dLev falls below its floor or when one of the four (d, d−1) patterns is missing for a whole pattern window. A floor of 0 in the LOS register means half of dLev at lock. While los is high, δ, b1, b2, b3 and the CDR are frozen and dLev goes on adapting. The loops resume at the end of the first window that holds every pattern with dLev above the floor. If loss of signal lasts LOS_TIMEOUT words, the sequencer returns to ADAPT and trains again without a new trim. In the logic bench a cut input raised los after 40 words with a 32-word pattern window, and los cleared 11 words after the input returned. A long cut sent the logic to ADAPT after 1070 words, and it reached TRACK again 1791 words after the input returned.
+In TRACK the logic declares loss of signal (los high, STATUS bit 10) when dLev falls below its floor or when one of the four (d, d−1) patterns is missing for a whole pattern window. A floor of 0 in the LOS register means half of dLev at lock. While los is high, δ, b1, b2, b3 and the CDR are frozen and dLev goes on adapting. The loops resume at the end of the first window that holds every pattern with dLev above the floor. If loss of signal lasts LOS_TIMEOUT words, the sequencer returns to ADAPT and trains again without a new trim. In the logic bench a cut input raised los after 52 words with a 32-word pattern window, and los cleared 11 words after the input returned. A long cut sent the logic to ADAPT after 1070 words, and it reached TRACK again 1665 words after the input returned.
 
 ### Failure
 
-The logic enters FAIL when TRIM, ADAPT or LOCK outlasts its time-out, or when a slicer's trim code reaches the trim limit. fail_step gives the state that failed and fail_slicer the slicer (0 to 4 for pe, ne, po, no and er, 7 for none). With FAIL_TIMEOUT at its reset value of 0 the logic stays in FAIL until you write restart. In the logic bench a D−O slicer offset of −110 mV, beyond the 74 mV that 63 trim codes cover, ended in FAIL after 119 words in TRIM with fail_step at TRIM and fail_slicer naming D−O.
+The logic enters FAIL when TRIM, ADAPT or LOCK outlasts its time-out, or when a slicer's trim code reaches the trim limit. fail_step gives the state that failed and fail_slicer the slicer (0 to 4 for pe, ne, po, no and er, 7 for none). With FAIL_TIMEOUT at its reset value of 0 the logic stays in FAIL until you write restart. In the logic bench a D−O slicer offset of −110 mV, beyond the 74 mV that 63 trim codes cover, ended in FAIL after 234 words in TRIM with fail_step at TRIM and fail_slicer naming D−O.
 
 ## Ports
 
@@ -136,17 +136,17 @@ The benches drive the slice through the project's own channel, an AC-coupled RLG
 
 ## Results
 
-The figures in this section come from the sign-off run of this revision (`bash .ci/run`) at commit RUN_TBD on RUN_TBD. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel and logic benches once, and the block benches at the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
+The figures in this section come from the sign-off run (`bash .ci/run` on a clean clone) of commit e0cc30a on 20 December 2026, whose circuits, logic and benches this revision keeps unchanged. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel, logic and flow benches once, and the block benches at the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s (bits compared) | 0, at least 254 bits | 0 (266) | 0 (265) | 0 (266) | schematic | lane |
-| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 155.2 | 104.9 | 158.7 | schematic | lane |
-| Energy from vdd (pJ/bit) | ≤ 1.1 at tt | 0.5046 | 0.3748 | 0.6854 | schematic | lane |
-| Model against lane margin (%) | ≤ 20 | 1.858 | 3.511 | 5.555 | model and schematic | lane |
-| Model's sampling phase less the lane's (ps) | | −1.227 | −3.257 | −0.8645 | model and schematic | lane |
-| Mean differential at the pads (mV) | | −0.4252 | −0.8762 | −0.4502 | schematic | lane |
-| Vertical margin with every wire load doubled (mV) (bits compared) | ≥ 20 (stretch) | 140.0 (146) | 108.2 (145) | 139.1 (146) | schematic | lane_wl2 |
+| PRBS7 bit errors at 16 Gb/s (bits compared) | 0, at least 254 bits | 0 (266) | 0 (264) | 0 (266) | schematic | lane |
+| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 153.0 | 102.6 | 160.8 | schematic | lane |
+| Energy from vdd (pJ/bit) | ≤ 1.1 at tt | 0.5048 | 0.3726 | 0.6854 | schematic | lane |
+| Model against lane margin (%) | ≤ 20 | 6.245 | 4.815 | 4.047 | model and schematic | lane |
+| Model's sampling phase less the lane's (ps) | | −1.071 | −2.805 | −0.8645 | model and schematic | lane |
+| Mean differential at the pads (mV) | | −0.4602 | −1.321 | −0.4502 | schematic | lane |
+| Vertical margin with every wire load doubled (mV) (bits compared) | ≥ 20 (stretch) | 138.0 (147) | 103.4 (144) | 155.0 (146) | schematic | lane_wl2 |
 | Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 1.75 | 1.75 | 1.75 | schematic | slicer |
 | First-tap threshold range either side of zero (mV) | ≥ 80 at ss | 318.3 | 302.2 | 335.7 | schematic | slicer |
 | Largest threshold step (mV) | ≤ 2.5 at ss | 1.269 | 1.206 | 1.331 | schematic | slicer |
@@ -155,13 +155,13 @@ The figures in this section come from the sign-off run of this revision (`bash .
 | Interpolator steps that move the wrong way | 0 | 0 | 0 | 0 | schematic | pi |
 | Odd edge from half a period, worst code (ps) | | 0.072 | 0.187 | 0.031 | schematic | pi |
 | Odd edge, worst of 20 seeds (ps) | | 1.377 | | | schematic | pi |
-| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2907 | 0.2735 | 0.2749 | model | model |
-| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5625 | 0.5156 | 0.4844 | model | model |
-| Vertical margin at 1e-12, statistical eye (mV) | | 139.4 | 104.7 | 144.3 | model | model |
-| Tracking lag along the ramp (UI) | | 0.02139 | 0.03918 | 0.02404 | model | model |
-| Frozen-CDR loss against the tables' delay change (UI) | within 0.01 (model bench) | 0.05394 / 0.05387 | 0.07367 / 0.07367 | 0.0484 / 0.04848 | model | model |
+| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2798 | 0.2655 | 0.2938 | model | model |
+| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5938 | 0.5312 | 0.5938 | model | model |
+| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.5 | 144.9 | model | model |
+| Tracking lag along the ramp (UI) | | 0.02792 | 0.03607 | 0.02075 | model | model |
+| Frozen-CDR loss against the tables' delay change (UI) | within 0.01 (model bench) | 0.0539 / 0.05395 | 0.07302 / 0.07303 | 0.04852 / 0.04848 | model | model |
 | Longest error burst after a forced wrong decision (bits) | none (stretch) | 1 | 1 | 1 | model | model |
-| Words from the start of training to TRACK | | 2550 | 1782 | 2422 | logic on the model | lane |
+| Words from the start of training to TRACK | | 2512 | 2128 | 2187 | logic on the model | lane |
 
 Three rows do not depend on the corner. The channel's insertion loss at 8 GHz is 15.332 dB (limit 15 to 16 dB), and its pulse in ngspice is within 1.99% of the FFT of its S21 (limit 5%), both from the channel bench. The logic bench in Icarus failed 0 of its 8 cases, the failing-calibration case included, and left 0 outputs unknown after reset (limit 0 for both).
 
@@ -171,11 +171,11 @@ The lane ran on the codes that the logic found by training on the model at the s
 |---|---|---|---|
 | CTLE | 22 | 12 | 31 |
 | KAPPA (kappa) | 3 (0.09375) | 6 (0.1875) | 1 (0.03125) |
-| t2, t3 | 46, 51 | 36, 43 | 50, 50 |
-| th_pe, th_ne | 30, −30 | 33, −21 | 10, −9 |
-| th_po, th_no | 29, −32 | 32, −23 | 10, −9 |
-| th_er | 180 | 165 | 155 |
-| PI | 26 | 51 | 32 |
+| t2, t3 | 46, 51 | 36, 39 | 50, 50 |
+| th_pe, th_ne | 31, −29 | 32, −24 | 11, −11 |
+| th_po, th_no | 31, −29 | 32, −24 | 11, −11 |
+| th_er | 182 | 158 | 154 |
+| PI | 25 | 19 | 32 |
 
 ### Block benches at the crossings
 
@@ -203,7 +203,7 @@ The lane measures the whole slice's energy from vdd over the compared bits, with
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| rx_slice | energy (pJ/bit) | 0.5046 | 0.3748 | 0.6854 | lane |
+| rx_slice | energy (pJ/bit) | 0.5048 | 0.3726 | 0.6854 | lane |
 | pi | supply current (mA) | 0.7253 | 0.6141 | 0.8280 | pi |
 | clkbuf | supply current (mA) | 0.2079 | 0.2083 | 0.2151 | pi |
 
@@ -222,31 +222,31 @@ The model bench prints a voltage and a timing budget at 1e-12 at the codes and m
 
 | Voltage at the slicer input (mV) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Main cursor q0 | ≥ 110 | 224.89 | 181.56 | 209.69 |
-| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 58.90 | 50.52 | 39.49 |
+| Main cursor q0 | ≥ 110 | 224.51 | 181.19 | 209.73 |
+| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 59.69 | 50.27 | 39.26 |
 | Offset after trim and the path-offset loop (allowance) | ≤ 5 | 5.00 | 5.00 | 5.00 |
-| Threshold INL and h1 quantization | ≤ 3 | 2.98 | 4.17 | 1.87 |
+| Threshold INL and h1 quantization | ≤ 3 | 3.26 | 1.69 | 1.78 |
 | Noise at 1e-12 (7.03 σ) | ≤ 11 | 13.83 | 13.84 | 13.94 |
 | Even and odd paths' mismatch | ≤ 5 | 9.53 | 8.71 | 9.25 |
-| Vertical margin, terms added at their worst | ≥ 45 | 134.66 | 99.32 | 140.15 |
-| Vertical margin, statistical eye at 1e-12 | | 139.37 | 104.69 | 144.26 |
+| Vertical margin, terms added at their worst | ≥ 45 | 133.20 | 101.67 | 140.50 |
+| Vertical margin, statistical eye at 1e-12 | | 138.56 | 107.48 | 144.92 |
 
 The timing budget is taken per side in a UI of 62.5 ps, and the table gives the left and right sides. The sign-off run draws the interpolator's 20 seeds at tt only, so at ss and ff the odd-edge line takes the seeds' worst that model/budget.py carries from earlier pi bench runs (`python3 bench/pi_bench.py --corner C --seeds 20`).
 
 | Timing (UI) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.346 / +0.345 | +0.367 / +0.342 | +0.362 / +0.350 |
+| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.338 / +0.352 | +0.351 / +0.359 | +0.363 / +0.349 |
 | PI step (one code of 125/64 ps) | 0.031 | −0.031 | −0.031 | −0.031 |
-| CDR dither, measured on the logic | ≤ 0.031 | −0.013 | −0.041 | −0.040 |
+| CDR dither, measured on the logic | ≤ 0.031 | −0.016 | −0.039 | −0.039 |
 | Odd edge against the even edge, worst of 20 seeds | ≤ 0.016 (1 ps) | −0.022 | −0.041 | −0.014 |
-| Tracking lag along the ramp | ≤ 0.02 | −0.021 | −0.039 | −0.024 |
-| Timing margin | ≥ 0.15 | +0.258 / +0.257 | +0.214 / +0.190 | +0.252 / +0.240 |
+| Tracking lag along the ramp | ≤ 0.02 | −0.028 | −0.036 | −0.021 |
+| Timing margin | ≥ 0.15 | +0.241 / +0.255 | +0.203 / +0.212 | +0.257 / +0.243 |
 
 The timing margin of the results table is a different figure. It is the worst margin along a ramp of the supply from 0.665 to 0.735 V in 1 µs and of the temperature from 0 to 105 °C in 10 µs, taken over the phases that the running loop actually visits. Those phases already carry the PI step, the dither and the lag, so only the odd edge is deducted there, and the figure comes out larger than the static margin above.
 
 ## Jitter tolerance
 
-The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5625 UIpp at tt, 0.5156 at ss and 0.4844 at ff, against the stretch target of 0.1 UIpp.
+The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5938 UIpp at tt, 0.5312 at ss and 0.5938 at ff, against the stretch target of 0.1 UIpp.
 
 ## Wire loads
 
@@ -254,10 +254,10 @@ No analog block is drawn, so the wires come from an estimated floorplan. `python
 
 | Figure at wlf = 2 | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Bit errors (bits compared) | | 0 (146) | 0 (145) | 0 (146) |
-| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 155.2 / 140.0 | 108.2 / 113.3 | 157.5 / 139.1 |
-| Energy (pJ/bit) | | 0.5209 | 0.3872 | 0.7095 |
-| Model against lane margin (%) | none | 14.71 | 9.348 | 19.95 |
+| Bit errors (bits compared) | | 0 (147) | 0 (144) | 0 (146) |
+| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 138.0 / 158.4 | 103.4 / 104.4 | 155.0 / 156.3 |
+| Energy (pJ/bit) | | 0.5199 | 0.3846 | 0.7045 |
+| Model against lane margin (%) | none | 19.22 | 3.476 | 8.869 |
 
 The [wire loads](wire_loads.md) document gives the floorplan, the routing rules and the margin of every bench with the loads as estimated and doubled. What the doubled loads take away is the slicer's and the first tap's timing at small overdrive. At ss a slicer decision at 1 mV no longer completes within its evaluation phase, so the slicer and unroll_mux benches read no decision there. The lane makes no error, because its decisions have tens of millivolts of overdrive. The slicer bench's offset and threshold rows were not run with doubled loads.
 
@@ -289,19 +289,19 @@ rx_top is routed by the kit's stock OpenROAD flow (`make flow`, the sign-off ben
 
 | Figure | Limit | Value |
 |---|---|---|
-| Setup slack, slow corner (ps) | ≥ 0 | FLOW_TBD |
-| Hold slack, slow corner (ps) | ≥ 0 | FLOW_TBD |
-| Setup slack, fast corner (ps) | ≥ 0 | FLOW_TBD |
-| Hold slack, fast corner (ps) | ≥ 0 | FLOW_TBD |
-| Router violations after detailed routing | 0 | FLOW_TBD |
-| Derate applied, early and late (%) | ≥ 5 | FLOW_TBD |
+| Setup slack, slow corner (ps) | ≥ 0 | 141.51 |
+| Hold slack, slow corner (ps) | ≥ 0 | 37.45 |
+| Setup slack, fast corner (ps) | ≥ 0 | 224.21 |
+| Hold slack, fast corner (ps) | ≥ 0 | 19.58 |
+| Router violations after detailed routing | 0 | 0 |
+| Derate applied, early and late (%) | ≥ 5 | 5.0 |
 
 ![Routed layout of rx_top, metals M1 to M7](layout.png)
 
 ## Known limits
 
-Every item below is listed in signoff/pending, and doc/failures.md records the three attempts made on each.
+The sign-off run ended with SIGNOFF PASS for the slice and for the block configuration. The limits below are the project's own targets, not rows of the specification. Every item is listed in signoff/pending, and doc/failures.md records the three attempts made on each.
 
 - At ff the model chooses CTLE code 31, the top of the range, because its eye (175.9 mV) is still larger than at code 30 (175.2 mV), and a fit places the best code near 35. The best code is therefore not inside the range there. Stretching the range broke the CTLE's 0.6 dB step at ff_slow_rc.
-- The lane takes LANE_CPU_TBD CPU s a bit at tt, ss and ff in the sign-off run, where the other benches share the machine, against a target of 3. The whole run took CI_WALL_TBD s of wall time and CI_CPU_TBD CPU minutes, which does not fit CI's 120 minutes on a 2-core machine.
-- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI, noise, even and odd mismatch, the odd edge and the tracking lag. The totals still leave at least VMIN_TBD mV against 45 mV and a timing margin well above 0.15 UI. The residual ISI is set by the tail after tap 3, the noise by the summer and CTLE, the mismatch by the odd path, which no loop corrects, and the odd edge by mismatch along the clock chains, for which no duty-cycle trim is built.
+- The lane took 2.62, 2.57 and 3.05 CPU s a bit at tt, ss and ff in the sign-off run, where the other benches share the machine, against a target of 3. The whole run took 5422 s of wall time and 463 CPU minutes, which does not fit CI's 120 minutes on a 2-core machine.
+- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI at tt and ss, noise, even and odd mismatch, threshold INL and h1 quantization at tt, the CDR dither at ss and ff, the odd edge at tt and ss, and the tracking lag. The totals still leave at least 101.67 mV against 45 mV and a timing margin well above 0.15 UI. The residual ISI is set by the tail after tap 3, the noise by the summer and CTLE, the mismatch by the odd path, which no loop corrects, and the odd edge by mismatch along the clock chains, for which no duty-cycle trim is built.

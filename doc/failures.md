@@ -77,7 +77,7 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The scan of eight PI codes at the start of ADAPT carried the loops from one code to the next, so the comparison of dLev was unfair, and on one case it chose a code 0.43 UI late and adaptation diverged. The loops restart at every scanned code and again at the best one.
 - LOCK went to TRACK before the CDR had moved, carrying tap values from the wrong phase. LOCK now also waits for dLev and b1 to settle.
 - Fast tracking gains left ±4 codes of wander, and very slow ones never converged. The loop gain steps down by state (step shifts +1 in LOCK and +3 in TRACK) with the dither, and the proportional vote threshold is 15, which holds the PI code within ±1 code.
-- The trim stepped a slicer's code after 8 net votes, about one word, while a new code reaches the decisions it counts several words later. The code swung two to three codes around its target and stopped at its fourth reversal on a swing. At ss the four data slicers stopped 1.3 to 2 codes short, which put the first tap in force 2.1 mV above q1, and the model's threshold INL and h1 line read 4.17 mV against 3. The trim now steps after 16 net votes (GEAR reset 0x0431), and on the logic before the timing restructure every trim ended within 1 mV and the line read 2.76, 1.36 and 2.15 mV at tt, ss and ff (`python3 bench/model_bench.py --corner C`).
+- The trim stepped a slicer's code after 8 net votes, about one word, while a new code reaches the decisions it counts several words later. The code swung two to three codes around its target and stopped at its fourth reversal on a swing. At ss the four data slicers stopped 1.3 to 2 codes short, which put the first tap in force 2.1 mV above q1, and the model's threshold INL and h1 line read 4.17 mV against 3. The trim now steps after 16 net votes (GEAR reset 0x0431). On the logic before the timing restructure every trim ended within 1 mV and the line read 2.76, 1.36 and 2.15 mV at tt, ss and ff (`python3 bench/model_bench.py --corner C`), and in the sign-off run of the restructured logic it read 3.26, 1.69 and 1.78 mV, so tt is again just over 3.
 - The first pass of the stock flow over rx_top on RVT cells left −2.05 ns of setup slack on clk1g at the slow corner after floorplan and −1.75 ns after placement repair (`python3 flow/flow.py`), with 1439 endpoints negative before repair. The longest paths ran from the epoch flops through the four-term error-threshold sum, its saturation, the step length and the wait count in rx_adapt, from dLev through the settle spans into the next state and every register it enables in rx_seq, and through the count of ones into the trim codes. SLVT cells alone left −816 ps. The sequencer now judges each settle window one word after it closes from registered verdicts and drives its controls from flops, the error threshold is staged over two clocks with the word in flight blocked from voting, kappa × dLev takes two clocks, the trim decides its step against the ones still needed in parallel with the count, and the CDR's phase and integral sums are carry-save. Every module then had at least 145 ps of slack at the floorplan on SLVT, and the logic bench still passed every case (`python3 bench/logic_bench.py run`). The blocked word costs about a tenth of the A and B vote words.
 
 ## Model
@@ -91,7 +91,7 @@ Each entry is a failure met while building the slice, with its cause and the fix
 
 - The model's timing budget took the odd edge only from the pi bench's 20 seeds, typed into model/budget.py, and not from the corner's own PI sweep. A clock buffer whose odd driver had 6 fins in place of 16 put 15.4 ps between the edges at ss, yet moved the timing margin only through the loop. The budget now takes the larger of the seeds' worst and the case's nominal odd edge (`python3 bench/model_bench.py --corner ss` on that netlist gave 0.070 UI, 0.153 at tt and 0.181 at ff).
 
-- The budget-lines row stays open after three attempts. The tracking lag at ss (0.039 UI against 0.02) is the bang-bang loop's slow wander, not lag behind the ramp. Its largest value falls at 7.3 µs on the temperature ramp, and the steady wander without a ramp is 0.030 UI. Seven proportional votes in place of 15 gave 0.029 UI but cut the timing margin along the ramp to 0.241 UI and the jitter tolerance to 0.47 UIpp, and the integral path at shift 10 gave 0.040 UI (`python3 bench/model_bench.py --corner ss`). Neither was kept. Over noise seeds 7 to 9 the logic gives 0.021 to 0.035 UI at tt and 0.025 to 0.039 UI at ss. The third attempt, the slower trim above, met the threshold INL and h1 line. The residual ISI line is set by the tail after tap 3 (41.3 mV at tt, q4 −17.9 mV) and the precursor (16.5 mV), not by the taps' range. Lower CTLE codes meet 40 mV only by losing more main cursor than ISI, and a fourth tap would give 37.6 mV at tt and 35.2 mV at ss. The noise line is set by the summer (1.36 mV rms) and the CTLE (1.11 mV rms) at ss, with 0.32 mV rms from the channel, termination and driver, so 11 mV needs 44% less front-end noise power. The even and odd mismatch has no loop to correct it, because the error slicer sits on the even path only, and the odd edge has no duty-cycle trim.
+- The budget-lines row stays open after three attempts. The tracking lag at ss (0.039 UI against 0.02) is the bang-bang loop's slow wander, not lag behind the ramp. Its largest value falls at 7.3 µs on the temperature ramp, and the steady wander without a ramp is 0.030 UI. Seven proportional votes in place of 15 gave 0.029 UI but cut the timing margin along the ramp to 0.241 UI and the jitter tolerance to 0.47 UIpp, and the integral path at shift 10 gave 0.040 UI (`python3 bench/model_bench.py --corner ss`). Neither was kept. Over noise seeds 7 to 9 the logic gives 0.021 to 0.035 UI at tt and 0.025 to 0.039 UI at ss. The third attempt, the slower trim above, met the threshold INL and h1 line at ss, where it had been furthest over. The residual ISI line is set by the tail after tap 3 (41.3 mV at tt, q4 −17.9 mV) and the precursor (16.5 mV), not by the taps' range. Lower CTLE codes meet 40 mV only by losing more main cursor than ISI, and a fourth tap would give 37.6 mV at tt and 35.2 mV at ss. The noise line is set by the summer (1.36 mV rms) and the CTLE (1.11 mV rms) at ss, with 0.32 mV rms from the channel, termination and driver, so 11 mV needs 44% less front-end noise power. The even and odd mismatch has no loop to correct it, because the error slicer sits on the even path only, and the odd edge has no duty-cycle trim.
 
 ## Tools and benches
 
@@ -111,4 +111,4 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - In ngspice's control language `<` inside `let` is read as a redirection, a vector named `c` is the speed of light, there is no `min()` (use `vecmin`), a `let` whose vectors are missing is skipped without an error, and `ac lin 2` gives one point. The CTLE bench starts every check as failed, so a skipped `let` cannot pass, and going straight to source stepping (`.options noopiter gminsteps=0`) cut its run from 51 to 14 s.
 - The lane's driver and quadrature clocks were PWL and PULSE sources, whose corners are breakpoints that ngspice must step on, two a bit and four a clock period. As B sources that follow the same points they set no breakpoints. With them, a 2.5 ps step limit and looser tolerances (reltol 5e-3, vntol 0.1 mV, abstol 1 nA), a 320-bit lane at tt on the same codes took 2.78 CPU s a bit against 4.33 with the old deck on the same day, with 148.1 mV of margin against 149.3 mV and 34864 Newton iterations against 59251 (matrix load, the BSIM-CMG evaluation, was 89% of the run). Before the wire-load table, the same set stopped with "timestep too small" at ff.
 - `ngspice.read` needs two data rows, so the sizing tables' one-row trip points are read from the log.
-- The lane-cost row stays open after three attempts on the lane deck, each recorded above: the 2 ps and then 2.5 ps step limit (4.36 to 2.71 CPU s a bit on the first lane), the driver and clocks as B sources without breakpoints, and looser tolerances (2.78 against 4.33 CPU s a bit on the same codes). Matrix load, the BSIM-CMG evaluation, is 89% of what is left. Single runs now take LANE_SINGLE_TBD CPU s a bit, but the sign-off run's lanes take LANE_CPU_TBD at tt, ss and ff while the other benches share the cores, and the whole run needs more than 120 minutes on 2 cores.
+- The lane-cost row stays open after three attempts on the lane deck, each recorded above: the 2 ps and then 2.5 ps step limit (4.36 to 2.71 CPU s a bit on the first lane), the driver and clocks as B sources without breakpoints, and looser tolerances (2.78 against 4.33 CPU s a bit on the same codes). Matrix load, the BSIM-CMG evaluation, is 89% of what is left. A single run at tt now takes 2.38 CPU s a bit, but the sign-off run's lanes took 2.62, 2.57 and 3.05 at tt, ss and ff while the other benches shared the cores, and the whole run needs more than 120 minutes on 2 cores.

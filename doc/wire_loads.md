@@ -39,7 +39,7 @@ rx_slice.sp, slicer.sp and dfe_summer.sp include spice/wire_loads.sp and load ea
 
 ## Margins with the loads doubled
 
-The table gives every margin with the table's loads (×1) and with every capacitance doubled (×2), each from one run on this revision at the corner of its column. The lane's ×1 figures come from `python3 bench/lane.py lane --corner C` (320 bits, trained on the large-signal case) and its ×2 figures from `python3 bench/lane.py lane --corner C --wlf 2` (200 bits, trained on its own small-signal case), so the two columns of a corner differ in codes and bit count as well as in load. The model figures come from `python3 bench/model_bench.py --corner C` with and without `--wlf 2`, which reruns every block of the case and of the ramp tables with the doubled loads. The block figures come from `python3 bench/run_deck.py bench/NAME.sp --corner C --wlf 2` and from `python3 bench/pi_bench.py --corner C --seeds 0 --wlf 2`.
+The table gives every margin with the table's loads (×1) and with every capacitance doubled (×2), each from one run at the corner of its column on commit d86b02d, before the logic was restructured for timing. The lane and model rows of the sign-off run of the current logic are in the [datasheet](datasheet.md), and the circuits have not changed since. The lane's ×1 figures come from `python3 bench/lane.py lane --corner C` (320 bits, trained on the large-signal case) and its ×2 figures from `python3 bench/lane.py lane --corner C --wlf 2` (200 bits, trained on its own small-signal case), so the two columns of a corner differ in codes and bit count as well as in load. The model figures come from `python3 bench/model_bench.py --corner C` with and without `--wlf 2`, which reruns every block of the case and of the ramp tables with the doubled loads. The block figures come from `python3 bench/run_deck.py bench/NAME.sp --corner C --wlf 2` and from `python3 bench/pi_bench.py --corner C --seeds 0 --wlf 2`.
 
 | Margin | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Bench |
 |---|---|---|---|---|---|---|---|---|
