@@ -7,7 +7,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -70,7 +69,7 @@ def run_flow(command, work):
         fail("the flow failed")
 
 
-def route_violations(results, reports, logs):
+def route_violations(reports, logs):
     """Count the detailed router's violations from its report and its metrics."""
     report = reports / "5_route_drc.rpt"
     metrics = logs / "5_2_route.json"
@@ -104,7 +103,7 @@ def derate_pct(sdc):
     return round(100 * min(1 - max(early), min(late) - 1), 3)
 
 
-def corner_timing(home, command, results, work, corner, variable):
+def corner_timing(command, results, work, corner, variable):
     """Time the routed layout with one corner's Liberty alone."""
     libraries = make_variable(command, variable)
     script = FLOW / "corner_timing.tcl"
@@ -153,9 +152,9 @@ def main():
         if not (results / name).is_file():
             fail(f"the flow left no {name}")
 
-    violations = route_violations(results, reports, logs)
+    violations = route_violations(reports, logs)
     derate = derate_pct(results / "6_final.sdc")
-    slacks = {corner: corner_timing(home, command, results, work, corner, variable)
+    slacks = {corner: corner_timing(command, results, work, corner, variable)
               for corner, variable in CORNERS.items()}
 
     log(f"setup_slack_slow_ps = {slacks['slow'][0]:.2f}")

@@ -31,16 +31,16 @@ def test_derate_line_without_a_side_fails(tmp_path):
 def test_route_violations_from_report_and_metrics(tmp_path):
     write(tmp_path / "5_route_drc.rpt", "violation type: Short\n  srcs: net1 net2\nviolation type: Metal Spacing\n")
     write(tmp_path / "5_2_route.json", json.dumps({"detailedroute__route__drc_errors": 2}))
-    assert flow.route_violations(tmp_path, tmp_path, tmp_path) == 2
+    assert flow.route_violations(tmp_path, tmp_path) == 2
 
 
 def test_route_violations_take_the_larger_count(tmp_path):
     write(tmp_path / "5_route_drc.rpt", "")
     write(tmp_path / "5_2_route.json", json.dumps({"detailedroute__route__drc_errors": 3}))
-    assert flow.route_violations(tmp_path, tmp_path, tmp_path) == 3
+    assert flow.route_violations(tmp_path, tmp_path) == 3
 
 
 def test_missing_router_report_fails(tmp_path):
     write(tmp_path / "5_2_route.json", json.dumps({"detailedroute__route__drc_errors": 0}))
     with pytest.raises(SystemExit):
-        flow.route_violations(tmp_path, tmp_path, tmp_path)
+        flow.route_violations(tmp_path, tmp_path)
