@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all install tables wire_loads channel lane eye model blocks crossings test clean
+.PHONY: all install tables wire_loads channel lane eye model blocks crossings test signoff clean
 
 all: lane
 
@@ -30,7 +30,7 @@ model:
 	$(PYTHON) bench/model_bench.py --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
 
 blocks:
-	for deck in bench/*.sp; do $(PYTHON) bench/run_deck.py $$deck --corner $(CORNER) || exit 1; done
+	for deck in bench/decks/*.sp; do $(PYTHON) bench/run_deck.py $$deck --corner $(CORNER) || exit 1; done
 
 crossings:
 	for corner in ss_cold ff_hot_low ss_fast_rc ff_slow_rc; do $(MAKE) blocks CORNER=$$corner || exit 1; done
@@ -39,8 +39,17 @@ test: install lint
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/blocks.toml
-	signoff run signoff/ennis.toml
+	$(MAKE) signoff
+
+# Run both configurations side by side, so the block decks fill the cores
+# that the main run leaves idle; each run's output is printed whole
+signoff:
+	mkdir -p build
+	signoff run signoff/blocks.toml > build/signoff_blocks.log 2>&1 & blocks=$$!; \
+	signoff run signoff/ennis.toml; ennis=$$?; \
+	wait $$blocks; crossing=$$?; \
+	echo "signoff/blocks.toml:"; cat build/signoff_blocks.log; \
+	test $$ennis -eq 0 && test $$crossing -eq 0
 
 clean:
 	rm -rf build

@@ -5,22 +5,29 @@ import json
 import pathlib
 import sys
 
+import matplotlib
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, logic_bench, model_case, ngspice  # noqa: E402
+from bench import logic_bench, ngspice  # noqa: E402
+from bench.blocks import case as model_case  # noqa: E402
+from bench.blocks import front, sources  # noqa: E402
+from bench.blocks.corner import Corner  # noqa: E402
 from model import link, measure, picode, prbs  # noqa: E402
 from model.slice_model import sign_magnitude, twos  # noqa: E402
 
-UI = blocks.UI
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+UI = sources.UI
 BIT_RATE = 1 / UI
-CLOCK_PERIOD = blocks.CLOCK_PERIOD
+CLOCK_PERIOD = sources.CLOCK_PERIOD
 PRBS7_PERIOD = 127
 
 # Set the stimulus
-LANE_START = 0.2e-9
+LANE_START = sources.LANE_START
 LANE_BITS = 320
 WL2_BITS = 200
 
@@ -41,7 +48,7 @@ MAX_STEP = 2.5e-12
 # Cursors of the model's margin, as the case's statistical eye takes them
 PRE, POST = model_case.PRE, model_case.POST
 
-SLICERS = [name for name, _, _ in blocks.SLICERS]
+SLICERS = [name for name, _, _ in sources.SLICERS]
 
 # Pins of the logic's codes file, each with its width
 CODE_WIDTHS = {"ctle": 5, "cal": 1, "t2": 6, "t3": 6, "th_pe": 9, "th_ne": 9, "th_po": 9, "th_no": 9, "th_er": 9,
@@ -87,11 +94,11 @@ def read_codes(path, case):
     if (found["si"], found["sq"], found["w"]) != (si, sq, word):
         raise CheckFailed(f"{path}: PI controls si={found['si']} sq={found['sq']} w={found['w']:04x} are not "
                           f"those of code {found['pi_code']}")
-    codes = blocks.Codes()
+    codes = sources.Codes()
     codes.ctle = found["ctle"]
     codes.t2 = found["t2"]
     codes.t3 = found["t3"]
-    for _, prefix, _ in blocks.SLICERS:
+    for _, prefix, _ in sources.SLICERS:
         codes.th[prefix] = twos(found[f"th_{prefix[2:]}"])
     codes.pi = found["pi_code"]
     return codes
@@ -141,28 +148,28 @@ def wrapped(value, period=UI):
 
 def lane_deck(codes, sent, wlf, bias, nodes, max_step, vdd):
     """The whole slice behind the channel, with the front end started at its operating point."""
-    levels = [blocks.DRIVER_SWING / 2 if bit else -blocks.DRIVER_SWING / 2 for bit in sent]
+    levels = [sources.DRIVER_SWING / 2 if bit else -sources.DRIVER_SWING / 2 for bit in sent]
     stop = LANE_START + (len(sent) + 4) * UI
 
     # Start the sources' nodes too, because under uic a capacitor takes its first
     # voltage from the .ic values and 0 V at every node that has none
-    start = [f"v(vsup)={vdd}", f"v(vcm)={blocks.VCM}", f"v(pad_p)={blocks.VCM}", f"v(pad_n)={blocks.VCM}"]
+    start = [f"v(vsup)={vdd}", f"v(vcm)={sources.VCM}", f"v(pad_p)={sources.VCM}", f"v(pad_n)={sources.VCM}"]
     start += [f"v({name})={vdd}" for name, level in zip(*codes.pin_levels()) if level]
     start += [f"v(iref)={bias['iref']:.6f}"]
     start += [f"v(xdut.{node})={value:.6f}" for node, value in sorted(nodes.items())]
     thresholds = []
     for name in SLICERS:
-        gate_p, gate_n = blocks.ladder_pair(nodes, name)
+        gate_p, gate_n = front.ladder_pair(nodes, name)
         thresholds.append(f"let th_{name} = v(xdut.{gate_n}) - v(xdut.{gate_p})")
     saved = ["xdut.sum_e_p", "xdut.sum_e_n", "xdut.sum_o_p", "xdut.sum_o_n", "xdut.clk_e", "xdut.clk_o",
              "pad_p", "pad_n", "clk2g"] + [f"q{b}" for b in range(8)]
-    saved += [f"xdut.{node}" for name in SLICERS for node in blocks.ladder_pair(nodes, name)]
+    saved += [f"xdut.{node}" for name in SLICERS for node in front.ladder_pair(nodes, name)]
     return "\n".join([
-        blocks.supplies(),
-        blocks.driver_lines(levels, LANE_START, stop),
-        blocks.quadrature_clocks(stop, vdd),
+        sources.supplies(),
+        sources.driver_lines(levels, LANE_START, stop),
+        sources.quadrature_clocks(stop, vdd),
         codes.lines(),
-        f"xdut {blocks.SLICE_PORTS} rx_slice wlf={wlf}",
+        f"xdut {sources.SLICE_PORTS} rx_slice wlf={wlf}",
 
         # The latches and dividers keep the whole slice from finding an operating
         # point, so it starts under uic. The driver at 0 V leaves the coupling
@@ -260,7 +267,7 @@ def evaluate(table, sent, vdd, thresholds):
 def thresholds(table, sides, codes, step):
     """Each slicer's threshold from its ladder nodes at its side's first compared bit, and its check."""
     figures, wrong = {}, []
-    for name, prefix, side in blocks.SLICERS:
+    for name, prefix, side in sources.SLICERS:
         at = sides[side][0][0]
         measured = float(measure.sample(table["time"], table[f"th_{name}"], [at])[0])
         code = codes.th[prefix]
@@ -272,9 +279,6 @@ def thresholds(table, sides, codes, step):
 
 
 def plot_eye(table, vdd, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     t = table["time"]
     edges = measure.crossings(t, table["clk_e"], vdd / 2)
     edges = edges[(edges > SAMPLE_START + 40 * UI) & (edges < t[-1] - CLOCK_PERIOD)]
@@ -311,7 +315,7 @@ def main():
     if args.bits or args.max_step != MAX_STEP * 1e12 or args.small_signal or args.reuse:
         label += f"_{bits}b_{args.max_step:g}ps" + ("_small" if args.small_signal else "")
         label += "_reuse" if args.reuse else ""
-    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
+    corner = Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
     command = f"python3 bench/lane.py lane --corner {corner.name}" + (f" --wlf {args.wlf:g}" if wl2 else "")
     log(f"lane at {corner.name} in {corner.folder}")
 
@@ -342,16 +346,16 @@ def main():
 
     # Start the lane from the operating point at the logic's codes
     log("operating point at the logic's codes")
-    offset, bias, nodes = blocks.operating_point(corner, codes, args.wlf)
+    offset, bias, nodes = front.operating_point(corner, codes, args.wlf)
     log(f"  path offset {offset * 1e3:.2f} mV")
 
     # Run the whole lane
     log(f"lane: {bits} bits of PRBS7, step limit {args.max_step:g} ps")
     sent = prbs.prbs7(bits)
     deck, stop = lane_deck(codes, sent, args.wlf, bias, nodes, args.max_step * 1e-12, corner.vdd)
-    before = blocks.child_cpu_seconds()
+    before = ngspice.child_cpu_seconds()
     corner.run("lane", deck, ["lane.dat"])
-    lane_cpu = blocks.child_cpu_seconds() - before
+    lane_cpu = ngspice.child_cpu_seconds() - before
     names = ["sum_e", "sum_o", "clk_e", "clk_o", "pad", "ivdd", "clk2g"] + [f"q{b}" for b in range(8)] \
         + [f"th_{name}" for name in SLICERS]
     table = ngspice.read(corner.folder / "lane.dat", names)
@@ -391,8 +395,9 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # a bench that cannot finish must fail the run
-        log(f"lane: {type(error).__name__}: {error}")
-        sys.exit(1)
+    with ngspice.cost():
+        try:
+            main()
+        except Exception as error:  # a bench that cannot finish must fail the run
+            log(f"lane: {type(error).__name__}: {error}")
+            sys.exit(1)

@@ -2,6 +2,7 @@
 """Logic bench, training entry and synthesis check."""
 import argparse
 import gzip
+import importlib.util
 import json
 import os
 import pathlib
@@ -10,10 +11,15 @@ import shutil
 import subprocess
 import sys
 
+import matplotlib
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import ngspice  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 LOGIC = ROOT / "bench" / "logic"
 BUILD = ROOT / "build" / "logic"
@@ -46,10 +52,7 @@ def check_tools(*names):
 def simulate(scenario, folder, timeout, extra=None):
     """Run the cocotb cases in Icarus in a child process and return their results."""
     check_tools("iverilog", "vvp")
-    try:
-        import cocotb  # noqa: F401
-        import cocotb_tools.runner  # noqa: F401
-    except ImportError:
+    if importlib.util.find_spec("cocotb") is None or importlib.util.find_spec("cocotb_tools") is None:
         log("logic: cocotb is not installed (python3 -m pip install cocotb)")
         raise SystemExit(2)
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,10 +93,6 @@ def run_simulator(folder):
 
 
 def plot_trace(trace, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     words = [r[0] for r in trace]
     codes = [trace[0][8]]
     for record in trace[1:]:
@@ -268,7 +267,8 @@ def main():
     elif args.command == "synth":
         synth(args.corner)
     else:
-        bench(getattr(args, "seed", None), getattr(args, "cases", None))
+        with ngspice.cost():
+            bench(getattr(args, "seed", None), getattr(args, "cases", None))
 
 
 if __name__ == "__main__":

@@ -1,23 +1,33 @@
 #!/usr/bin/env python3
 """Model bench with the logic closed around it."""
 import argparse
+import importlib.util
 import json
 import os
 import pathlib
 import subprocess
 import sys
 
+import matplotlib
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench" / "logic"))
 
 import cocotb  # noqa: E402
+import logic_cases  # noqa: E402
 
-from bench import blocks, model_case, model_runs, ngspice, slicer_bench  # noqa: E402
+from bench import logic_bench, ngspice  # noqa: E402
+from bench.blocks import case as model_case  # noqa: E402
+from bench.blocks import slicer  # noqa: E402
+from bench.blocks.corner import Corner  # noqa: E402
 from model import budget as budgets  # noqa: E402
 from model import link, picode, stateye, tracking  # noqa: E402
 from model.slice_model import SliceModel, sign_magnitude, twos  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 LOGIC = ROOT / "bench" / "logic"
 UI = link.UI
@@ -123,9 +133,6 @@ def jitter_drive(amplitude_uipp, frequency):
 
 @cocotb.test()
 async def model_loop(dut):
-    sys.path.insert(0, str(LOGIC))
-    import logic_cases
-
     plan = json.loads(pathlib.Path(os.environ["MODEL_PLAN"]).read_text())
     results = pathlib.Path(plan["results"])
     bench = logic_cases.Bench(dut, plan["case"])
@@ -427,10 +434,8 @@ def burst_length(case, phase, codes):
 
 def simulate(folder, plan):
     """Run the logic around the model in Icarus in a child process and return its results."""
-    try:
-        import cocotb_tools.runner  # noqa: F401
-    except ImportError:
-        raise BenchFailure("cocotb is not installed") from None
+    if importlib.util.find_spec("cocotb_tools") is None:
+        raise BenchFailure("cocotb is not installed")
     folder.mkdir(parents=True, exist_ok=True)
     plan_path = folder / "plan.json"
     results = pathlib.Path(plan["results"])
@@ -458,10 +463,9 @@ def simulate(folder, plan):
 def run_simulator(folder):
     """Child process: build rx_top with the logic bench's top level and run model_loop."""
     from cocotb_tools.runner import get_runner
-    from bench.logic_bench import sources
     sys.path.insert(0, str(ROOT / "bench"))
     runner = get_runner("icarus")
-    runner.build(sources=[*sources(), LOGIC / "tb_top.sv"], hdl_toplevel="tb_top", build_dir=folder,
+    runner.build(sources=[*logic_bench.sources(), LOGIC / "tb_top.sv"], hdl_toplevel="tb_top", build_dir=folder,
                  timescale=("1ps", "1ps"), always=True, build_args=["-Wno-sensitivity-entire-array"])
     runner.test(hdl_toplevel="tb_top", test_module="model_bench", build_dir=folder, test_dir=folder)
 
@@ -488,10 +492,6 @@ def budget_tables(case, corner, phase, kept, budget, note):
 
 
 def plot(series, frozen, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(2, 1, figsize=(6.0, 4.6), dpi=90, sharex=True)
     axes[0].plot(series["times"] * 1e6, series["codes"], lw=0.6, label="PI code (logic)")
     axes[0].plot(series["middles"] * 1e6, series["ideal_codes"], "k--", lw=1.0, label="ideal phase, as a code")
@@ -526,10 +526,10 @@ def train(corner, case_path):
 def ramp_runs(corner, case, code, netlist):
     """Block results at the ramp's four corners, at the PI code that the logic holds, saved for the simulator."""
     log(f"ramp tables at PI code {code}")
-    ratio = case["threshold_step_mv"] * 1e-3 / slicer_bench.nominal_lsb(corner.vdd)
+    ratio = case["threshold_step_mv"] * 1e-3 / slicer.nominal_lsb(corner.vdd)
     label = ngspice.wire_label("model_bench", corner.wlf)
-    tables = model_runs.ramp_tables(corner.name, label, case["ctle_code"], code, netlist, wlf=corner.wlf,
-                                    delay_at=model_case.pi_delay, step_ratio=ratio)
+    tables = model_case.ramp_tables(corner.name, label, case["ctle_code"], code, netlist, wlf=corner.wlf,
+                                    step_ratio=ratio)
     path = corner.folder / "ramp_tables.npz"
     np.savez(path, **table_arrays(tables, case))
     shifts = np.array([tables.at(t)[0] for t in np.linspace(0, tracking.TEMPERATURE_RAMP, 201)])
@@ -556,11 +556,9 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
         f"simulated; cpu {ngspice.cpu_seconds():.0f} s")
     if abs(tracking.wrap(codes["pi_code"] - trained, picode.CODES)) > 2:
         raise BenchFailure(f"the ramp tables hold PI code {trained}, but the logic settled at {codes['pi_code']}")
-    sys.path.insert(0, str(LOGIC))
-    from logic_cases import TRACK
     for stage in ("steady", "start", "ramp", "frozen", "jitter_reference"):
         run = output[stage]
-        if run["faults"] or run["states"] != [TRACK]:
+        if run["faults"] or run["states"] != [logic_cases.TRACK]:
             raise BenchFailure(f"{stage}: {run['faults']} PI or model faults, states {run['states']} "
                                f"({output['model_faults']})")
 
@@ -629,7 +627,7 @@ def main():
     parser.add_argument("--plot", help="write the tracking run to this PNG")
     parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
     args = parser.parse_args()
-    corner = blocks.Corner(args.corner, ngspice.wire_label("model_bench", args.wlf), netlist=args.netlist,
+    corner = Corner(args.corner, ngspice.wire_label("model_bench", args.wlf), netlist=args.netlist,
                            wlf=args.wlf)
     log(f"model bench at {corner.name} in {corner.folder}")
     command = f"python3 bench/model_bench.py --corner {corner.name}" + (f" --wlf {args.wlf:g}" if args.wlf != 1 else "")
@@ -656,8 +654,9 @@ if __name__ == "__main__":
     if sys.argv[1:2] == ["_simulate"]:
         run_simulator(pathlib.Path(sys.argv[2]))
         sys.exit(0)
-    try:
-        main()
-    except Exception as error:  # a run that cannot finish must fail the bench
-        log(f"model: {type(error).__name__}: {error}")
-        sys.exit(1)
+    with ngspice.cost():
+        try:
+            main()
+        except Exception as error:  # a run that cannot finish must fail the bench
+            log(f"model: {type(error).__name__}: {error}")
+            sys.exit(1)

@@ -1,192 +1,43 @@
 #!/usr/bin/env python3
-"""Block runs for the link model."""
+"""Small-signal budget and bathtub of the link model."""
 import argparse
 import pathlib
 import sys
 import textwrap
 
+import matplotlib
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, ngspice, slicer_bench  # noqa: E402
+from bench import ngspice  # noqa: E402
+from bench.blocks import case as model_case  # noqa: E402
+from bench.blocks import clock, front, slicer  # noqa: E402
+from bench.blocks.corner import Corner  # noqa: E402
+from bench.blocks.sources import CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START  # noqa: E402
 from model import budget as budgets  # noqa: E402
 from model import link, picode, stateye, tracking  # noqa: E402
 
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 UI = link.UI
 CTLE_CODES = range(0, 32, 2)
-
-# Cursors of the lane's code choice, and of the statistical eye, which takes the
-# tail to 40 UI because its peak still counts at 1e-12
-LANE_PRE, LANE_POST = 2, 12
-PRE, POST = 4, 40
-
-# Sweep the noise densely enough for the trapezoid rule on a log grid
-NOISE_START = 1e6
-NOISE_STOP = 2e12
-NOISE_PER_DECADE = 20
-POLE_REACH = 20
-MIDBAND = 1e9
+PRE, POST = model_case.PRE, model_case.POST
 
 RAMP_TIMES = [0.0, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6, 4e-6, 6e-6, 8e-6, 10e-6]
-
-# Slicer staircases: cycles in each, half span (V) of the coarse one and of the fine one that follows it
-STAIR_CYCLES = 11
-COARSE_SPAN = 0.02
-FINE_SPAN = 2 * COARSE_SPAN / (STAIR_CYCLES - 1)
 
 
 def log(message):
     ngspice.log(message)
 
 
-def exact_taps(k, q):
-    return {1: float(q[k == 1][0]), 2: float(q[k == 2][0]), 3: float(q[k == 3][0])}
-
-
-def choose_ctle(corner, candidates, wlf=1.0):
-    """CTLE code whose pulse opens the peak-distortion eye most, as the lane chooses it."""
-    responses, _, _ = blocks.front_responses(corner, candidates, wlf)
-    best = None
-    for code in candidates:
-        t, pulse = blocks.pulse_from_response(responses[code])
-        phase, eye = link.best_phase(t, pulse, 0.0, exact_taps, LANE_PRE, LANE_POST)
-        log(f"  ctle {code}: eye {eye * 1e3:.1f} mV at {phase * 1e12:.1f} ps")
-        if best is None or eye > best[0]:
-            best = (eye, code, t, pulse)
-    return best[1], best[2], best[3]
-
-
-def summer_pole(frequency, density):
-    """First frequency above MIDBAND where the output noise density falls 3 dB below its level there."""
-    frequency, density = np.asarray(frequency), np.asarray(density)
-    if not frequency[0] <= MIDBAND < frequency[-1]:
-        raise ValueError("the noise sweep does not hold the midband point")
-    level = np.interp(MIDBAND, frequency, density)
-    below = np.nonzero((frequency > MIDBAND) & (density < level / np.sqrt(2)))[0]
-    if below.size == 0:
-        raise ValueError("the noise density never falls 3 dB within the sweep")
-    i = below[0]
-    f0, f1, d0, d1 = frequency[i - 1], frequency[i], density[i - 1], density[i]
-    return float(f0 + (level / np.sqrt(2) - d0) * (f1 - f0) / (d1 - d0))
-
-
-def integrated_noise(frequency, density):
-    """rms of a noise density (V/sqrt(Hz)) over the sweep, by the trapezoid rule."""
-    frequency, density = np.asarray(frequency), np.asarray(density)
-    if frequency.size < 10 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
-        raise ValueError("the noise spectrum is short, unsorted or not finite")
-    if np.any(density < 0):
-        raise ValueError("the noise spectrum holds negative densities")
-    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
-
-
-def front_noise(corner, ctle_code, wlf=1.0):
-    """Noise at the even slicer input from the driver, channel, termination, CTLE and summer.
-
-    Returns sigma (V rms), the summer's pole (Hz) and ngspice's own total. The
-    sweep must reach POLE_REACH times the pole, so the part left out is small.
-    """
-    codes = blocks.Codes()
-    codes.ctle = ctle_code
-    decades = int(round(np.log10(NOISE_STOP / NOISE_START)))
-    body = "\n".join([
-        blocks.front_deck(codes, wlf),
-        ".control",
-        "op",
-        f"noise v(sum_e_p,sum_e_n) vdrv_p dec {NOISE_PER_DECADE} {NOISE_START:.3e} {NOISE_STOP:.3e}",
-        "setplot noise1",
-        "wrdata noise.dat onoise_spectrum",
-        "setplot noise2",
-        "echo noise_total $&onoise_total",
-        ".endc",
-    ])
-    text = corner.run("noise", body, ["noise.dat"])
-    total = blocks.echoed(text, "noise_total", 1)[0][1]
-    table = ngspice.read(corner.folder / "noise.dat", ["onoise_spectrum"])
-    frequency, density = table["frequency"], table["onoise_spectrum"]
-    if frequency.size < decades * NOISE_PER_DECADE:
-        raise ngspice.SpiceError(f"noise: {frequency.size} points, the sweep was cut short")
-    sigma = integrated_noise(frequency, density)
-    pole = summer_pole(frequency, density)
-    if frequency[-1] < POLE_REACH * pole:
-        raise ngspice.SpiceError(f"noise: the sweep stops at {frequency[-1]:.3g} Hz, below {POLE_REACH} "
-                                 f"times the summer's pole at {pole:.3g} Hz")
-    if abs(sigma - total) > 0.02 * total:
-        raise ngspice.SpiceError(f"noise: integrated {sigma:.4g} V against ngspice's {total:.4g} V")
-    return sigma, pole, total
-
-
-def delay_near(delay, reference, period=blocks.CLOCK_PERIOD):
-    """delay moved by whole clock periods to lie within half a period of reference."""
-    return reference + (delay - reference + period / 2) % period - period / 2
-
-
 def pi_code_for(delay_at_zero, phase):
     """PI code whose ideal delay puts clk_e nearest a sampling phase (mod one UI)."""
-    target = (phase - blocks.CLOCK_START - blocks.CLOCK_EDGE / 2) % UI
-    step = blocks.CLOCK_PERIOD / picode.CODES
-    return int(round(((target - delay_at_zero) % blocks.CLOCK_PERIOD) / step)) % picode.CODES
-
-
-def slicer_step(corner, expected=None):
-    """Threshold step (V) from the slicer bench's measurement at codes +48 and -48, one ngspice at a time.
-
-    With an expected step (V) the coarse staircase is skipped and the fine one
-    starts around it, widening by itself when it misses.
-    """
-    return slicer_levels(corner, expected)[0]
-
-
-def slicer_levels(corner, expected=None):
-    """Threshold step (V) and the slicer's own offset (V), from the thresholds at codes +48 and -48."""
-    runner = slicer_bench.Runner(corner.vdd, corner.header, [corner.netlist], corner.folder / "slicer_step",
-                                 parallel=1)
-    level = slicer_bench.LADDER_RATIO * corner.vdd
-    code = slicer_bench.H1_CODE
-    guess = code * (slicer_bench.nominal_lsb(corner.vdd) if expected is None else expected)
-    jobs = [("slicer", code, level), ("slicer", -code, level)]
-    if expected is None:
-        high, low = runner.measure("lsb", jobs, [guess, -guess], COARSE_SPAN, STAIR_CYCLES)
-    else:
-        high, low = runner.refine("lsb", jobs, [guess, -guess], FINE_SPAN, STAIR_CYCLES)
-    step = (high - low) / (2 * code)
-    if not step > 0:
-        raise ngspice.SpiceError(f"threshold step {step} V is not positive")
-    return step, (high + low) / 2
-
-
-def ramp_tables(name, label, ctle_code, pi_code, netlist=None, wlf=1.0, given_step=None, delay_at=None,
-                step_ratio=None):
-    """Clock delay, front-end pulse and slicer step at the ramp's four corners, within the corner's process.
-
-    A given_step (V) stands in for the slicer runs at every point, and a given
-    delay_at(corner, code) for blocks.pi_delay. A step_ratio, the corner's step
-    over the ladders' nominal one, starts each slicer run near its answer.
-    """
-    delay_at = delay_at or blocks.pi_delay
-    points, time = [], None
-    for vdd in tracking.SUPPLY:
-        for temp in tracking.TEMPERATURE:
-            log(f"ramp point {vdd} V, {temp:g} C")
-            corner = blocks.Corner(name, label, vdd=vdd, temp=temp, netlist=netlist, wlf=wlf)
-            responses, _, _ = blocks.front_responses(corner, [ctle_code], wlf)
-            time, pulse = blocks.pulse_from_response(responses[ctle_code])
-            delay = delay_at(corner, pi_code)
-            if given_step is not None:
-                step = given_step
-            elif step_ratio is not None:
-                step = slicer_step(corner, step_ratio * slicer_bench.nominal_lsb(vdd))
-            else:
-                step = slicer_step(corner)
-            log(f"  clk_e {delay * 1e12:.2f} ps after ck_i at code {pi_code}, peak {pulse.max() * 1e3:.1f} mV, "
-                f"threshold step {step * 1e3:.3f} mV")
-            points.append(tracking.Point(vdd, temp, delay, pulse, step))
-    start = points[0].delay
-    for point in points:
-        point.delay = delay_near(point.delay, start)
-    return tracking.RampTables(time, points)
+    target = (phase - CLOCK_START - CLOCK_EDGE / 2) % UI
+    step = CLOCK_PERIOD / picode.CODES
+    return int(round(((target - delay_at_zero) % CLOCK_PERIOD) / step)) % picode.CODES
 
 
 def given_terms(args, q0):
@@ -212,18 +63,11 @@ def given_terms(args, q0):
     return terms
 
 
-def model_eye(t, pulse, steps, budget, start_phase):
-    """Eye centred on its bathtub, with the taps quantised where it samples."""
-    lsb2, lsb3, step = steps
-    return budgets.centred_eye(t, pulse, 0.0, start_phase,
-                               lambda k, q: link.quantised_taps(k, q, lsb2, lsb3, step), budget, PRE, POST)
-
-
 def ramp_figures(tables, budget, tap_steps, start_phase):
     """Shift, frozen-CDR margin and an ideal tracking phase along the ramp."""
     lsb2, lsb3 = tap_steps
     _, pulse0, slicer0 = tables.at(0.0)
-    eye0, taps0, _ = model_eye(tables.time, pulse0, (lsb2, lsb3, slicer0), budget, start_phase)
+    eye0, taps0, _ = model_case.model_eye(tables.time, pulse0, (lsb2, lsb3, slicer0), budget, start_phase)
     h1_code = round(taps0[1] / slicer0)
     phase0 = eye0.phase
     rows = []
@@ -236,7 +80,7 @@ def ramp_figures(tables, budget, tap_steps, start_phase):
                                        PRE, POST)
 
         # Track ideally, at the eye's own centre, and find the PI phase that puts the edge there
-        eye, _, _ = model_eye(tables.time, pulse, (lsb2, lsb3, slicer), budget, phase0 + shift * 1e-12)
+        eye, _, _ = model_case.model_eye(tables.time, pulse, (lsb2, lsb3, slicer), budget, phase0 + shift * 1e-12)
         tracked = min(budgets.side_margins(eye, budget))
         code_phase = (eye.phase - phase0) * 1e12 - shift
         rows.append((time * 1e6, *tracking.ramp(time), shift, frozen, tracked, code_phase / picode.STEP_PS))
@@ -257,9 +101,6 @@ def run_command(argv):
 
 
 def plot_bathtub(eye, budget, path, title, command):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     deduction = sum(value for _, value, _ in budget.timing_deductions())
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=90)
     ax.semilogy((eye.phases - eye.phase) / UI, np.clip(eye.rates, 1e-30, None), color="tab:blue")
@@ -297,36 +138,38 @@ def main():
     parser.add_argument("--plot", help="write the bathtub to this PNG")
     args = parser.parse_args()
     label = "model_runs"
-    corner = blocks.Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
+    corner = Corner(args.corner, label, netlist=args.netlist, wlf=args.wlf)
     log(f"model runs at {corner.name} in {corner.folder}")
 
     # Run the front end, taps and thresholds at the corner
     if args.ctle is None:
         log("pulse response per CTLE code")
-        ctle, t, pulse = choose_ctle(corner, list(CTLE_CODES), args.wlf)
+        eyes, pulses = front.ctle_eyes(corner, CTLE_CODES, args.wlf)
+        ctle = max(eyes, key=eyes.get)
+        t, pulse = pulses[ctle]
     else:
         ctle = args.ctle
-        responses, _, _ = blocks.front_responses(corner, [ctle], args.wlf)
-        t, pulse = blocks.pulse_from_response(responses[ctle])
+        responses, _, _ = front.front_responses(corner, [ctle], args.wlf)
+        t, pulse = front.pulse_from_response(responses[ctle])
     log("summer tap steps and slicer threshold step")
-    lsb2, lsb3 = blocks.tap_steps(corner)
-    step = slicer_step(corner) if args.slicer_step_mv is None else args.slicer_step_mv * 1e-3
+    lsb2, lsb3 = front.tap_steps(corner)
+    step = slicer.slicer_step(corner) if args.slicer_step_mv is None else args.slicer_step_mv * 1e-3
     log(f"  ctle {ctle}, tap 2 {lsb2 * 1e3:.3f} mV, tap 3 {lsb3 * 1e3:.3f} mV, threshold {step * 1e3:.3f} mV")
 
     # Integrate the noise at the slicer input
     log("front-end noise")
-    sigma, pole, _ = front_noise(corner, ctle, args.wlf)
+    sigma, pole, _ = front.front_noise(corner, ctle, args.wlf)
     log(f"  {sigma * 1e3:.3f} mV rms, summer pole {pole / 1e9:.1f} GHz")
-    source = (f".noise at {corner.name}, CTLE code {ctle}, to {NOISE_STOP / 1e9:.0f} GHz "
-              f"({NOISE_STOP / pole:.0f} times the summer's pole at {pole / 1e9:.1f} GHz)")
-    start, _ = link.best_phase(t, pulse, 0.0, exact_taps, PRE, POST)
+    source = (f".noise at {corner.name}, CTLE code {ctle}, to {front.NOISE_STOP / 1e9:.0f} GHz "
+              f"({front.NOISE_STOP / pole:.0f} times the summer's pole at {pole / 1e9:.1f} GHz)")
+    start, _ = link.best_phase(t, pulse, 0.0, front.exact_taps, PRE, POST)
     k, q = link.cursors(t, pulse, 0.0, start, PRE, POST)
     budget = budgets.Budget(front_noise=budgets.Term(sigma * 1e3, "mV rms", source),
                             **given_terms(args, link.main_cursor(k, q)))
 
     # Centre the statistical eye and print the budgets
     log("statistical eye")
-    eye, taps, (k, q) = model_eye(t, pulse, (lsb2, lsb3, step), budget, start)
+    eye, taps, (k, q) = model_case.model_eye(t, pulse, (lsb2, lsb3, step), budget, start)
     left, right = budgets.side_margins(eye, budget)
     voltage = budgets.voltage_rows(k, q, taps, budget, eye)
     timing = budgets.timing_rows(eye, budget)
@@ -356,10 +199,10 @@ def main():
     # Rerun the blocks for the supply and temperature ramp
     if not args.no_ramp:
         log("clock path delay at code 0")
-        code = pi_code_for(blocks.pi_delay(corner, 0), eye.phase)
+        code = pi_code_for(clock.pi_delay(corner, 0), eye.phase)
         log(f"  PI code {code} for the sampling phase")
         given = None if args.slicer_step_mv is None else args.slicer_step_mv * 1e-3
-        tables = ramp_tables(corner.name, label, ctle, code, args.netlist, args.wlf, given)
+        tables = model_case.ramp_tables(corner.name, label, ctle, code, args.netlist, args.wlf, given)
         rows = ramp_figures(tables, budget, (lsb2, lsb3), eye.phase)
         print()
         print(f"Supply and temperature ramp, {corner.name}, model estimate at 1e-12")

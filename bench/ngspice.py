@@ -1,4 +1,5 @@
 """ngspice runs and wrdata tables."""
+import contextlib
 import os
 import pathlib
 import resource
@@ -49,6 +50,39 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def child_cpu_seconds():
+    """CPU time of every child waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextlib.contextmanager
+def cost():
+    """Print the bench's CPU and wall seconds when it ends, also when it fails part-way."""
+    began = time.monotonic()
+    try:
+        yield
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"wall_s = {time.monotonic() - began:.1f}", flush=True)
+
+
+def parallel_runs():
+    """Simulator runs this process may start at once.
+
+    The cores it may use, and no more than signoff granted it in OMP_NUM_THREADS
+    (the first level of a nested list).
+    """
+    cores = len(os.sched_getaffinity(0))
+    granted = os.environ.get("OMP_NUM_THREADS", "").strip()
+    if not granted:
+        return cores
+    first = granted.split(",")[0].strip()
+    if not first.isdigit() or int(first) < 1:
+        raise ValueError(f"OMP_NUM_THREADS={granted!r} grants no whole number of cores")
+    return min(cores, int(first))
 
 
 def run_child(command, environment, timeout):
@@ -165,6 +199,21 @@ def run_all(decks, folder, parallel=1):
         logs[job[0]] = _finish(job)
         log(f"  {job[0]} done")
     return logs
+
+
+def echoed(text, tag, count=None):
+    """Values echoed as 'tag name value' or 'tag value' lines; raise when the count is wrong."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                found.append((words[1:-1], float(words[-1])))
+            except (ValueError, IndexError):
+                raise SpiceError(f"unreadable line {line!r}") from None
+    if count is not None and len(found) != count:
+        raise SpiceError(f"{len(found)} '{tag}' lines, {count} expected")
+    return found
 
 
 def measures(text, names):

@@ -209,4 +209,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    with ngspice.cost():
+        main()

@@ -40,7 +40,7 @@ Every run below was made while other simulations shared the machine's eight core
    * - ``python3 bench/run_deck.py bench/<deck>.sp --corner <corner>``
      - tt, ss and ff for ctle, dfe_summer, rx_bias and slicer, ss_cold for rx_bias and ctle, ss_cold and ff_slow_rc for dfe_summer, the four crossings for slicer and demux
      - complete
-   * - ``python3 bench/run_deck.py bench/unroll_mux.sp --corner <corner>``
+   * - ``python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner <corner>``
      - tt, ss, ff, ss_cold
      - Without shunts the run at ss_cold stopped before its transient. With the deck's 1 TΩ shunts tt, ss and ss_cold are complete, and ff stops before its transient. A variant with 1 GΩ shunts ran at ff and the three other crossings but not at ss_cold.
    * - ``signoff run signoff/blocks.toml``
@@ -71,13 +71,13 @@ Review of the plan
      - high
      - Each mux selects on the other phase's latch l, which is open only while its own clock is high. Tap 2 is taken from latch l, and tap 3 and the demux from latch m (spice/unroll_mux.sp, spice/rx_slice.sp).
      - The unroll_mux bench drives the pattern from four real slicers with both muxes cross-coupled and prints ``tap2_wrong`` and ``tap3_wrong`` (block rows tap2_decisions and tap3_decisions, 0). The lane at ss and ff prints ``bit_errors`` and ``bits_compared`` (rows prbs_corners and prbs_bits).
-     - ``python3 bench/lane.py lane --corner ss`` and ``ff``: ``bit_errors`` = 0 of 265 and of 266 compared bits (0 of 266 at tt). ``signoff run signoff/blocks.toml``: ``tap2_wrong`` = 0 and ``tap3_wrong`` = 0 at the four crossings. ``python3 bench/run_deck.py bench/unroll_mux.sp --corner ss_cold`` first stopped before its transient ("Transient op failed, timestep too small" at ck_e_in). With the deck's 1 TΩ shunts it ran and gave ``tap2_wrong`` = 0 and ``tap3_wrong`` = 0 over 48 checks, 3 of them on the pattern, and so did the runs at tt and ss. At ff the deck stops before its transient, and the 1 GΩ variant gave 0 and 0 there (signoff/pending, unroll-mux-ff).
+     - ``python3 bench/lane.py lane --corner ss`` and ``ff``: ``bit_errors`` = 0 of 265 and of 266 compared bits (0 of 266 at tt). ``signoff run signoff/blocks.toml``: ``tap2_wrong`` = 0 and ``tap3_wrong`` = 0 at the four crossings. ``python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner ss_cold`` first stopped before its transient ("Transient op failed, timestep too small" at ck_e_in). With the deck's 1 TΩ shunts it ran and gave ``tap2_wrong`` = 0 and ``tap3_wrong`` = 0 over 48 checks, 3 of them on the pattern, and so did the runs at tt and ss. At ff the deck stops before its transient, and the 1 GΩ variant gave 0 and 0 there (signoff/pending, unroll-mux-ff).
    * - 2
      - The kit's DFFHQNx1 takes 69 to 78 ps from clock to output at its slow Liberty corner, so a tap-3 flop on the odd clock delivers d[n−3] late and 64 of 127 PRBS7 bits are off by 2·b3.
      - high
      - No kit flop is placed in the 8 GHz path. Latches l and m in spice/unroll_mux.sp carry the taps and the demux inputs.
      - The unroll_mux bench prints ``l_delay_ps``, ``m_delay_ps``, ``mux_delay_ps``, ``tap2_hold_ps`` and ``tap3_hold_ps``. The lane at ss prints ``vmargin_mv`` (row vmargin_ss, at least 30 mV).
-     - ``python3 bench/lane.py lane --corner ss``: ``vmargin_mv`` = 117.6 mV (even 117.6 mV, odd 119.2 mV). ``python3 bench/run_deck.py bench/unroll_mux.sp --corner ss_cold``: ``l_delay_ps`` = 35.8 ps, ``m_delay_ps`` = 31.1 ps, ``mux_delay_ps`` = 15.1 ps, ``tap2_hold_ps`` = 29.1 ps and ``tap3_hold_ps`` = 29.5 ps. At tt and ss: ``l_delay_ps`` = 28.9 and 40.4 ps, ``m_delay_ps`` = 23.1 and 34.2 ps, ``mux_delay_ps`` = 12.2 and 16.4 ps. At ff only the 1 GΩ variant ran: 23.0, 16.8 and 9.8 ps.
+     - ``python3 bench/lane.py lane --corner ss``: ``vmargin_mv`` = 117.6 mV (even 117.6 mV, odd 119.2 mV). ``python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner ss_cold``: ``l_delay_ps`` = 35.8 ps, ``m_delay_ps`` = 31.1 ps, ``mux_delay_ps`` = 15.1 ps, ``tap2_hold_ps`` = 29.1 ps and ``tap3_hold_ps`` = 29.5 ps. At tt and ss: ``l_delay_ps`` = 28.9 and 40.4 ps, ``m_delay_ps`` = 23.1 and 34.2 ps, ``mux_delay_ps`` = 12.2 and 16.4 ps. At ff only the 1 GΩ variant ran: 23.0, 16.8 and 9.8 ps.
    * - 3
      - The plain Mueller-Muller lock (q1 = q−1) sits 0.30 UI late on a pulse with a long postcursor and leaves 6.5 mV of margin.
      - high
@@ -151,7 +151,7 @@ Review of the plan
      - The pi bench prints ``edge_error_seeds_ps``, the worst odd-edge error over the seeds.
      - ``python3 bench/pi_bench.py --corner tt``, ``ss``, ``ff`` and ``ss_cold``: ``edge_error_seeds_ps`` = 1.31 ps (seed 20 at code 0), 2.73 ps (seed 8 at code 0), 0.842 ps (seed 20 at code 0) and 2.28 ps (seed 8 at code 0). The 1 ps budget is met at ff and not met at tt, ss and ss_cold.
 
-A further item of the design review was kept as a budget line, not as a fault. With only its real load of about 8 fF per side, the summer's output noise alone would take the 11 mV noise line at 105 °C. The summer's output pole is now set by about 20 fF per side, the model integrates the front end's ``.noise`` past that pole, and the slicer's input-referred noise is a stated term of 0.8 mV rms (model/budget.py). ``python3 bench/run_deck.py bench/dfe_summer.sp --corner ss_cold`` gave 23.7 fF on each summer output (``sum_out_cap_ff``) and 1.09 mV rms of output noise (``sum_noise_uv_rms``). ``python3 bench/model_bench.py --corner tt``, ``ss`` and ``ff`` put the noise at 1e-12 at 14.20, 14.33 and 14.24 mV (2.02, 2.04 and 2.02 mV rms, of which the front end gave 1.85, 1.87 and 1.86 mV rms), which is not met against the 11 mV line. The same voltage budgets show residual ISI of 59.39 and 49.95 mV at tt and ss against 40 mV (39.01 mV at ff), and 3.09 mV of DAC INL and h1 quantization at ss against 3 mV, all beyond target, while the vertical margin with every term at its worst was 134.66, 99.85 and 139.54 mV against 45 mV.
+A further item of the design review was kept as a budget line, not as a fault. With only its real load of about 8 fF per side, the summer's output noise alone would take the 11 mV noise line at 105 °C. The summer's output pole is now set by about 20 fF per side, the model integrates the front end's ``.noise`` past that pole, and the slicer's input-referred noise is a stated term of 0.8 mV rms (model/budget.py). ``python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner ss_cold`` gave 23.7 fF on each summer output (``sum_out_cap_ff``) and 1.09 mV rms of output noise (``sum_noise_uv_rms``). ``python3 bench/model_bench.py --corner tt``, ``ss`` and ``ff`` put the noise at 1e-12 at 14.20, 14.33 and 14.24 mV (2.02, 2.04 and 2.02 mV rms, of which the front end gave 1.85, 1.87 and 1.86 mV rms), which is not met against the 11 mV line. The same voltage budgets show residual ISI of 59.39 and 49.95 mV at tt and ss against 40 mV (39.01 mV at ff), and 3.09 mV of DAC INL and h1 quantization at ss against 3 mV, all beyond target, while the vertical margin with every term at its worst was 134.66, 99.85 and 139.54 mV against 45 mV.
 
 Review of the first lane
 ------------------------
@@ -171,7 +171,7 @@ Review of the first lane
      - high
      - Each ladder node sees 10 kΩ and settles with a 0.15 ns time constant at tt (spice/slicer.sp). The lane starts every front-end node, the ladders included, from the operating point at the logic's codes. It reads each slicer's threshold from its ladder nodes at the side's first compared bit and fails when one is further than 1 LSB plus 5% from its code.
      - The lane prints ``threshold_<slicer>_mv`` beside ``threshold_<slicer>_code_mv`` for all five slicers, and ``vmargin_mv`` and ``model_error_pct`` again. The slicer deck prints ``ladder_settle_rise_ns``, ``ladder_settle_fall_ns`` and ``ladder_start_error_lsb``. tests/test_lane.py, test_thresholds_at_their_codes_pass, test_unsettled_or_reversed_thresholds_fail, test_threshold_sampled_at_first_compared_bit and test_lane_deck_starts_the_front_end_at_its_operating_point.
-     - ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: every threshold passed the check. The furthest from their codes were D+E at ff (13.77 mV against 14.42 mV) and the error slicer at ff (203.4 mV against 204.6 mV). ``vmargin_mv`` was 149.3, 117.6 and 160.2 mV and ``model_error_pct`` 4.31, 2.68 and 3.52%. ``python3 bench/run_deck.py bench/slicer.sp --corner <corner>`` at tt, ss and ff: the ladders came within one code of a full-scale step in 1.02, 1.40 and 0.65 ns. At ss_cold, ff_hot_low, ss_fast_rc and ff_slow_rc: 1.40, 0.65, 0.65 and 1.40 ns. Every ladder started at most 0.0066 LSB from its code. The pytest file passes.
+     - ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: every threshold passed the check. The furthest from their codes were D+E at ff (13.77 mV against 14.42 mV) and the error slicer at ff (203.4 mV against 204.6 mV). ``vmargin_mv`` was 149.3, 117.6 and 160.2 mV and ``model_error_pct`` 4.31, 2.68 and 3.52%. ``python3 bench/run_deck.py bench/decks/slicer.sp --corner <corner>`` at tt, ss and ff: the ladders came within one code of a full-scale step in 1.02, 1.40 and 0.65 ns. At ss_cold, ff_hot_low, ss_fast_rc and ff_slow_rc: 1.40, 0.65, 0.65 and 1.40 ns. Every ladder started at most 0.0066 LSB from its code. The pytest file passes.
    * - 16
      - The bit alignment kept the lowest error rate over a 127-bit minimum, so a lag of one PRBS7 period hid the errors of the first period, and a stream with even and odd bits swapped passed.
      - high
@@ -189,19 +189,19 @@ Review of the first lane
      - high
      - rx_bias makes the summer, tap and CTLE currents from a replica of 0.5 vdd across 17.5 kΩ × rfac, so gain and tap full scale hold over rfac. Tap 3 is sized for 10% spare.
      - The dfe_summer deck prints ``sum_gain_db``, ``tap2_fs_mv`` and ``tap3_fs_mv`` (block rows tap2_range, at least 44 mV, and tap3_range, at least 27.5 mV, at ff_hot_low and ss_fast_rc). The rx_bias deck prints ``bias_sat_margin_min_mv`` (block row bias_saturation, at every crossing).
-     - ``python3 bench/run_deck.py bench/dfe_summer.sp --corner <corner>`` at tt, ss and ff: ``sum_gain_db`` = 6.23, 5.29 and 6.47 dB, ``tap2_fs_mv`` = 58.2, 54.2 and 61.3 mV and ``tap3_fs_mv`` = 36.8, 34.9 and 38.2 mV. At ss_cold: ``sum_gain_db`` = 6.40 dB, ``tap2_fs_mv`` = 55.2 mV and ``tap3_fs_mv`` = 35.2 mV. ``python3 bench/run_deck.py bench/dfe_summer.sp --corner ff_slow_rc``: 7.22 dB, 63.3 mV and 38.1 mV. ``python3 bench/run_deck.py bench/rx_bias.sp --corner ss_cold``: ``bias_sat_margin_min_mv`` = 15.2 mV. The lanes' own tap runs at tt, ss and ff gave tap 3 steps of 1.187, 1.127 and 1.232 mV a code, each the full scale over 31 codes, so tap 3 is above 27.5 mV at all three. ``signoff run signoff/blocks.toml``: 5.13 and 4.31 dB, 53.7 and 50.8 mV, and 34.1 and 34.1 mV at ff_hot_low and ss_fast_rc, and ``bias_sat_margin_min_mv`` of at least 15.2 mV at the crossings (55.6, 29.3 and 86.3 mV at tt, ss and ff from the rx_bias deck). The gain still falls with fast passives, and no row bounds it.
+     - ``python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner <corner>`` at tt, ss and ff: ``sum_gain_db`` = 6.23, 5.29 and 6.47 dB, ``tap2_fs_mv`` = 58.2, 54.2 and 61.3 mV and ``tap3_fs_mv`` = 36.8, 34.9 and 38.2 mV. At ss_cold: ``sum_gain_db`` = 6.40 dB, ``tap2_fs_mv`` = 55.2 mV and ``tap3_fs_mv`` = 35.2 mV. ``python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner ff_slow_rc``: 7.22 dB, 63.3 mV and 38.1 mV. ``python3 bench/run_deck.py bench/decks/rx_bias.sp --corner ss_cold``: ``bias_sat_margin_min_mv`` = 15.2 mV. The lanes' own tap runs at tt, ss and ff gave tap 3 steps of 1.187, 1.127 and 1.232 mV a code, each the full scale over 31 codes, so tap 3 is above 27.5 mV at all three. ``signoff run signoff/blocks.toml``: 5.13 and 4.31 dB, 53.7 and 50.8 mV, and 34.1 and 34.1 mV at ff_hot_low and ss_fast_rc, and ``bias_sat_margin_min_mv`` of at least 15.2 mV at the crossings (55.6, 29.3 and 86.3 mV at tt, ss and ff from the rx_bias deck). The gain still falls with fast passives, and no row bounds it.
    * - 19
      - The CTLE's peaking moved with R × C (4.1 to 10.1 dB at tt, 2.3 to 7.2 dB with slow transistors and fast passives), the lane's best code at tt was 14 of 15, and the calibration dummies left saturation (−3.7 mV) with fast transistors and slow passives.
      - high
      - A 5-bit code. Each bit switches a DC branch and a high-frequency branch with one 34 ps time constant, so the steps stay even in dB. The dummies copy the input pair with their gates on the sensed input common mode (spice/ctle.sp).
      - The ctle deck prints ``ctle_peaking_min_db``, ``ctle_peaking_max_db``, ``ctle_peaking_step_max_db``, ``ctle_peaking_reversals`` and ``ctle_sat_margin_min_mv`` (block rows at every crossing: at most 4 dB at the lowest code, at least 10 dB at the highest, steps of at most 0.6 dB, no reversal, margins of at least 0 mV). The lane prints ``ctle_code``.
-     - ``python3 bench/run_deck.py bench/ctle.sp --corner ss_cold``: peaking from 2.97 dB at code 0 to 13.9 dB at code 31, largest step 0.553 dB, no reversal, smallest saturation margin 93.9 mV and ``ctle_failures`` = 0. At tt, ss and ff: 2.91 to 13.88 dB, 3.03 to 13.15 dB and 2.50 to 13.74 dB, largest steps 0.541, 0.505 and 0.521 dB, smallest saturation margins 101.1, 84.1 and 97.6 mV, no failed check. ``signoff run signoff/blocks.toml`` passed every CTLE row at the four crossings (table below). ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff`` chose codes 22, 12 and 31. At ff the chosen code is the top of the range (175.4 mV of eye at code 31, 174.8 mV at code 30), so the best code is not inside the range there, and that part of the finding is not met.
+     - ``python3 bench/run_deck.py bench/decks/ctle.sp --corner ss_cold``: peaking from 2.97 dB at code 0 to 13.9 dB at code 31, largest step 0.553 dB, no reversal, smallest saturation margin 93.9 mV and ``ctle_failures`` = 0. At tt, ss and ff: 2.91 to 13.88 dB, 3.03 to 13.15 dB and 2.50 to 13.74 dB, largest steps 0.541, 0.505 and 0.521 dB, smallest saturation margins 101.1, 84.1 and 97.6 mV, no failed check. ``signoff run signoff/blocks.toml`` passed every CTLE row at the four crossings (table below). ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff`` chose codes 22, 12 and 31. At ff the chosen code is the top of the range (175.4 mV of eye at code 31, 174.8 mV at code 30), so the best code is not inside the range there, and that part of the finding is not met.
    * - 20
      - The threshold pair shared the slicer's tail with the input pair, so the step followed the summer's output common mode (0.906 mV instead of 1.23 mV at ff), and full-scale taps moved that level by 32 to 39 mV.
      - high
      - A two-stage common-mode loop holds the summer's output at the ladders' level of 807/1121 vdd, taps included (spice/dfe_summer.sp). The threshold pair has its own tail (spice/slicer.sp).
      - The slicer bench measures the summer's level on rx_bias with taps off and at full scale of either sign, fails beyond 10 mV from the ladder level, and maps the thresholds at both levels. The dfe_summer deck prints ``sum_cm_error_worst_mv`` (block row summer_cm, at most 10 mV at ff_hot_low and ss_fast_rc).
-     - ``python3 bench/slicer_bench.py --corner tt``: ladder level 0.5043 V, summer 0.5043 V with taps off and 0.5042 V at full scale of either sign. The threshold map was the same at both levels, −317.91 to +318.35 mV with a largest step of 1.269 mV. ``python3 bench/run_deck.py bench/dfe_summer.sp --corner ss_cold``: ``sum_cm_error_worst_mv`` = 0.104 mV, and 0.063 mV at ff_slow_rc. ``signoff run signoff/blocks.toml``: at most 0.575 mV at ff_hot_low and ss_fast_rc. ``python3 bench/slicer_bench.py --corner ss``: ladder level 0.4791 V, summer 0.4795 V with taps off and 0.4792 V at full scale of either sign, the same map at both levels with a largest step of 1.206 mV. The slicer bench at ff, where the fault showed, is not in this revision's record. The dfe_summer deck at ff gave ``sum_cm_error_worst_mv`` = 0.171 mV.
+     - ``python3 bench/slicer_bench.py --corner tt``: ladder level 0.5043 V, summer 0.5043 V with taps off and 0.5042 V at full scale of either sign. The threshold map was the same at both levels, −317.91 to +318.35 mV with a largest step of 1.269 mV. ``python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner ss_cold``: ``sum_cm_error_worst_mv`` = 0.104 mV, and 0.063 mV at ff_slow_rc. ``signoff run signoff/blocks.toml``: at most 0.575 mV at ff_hot_low and ss_fast_rc. ``python3 bench/slicer_bench.py --corner ss``: ladder level 0.4791 V, summer 0.4795 V with taps off and 0.4792 V at full scale of either sign, the same map at both levels with a largest step of 1.206 mV. The slicer bench at ff, where the fault showed, is not in this revision's record. The dfe_summer deck at ff gave ``sum_cm_error_worst_mv`` = 0.171 mV.
    * - 21
      - Ladder waits of 160 to 190 ns per epoch change left clock recovery, which uses epoch M only, blind for about 0.7 µs of the 1 µs supply ramp, and the lag reached about 0.067 UI against 0.02 UI.
      - high
@@ -225,7 +225,7 @@ Review of the first lane
      - medium
      - The pi bench starts its decks under uic and its clock loads share no node. The unroll_mux bench drives the muxes from four real slicers and prints ``l_slack_ps``. The model's path offset is taken at the chosen codes, and the lane compares the model's sampling phase with its own.
      - The pi bench at ss_cold (block rows pi_inl_cold, pi_monotonic_cold and pi_odd_edge_cold). The unroll_mux bench prints ``l_slack_ps`` (block row latch_slack, at least 0 ps at every crossing). The lane prints ``phase_error_ps``.
-     - ``python3 bench/pi_bench.py --corner ss_cold`` ran its boundary steps and gave ``inl_ps`` = 1.53 ps, ``reversals`` = 0 and ``edge_error_ps`` = 0.036 ps. ``python3 bench/run_deck.py bench/unroll_mux.sp --corner ss``: ``l_slack_ps`` = 11.7 ps, against the 5 ps the design review asks for. No sign-off row holds it, because signoff/blocks.toml runs at the crossings only. At tt 26.1 ps, at ss_cold 17.4 ps, and at ff 33.6 ps from the 1 GΩ variant. ``signoff run signoff/blocks.toml``: ``l_slack_ps`` of at least 16.4 ps at the four crossings. ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: ``phase_error_ps`` = −0.557, −1.84 and +1.14 ps.
+     - ``python3 bench/pi_bench.py --corner ss_cold`` ran its boundary steps and gave ``inl_ps`` = 1.53 ps, ``reversals`` = 0 and ``edge_error_ps`` = 0.036 ps. ``python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner ss``: ``l_slack_ps`` = 11.7 ps, against the 5 ps the design review asks for. No sign-off row holds it, because signoff/blocks.toml runs at the crossings only. At tt 26.1 ps, at ss_cold 17.4 ps, and at ff 33.6 ps from the 1 GΩ variant. ``signoff run signoff/blocks.toml``: ``l_slack_ps`` of at least 16.4 ps at the four crossings. ``python3 bench/lane.py lane --corner tt``, ``ss`` and ``ff``: ``phase_error_ps`` = −0.557, −1.84 and +1.14 ps.
 
 Corner crossings
 ----------------
@@ -291,4 +291,4 @@ The specification's ranges allow more than the three locked corners, so each blo
      - 2.19 / 0 / 0.006
      - 2.99 / 0 / 0.008
 
-The summer's gain still falls with fast passives, to 4.31 dB at ss_fast_rc against 6.23 dB at tt (``python3 bench/run_deck.py bench/dfe_summer.sp --corner tt``), while its taps keep more than 10% spare at every corner and crossing. No row of the specification or the project bounds the summer's gain.
+The summer's gain still falls with fast passives, to 4.31 dB at ss_fast_rc against 6.23 dB at tt (``python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner tt``), while its taps keep more than 10% spare at every corner and crossing. No row of the specification or the project bounds the summer's gain.

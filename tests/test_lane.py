@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from bench import blocks, lane
+from bench import lane, ngspice
+from bench.blocks import corner, front, sources
 from model import link, prbs
 
 VDD = 0.7
@@ -178,13 +179,13 @@ def test_missing_or_garbled_waveforms_fail():
 
 def threshold_table(table, codes, scale=1.0, shift=0.0):
     table = dict(table)
-    for name, prefix, _ in blocks.SLICERS:
+    for name, prefix, _ in sources.SLICERS:
         table[f"th_{name}"] = np.full(table["time"].size, codes.th[prefix] * STEP * scale + shift)
     return table
 
 
 def codes_at(h1_code, error_code):
-    codes = blocks.Codes()
+    codes = sources.Codes()
     codes.th.update(thpe=h1_code, thne=-h1_code, thpo=h1_code, thno=-h1_code, ther=error_code)
     return codes
 
@@ -221,44 +222,44 @@ def test_threshold_sampled_at_first_compared_bit():
     first = min(sides["e"][0][0], sides["o"][0][0])
     for settled, failures in ((first - 2 * UI, 0), (first + UI, 5)):
         ladders = threshold_table(table, codes)
-        for name, _, _ in blocks.SLICERS:
+        for name, _, _ in sources.SLICERS:
             ladders[f"th_{name}"] = np.where(table["time"] >= settled, ladders[f"th_{name}"], 0.0)
         _, wrong = lane.thresholds(ladders, sides, codes, STEP)
         assert len(wrong) == failures
 
 
 def test_pulse_of_a_flat_response_is_the_driver_bit():
-    t, pulse = blocks.pulse_from_response(np.ones(blocks.AC_POINTS, dtype=complex))
-    assert pulse.max() == pytest.approx(blocks.DRIVER_SWING / 2, rel=0.02)
-    high = t[pulse > blocks.DRIVER_SWING / 4]
-    assert high[0] == pytest.approx(blocks.DRIVER_EDGE / 2, abs=1.5e-12)
+    t, pulse = front.pulse_from_response(np.ones(front.AC_POINTS, dtype=complex))
+    assert pulse.max() == pytest.approx(sources.DRIVER_SWING / 2, rel=0.02)
+    high = t[pulse > sources.DRIVER_SWING / 4]
+    assert high[0] == pytest.approx(sources.DRIVER_EDGE / 2, abs=1.5e-12)
     assert high[-1] - high[0] == pytest.approx(UI, abs=2e-12)
 
 
 def test_pulse_follows_the_response_gain_and_delay():
-    frequency = np.arange(1, blocks.AC_POINTS + 1) * blocks.AC_STEP
+    frequency = np.arange(1, front.AC_POINTS + 1) * front.AC_STEP
     delayed = 0.5 * np.exp(-2j * np.pi * frequency * 200e-12)
-    t, pulse = blocks.pulse_from_response(delayed)
-    _, through = blocks.pulse_from_response(np.ones(blocks.AC_POINTS, dtype=complex))
+    t, pulse = front.pulse_from_response(delayed)
+    _, through = front.pulse_from_response(np.ones(front.AC_POINTS, dtype=complex))
     assert pulse.max() == pytest.approx(through.max() / 2, rel=0.02)
     start = t[pulse > pulse.max() / 2][0] - t[through > through.max() / 2][0]
     assert start == pytest.approx(200e-12, abs=1.5e-12)
 
 
 def test_codes_on_the_pins():
-    assert blocks.bus(-1, 9) == [1] * 9
-    assert blocks.bus(5, 5) == [0, 0, 1, 0, 1]
-    assert blocks.sign_magnitude(-0.0101, 1e-3) == (32 | 10, pytest.approx(-0.010))
-    assert blocks.sign_magnitude(0.5, 1e-3) == (31, pytest.approx(0.031))
-    assert blocks.threshold_code(0.0351, 1.17e-3) == 30
-    assert blocks.threshold_code(-1.0, 1.17e-3) == -256
+    assert sources.bus(-1, 9) == [1] * 9
+    assert sources.bus(5, 5) == [0, 0, 1, 0, 1]
+    assert sources.sign_magnitude(-0.0101, 1e-3) == (32 | 10, pytest.approx(-0.010))
+    assert sources.sign_magnitude(0.5, 1e-3) == (31, pytest.approx(0.031))
+    assert sources.threshold_code(0.0351, 1.17e-3) == 30
+    assert sources.threshold_code(-1.0, 1.17e-3) == -256
 
 
 def test_slice_ports_follow_rx_slice():
-    text = (blocks.ROOT / "spice" / "rx_slice.sp").read_text()
+    text = (ngspice.ROOT / "spice" / "rx_slice.sp").read_text()
     header = text[text.index(".subckt rx_slice"):text.index("params:")]
     ports = header.replace("+", " ").split()[2:]
-    assert blocks.SLICE_PORTS.replace("vsup 0", "vdd vss").split() == ports
+    assert sources.SLICE_PORTS.replace("vsup 0", "vdd vss").split() == ports
 
 
 POINT_LOG = """Doing analysis at TEMP = 25
@@ -298,40 +299,40 @@ point_offset -0.5e-03
 
 
 def test_front_nodes_and_ladder_pairs_from_the_log():
-    nodes = blocks.front_nodes(POINT_LOG)
+    nodes = front.front_nodes(POINT_LOG)
     assert nodes["xbias.pgate"] == pytest.approx(0.3) and nodes["sum_e_p"] == pytest.approx(0.63)
     for bench_node in ("drv_p", "xchannel.xleg_p.s1", "vpin_ctle4#branch", "xdpe.nin_p#dbody"):
         assert bench_node not in nodes
-    assert blocks.ladder_pair(nodes, "dne") == ("xdne.x1.dac_p", "xdne.x1.dac_n")
-    gate_p, gate_n = blocks.ladder_pair(nodes, "err")
+    assert front.ladder_pair(nodes, "dne") == ("xdne.x1.dac_p", "xdne.x1.dac_n")
+    gate_p, gate_n = front.ladder_pair(nodes, "err")
     assert nodes[gate_n] - nodes[gate_p] == pytest.approx(0.1)
-    assert [value for _, value in blocks.echoed(POINT_LOG, "point_offset", 2)] == [1.5e-3, -0.5e-3]
+    assert [value for _, value in ngspice.echoed(POINT_LOG, "point_offset", 2)] == [1.5e-3, -0.5e-3]
 
 
 def test_missing_slicer_or_echo_fails():
     with pytest.raises(RuntimeError):
-        blocks.front_nodes(POINT_LOG.replace("xdno.", "xdnx."))
+        front.front_nodes(POINT_LOG.replace("xdno.", "xdnx."))
     with pytest.raises(RuntimeError):
-        blocks.front_nodes(POINT_LOG.replace("vbn_tap =", "vbn_tapx ="))
+        front.front_nodes(POINT_LOG.replace("vbn_tap =", "vbn_tapx ="))
     with pytest.raises(RuntimeError):
-        blocks.ladder_pair(blocks.front_nodes(POINT_LOG.replace("xerr.dac_n", "xerr.x2.dac_n = 0.6\nxerr.dac_n")), "err")
+        front.ladder_pair(front.front_nodes(POINT_LOG.replace("xerr.dac_n", "xerr.x2.dac_n = 0.6\nxerr.dac_n")), "err")
     with pytest.raises(RuntimeError):
-        blocks.echoed(POINT_LOG, "point_offset", 3)
+        ngspice.echoed(POINT_LOG, "point_offset", 3)
     with pytest.raises(RuntimeError):
-        blocks.echoed("point_bias iref high\n", "point_bias")
+        ngspice.echoed("point_bias iref high\n", "point_bias")
 
 
 def test_header_cards_are_replaced_once():
     header = "* tt\n.temp 25\n.param vdd=0.7\n.param rfac=1.0\n"
-    moved = blocks.replace_card(blocks.replace_card(header, r"\.temp\b.*", ".temp 105"),
+    moved = corner.replace_card(corner.replace_card(header, r"\.temp\b.*", ".temp 105"),
                                 r"\.param\s+vdd\s*=.*", ".param vdd=0.665")
     assert ".temp 105" in moved and ".param vdd=0.665" in moved and ".param rfac=1.0" in moved
     with pytest.raises(ValueError):
-        blocks.replace_card("* tt\n", r"\.temp\b.*", ".temp 0")
+        corner.replace_card("* tt\n", r"\.temp\b.*", ".temp 0")
 
 
 def test_lane_deck_starts_the_front_end_at_its_operating_point():
-    nodes = blocks.front_nodes(POINT_LOG)
+    nodes = front.front_nodes(POINT_LOG)
     codes = codes_at(25, 90)
     deck, stop = lane.lane_deck(codes, prbs.prbs7(40), 1.0, {"iref": 0.31, "vbn_ctle": 0.33}, nodes, 2e-12, 0.7)
     lines = deck.splitlines()
@@ -352,21 +353,21 @@ def test_lane_deck_starts_the_front_end_at_its_operating_point():
     assert lines[first + 1].split(",")[:4] == ["+ 0.000000e+00", "0.0000", f"{lane.LANE_START:.6e}", "0.0000"]
     assert not any(line.startswith(("Vdrv", "Vsrc_ck")) for line in lines)
     clock = lines.index("Bsrc_ck_i src_ck_i 0 V = pwl(time,")
-    assert lines[clock + 1].startswith(f"+ 0.000000e+00,0.0000,{blocks.CLOCK_START:.6e},0.0000,")
+    assert lines[clock + 1].startswith(f"+ 0.000000e+00,0.0000,{sources.CLOCK_START:.6e},0.0000,")
 
 
 def test_behavioural_clock_matches_the_pulse_source():
-    text = blocks.quadrature_clocks(1e-9, 0.7).split("Rsrc_ck_i")[0]
+    text = sources.quadrature_clocks(1e-9, 0.7).split("Rsrc_ck_i")[0]
     values = [float(word) for line in text.splitlines() if line.startswith("+")
               for word in line[1:].replace(")", "").split(",") if word.strip()]
     times, volts = values[0::2], values[1::2]
     rise = next(index for index, volt in enumerate(volts) if volt == 0.7)
-    assert times[rise] - times[rise - 1] == pytest.approx(blocks.CLOCK_EDGE)
-    assert times[rise + 1] - times[rise - 1] == pytest.approx(blocks.CLOCK_PERIOD / 2)
+    assert times[rise] - times[rise - 1] == pytest.approx(sources.CLOCK_EDGE)
+    assert times[rise + 1] - times[rise - 1] == pytest.approx(sources.CLOCK_PERIOD / 2)
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
 
 
-CASES = blocks.ROOT / "tests" / "cases"
+CASES = ngspice.ROOT / "tests" / "cases"
 
 
 def stored_codes():
@@ -459,7 +460,7 @@ def margin_sides(sent, phases):
 
 
 def margin_codes(t2):
-    codes = blocks.Codes()
+    codes = sources.Codes()
     codes.t2 = t2
     codes.th.update(thpe=30, thne=-30, thpo=30, thno=-30)
     return codes

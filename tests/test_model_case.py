@@ -4,11 +4,14 @@ import json
 import numpy as np
 import pytest
 
-from bench import blocks, model_case, ngspice
+from bench import ngspice
+from bench.blocks import case as model_case
+from bench.blocks import clock, front
+from bench.blocks.sources import CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START
 from model import picode
 from model.slice_model import load_case
 
-PERIOD = blocks.CLOCK_PERIOD
+PERIOD = CLOCK_PERIOD
 STEP = PERIOD / picode.CODES
 
 
@@ -21,14 +24,14 @@ def test_delay_table_follows_an_even_walk_through_a_wrap():
     codes = np.arange(0, 64, 4)
     for first in (20e-12, 100e-12):
         measured = (first + codes * STEP) % PERIOD
-        table = model_case.delay_table(codes, measured)
+        table = clock.delay_table(codes, measured)
         assert table == pytest.approx(first + np.arange(64) * STEP, abs=1e-15)
 
 
 def test_delay_table_is_linear_between_measured_codes():
     codes = np.arange(0, 64, 4)
     bow = 3e-12 * np.sin(2 * np.pi * codes / 16)
-    table = model_case.delay_table(codes, 60e-12 + codes * STEP + bow)
+    table = clock.delay_table(codes, 60e-12 + codes * STEP + bow)
     assert table[4] == pytest.approx(60e-12 + 4 * STEP + bow[1])
     assert table[6] == pytest.approx(60e-12 + 6 * STEP + 0.5 * (bow[1] + bow[2]))
     assert table[62] == pytest.approx(60e-12 + 62 * STEP + 0.5 * bow[-1])
@@ -38,15 +41,15 @@ def test_delay_table_refuses_garbled_walks():
     codes = np.arange(0, 64, 4)
     good = 60e-12 + codes * STEP
     with pytest.raises(ValueError):
-        model_case.delay_table(codes, np.full(codes.size, 60e-12))
+        clock.delay_table(codes, np.full(codes.size, 60e-12))
     with pytest.raises(ValueError):
-        model_case.delay_table(codes, good[::-1])
+        clock.delay_table(codes, good[::-1])
     with pytest.raises(ValueError):
-        model_case.delay_table(codes[::-1], good)
+        clock.delay_table(codes[::-1], good)
     with pytest.raises(ValueError):
-        model_case.delay_table(codes, np.where(codes == 8, np.nan, good))
+        clock.delay_table(codes, np.where(codes == 8, np.nan, good))
     with pytest.raises(ValueError):
-        model_case.delay_table(codes[:-1], good)
+        clock.delay_table(codes[:-1], good)
 
 
 def test_window_delays_read_each_code_and_the_odd_edge():
@@ -55,7 +58,7 @@ def test_window_delays_read_each_code_and_the_odd_edge():
     delays = [30e-12, 37.8e-12, 45.6e-12]
     odd_errors = [0.4e-12, -0.7e-12, 0.1e-12]
     time = np.arange(0, stop + PERIOD, 0.05e-12)
-    reference = blocks.CLOCK_START + blocks.CLOCK_EDGE / 2
+    reference = CLOCK_START + CLOCK_EDGE / 2
     clk_e = np.zeros_like(time)
     clk_o = np.zeros_like(time)
     for index, (begin, delay, error) in enumerate(zip(starts, delays, odd_errors)):
@@ -63,7 +66,7 @@ def test_window_delays_read_each_code_and_the_odd_edge():
         inside = (time >= begin) & (time < end)
         clk_e[inside] = square(time[inside], reference + delay)
         clk_o[inside] = square(time[inside], reference + delay + PERIOD / 2 + error)
-    found, errors = model_case.window_delays(time, clk_e, clk_o, 0.7, starts, stop)
+    found, errors = clock.window_delays(time, clk_e, clk_o, 0.7, starts, stop)
     assert found == pytest.approx(delays, abs=0.06e-12)
     assert errors == pytest.approx(odd_errors, abs=0.06e-12)
 
@@ -71,17 +74,17 @@ def test_window_delays_read_each_code_and_the_odd_edge():
 def test_window_delays_fail_without_a_settled_edge():
     time = np.arange(0, 1e-9, 0.1e-12)
     with pytest.raises(ngspice.SpiceError):
-        model_case.window_delays(time, np.zeros_like(time), square(time, 10e-12), 0.7, [300e-12], 550e-12)
-    clock = square(time, 10e-12)
+        clock.window_delays(time, np.zeros_like(time), square(time, 10e-12), 0.7, [300e-12], 550e-12)
+    clk_e = square(time, 10e-12)
     with pytest.raises(ngspice.SpiceError):
-        model_case.window_delays(time, clock, np.zeros_like(time), 0.7, [300e-12], 550e-12)
+        clock.window_delays(time, clk_e, np.zeros_like(time), 0.7, [300e-12], 550e-12)
 
 
 def test_signed_worst_keeps_the_sign_either_way():
-    assert model_case.signed_worst([0.3e-12, -0.8e-12, 0.5e-12]) == pytest.approx(-0.8e-12)
-    assert model_case.signed_worst([-0.3e-12, 0.8e-12, -0.5e-12]) == pytest.approx(0.8e-12)
+    assert clock.signed_worst([0.3e-12, -0.8e-12, 0.5e-12]) == pytest.approx(-0.8e-12)
+    assert clock.signed_worst([-0.3e-12, 0.8e-12, -0.5e-12]) == pytest.approx(0.8e-12)
     with pytest.raises(ValueError):
-        model_case.signed_worst([])
+        clock.signed_worst([])
 
 
 def test_clock_skew_places_the_lane_grid():
@@ -93,16 +96,16 @@ def test_clock_skew_places_the_lane_grid():
 def test_keep_crops_around_the_peak():
     time = np.arange(0, 8e-9, 1e-12)
     pulse = np.exp(-((time - 2e-9) / 40e-12) ** 2)
-    first, step, kept = model_case.keep(time, pulse, before=2, after=3)
+    first, step, kept = front.keep(time, pulse, before=2, after=3)
     assert first == pytest.approx(2e-9 - 125e-12, abs=1.01e-12)
     assert step == pytest.approx(1e-12)
     assert abs(kept.size - 313) <= 1
     with pytest.raises(ValueError):
-        model_case.keep(time, pulse, before=40, after=3)
+        front.keep(time, pulse, before=40, after=3)
 
 
 def flat_response(gain, delay=1e-9):
-    frequency = (np.arange(blocks.AC_POINTS) + 1) * blocks.AC_STEP
+    frequency = (np.arange(front.AC_POINTS) + 1) * front.AC_STEP
     return gain * np.exp(-2j * np.pi * frequency * delay)
 
 
@@ -114,8 +117,8 @@ def test_ctle_search_finds_the_best_code(monkeypatch, peak):
         asked.append(list(codes))
         return {code: flat_response(1.0 - 0.02 * abs(code - peak)) for code in codes}, 0.0, {}
 
-    monkeypatch.setattr(blocks, "front_responses", responses)
-    code, _, pulse, eyes = model_case.choose_ctle(None)
+    monkeypatch.setattr(front, "front_responses", responses)
+    code, _, pulse, eyes = front.choose_ctle(None)
     assert code == peak
     assert max(eyes, key=eyes.get) == peak
     assert sum(len(codes) for codes in asked) <= 8
@@ -125,21 +128,21 @@ def test_ctle_search_finds_the_best_code(monkeypatch, peak):
 @pytest.mark.parametrize("codes, eyes, peak", [((8, 16, 24), (0.78, 0.94, 0.90), 18.4),
                                                ((0, 8, 16), (0.82, 0.98, 0.86), 8.0 + 8 * 0.04 / 0.56)])
 def test_parabola_peak_leans_to_the_better_neighbour(codes, eyes, peak):
-    assert model_case.parabola_peak(codes, eyes) == pytest.approx(peak)
-    assert model_case.parabola_peak(codes[::-1], eyes[::-1]) == pytest.approx(peak)
+    assert front.parabola_peak(codes, eyes) == pytest.approx(peak)
+    assert front.parabola_peak(codes[::-1], eyes[::-1]) == pytest.approx(peak)
 
 
 def test_parabola_peak_at_an_end_and_on_bad_input():
-    assert model_case.parabola_peak((16, 24, 31), (0.5, 0.7, 0.95)) == 31
-    assert model_case.parabola_peak((0, 8, 16), (0.9, 0.5, 0.6)) == 0
+    assert front.parabola_peak((16, 24, 31), (0.5, 0.7, 0.95)) == 31
+    assert front.parabola_peak((0, 8, 16), (0.9, 0.5, 0.6)) == 0
     with pytest.raises(ValueError):
-        model_case.parabola_peak((8, 8, 16), (0.1, 0.2, 0.3))
+        front.parabola_peak((8, 8, 16), (0.1, 0.2, 0.3))
     with pytest.raises(ValueError):
-        model_case.parabola_peak((0, 8, 16), (0.1, np.nan, 0.3))
+        front.parabola_peak((0, 8, 16), (0.1, np.nan, 0.3))
 
 
 def fake_case(tmp_path):
-    case = json.loads((model_case.ROOT / "tests" / "cases" / "slice_tt.json").read_text())
+    case = json.loads((ngspice.ROOT / "tests" / "cases" / "slice_tt.json").read_text())
     sources = case.pop("sources")
     case.pop("generated")
     return case, sources
@@ -148,8 +151,8 @@ def fake_case(tmp_path):
 def test_written_case_loads_and_names_its_command(tmp_path):
     case, sources = fake_case(tmp_path)
     path = tmp_path / "case.json"
-    model_case.write_case(path, case, sources, "python3 bench/model_case.py --corner ss")
-    assert "python3 bench/model_case.py --corner ss" in path.read_text().splitlines()[0]
+    model_case.write_case(path, case, sources, "python3 bench/model_bench.py --corner ss")
+    assert "python3 bench/model_bench.py --corner ss" in path.read_text().splitlines()[0]
     assert load_case(path)["kappa"] == case["kappa"]
 
 

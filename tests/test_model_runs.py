@@ -5,7 +5,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from bench import blocks, model_runs, ngspice
+from bench import model_runs, ngspice
+from bench.blocks import case as model_case
+from bench.blocks import front
+from bench.blocks.sources import CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START
 from model import picode
 
 
@@ -13,10 +16,10 @@ def one_pole(frequency, level=10e-9, pole=40e9):
     return level / np.sqrt(1 + (frequency / pole) ** 2)
 
 
-def sweep(stop=model_runs.NOISE_STOP):
-    decades = np.log10(stop / model_runs.NOISE_START)
-    return np.logspace(np.log10(model_runs.NOISE_START), np.log10(stop),
-                       int(round(decades * model_runs.NOISE_PER_DECADE)) + 1)
+def sweep(stop=front.NOISE_STOP):
+    decades = np.log10(stop / front.NOISE_START)
+    return np.logspace(np.log10(front.NOISE_START), np.log10(stop),
+                       int(round(decades * front.NOISE_PER_DECADE)) + 1)
 
 
 class FakeCorner:
@@ -36,35 +39,35 @@ class FakeCorner:
 
 def test_flat_noise_integrates_to_root_bandwidth():
     frequency = np.linspace(0, 1e10, 1001)
-    assert model_runs.integrated_noise(frequency, np.full(frequency.size, 1e-8)) == pytest.approx(1e-3)
+    assert front.integrated_noise(frequency, np.full(frequency.size, 1e-8)) == pytest.approx(1e-3)
 
 
 def test_one_pole_noise_and_its_pole():
     frequency = sweep()
     density = one_pole(frequency)
     expected = 10e-9 * np.sqrt(40e9 * np.arctan(frequency[-1] / 40e9))
-    assert model_runs.integrated_noise(frequency, density) == pytest.approx(expected, rel=5e-3)
-    assert model_runs.summer_pole(frequency, density) == pytest.approx(40e9, rel=0.02)
-    assert model_runs.summer_pole(frequency, one_pole(frequency, pole=20e9)) == pytest.approx(20e9, rel=0.02)
+    assert front.integrated_noise(frequency, density) == pytest.approx(expected, rel=5e-3)
+    assert front.summer_pole(frequency, density) == pytest.approx(40e9, rel=0.02)
+    assert front.summer_pole(frequency, one_pole(frequency, pole=20e9)) == pytest.approx(20e9, rel=0.02)
 
 
 def test_noise_rejects_garbled_spectra():
     frequency = sweep()
     with pytest.raises(ValueError):
-        model_runs.integrated_noise(frequency, np.where(frequency > 1e9, np.nan, 1e-9))
+        front.integrated_noise(frequency, np.where(frequency > 1e9, np.nan, 1e-9))
     with pytest.raises(ValueError):
-        model_runs.integrated_noise(frequency[::-1], one_pole(frequency))
+        front.integrated_noise(frequency[::-1], one_pole(frequency))
     with pytest.raises(ValueError):
-        model_runs.integrated_noise(frequency, -one_pole(frequency))
+        front.integrated_noise(frequency, -one_pole(frequency))
     with pytest.raises(ValueError):
-        model_runs.summer_pole(frequency, np.full(frequency.size, 1e-9))
+        front.summer_pole(frequency, np.full(frequency.size, 1e-9))
 
 
 def test_front_noise_reads_the_run(tmp_path):
     frequency = sweep()
     density = one_pole(frequency)
-    sigma = model_runs.integrated_noise(frequency, density)
-    found, pole, _ = model_runs.front_noise(FakeCorner(tmp_path, frequency, density, sigma), 14)
+    sigma = front.integrated_noise(frequency, density)
+    found, pole, _ = front.front_noise(FakeCorner(tmp_path, frequency, density, sigma), 14)
     assert found == pytest.approx(sigma)
     assert pole == pytest.approx(40e9, rel=0.02)
 
@@ -72,26 +75,26 @@ def test_front_noise_reads_the_run(tmp_path):
 def test_front_noise_fails_on_a_bad_run(tmp_path):
     frequency = sweep()
     density = one_pole(frequency)
-    sigma = model_runs.integrated_noise(frequency, density)
+    sigma = front.integrated_noise(frequency, density)
     with pytest.raises(ngspice.SpiceError):
-        model_runs.front_noise(FakeCorner(tmp_path, frequency, density, 2 * sigma), 14)
+        front.front_noise(FakeCorner(tmp_path, frequency, density, 2 * sigma), 14)
     with pytest.raises(ngspice.SpiceError):
-        model_runs.front_noise(FakeCorner(tmp_path, frequency, density, None), 14)
+        front.front_noise(FakeCorner(tmp_path, frequency, density, None), 14)
     short = frequency[frequency < 300e9]
     with pytest.raises(ngspice.SpiceError):
-        model_runs.front_noise(FakeCorner(tmp_path, short, one_pole(short),
-                                          model_runs.integrated_noise(short, one_pole(short))), 14)
+        front.front_noise(FakeCorner(tmp_path, short, one_pole(short),
+                                     front.integrated_noise(short, one_pole(short))), 14)
 
 
 def test_delay_near_unwraps_both_ways():
-    period = blocks.CLOCK_PERIOD
-    assert model_runs.delay_near(2e-12, 123e-12) == pytest.approx(2e-12 + period)
-    assert model_runs.delay_near(123e-12, 2e-12) == pytest.approx(123e-12 - period)
-    assert model_runs.delay_near(40e-12, 35e-12) == pytest.approx(40e-12)
+    period = CLOCK_PERIOD
+    assert model_case.delay_near(2e-12, 123e-12) == pytest.approx(2e-12 + period)
+    assert model_case.delay_near(123e-12, 2e-12) == pytest.approx(123e-12 - period)
+    assert model_case.delay_near(40e-12, 35e-12) == pytest.approx(40e-12)
 
 
 def test_pi_code_lands_on_the_phase():
-    reference = blocks.CLOCK_START + blocks.CLOCK_EDGE / 2
+    reference = CLOCK_START + CLOCK_EDGE / 2
     step = picode.STEP_PS * 1e-12
     for code in (3, 40):
         phase = reference + 30e-12 + code * step + 5 * model_runs.UI

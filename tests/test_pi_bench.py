@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from bench import pi_bench
+from bench import ngspice, pi_bench
+from bench.blocks import clock
 from model.picode import CODES, PERIOD_PS
 
 STEP_PS = PERIOD_PS / CODES
@@ -14,7 +15,7 @@ def ideal_delays(offset=30.0):
     return offset + np.arange(CODES) * STEP_PS
 
 
-def clock(time_ps, rising_ps, vdd=0.7, edge_ps=10.0):
+def clock_wave(time_ps, rising_ps, vdd=0.7, edge_ps=10.0):
     """Return a 50 % clock with linear edges whose first rise is centred at rising_ps."""
     position = (time_ps - rising_ps + edge_ps / 2) % PERIOD_PS
     high = PERIOD_PS / 2
@@ -63,10 +64,10 @@ def test_wrap_step_counts_as_reversal():
 
 
 def test_worst_in_both_orders():
-    assert pi_bench.worst([0.5, -0.7, 0.2]) == -0.7
-    assert pi_bench.worst([-0.7, 0.5, 0.2]) == -0.7
-    assert pi_bench.worst([0.2, 0.5, 0.9]) == 0.9
-    assert pi_bench.worst([0.9, 0.5, 0.2]) == 0.9
+    assert clock.signed_worst([0.5, -0.7, 0.2]) == -0.7
+    assert clock.signed_worst([-0.7, 0.5, 0.2]) == -0.7
+    assert clock.signed_worst([0.2, 0.5, 0.9]) == 0.9
+    assert clock.signed_worst([0.9, 0.5, 0.2]) == 0.9
 
 
 def test_period_deviation_finds_step_and_missing_edge():
@@ -81,9 +82,9 @@ def test_period_deviation_finds_step_and_missing_edge():
 def test_code_phases_of_known_clocks():
     time_ps = np.arange(0, 1000, 0.25)
     columns = {
-        "ck_i": clock(time_ps, 10.0),
-        "clk_e": clock(time_ps, 57.0),
-        "clk_o": clock(time_ps, 57.0 + PERIOD_PS / 2 + 1.5),
+        "ck_i": clock_wave(time_ps, 10.0),
+        "clk_e": clock_wave(time_ps, 57.0),
+        "clk_o": clock_wave(time_ps, 57.0 + PERIOD_PS / 2 + 1.5),
     }
     phases, edge_errors = pi_bench.code_phases(time_ps, columns, [300.0, 550.0], 800.0, 0.7)
     print(f"phases {phases}, edge errors {edge_errors}")
@@ -93,12 +94,12 @@ def test_code_phases_of_known_clocks():
 
 def test_edge_error_keeps_to_one_code():
     time_ps = np.arange(0, 1000, 0.25)
-    odd = np.where(time_ps < 480.0, clock(time_ps, 57.0 + PERIOD_PS / 2 + 1.5),
-                   clock(time_ps, 57.0 + PERIOD_PS / 2 + 3.5))
-    columns = {"ck_i": clock(time_ps, 10.0), "clk_e": clock(time_ps, 57.0), "clk_o": odd}
+    odd = np.where(time_ps < 480.0, clock_wave(time_ps, 57.0 + PERIOD_PS / 2 + 1.5),
+                   clock_wave(time_ps, 57.0 + PERIOD_PS / 2 + 3.5))
+    columns = {"ck_i": clock_wave(time_ps, 10.0), "clk_e": clock_wave(time_ps, 57.0), "clk_o": odd}
     _, edge_errors = pi_bench.code_phases(time_ps, columns, [300.0], 480.0, 0.7)
     assert edge_errors == pytest.approx([1.5], abs=0.01)
-    late = {**columns, "clk_o": clock(time_ps, 57.0 + PERIOD_PS / 2 - 0.8)}
+    late = {**columns, "clk_o": clock_wave(time_ps, 57.0 + PERIOD_PS / 2 - 0.8)}
     _, edge_errors = pi_bench.code_phases(time_ps, late, [300.0], 480.0, 0.7)
     assert edge_errors == pytest.approx([-0.8], abs=0.01)
 
@@ -111,7 +112,7 @@ def test_wrong_count_or_nan_raises():
     with pytest.raises(ValueError):
         pi_bench.unwrap_delays(bad)
     with pytest.raises(ValueError):
-        pi_bench.worst([])
+        clock.signed_worst([])
 
 
 def test_double_winding_raises():
@@ -151,9 +152,9 @@ def test_edge_faults_count_missing_and_extra_edges():
 
 
 def complement_columns(code, vdd, flip=None):
-    levels = dict(zip(pi_bench.PINS, pi_bench.pin_states(code)))
+    levels = dict(zip(clock.PINS, clock.pin_states(code)))
     columns = {}
-    for pin, complement in pi_bench.COMPLEMENTS.items():
+    for pin, complement in clock.COMPLEMENTS.items():
         level = (1 - levels[pin]) * vdd
         if complement == flip:
             level = vdd - level
@@ -173,37 +174,37 @@ def test_control_state_check():
 
 
 def test_code_sources_move_one_pin_a_step():
-    lines = pi_bench.code_sources("", [15, 16, 15], [100.0, 400.0], 0.7)
+    lines = clock.code_sources("", [15, 16, 15], [100.0, 400.0], 0.7)
     moving = [line for line in lines if line.count("p ") > 1]
     print(moving)
     assert len(moving) == 1 and moving[0].startswith("Vsi ")
     with pytest.raises(RuntimeError):
-        pi_bench.code_sources("", [0, 2], [100.0], 0.7)
+        clock.code_sources("", [0, 2], [100.0], 0.7)
 
 
 def test_clock_loads_put_three_slicers_on_clk_e():
-    lines = pi_bench.clock_loads("_x")
+    lines = clock.clock_loads("_x")
     assert sum(line.startswith("Ntail_e") for line in lines) == 3
     assert sum(line.startswith("Ntail_o") for line in lines) == 2
     assert all("clk_e_x" in line or "clk_o_x" in line for line in lines)
 
 
 def test_clock_wires_are_pi_sections_from_the_buffer():
-    lines = pi_bench.clock_loads("_x", wlf=2)
+    lines = clock.clock_loads("_x", wlf=2)
     assert "Rw_e_x clk_e_x_drv clk_e_x {wire_r_clk_e*rfac}" in lines
     assert "Cw_e_drv_x clk_e_x_drv 0 {wire_clk_e*cfac*2/2}" in lines
     assert "Cw_o_x clk_o_x 0 {(wire_clk_o/2 + 2*wire_slicer_clk)*cfac*2}" in lines
-    path = pi_bench.clock_path("_x", "si sq", "vdd_pi", "vdd_clkbuf")
-    assert path[0] == f".include {pi_bench.WIRES}" and path.count(path[0]) == 1
+    path = clock.clock_path("_x", "si sq", "vdd_pi", "vdd_clkbuf")
+    assert path[0] == f".include {clock.WIRES}" and path.count(path[0]) == 1
     assert any(line.startswith("Xclkbuf_x ck_e_x ck_o_x clk_e_x_drv clk_o_x_drv ") for line in path)
     assert "Rw_ck_i_x ck_i ck_i_pi_x {wire_r_ck_i*rfac}" in path
 
 
 def test_mismatch_rewrites_every_transistor():
     netlist = "* title\nNa d g s b nmos_slvt l=20n nfin=2 ; two fins\nR1 a b 1k\nNb d g s b pmos_slvt l=20n nfin=1\n"
-    first = pi_bench.with_mismatch(netlist, 1)
-    again = pi_bench.with_mismatch(netlist, 1)
-    other = pi_bench.with_mismatch(netlist, 2)
+    first = clock.with_mismatch(netlist, 1)
+    again = clock.with_mismatch(netlist, 1)
+    other = clock.with_mismatch(netlist, 2)
     lines = first.splitlines()
     assert first == again and first != other
     assert "delvtrand=" in lines[1] and lines[1].endswith("; two fins")
@@ -219,9 +220,9 @@ def test_lanes_keep_to_their_own_folders(tmp_path, monkeypatch):
         launched.append((folder, [name for name, _ in decks]))
         return {name: f"log of {name}" for name, _ in decks}
 
-    monkeypatch.setattr(pi_bench, "run_all", fake_run_all)
+    monkeypatch.setattr(ngspice, "run_all", fake_run_all)
     jobs = [(f"deck{index}.sp", "") for index in range(5)]
-    logs, where = pi_bench.run_lanes(jobs, tmp_path, 2)
+    logs, where = clock.run_lanes(jobs, tmp_path, 2)
     folders = {folder for folder, _ in launched}
     print(launched)
     assert len(folders) == 2 and tmp_path not in folders

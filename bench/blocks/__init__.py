@@ -1,0 +1,1 @@
+"""Block characterisation shared by the benches."""

@@ -1,0 +1,500 @@
+"""Slicer staircases and decks."""
+import concurrent.futures
+import pathlib
+import re
+
+import numpy as np
+
+from bench import ngspice
+
+PERIOD = 125e-12
+START = 100e-12
+WARMUP = 4
+CODE_MIN, CODE_MAX = -256, 255
+SIGMA_VT = 0.010
+DECK_SIZE = 5
+
+# Ladder level at code 0 and threshold step, as fractions of the supply
+LADDER_RATIO = 807 / 1121
+STEP_RATIO = 2 / 1121
+
+# Summer input level, the CTLE output, as a fraction of the supply
+INPUT_CM_RATIO = 0.68
+# Largest distance between the summer output and the ladder level
+LEVEL_LIMIT = 0.010
+# First-tap code of the even/odd run, about 60 mV
+H1_CODE = 48
+# Differential input of the path gain, applied with either sign
+GAIN_STEP = 0.01
+
+# Slicer staircases: cycles in each, half span (V) of the coarse one and of the fine one that follows it
+STAIR_CYCLES = 11
+COARSE_SPAN = 0.02
+FINE_SPAN = 2 * COARSE_SPAN / (STAIR_CYCLES - 1)
+
+# Mismatch streams of the odd slicers and of both summers. The even path's
+# slicer of a seed is the offset set's own copy of that seed.
+STREAMS = {("slicer", "o"): 1, ("dfe_summer", "e"): 2, ("dfe_summer", "o"): 3}
+
+
+def log(message):
+    ngspice.log(message)
+
+
+def code_bits(code):
+    """Return th8..th0 of a two's complement code as 0 or 1, MSB first."""
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise ValueError(f"code {code} outside the 9-bit range")
+    word = code & 0x1FF
+    return [(word >> bit) & 1 for bit in range(8, -1, -1)]
+
+
+def decisions_from_wave(times, q, vdd, cycles):
+    """Sample q once per clock cycle during precharge and return 0/1 decisions."""
+    times = np.asarray(times)
+    q = np.asarray(q)
+    if times.size < 2 or times.size != q.size:
+        raise ValueError("waveform is empty or garbled")
+    samples = START + np.arange(cycles) * PERIOD + 0.9 * PERIOD
+    if samples[-1] > times[-1]:
+        raise ValueError("waveform ends before the last decision")
+    levels = np.interp(samples, times, q)
+    if np.any((levels > 0.25 * vdd) & (levels < 0.75 * vdd)):
+        raise ValueError("q is between the rails at a sampling instant")
+    return (levels > 0.5 * vdd).astype(int)
+
+
+def crossing(levels, decisions):
+    """Return the input level where a rising staircase first gives ones.
+
+    The decisions must be all zeros and then all ones, because anything else
+    means the staircase did not bracket the threshold or the slicer chattered.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if levels.size != decisions.size or levels.size < 2:
+        raise ValueError("levels and decisions differ in length")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("staircase is not rising")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise ValueError("decisions are not binary")
+    changes = np.flatnonzero(np.diff(decisions))
+    if changes.size != 1 or decisions[0] != 0:
+        raise ValueError(f"no single 0 to 1 crossing in {''.join(map(str, decisions))}")
+    first_one = changes[0] + 1
+    return 0.5 * (levels[first_one - 1] + levels[first_one])
+
+
+def nominal_lsb(vdd):
+    """Return the threshold step the ladders give at this supply."""
+    return STEP_RATIO * vdd
+
+
+def subckt(text, name):
+    """Return one subckt alone from a netlist that may hold other blocks."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b[^\n]*", text, re.I | re.M | re.S)
+    if match is None:
+        raise ValueError(f"no {name} subckt in the netlist")
+    return match.group(0) + "\n"
+
+
+def mismatched_netlist(text, seed, sigma=SIGMA_VT, name="slicer", suffix=None, stream=None):
+    """Rename a subckt and give each device its own delvtrand.
+
+    The copy is named name_s<seed> unless a suffix is given. A stream draws the
+    seed's numbers from a sequence of its own, so several copies of one seed
+    differ from each other.
+    """
+    rng = np.random.default_rng(seed if stream is None else [seed, stream])
+    new_name = f"{name}_{suffix or f's{seed}'}"
+    lines = []
+    for line in text.splitlines():
+        body, sep, comment = line.partition(" ;")
+        if re.match(rf"^\s*\.subckt\s+{name}\b", body, re.I):
+            body = re.sub(rf"\b{name}\b", new_name, body, count=1)
+        elif re.match(r"^\s*\.ends", body, re.I):
+            body = f".ends {new_name}"
+        elif re.match(r"^\s*N", body):
+            body = f"{body} delvtrand={rng.normal(0.0, sigma):.6e}"
+        lines.append(body)
+    return "\n".join(lines) + "\n"
+
+
+def mismatched_copies(folder, text, seeds):
+    """Write each seed's mismatched slicer for the offset set, odd slicer and even and odd summers.
+
+    Returns the paths of the even slicers, of the odd slicers and the (even, odd)
+    summer pair of every seed.
+    """
+    folder = pathlib.Path(folder)
+    slicer_text, summer_text = subckt(text, "slicer"), subckt(text, "dfe_summer")
+    even_slicers, odd_slicers, summers = [], [], []
+    for seed in seeds:
+        path = folder / f"slicer_s{seed}.sp"
+        path.write_text(mismatched_netlist(slicer_text, seed))
+        even_slicers.append(path)
+        path = folder / f"slicer_o{seed}.sp"
+        path.write_text(mismatched_netlist(slicer_text, seed, suffix=f"o{seed}", stream=STREAMS[("slicer", "o")]))
+        odd_slicers.append(path)
+        pair = []
+        for tag in ("e", "o"):
+            path = folder / f"dfe_summer_{tag}{seed}.sp"
+            path.write_text(mismatched_netlist(summer_text, seed, name="dfe_summer", suffix=f"{tag}{seed}",
+                                               stream=STREAMS[("dfe_summer", tag)]))
+            pair.append(path)
+        summers.append(pair)
+    return even_slicers, odd_slicers, summers
+
+
+def run_with_fallback(deck, folder):
+    """Run one (name, text) deck, and rerun a staircase with a 1 ps step if it stops on its time step.
+
+    At ff a staircase with the 2 ps step stopped on "timestep too small" at
+    the first clock edge, though the slicer itself was sound.
+    """
+    try:
+        return ngspice.run(deck, folder)
+    except ngspice.SpiceError as error:
+        name, text = deck
+        fine = text.replace("maxstep=2p", "maxstep=1p").replace("\n.tran 2p ", "\n.tran 1p ")
+        if "timestep too small" not in str(error).lower() or fine == text:
+            raise
+        log(f"{name}: stopped on its time step, rerun with a 1 ps step")
+        return ngspice.run((name, fine), folder)
+
+
+class Runner:
+    """Builds staircase and operating-point decks and runs them through bench/ngspice.py."""
+
+    def __init__(self, vdd, header, includes, folder, parallel=None):
+        self.header = pathlib.Path(header)
+        self.includes = [pathlib.Path(path) for path in includes]
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        self.parallel = parallel or ngspice.parallel_runs()
+        self.runs = 0
+
+    def run(self, decks):
+        """Run (name, text) decks, up to parallel at once, and count them.
+
+        Returns the folder each deck ran in. Parallel runs take a folder each,
+        because every launch rewrites the folder's .spiceinit and a second one
+        can empty it while the first ngspice reads it.
+        """
+        slots = [self.folder if self.parallel == 1 else self.folder / f"slot{index}"
+                 for index in range(min(self.parallel, len(decks)))]
+        shares = [decks[index::len(slots)] for index in range(len(slots))]
+        try:
+            with concurrent.futures.ThreadPoolExecutor(len(slots)) as pool:
+                jobs = [pool.submit(lambda share, slot: [run_with_fallback(deck, slot) for deck in share], share, slot)
+                        for share, slot in zip(shares, slots)]
+                for job in jobs:
+                    job.result()
+        finally:
+            self.runs += len(decks)
+        return {name: slot for share, slot in zip(shares, slots) for name, _ in share}
+
+    def deck(self, name, instances, cycles, includes):
+        """Write a staircase deck; instances are (subckt, code, levels, level) in volts."""
+        lines = [f"* slicer staircase {name}", f".include {self.header}"]
+        lines += [f".include {path}" for path in includes]
+        lines += [
+            "",
+            "* Supply and clock source",
+            "Vdd vdd 0 {vdd}",
+            "Vhigh high 0 {vdd}",
+            f"Vck ck0 0 pulse(0 {{vdd}} {START - 7.5e-12:.4e} 15p 15p 47.5p {PERIOD:.4e})",
+        ]
+        for index, (subckt_name, code, levels, level) in enumerate(instances):
+            pins = " ".join("high" if bit else "0" for bit in code_bits(code))
+            pwl_p, pwl_n = [], []
+            for cycle, value in enumerate(levels):
+                edge = START + (cycle - 0.4) * PERIOD
+                previous = levels[cycle - 1] if cycle else value
+                for stamp, step in ((edge, previous), (edge + 5e-12, value)):
+                    pwl_p.append(f"{max(stamp, 0.0):.4e} {level + step / 2:.6f}")
+                    pwl_n.append(f"{max(stamp, 0.0):.4e} {level - step / 2:.6f}")
+            lines += [
+                "",
+                f"* Instance {index}",
+                f"Vp{index} sp{index} 0 pwl({' '.join(pwl_p)})",
+                f"Vn{index} sn{index} 0 pwl({' '.join(pwl_n)})",
+                f"Rp{index} sp{index} inp{index} {{200*rfac}}",
+                f"Rn{index} sn{index} inn{index} {{200*rfac}}",
+                f"Cp{index} inp{index} 0 {{20f*cfac}}",
+                f"Cn{index} inn{index} 0 {{20f*cfac}}",
+                f"Nckp{index} ckb{index} ck0 vdd vdd pmos_slvt l=20n nfin=4",
+                f"Nckn{index} ckb{index} ck0 0 0 nmos_slvt l=20n nfin=4",
+                f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
+                f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
+                f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
+                f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
+                f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
+            ]
+        stop = START + cycles * PERIOD
+        probes = " ".join(f"v(q{index})" for index in range(len(instances)))
+        lines += [
+            "",
+            ".option method=gear maxstep=2p",
+            f".tran 2p {stop:.4e}",
+            ".control",
+            "run",
+            f"wrdata {name}.txt {probes}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def staircase(self, name, instances, includes=(), strict=True):
+        """Run staircases and return each instance's threshold in volts.
+
+        instances are (subckt, code, levels, level), run in decks of DECK_SIZE at
+        most. With strict off, an instance whose staircase missed its threshold
+        gives NaN.
+        """
+        # Lead in with zero decisions for three ladder time constants, so the first
+        # counted cycle sees the ladders settled under their own kickback
+        padded = [(subckt_name, code, np.concatenate([np.full(WARMUP, levels[0] - 0.05), levels]), level)
+                  for subckt_name, code, levels, level in instances]
+        cycles = len(padded[0][2])
+        # Keep decks small, because every instance's decision adds its own fine
+        # time steps to the whole deck: 20 instances a deck cost three times the
+        # CPU per instance of 4.
+        parts = -(-len(padded) // DECK_SIZE)
+        groups = [list(range(len(padded)))[part::parts] for part in range(parts)]
+        decks = []
+        for part, members in enumerate(groups):
+            deck_name = f"{name}_{part}"
+            decks.append((f"{deck_name}.sp", self.deck(deck_name, [padded[i] for i in members], cycles,
+                                                        includes or self.includes)))
+        where = self.run(decks)
+        thresholds = [None] * len(instances)
+        for part, members in enumerate(groups):
+            path = where[f"{name}_{part}.sp"] / f"{name}_{part}.txt"
+            table = ngspice.read(path, [f"v(q{index})" for index in range(len(members))])
+            path.unlink()
+            for index, member in enumerate(members):
+                bits = decisions_from_wave(table["time"], table[f"v(q{index})"], self.vdd, cycles)[WARMUP:]
+                try:
+                    thresholds[member] = crossing(instances[member][2], bits)
+                except ValueError:
+                    if strict or len(set(bits)) > 1:
+                        raise
+                    thresholds[member] = float("nan")
+        return thresholds
+
+    def measure(self, name, jobs, guess, span, cycles, includes=(), rounds=2):
+        """Find thresholds with a coarse staircase, then finer ones around each result.
+
+        jobs are (subckt, code, level). Each round spans one step of the round
+        before it.
+        """
+        found = guess
+        for round_index in range(rounds - 1):
+            stairs = [(subckt_name, code, np.linspace(g - span, g + span, cycles), level)
+                      for (subckt_name, code, level), g in zip(jobs, found)]
+            found = self.staircase(f"{name}_round{round_index}", stairs, includes)
+            span = 2 * span / (cycles - 1)
+        return self.refine(f"{name}_fine", jobs, found, span, cycles, includes)
+
+    def refine(self, name, jobs, guess, span, cycles, includes=()):
+        """Find thresholds with one staircase of the given half span around each guess.
+
+        Any threshold outside its staircase is found again with a coarse search
+        ten times as wide.
+        """
+        stairs = [(subckt_name, code, np.linspace(g - span, g + span, cycles), level)
+                  for (subckt_name, code, level), g in zip(jobs, guess)]
+        found = self.staircase(name, stairs, includes, strict=False)
+        missed = [index for index, value in enumerate(found) if np.isnan(value)]
+        if missed:
+            log(f"{name}: {len(missed)} thresholds outside the staircase, searching wider")
+            again = self.measure(f"{name}_wide", [jobs[i] for i in missed],
+                                 [guess[i] for i in missed], 10 * span, cycles, includes)
+            for index, value in zip(missed, again):
+                found[index] = value
+        return found
+
+    def results(self, name, deck, names):
+        """Run one deck that echoes 'name = value' lines into name.txt, and return those values."""
+        for stale in self.folder.glob(f"**/{name}.txt"):
+            stale.unlink()
+        path = self.run([(f"{name}.sp", deck)])[f"{name}.sp"] / f"{name}.txt"
+        if not path.is_file():
+            raise ngspice.SpiceError(f"{name} wrote no results")
+        return ngspice.measures(path.read_text(), names)
+
+
+def slicer_step(corner, expected=None):
+    """Threshold step (V) from the thresholds at codes +48 and -48, one ngspice at a time.
+
+    With an expected step (V) the coarse staircase is skipped and the fine one
+    starts around it, widening by itself when it misses.
+    """
+    return slicer_levels(corner, expected)[0]
+
+
+def slicer_levels(corner, expected=None):
+    """Threshold step (V) and the slicer's own offset (V), from the thresholds at codes +48 and -48."""
+    runner = Runner(corner.vdd, corner.header, [corner.netlist], corner.folder / "slicer_step", parallel=1)
+    level = LADDER_RATIO * corner.vdd
+    code = H1_CODE
+    guess = code * (nominal_lsb(corner.vdd) if expected is None else expected)
+    jobs = [("slicer", code, level), ("slicer", -code, level)]
+    if expected is None:
+        high, low = runner.measure("lsb", jobs, [guess, -guess], COARSE_SPAN, STAIR_CYCLES)
+    else:
+        high, low = runner.refine("lsb", jobs, [guess, -guess], FINE_SPAN, STAIR_CYCLES)
+    step = (high - low) / (2 * code)
+    if not step > 0:
+        raise ngspice.SpiceError(f"threshold step {step} V is not positive")
+    return step, (high + low) / 2
+
+
+def summer_levels(runner):
+    """Output level of the real summer on the real rx_bias, with taps off and at full scale.
+
+    A slicer at code 0 beside it gives the ladder level that the summer must
+    hold, and a level further than LEVEL_LIMIT from it fails the bench.
+    """
+    name = "levels"
+    results = f"{name}.txt"
+    deck = "\n".join([
+        "* summer output level",
+        f".include {runner.header}",
+        *[f".include {path}" for path in runner.includes],
+        "Vdd vdd 0 {vdd}",
+        "Vhigh high 0 {vdd}",
+        "Iref vdd iref 20u",
+        "Xbias iref vbn_ctle vbn_sum vbn_tap vdd 0 rx_bias",
+        f"Vcm cm 0 {{{INPUT_CM_RATIO}*vdd}}",
+        "Rin_p cm in_p {150*rfac}",
+        "Rin_n cm in_n {150*rfac}",
+        "Vsign sign 0 0",
+        "Vmag mag 0 0",
+        "Vd d 0 {vdd}",
+        "Vdb db 0 0",
+        "Xsum in_p in_n out_p out_n d db d db sign mag mag mag mag mag sign mag mag mag mag mag vbn_sum vbn_tap vdd 0 dfe_summer",
+        "Xladder cm cm 0 0 0 0 0 0 0 0 0 0 q qb vdd 0 slicer",
+        ".control",
+        "op",
+        "let ladder = (v(xladder.dac_n) + v(xladder.dac_p))/2",
+        "let level = (v(out_p) + v(out_n))/2",
+        f'echo "ladder_level = $&ladder" >> {results}',
+        f'echo "level_off = $&level" >> {results}',
+        f"alter Vmag dc = {runner.vdd}",
+        "op",
+        "let level = (v(out_p) + v(out_n))/2",
+        f'echo "level_full = $&level" >> {results}',
+        f"alter Vsign dc = {runner.vdd}",
+        "op",
+        "let level = (v(out_p) + v(out_n))/2",
+        f'echo "level_negative = $&level" >> {results}',
+        ".endc",
+        ".end",
+        "",
+    ])
+    found = runner.results(name, deck, ["ladder_level", "level_off", "level_full", "level_negative"])
+    for key in ("level_off", "level_full", "level_negative"):
+        if abs(found[key] - found["ladder_level"]) > LEVEL_LIMIT:
+            raise RuntimeError(f"summer {key} {found[key]:.4f} V is more than {LEVEL_LIMIT * 1e3:.0f} mV "
+                               f"from the ladder level {found['ladder_level']:.4f} V")
+    return found
+
+
+def code_name(code):
+    """Return a name fragment for a code, m for minus."""
+    return f"m{-code}" if code < 0 else str(code)
+
+
+def ladder_levels(runner, level, codes):
+    """v(dac_n) - v(dac_p) of the nominal slicer at each code, one operating point a code."""
+    name = "ladder"
+    results = f"{name}.txt"
+    lines = [
+        "* ladder levels",
+        f".include {runner.header}",
+        *[f".include {path}" for path in runner.includes],
+        "Vdd vdd 0 {vdd}",
+        f"Vcm cm 0 {level:.6f}",
+        *[f"Vt{bit} t{bit} 0 0" for bit in range(8, -1, -1)],
+        "X1 cm cm 0 t8 t7 t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 slicer",
+
+        # Go straight to source stepping, because gmin stepping settled code 32
+        # on a wrong state at ss (-254 mV) once the wire loads were in
+        ".options noopiter gminsteps=0",
+        ".control",
+    ]
+    for code in codes:
+        for bit, value in zip(range(8, -1, -1), code_bits(code)):
+            lines.append(f"alter Vt{bit} dc = {runner.vdd if value else 0}")
+        lines += ["op", "let ladder = v(x1.dac_n) - v(x1.dac_p)",
+                  f'echo "ladder_{code_name(code)} = $&ladder" >> {results}']
+    lines += [".endc", ".end", ""]
+    found = runner.results(name, "\n".join(lines), [f"ladder_{code_name(code)}" for code in codes])
+    return {code: found[f"ladder_{code_name(code)}"] for code in codes}
+
+
+def path_deck(runner, seed, even, odd):
+    """DC deck of the even and odd summers of one seed on the shared input."""
+    results = f"paths_s{seed}.txt"
+    lines = [
+        f"* even and odd summers, seed {seed}",
+        f".include {runner.header}",
+        *[f".include {path}" for path in runner.includes],
+        f".include {even}",
+        f".include {odd}",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 20u",
+        "Xbias iref vbn_ctle vbn_sum vbn_tap vdd 0 rx_bias",
+        f"Vcm cm 0 {{{INPUT_CM_RATIO}*vdd}}",
+        "Vin_p src_p cm 0",
+        "Vin_n src_n cm 0",
+        "Rin_p src_p in_p {150*rfac}",
+        "Rin_n src_n in_n {150*rfac}",
+        "Vlow low 0 0",
+        "Vhigh high 0 {vdd}",
+        "Vd2 d2 0 {vdd}",
+        "Vd2b d2b 0 0",
+        "Vd3 d3 0 {vdd}",
+        "Vd3b d3b 0 0",
+    ]
+    taps = "low high high high high high"
+    for path in ("e", "o"):
+        lines.append(f"X{path} in_p in_n {path}_p {path}_n d2 d2b d3 d3b {taps} {taps} vbn_sum vbn_tap vdd 0 "
+                     f"dfe_summer_{path}{seed}")
+    lines += [".control", "op"]
+
+    def record(label):
+        out = []
+        for path in ("e", "o"):
+            out += [f"let value = v({path}_p) - v({path}_n)",
+                    f'echo "{path}_{label} = $&value" >> {results}']
+        return out
+
+    lines += record("high")
+    lines += [f"let value = (v(e_p) + v(e_n))/2", f'echo "e_level = $&value" >> {results}',
+              f"let value = (v(o_p) + v(o_n))/2", f'echo "o_level = $&value" >> {results}']
+    high = runner.vdd
+    lines += ["alter Vd2 dc = 0", f"alter Vd2b dc = {high}", "op"]
+    lines += record("d2_low")
+    lines += [f"alter Vd2 dc = {high}", "alter Vd2b dc = 0", "alter Vd3 dc = 0", f"alter Vd3b dc = {high}", "op"]
+    lines += record("d3_low")
+    lines += [f"alter Vd3 dc = {high}", "alter Vd3b dc = 0",
+              f"alter Vin_p dc = {GAIN_STEP / 2}", f"alter Vin_n dc = {-GAIN_STEP / 2}", "op"]
+    lines += record("plus")
+    lines += [f"alter Vin_p dc = {-GAIN_STEP / 2}", f"alter Vin_n dc = {GAIN_STEP / 2}", "op"]
+    lines += record("minus")
+    lines += [".endc", ".end", ""]
+    return f"paths_s{seed}", "\n".join(lines)
+
+
+def path_values(found, path):
+    """Return b2, b3 and gain of one path from the echoed path values."""
+    return {
+        "b2": (found[f"{path}_d2_low"] - found[f"{path}_high"]) / 2,
+        "b3": (found[f"{path}_d3_low"] - found[f"{path}_high"]) / 2,
+        "gain": (found[f"{path}_plus"] - found[f"{path}_minus"]) / (2 * GAIN_STEP),
+        "level": found[f"{path}_level"],
+    }

@@ -54,7 +54,7 @@ make lane      # installs the Python packages, trains the logic on the model and
 make test      # installs the Python packages, lints the logic, runs the unit tests and both sign-off configurations
 ```
 
-`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, `make flow` routes it with the stock OpenROAD flow and prints its slacks and router violations, `make layout` draws doc/layout.png from the routed GDS, and `make model CORNER=tt` runs the model bench. You run one block bench with `python3 bench/run_deck.py bench/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and all of them at every crossing with `make crossings`.
+`make lane CORNER=ss` runs another corner and `make eye` writes the eye plot. `make logic` runs the logic bench, `make lint` lints the RTL and builds it in Icarus, `make synth` maps rx_top onto the kit's cells with Yosys, `make flow` routes it with the stock OpenROAD flow and prints its slacks and router violations, `make layout` draws doc/layout.png from the routed GDS, and `make model CORNER=tt` runs the model bench. You run one block bench with `python3 bench/run_deck.py bench/decks/ctle.sp --corner tt`, all of them with `make blocks CORNER=tt`, and all of them at every crossing with `make crossings`.
 
 ## Sign-off
 

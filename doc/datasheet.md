@@ -179,7 +179,7 @@ The lane ran on the codes that the logic found by training on the model at the s
 
 ### Block benches at the crossings
 
-These rows are the project's own (signoff/blocks.toml). Every figure is from the schematic, measured by the block decks (bench/rx_bias.sp, ctle.sp, dfe_summer.sp and unroll_mux.sp) and by the pi bench.
+These rows are the project's own (signoff/blocks.toml). Every figure is from the schematic, measured by the block decks (bench/decks/rx_bias.sp, ctle.sp, dfe_summer.sp and unroll_mux.sp) and by the pi bench.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|

@@ -25,7 +25,7 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - At ff the lane's CTLE choice takes code 31, the top of the range, because its eye still grows there. The choice scores each code by the peak-distortion eye of the small-signal pulse with taps 1 to 3 taken as exact (bench/model_case.py), which reads 175.9 mV at code 31 against 175.2 mV at 30, and a parabola through codes 20 to 31 peaks near code 35 at about 177.2 mV. With the passives 20% low the branches' pole sits at 7.3 GHz, so the top code still gives less boost than the ff pulse can use. The binary units make the first step the largest (0.587 dB at ff_slow_rc against 0.6) and code 0 may rise only to 4 dB, so the range cannot simply be stretched. Three attempts, each scored with the same functions at every code:
   1. Every branch capacitor scaled by 1.4 (47.6 ps) moved the ff peak to codes 27 and 28, but the chosen eye fell by 10.3 mV at tt and 7.3 mV at ss. Scaled by 1.2 it left ff at code 31.
   2. A larger DC degeneration resistor (1100 Ω) with larger DC units lowered the ff eye to 169.3 mV and left it rising at code 31. A larger base branch and high-frequency unit (137 Ω, 1.2 times the unit) raised every eye (186.9 mV at ff) and also left it rising.
-  3. That change with a 39.1 ps time constant made `python3 bench/lane.py lane --corner ff` choose code 30 (159.2 mV of margin, no error in 266 bits), but the CTLE's first step at ff_slow_rc was 0.612 dB against 0.6 (`python3 bench/run_deck.py bench/ctle.sp --corner ff_slow_rc`). Smaller DC units brought the step to 0.575 dB and put the ff choice back at code 31.
+  3. That change with a 39.1 ps time constant made `python3 bench/lane.py lane --corner ff` choose code 30 (159.2 mV of margin, no error in 266 bits), but the CTLE's first step at ff_slow_rc was 0.612 dB against 0.6 (`python3 bench/run_deck.py bench/decks/ctle.sp --corner ff_slow_rc`). Smaller DC units brought the step to 0.575 dB and put the ff choice back at code 31.
   None of them was kept, and the row stays open with code 31 at ff.
 
 ## Slicer
@@ -36,14 +36,14 @@ Each entry is a failure met while building the slice, with its cause and the fix
 - The fix for all three is a threshold pair equal to the input pair on the same tail, driven by two R-2R ladders of ideal resistors. The threshold is the ladder difference, the loading does not depend on the code, and no bias line is needed. A single ladder against a fixed reference moved the pair's common mode with the code (1.9 mV a code up, 1.25 mV a code down), so a second ladder takes the complement code.
 - A NAND SR latch on the latch nodes gave ±45 mV of hysteresis from state-dependent gate load, and an output PMOS gated straight from a latch node made decisions alternate within ±1.5 mV. The latch nodes now drive two inverter stages before the output drivers.
 - With the bench's inputs at 0.55 V the step was 0.92 mV at ss. The step depends on how close the input common mode sits to the ladders' own (0.786 vdd), and the bench now uses that.
-- The threshold ladders settled with a time constant of about 18 ns at tt and the first lane started them at 0 V, so over its 21 ns the unrolled first tap and the error threshold were never in force. The ladders now settle within 1.40 ns at ss_cold (`python3 bench/run_deck.py bench/slicer.sp --corner ss_cold`), every ladder node starts at its code's value, and the lane checks each slicer's threshold on its ladder nodes (within 1.2 mV of its code at tt, ss and ff).
+- The threshold ladders settled with a time constant of about 18 ns at tt and the first lane started them at 0 V, so over its 21 ns the unrolled first tap and the error threshold were never in force. The ladders now settle within 1.40 ns at ss_cold (`python3 bench/run_deck.py bench/decks/slicer.sp --corner ss_cold`), every ladder node starts at its code's value, and the lane checks each slicer's threshold on its ladder nodes (within 1.2 mV of its code at tt, ss and ff).
 
 ## Unrolled mux and demux
 
 - The first mux took 24 ps from data to latch l at tt. The clock gating moved into the tri-state enables, two series stages were removed and the stages were upsized (15 ps at tt, 20 ps at ss).
 - The demux's operating point did not converge (gmin and source stepping failed, and the pseudo-transient ran for over 10 minutes), because its flops and dividers are bistable. Its bench starts with `uic`, and the dividers start in any state. The lane met the same fault for the whole slice and starts the same way, with the coupling capacitors and bias lines set to their operating point.
 - With the fast-ladder slicers, the unroll_mux bench found no transient operating point at the slow, cold crossing ("timestep too small" at ck_e_in), because the four latching slicers leave the operating point without a unique solution. Gmin and source stepping, more iterations, node sets on the clock nodes and the transient operating point (`optran`) did not help. A 1 TΩ shunt on every node (`.option rshunt=1e12`) starts it at tt, ss and the four crossings but not at ff, and shunts of 1 to 300 GΩ start it at ff but not at ss_cold. The deck kept 1 TΩ, and its run at ff stayed open.
-- That run at ff still stopped with 1 TΩ shunts, its solution NaN at every node after gmin and source stepping. At tt the operating point had settled on metastable points of the latches (the odd slicers' latch nodes at 0.34 V, their outputs at 0.29 V), whose Jacobian is nearly singular, so whether Newton reached one depended on the corner and the shunt. The deck now holds each slicer's outputs, the odd slicers' latch nodes and the muxes' first latches at their t=0 state with `.ic` and no `uic`, so ngspice releases them when the transient starts and the ladders and bias still come from the operating point. It runs at ff (l_slack_ps 31.0 ps, no wrong tap over 48 checks), and at tt, ss and the four crossings every figure stays within 0.04 ps of the earlier runs (`python3 bench/run_deck.py bench/unroll_mux.sp --corner C`).
+- That run at ff still stopped with 1 TΩ shunts, its solution NaN at every node after gmin and source stepping. At tt the operating point had settled on metastable points of the latches (the odd slicers' latch nodes at 0.34 V, their outputs at 0.29 V), whose Jacobian is nearly singular, so whether Newton reached one depended on the corner and the shunt. The deck now holds each slicer's outputs, the odd slicers' latch nodes and the muxes' first latches at their t=0 state with `.ic` and no `uic`, so ngspice releases them when the transient starts and the ladders and bias still come from the operating point. It runs at ff (l_slack_ps 31.0 ps, no wrong tap over 48 checks), and at tt, ss and the four crossings every figure stays within 0.04 ps of the earlier runs (`python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner C`).
 
 ## Phase interpolator and clock buffer
 
@@ -60,14 +60,14 @@ Each entry is a failure met while building the slice, with its cause and the fix
 ## DFE summer
 
 - One shared d2 driver loading three summers gave 60 ps edges and 52 ps of tap settling at ss in the summer bench. Each tap net is driven by its own inverter with 15 ps edges, as the latches in the slice do.
-- The summer's tail current was fixed while its load is 170 Ω × rfac, so its gain and taps followed the passives: 2.5 dB of gain and taps of 35.9 and 19.9 mV with slow transistors and fast passives, and tap 3 at 20.2 mV at ff. The summer and the CTLE are now biased from a reference that tracks their load resistor, and the bench gave 6.40 dB with taps of 55.2 and 35.2 mV at ss_cold (`python3 bench/run_deck.py bench/dfe_summer.sp --corner ss_cold`).
+- The summer's tail current was fixed while its load is 170 Ω × rfac, so its gain and taps followed the passives: 2.5 dB of gain and taps of 35.9 and 19.9 mV with slow transistors and fast passives, and tap 3 at 20.2 mV at ff. The summer and the CTLE are now biased from a reference that tracks their load resistor, and the bench gave 6.40 dB with taps of 55.2 and 35.2 mV at ss_cold (`python3 bench/run_deck.py bench/decks/dfe_summer.sp --corner ss_cold`).
 - The slicers' threshold pair shares the tail with the input pair, so the threshold step followed the summer's output common mode, and full-scale taps moved that level by 32 to 39 mV. The summer's output common mode is now regulated to the slicers' ladder level, taps included (0.10 mV worst at ss_cold in the same run).
 
 ## Wire loads
 
 - With the floorplan's wire loads in the summer, the dfe_summer bench stopped at ss in its tap 3 sweep at code 24 ("trouble with node iref"), which the same deck had passed with the stated loads. The sweeps now take up to 200 iterations a point (`itl2=200`).
 - With the wire loads in the slicer, the slicer bench stopped at ss with "threshold falls with code": gmin stepping had settled the ladder's operating point at code 32 on a wrong state (−254 mV against +37.7 mV). The ladder deck now goes straight to source stepping, which gave all 35 codes in order.
-- With every wire of the table doubled, a slicer decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase at ss (`python3 bench/run_deck.py bench/slicer.sp --corner ss --wlf 2`). Runs with one group of wires doubled at a time put it on the slicer's latch and buffer nets. It is not fixed: the lane makes no error with doubled loads, and doc/wire_loads.md reports it.
+- With every wire of the table doubled, a slicer decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase at ss (`python3 bench/run_deck.py bench/decks/slicer.sp --corner ss --wlf 2`). Runs with one group of wires doubled at a time put it on the slicer's latch and buffer nets. It is not fixed: the lane makes no error with doubled loads, and doc/wire_loads.md reports it.
 - A first run of the floorplan generator placed the bias block beside the termination, which put the pads' route across it (51 µm and 9.5 fF a leg). The bias block now sits under the CTLE, and the pads' route is 8.6 µm.
 
 ## Logic and adaptation
