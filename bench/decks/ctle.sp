@@ -50,9 +50,10 @@ Xsum_o out_p out_n sum_o_p sum_o_n 0 vsup 0 vsup 0 0 0 0 0 0 0 0 0 0 0 0 vbn_sum
 * Without the nodesets ngspice has returned a diverged solution (nodes near
 * 1e45 V) with no error at some codes, so every code's point is also checked
 * below. Going straight to source stepping takes a third of the time of the
-* default gmin stepping on this deck.
+* default gmin stepping on this deck. keepopinfo keeps the operating point of
+* each AC run as a plot of its own, so no code needs a separate op.
 .nodeset v(vbn_ctle)=0.33 v(out_p)=0.47 v(out_n)=0.47 v(xctle.src_p)=0.24 v(xctle.src_n)=0.24
-.options noopiter gminsteps=0
+.options noopiter gminsteps=0 keepopinfo
 
 .control
 set width=200
@@ -66,24 +67,43 @@ let peaks = vector(32)
 let gains = vector(32)
 let margins_in = vector(32)
 let margins_tail = vector(32)
-let tail_op = 0
 let out_cm = 0
 let supply_ma = 0
 let margin_in = 0
 let margin_tail = 0
 
 * Sweep the codes
-* Each code gets its own operating point, checked before its AC run. The load
-* drop checks that the bias current tracks the load resistors.
+* The code pins are set with alter, which needs no reset of the circuit. Each
+* code's AC run finds its own operating point, which is checked in the plot
+* that keepopinfo leaves before the AC plot. The load drop checks that the
+* bias current tracks the load resistors.
+let vdd_level = @vsup[dc]
+let level = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $c
-  reset
-  op
+  foreach bit 0 1 2 3 4
+    let level = vdd_level*(floor($c/2^$bit) - 2*floor($c/2^($bit + 1)))
+    alter Vc$bit dc = level
+  end
+  ac lin 3 1e6 8e9
+  let ok = 0
+  let ok = (abs(frequency[0]-1e6) lt 1) and (abs(frequency[2]-8e9) lt 1)
+  if ok eq 0
+    echo "ERROR: the AC run of code $c is not at 1 MHz and 8 GHz"
+    let failures = failures + 1
+  end
+  let gain = db((v(out_p)-v(out_n))/(v(pad_p)-v(pad_n)))
+  let gains[$c] = gain[0]
+  let peaks[$c] = gain[2]-gain[0]
+  let g_dc = gains[$c]
+  let g_pk = peaks[$c]
+  echo "ctle_dc_db_c$c = $&g_dc"
+  echo "ctle_peak_8g_db_c$c = $&g_pk"
+  setplot previous
   let ok = 0
   let half = v(vsup)/2
-  let ok = ((v(ctle4) gt half)*16 + (v(ctle3) gt half)*8 + (v(ctle2) gt half)*4 + (v(ctle1) gt half)*2 + (v(ctle0) gt half)) eq $c
+  let ok = (length(v(out_p)) eq 1) and (((v(ctle4) gt half)*16 + (v(ctle3) gt half)*8 + (v(ctle2) gt half)*4 + (v(ctle1) gt half)*2 + (v(ctle0) gt half)) eq $c)
   if ok eq 0
-    echo "ERROR: the pins do not carry code $c"
+    echo "ERROR: the operating point of code $c is missing or its pins do not carry the code"
     let failures = failures + 1
   end
   let drop = v(vsup) - (v(out_p)+v(out_n))/2
@@ -99,22 +119,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let m_tail_n = (v(xctle.src_n)-@n.xctle.ntail_n[vdssat])*1e3
   let margins_in[$c] = (m_in_p+m_in_n-abs(m_in_p-m_in_n))/2
   let margins_tail[$c] = (m_tail_p+m_tail_n-abs(m_tail_p-m_tail_n))/2
-  let tail_op = @n.xctle.ntail_p[ids]
-  destroy all
-  ac lin 3 1e6 8e9
-  let ok = 0
-  let ok = (abs(frequency[0]-1e6) lt 1) and (abs(frequency[2]-8e9) lt 1) and (abs(@n.xctle.ntail_p[ids]/tail_op-1) lt 1e-3)
-  if ok eq 0
-    echo "ERROR: the AC run of code $c is not at 1 MHz and 8 GHz from the checked operating point"
-    let failures = failures + 1
-  end
-  let gain = db((v(out_p)-v(out_n))/(v(pad_p)-v(pad_n)))
-  let gains[$c] = gain[0]
-  let peaks[$c] = gain[2]-gain[0]
-  let g_dc = gains[$c]
-  let g_pk = peaks[$c]
-  echo "ctle_dc_db_c$c = $&g_dc"
-  echo "ctle_peak_8g_db_c$c = $&g_pk"
   destroy all
 end
 
