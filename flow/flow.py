@@ -5,11 +5,18 @@ import json
 import os
 import pathlib
 import re
+import resource
 import shutil
+import signal
 import subprocess
+import sys
 import time
 
+STARTED = time.monotonic()
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.link import UI  # noqa: E402
+
 FLOW = ROOT / "flow"
 BUILD = ROOT / "build" / "flow"
 CONFIG = FLOW / "config.mk"
@@ -17,6 +24,10 @@ DESIGN = "rx_top"
 FLOW_TIMEOUT_S = 5400
 STA_TIMEOUT_S = 600
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+MAX_CORES = 4
+
+# Clock periods in UI, from the demux dividers
+CLOCK_UI = {"clk2g": 8, "clk1g": 16}
 
 
 def log(message):
@@ -38,6 +49,10 @@ def flow_home():
     return pathlib.Path(home)
 
 
+def default_cores():
+    return min(MAX_CORES, len(os.sched_getaffinity(0)))
+
+
 def make_command(home, work, config, cores):
     return ["make", "-C", str(home), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
             f"ENNIS_ROOT={ROOT}", f"NUM_CORES={cores}"]
@@ -57,13 +72,17 @@ def run_flow(command, work):
     log(f"flow: running the stock flow in {work} (log flow.log)")
     started = time.time()
     with open(work / "flow.log", "w") as output:
+        process = subprocess.Popen(command + ["finish"], stdout=output, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
         try:
-            result = subprocess.run(command + ["finish"], stdout=output, stderr=subprocess.STDOUT,
-                                    timeout=FLOW_TIMEOUT_S, start_new_session=True)
+            returncode = process.wait(timeout=FLOW_TIMEOUT_S)
         except subprocess.TimeoutExpired:
+            # Kill the whole session, because make leaves its tools running when it alone is killed
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             fail(f"the flow ran past {FLOW_TIMEOUT_S} s")
-    log(f"flow: make finish returned {result.returncode} after {time.time() - started:.0f} s")
-    if result.returncode != 0:
+    log(f"flow: make finish returned {returncode} after {time.time() - started:.0f} s")
+    if returncode != 0:
         tail = (work / "flow.log").read_text(errors="replace").splitlines()[-25:]
         log("\n".join(tail))
         fail("the flow failed")
@@ -84,23 +103,93 @@ def route_violations(reports, logs):
     return max(int(counted), listed)
 
 
+def sdc_commands(text):
+    """Commands of an SDC, with continued lines joined and comments dropped."""
+    commands, pending = [], ""
+    for line in text.splitlines():
+        line = pending + line.strip()
+        pending = ""
+        if line.endswith("\\"):
+            pending = line[:-1] + " "
+            continue
+        for command in line.split(";"):
+            command = command.strip()
+            if command and not command.startswith("#"):
+                commands.append(command)
+    return commands
+
+
+def number(word):
+    try:
+        return float(word)
+    except ValueError:
+        return None
+
+
+def derate_values(commands):
+    """Early and late derates, from every set_timing_derate."""
+    early, late = [], []
+    for command in commands:
+        words = command.split()
+        if words[0] != "set_timing_derate":
+            continue
+        values = [value for value in map(number, words[1:]) if value is not None]
+        sides = {"-early", "-late"} & set(words)
+        if len(values) != 1 or len(sides) != 1:
+            fail(f"unread derate line: {command}")
+        (early if "-early" in sides else late).append(values[0])
+    return early, late
+
+
+def derate_figure(early, late):
+    # A side with no derate counts as 1.0, which is no margin at all
+    return round(100 * min(1 - max(early, default=1.0), min(late, default=1.0) - 1), 3)
+
+
 def derate_pct(sdc):
     """Smallest early or late derate in the SDC that the flow wrote last."""
-    text = sdc.read_text()
-    early, late = [], []
-    for line in text.splitlines():
-        if not line.startswith("set_timing_derate"):
+    return derate_figure(*derate_values(sdc_commands(sdc.read_text())))
+
+
+def clock_periods(commands):
+    """Period of every clock that create_clock makes, by name."""
+    periods = {}
+    for command in commands:
+        words = command.split()
+        if words[0] != "create_clock":
             continue
-        value = float(line.split()[-1])
-        if "-early" in line:
-            early.append(value)
-        elif "-late" in line:
-            late.append(value)
-        else:
-            fail(f"unread derate line: {line}")
-    if not early or not late:
-        return 0.0
-    return round(100 * min(1 - max(early), min(late) - 1), 3)
+        name = words[words.index("-name") + 1].strip("{}") if "-name" in words[:-1] else None
+        if name is None:
+            ports = re.fullmatch(r".*\[get_ports \{?(\w+)\}?\]", command)
+            name = ports.group(1) if ports else None
+        period = number(words[words.index("-period") + 1]) if "-period" in words[:-1] else None
+        if name is None or period is None:
+            fail(f"unread clock line: {command}")
+        periods[name] = period
+    return periods
+
+
+def check_constraints(sdc):
+    """Derate and clock periods of the SDC that the flow will be given, with every fault found."""
+    commands = sdc_commands(sdc.read_text())
+    early, late = derate_values(commands)
+    periods = clock_periods(commands)
+    faults = []
+    if not early:
+        faults.append("no early derate")
+    elif max(early) >= 1:
+        faults.append(f"early derate {max(early):g} is not below 1")
+    if not late:
+        faults.append("no late derate")
+    elif min(late) <= 1:
+        faults.append(f"late derate {min(late):g} is not above 1")
+    for name, count in CLOCK_UI.items():
+        wanted = count * UI / 1e-12
+        if name not in periods:
+            faults.append(f"{name} has no create_clock")
+        elif abs(periods[name] - wanted) > 1e-6 * wanted:
+            faults.append(f"{name} has a period of {periods[name]:g} ps, not {wanted:g} ps ({count} UI)")
+    return {"derate_pct": derate_figure(early, late), "periods": periods, "faults": faults}
 
 
 def corner_timing(command, results, work, corner, variable):
@@ -129,20 +218,34 @@ def corner_timing(command, results, work, corner, variable):
     return float(figures["setup_slack"]), float(figures["hold_slack"])
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "4")))
-    parser.add_argument("--config", default=str(CONFIG), help="flow configuration in place of flow/config.mk")
-    parser.add_argument("--work", default=str(BUILD), help="work folder in place of build/flow")
-    parser.add_argument("--reuse", action="store_true", help="report on the last run without running the flow")
-    args = parser.parse_args()
-
+def run(args):
     home = flow_home()
+    cores = default_cores() if args.cores is None else args.cores
+    if cores < 1:
+        fail(f"--cores {cores} is not a count of cores")
     work = pathlib.Path(args.work).resolve()
-    command = make_command(home, work, pathlib.Path(args.config).resolve(), args.cores)
+    command = make_command(home, work, pathlib.Path(args.config).resolve(), cores)
     results = work / "results" / "asap7" / DESIGN / "base"
     reports = work / "reports" / "asap7" / DESIGN / "base"
     logs = work / "logs" / "asap7" / DESIGN / "base"
+    log(f"flow: NUM_CORES = {cores}")
+
+    # Check the constraints before anything is placed
+    given = make_variable(command, "SDC_FILE")
+    if len(given) != 1 or not pathlib.Path(given[0]).is_file():
+        fail(f"SDC_FILE is {' '.join(given)}, not one readable file")
+    constraints = check_constraints(pathlib.Path(given[0]))
+    periods = constraints["periods"]
+    if constraints["faults"]:
+        log(f"derate_pct = {constraints['derate_pct']}")
+        for name in CLOCK_UI:
+            if name in periods:
+                log(f"{name}_period_ps = {periods[name]:g}")
+        log(f"flow: stopped before synthesis, so no slack or violation count is reported, because "
+            f"{given[0]} cannot be right: " + "; ".join(constraints["faults"]))
+        return
+    log(f"flow: {given[0]} gives a {constraints['derate_pct']}% derate, "
+        + ", ".join(f"{name} at {periods[name]:g} ps" for name in CLOCK_UI))
 
     if not args.reuse:
         shutil.rmtree(work, ignore_errors=True)
@@ -163,6 +266,28 @@ def main():
     log(f"hold_slack_fast_ps = {slacks['fast'][1]:.2f}")
     log(f"route_violations = {violations}")
     log(f"derate_pct = {derate}")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cores", type=int, help=f"NUM_CORES, by default the usable cores up to {MAX_CORES}")
+    parser.add_argument("--config", default=str(CONFIG), help="flow configuration in place of flow/config.mk")
+    parser.add_argument("--work", default=str(BUILD), help="work folder in place of build/flow")
+    parser.add_argument("--reuse", action="store_true", help="report on the last run without running the flow")
+    args = parser.parse_args()
+
+    try:
+        run(args)
+    finally:
+        log(f"cpu_s = {cpu_seconds():.1f}")
+        log(f"wall_s = {time.monotonic() - STARTED:.1f}")
 
 
 if __name__ == "__main__":
