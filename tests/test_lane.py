@@ -230,12 +230,22 @@ def test_threshold_sampled_at_first_compared_bit():
         assert len(wrong) == failures
 
 
-def test_pulse_of_a_flat_response_is_the_driver_bit():
-    t, pulse = front.pulse_from_response(np.ones(front.AC_POINTS, dtype=complex))
-    assert pulse.max() == pytest.approx(sources.DRIVER_SWING / 2, rel=0.02)
-    high = t[pulse > sources.DRIVER_SWING / 4]
-    assert high[0] == pytest.approx(sources.DRIVER_EDGE / 2, abs=1.5e-12)
-    assert high[-1] - high[0] == pytest.approx(UI, abs=2e-12)
+def test_pulse_of_a_gaussian_response_is_the_smoothed_driver_bit():
+    # Roll the response off well inside the sweep, so its end does not ring the pulse
+    frequency = np.arange(1, front.AC_POINTS + 1) * front.AC_STEP
+    corner = 10e9
+    t, pulse = front.pulse_from_response(np.exp(-0.5 * (frequency / corner) ** 2).astype(complex))
+
+    # Build the same bit in time: the driver's trapezoid convolved with the Gaussian's impulse response
+    step = t[1] - t[0]
+    edge, swing = sources.DRIVER_EDGE, sources.DRIVER_SWING / 2
+    bit = np.clip(np.minimum(t / edge, (UI + edge - t) / edge), 0.0, 1.0) * swing
+    sigma = 1 / (2 * np.pi * corner)
+    tau = np.arange(-6 * sigma, 6 * sigma + step, step)
+    kernel = np.exp(-0.5 * (tau / sigma) ** 2)
+    expected = np.convolve(bit, kernel / kernel.sum(), mode="same")
+    inside = t < 4 * UI
+    assert np.max(np.abs(pulse[inside] - expected[inside])) < 0.01 * swing
 
 
 def test_pulse_follows_the_response_gain_and_delay():

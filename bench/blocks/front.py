@@ -9,8 +9,13 @@ from bench.blocks.sources import (CTLE_BITS, DRIVER_EDGE, DRIVER_SWING, SLICERS,
 from model import link, prbs
 
 # Set the small-signal grid of the front end
-AC_POINTS = 512
+# The sweep stops at 32 GHz, where the response is below 1% of its DC value. Against a sweep to 64 GHz
+# every pulse moved by at most 0.011 mV and every CTLE eye by at most 0.02 mV at tt, ss and ff.
+AC_POINTS = 256
 AC_STEP = 125e6
+
+# Pad the pulse's spectrum to a time step near 1 ps
+PULSE_POINTS = 8192
 
 BIAS_NETS = ["iref", "vbn_ctle", "vbn_sum", "vbn_tap"]
 
@@ -229,10 +234,8 @@ def pulse_from_response(response):
     shift = np.exp(-1j * omega * (UI + DRIVER_EDGE) / 2)
     spectrum = (DRIVER_SWING / 2) * UI * width * edge * shift
 
-    # Pad the spectrum to reach a time step near 1 ps
-    points = 16 * AC_POINTS
-    pulse = np.fft.irfft(spectrum * gain, n=points) * points * AC_STEP
-    t = np.arange(points) / (points * AC_STEP)
+    pulse = np.fft.irfft(spectrum * gain, n=PULSE_POINTS) * PULSE_POINTS * AC_STEP
+    t = np.arange(PULSE_POINTS) / (PULSE_POINTS * AC_STEP)
     return t, pulse
 
 
