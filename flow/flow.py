@@ -24,7 +24,9 @@ DESIGN = "rx_top"
 FLOW_TIMEOUT_S = 5400
 STA_TIMEOUT_S = 600
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-MAX_CORES = 4
+# Take up to eight threads, because sign-off starts the flow after most benches and its router
+# then runs on a machine that is otherwise idle; the routed result was the same at one and four threads
+MAX_CORES = 8
 
 # Clock periods in UI, from the demux dividers
 CLOCK_UI = {"clk2g": 8, "clk1g": 16}

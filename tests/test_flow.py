@@ -115,8 +115,8 @@ def test_unreadable_line_fails(tmp_path, line):
 def test_cores_follow_the_affinity(monkeypatch):
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: {0, 1})
     assert flow.default_cores() == 2
-    monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: set(range(8)))
-    assert flow.default_cores() == flow.MAX_CORES == 4
+    monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: set(range(16)))
+    assert flow.default_cores() == flow.MAX_CORES == 8
 
 
 def test_cores_under_taskset():
