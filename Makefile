@@ -37,8 +37,9 @@ lane_accuracy: install
 	$(PYTHON) bench/lane.py accuracy --corner $$corner $(LANE_OPTIONS) $(if $(NETLIST),--netlist $(NETLIST)) || status=1; \
 	done; exit $$status
 
+# LARGE_SIGNAL=1 takes the lane's large-signal case and fits the pulse at every ramp point
 model:
-	$(PYTHON) bench/model_bench.py --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
+	$(PYTHON) bench/model_bench.py --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST)) $(if $(LARGE_SIGNAL),--large-signal)
 
 blocks:
 	for deck in bench/decks/*.sp; do $(PYTHON) bench/run_deck.py $$deck --corner $(CORNER) || exit 1; done

@@ -28,6 +28,7 @@ DEFAULT_CASE = ROOT / "tests" / "cases" / "slice_tt.json"
 TOP = "rx_top"
 BENCH_TIMEOUT_S = 900
 TRAIN_TIMEOUT_S = 300
+CASE_COUNT = 9
 LIBERTY_GROUPS = ("SEQ", "SIMPLE", "INVBUF", "AO", "OA")
 
 
@@ -136,6 +137,10 @@ def train(case, out=None, trace_png=None, kappa=None, folder=None):
         plot_trace(output["trace"], trace_png, command)
     if not output.get("tracking"):
         raise RuntimeError(f"the logic did not reach TRACK on {case}")
+    offset = output.get("offset")
+    if offset:
+        log(f"delta {offset['delta']:+.2f} codes against {offset['target']:+.2f} from the case; data thresholds "
+            f"centred {offset['centre_miss_mv']:+.2f} mV from the path offset on the {offset['centre_side']} side")
     codes = output["codes"]
     codes["words_to_track"] = output["words_to_track"]
     codes["case"] = str(shown)
@@ -158,8 +163,8 @@ def bench(seed=None, cases=None):
     output = simulate("bench", folder, BENCH_TIMEOUT_S, extra)
     cases = output["cases"]
     failures = sum(1 for case in cases if not case["passed"])
-    if len(cases) != 8 and not extra.get("LOGIC_CASES"):
-        log(f"logic: {len(cases)} cases ran, not 8")
+    if len(cases) != CASE_COUNT and not extra.get("LOGIC_CASES"):
+        log(f"logic: {len(cases)} cases ran, not {CASE_COUNT}")
         raise SystemExit(3)
     log("")
     log("| Case | Result |")

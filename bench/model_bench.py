@@ -20,8 +20,11 @@ import logic_cases  # noqa: E402
 
 from bench import logic_bench, ngspice  # noqa: E402
 from bench.blocks import case as model_case  # noqa: E402
+from bench.blocks import seeds as seed_runs  # noqa: E402
 from bench.blocks import slicer  # noqa: E402
 from bench.blocks.corner import Corner  # noqa: E402
+from bench.blocks.front import FIT_BITS  # noqa: E402
+from bench.blocks.sources import LANE_START  # noqa: E402
 from model import budget as budgets  # noqa: E402
 from model import link, picode, stateye, tracking  # noqa: E402
 from model.slice_model import SliceModel, sign_magnitude, twos  # noqa: E402
@@ -49,10 +52,16 @@ SEGMENT_WORDS = 250
 # settled at before the ramp started
 LAG_WINDOW = 257
 
-# Frozen CDR: points along the ramp, and the largest disagreement between the
-# margin lost and the tables' delay change
+# Hold the corner's own point to the case
+# Off a ramp point the tables are blended bilinearly. The small-signal tables of commit 9762920 blended to
+# 0.29 mV of the pulse's peak and 0.0005 of kappa at tt, and these limits leave room for the fits' own
+# scatter. On a ramp point the case's run is the point's, so the pulses must be the same.
+MATCH_PEAK_MV = 1.0
+MATCH_KAPPA = 0.005
+SAME_RUN_MV = 1e-6
+
+# Frozen CDR: points along the ramp
 FROZEN_TIMES = (0.0, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6, 4e-6, 6e-6, 8e-6, 10e-6)
-FROZEN_TOLERANCE_UI = 0.01
 
 # Bound the sinusoidal jitter search
 JITTER_FREQUENCY = 80e6
@@ -104,18 +113,19 @@ class DrivenModel(SliceModel):
 
 def load_tables(path):
     data = np.load(path)
-    points = [tracking.Point(float(v), float(c), float(d), p, float(s))
-              for v, c, d, p, s in zip(data["vdd"], data["temp"], data["delay"], data["pulse"], data["step"])]
+    points = [tracking.Point(float(v), float(c), float(d), p, float(s), float(m))
+              for v, c, d, p, s, m in zip(data["vdd"], data["temp"], data["delay"], data["pulse"], data["step"],
+                                          data["measured"])]
     return tracking.RampTables(data["time"], points)
 
 
-def ramp_drive(tables, nominal_delay, first_word, hold=None):
-    """Hooks along the ramp from first_word on; with hold set, the pulse and step stay at that time."""
+def ramp_drive(tables, nominal_delay, first_word):
+    """Hooks along the ramp from first_word on."""
     def drive(model):
         time = max(model.word_index - first_word, 0) * WORD
         vdd, temp = tracking.ramp(time)
         model.phase_offset_ps = (tables.delay_at(vdd, temp) - nominal_delay) * 1e12
-        _, pulse, step = tables.at(time if hold is None else hold)
+        _, pulse, step = tables.at(time)
         model.pulse_mv = pulse * 1e3
         model.step = step * 1e3
     return drive
@@ -194,12 +204,12 @@ async def model_loop(dut):
     output["ramp"] = await keep(RAMP_WORDS)
     logic_cases.say(f"  ramp done at PI code {bench.link.pins_code}")
 
-    # Run it again with the CDR frozen and the pulse held at the start
+    # Run it again with the CDR frozen
     model.drive = ramp_drive(tables, nominal_delay, 1 << 40)
     await bench.words(START_WORDS)
     await bench.set_bits("freeze", FREEZE_CDR, True)
     await bench.words(2)
-    model.drive = ramp_drive(tables, nominal_delay, model.word_index, hold=0.0)
+    model.drive = ramp_drive(tables, nominal_delay, model.word_index)
     output["frozen"] = await keep(RAMP_WORDS)
     await bench.set_bits("freeze", FREEZE_CDR, False)
     logic_cases.say(f"  frozen ramp done at PI code {bench.link.pins_code}")
@@ -245,7 +255,7 @@ async def model_loop(dut):
 def jitter_eye(plan, model, kept, kappa):
     """Eye edges (s) around the settled phase at the nominal corner, the closed-loop deduction and the anchor."""
     case = model.case
-    measured = budgets.measured_terms(plan["corner"], lock_cursor(case), case["odd_edge_error_ps"])
+    measured = budgets.measured_terms(plan["corner"], lock_cursor(case), plan["seeds"], case["odd_edge_error_ps"])
     budget = closed_budget(plan["front_noise_mv"], measured)
     kept = np.array(kept, dtype=float)
     anchor = model.lock_phase(kappa) * 1e-12
@@ -315,6 +325,7 @@ def table_arrays(tables, case):
         "delay": np.array([p.delay for p in points]),
         "pulse": np.array([p.pulse[start:start + count] for p in points]),
         "step": np.array([p.slicer_step for p in points]),
+        "measured": np.array([p.measured for p in points]),
     }
 
 
@@ -387,30 +398,56 @@ def ramp_figures(case, tables, nominal_delay, start, ramp, kappa, budget):
 
 
 def frozen_figures(case, tables, frozen, budget):
-    """Margin lost on the drift side with the CDR frozen, against the tables' delay change (UI).
+    """Margins with the CDR frozen along the ramp, the margin lost on the drift side and the phase change.
 
-    The pulse was held at the ramp's start and the taps are held at their median,
-    so only the clock path moves the margin.
+    The pulse, threshold step and clock path all ramp. At each point the taps
+    are the median of those in force over a segment of words around it.
     """
     frozen = np.asarray(frozen, dtype=float)
     codes = frozen[:, KEPT.index("code")]
     if np.any(codes != codes[0]):
         raise BenchFailure(f"the PI code moved from {int(codes[0])} while the CDR was frozen")
     times = (frozen[:, KEPT.index("word")] - frozen[0, KEPT.index("word")]) * WORD
+    if times[-1] < tracking.TEMPERATURE_RAMP:
+        raise BenchFailure(f"the frozen run stops {times[-1] * 1e6:.2f} us into the ramp, before its end")
     model = SliceModel(case)
-    _, pulse, _ = tables.at(0.0)
-    model.pulse_mv = pulse * 1e3
+    model.pulse_mv = tables.at(0.0)[1] * 1e3
     anchor = model.lock_phase(case["kappa"]) * 1e-12
-    taps = median_taps(case, frozen)
+    phases = main_phase(frozen[:, KEPT.index("phase_mean")] * 1e-12, anchor)
     margins, shifts, points = [], [], []
     for time in FROZEN_TIMES:
         index = int(np.argmin(np.abs(times - time)))
-        phase = main_phase([frozen[index, KEPT.index("phase_mean")] * 1e-12], anchor)
-        margins.append(tracking.visited_margins(model.pulse_time * 1e-12, pulse, phase, taps, budget, PRE, POST))
-        shifts.append(tables.at(times[index])[0] * 1e-12)
+        shift, pulse, _ = tables.at(times[index])
+        nearby = frozen[max(index - SEGMENT_WORDS // 2, 0):index + SEGMENT_WORDS // 2 + 1]
+        margins.append(tracking.visited_margins(model.pulse_time * 1e-12, pulse, phases[index:index + 1],
+                                                median_taps(case, nearby), budget, PRE, POST))
+        shifts.append(shift * 1e-12)
         points.append(times[index])
     lost, change = tracking.frozen_drift(margins, shifts)
-    return {"lost": lost, "change": change, "worse": np.min(margins, axis=1), "points": np.array(points)}
+    return {"lost": lost, "change": change, "worse": np.min(margins, axis=1), "points": np.array(points),
+            "run_change": float(tracking.wrap(phases[-1] - phases[0]))}
+
+
+def frozen_checks(tables, frozen, tracked):
+    """Figures, failures and the tracked margin's shortfall of the frozen case.
+
+    The failures compare the drift with the clock path's end points. The
+    shortfall, None when the tracked margin (UI) stays above the frozen one,
+    is printed as a miss and fails nothing.
+    """
+    end_change = tracking.measured_change(tables, model_case.PERIOD)
+    table_change = tables.at(tracking.TEMPERATURE_RAMP)[0] * 1e-12
+    margin = float(np.min(frozen["worse"]))
+    figures = {
+        "end_delay_change_ps": end_change * 1e12,
+        "table_delay_change_ps": table_change * 1e12,
+        "frozen_phase_change_ps": frozen["run_change"] * 1e12,
+        "drift_floor_ps": tracking.DRIFT_FLOOR * abs(end_change) * 1e12,
+        "frozen_margin_ui": margin,
+    }
+    figures["tracked_over_frozen_ui"] = tracked - margin
+    failures = tracking.frozen_failures(end_change, table_change, frozen["run_change"])
+    return figures, failures, tracking.tracked_shortfall(tracked, margin)
 
 
 def burst_length(case, phase, codes):
@@ -498,7 +535,7 @@ def plot(series, frozen, path, title):
     axes[0].set_ylabel("PI code, unwrapped")
     axes[0].legend(fontsize=7, loc="best")
     axes[1].step(series["middles"] * 1e6, series["worse"], where="mid", label="CDR closed")
-    axes[1].plot(frozen["points"] * 1e6, frozen["worse"], "o:", ms=3, label="CDR frozen, pulse held")
+    axes[1].plot(frozen["points"] * 1e6, frozen["worse"], "o:", ms=3, label="CDR frozen")
     axes[1].axhline(MARGIN_LIMIT_UI, color="tab:red", lw=0.8, label="limit")
     axes[1].set_ylabel("timing margin (UI)")
     axes[1].set_xlabel("time from the start of the ramp (us)")
@@ -523,30 +560,111 @@ def train(corner, case_path):
     return codes
 
 
-def ramp_runs(corner, case, code, netlist):
-    """Block results at the ramp's four corners, at the PI code that the logic holds, saved for the simulator."""
-    log(f"ramp tables at PI code {code}")
+def ramp_runs(corner, built, code, netlist):
+    """Block results at the ramp's four corners, at the PI code that the logic holds, saved for the simulator.
+
+    Returns the tables' path and the figures of the corner's point against the case.
+    """
+    case = built.case
+    kind = "PRBS fits" if built.fit_cursors is not None else "small-signal pulses"
+    log(f"ramp tables at PI code {code}, {kind} at CTLE code {case['ctle_code']}")
     ratio = case["threshold_step_mv"] * 1e-3 / slicer.nominal_lsb(corner.vdd)
     label = ngspice.wire_label("model_bench", corner.wlf)
+    own = model_case.PointRuns(corner.vdd, corner.temp, built.time, built.pulse, built.slicer_step)
     tables = model_case.ramp_tables(corner.name, label, case["ctle_code"], code, netlist, wlf=corner.wlf,
-                                    step_ratio=ratio)
+                                    step_ratio=ratio, cursors=built.fit_cursors, own=own)
     path = corner.folder / "ramp_tables.npz"
     np.savez(path, **table_arrays(tables, case))
     shifts = np.array([tables.at(t)[0] for t in np.linspace(0, tracking.TEMPERATURE_RAMP, 201)])
     log(f"  clock path shift along the ramp {shifts.min():+.2f} to {shifts.max():+.2f} ps")
-    return path
+    return path, point_figures(corner, built, tables)
 
 
-def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, command):
+def match_failures(found):
+    """Reasons that the corner's point does not match the case, none when it does."""
+    failures = []
+    if found["corner_on_ramp_point"] and not found["corner_point_pulse_error_mv"] <= SAME_RUN_MV:
+        failures.append(f"the corner lies on a ramp point, but its pulse differs from the case's by "
+                        f"{found['corner_point_pulse_error_mv']:.4f} mV")
+    if not abs(found["corner_point_peak_error_mv"]) <= MATCH_PEAK_MV:
+        failures.append(f"the corner's point peaks {found['corner_point_peak_error_mv']:+.2f} mV off the case's, "
+                        f"beyond {MATCH_PEAK_MV} mV")
+    if not abs(found["corner_point_kappa_error"]) <= MATCH_KAPPA:
+        failures.append(f"the corner's point gives kappa {found['corner_point_kappa_error']:+.4f} off the case's, "
+                        f"beyond {MATCH_KAPPA}")
+    return failures
+
+
+def point_figures(corner, built, tables):
+    """Print each ramp point's peak and kappa, and return the corner's own point against the case.
+
+    Where the corner lies on a ramp point the case's own run is that point;
+    elsewhere the tables are blended at the corner's supply and temperature.
+    """
+    lsb2, lsb3 = built.tap_steps
+    budget = budgets.Budget(front_noise=budgets.Term(built.front_noise * 1e3, "mV rms", built.noise_source))
+    if tables.time.shape != built.time.shape or not np.allclose(tables.time, built.time, rtol=0, atol=1e-16):
+        raise BenchFailure("the ramp tables and the case's fit are not on one time grid")
+    found_kappa = {}
+
+    def figures(pulse, step):
+        key = (pulse.tobytes(), step)
+        if key not in found_kappa:
+            found_kappa[key] = model_case.centred_kappa(tables.time, pulse, (lsb2, lsb3, step), budget)
+        return 1e3 * float(np.max(pulse)), found_kappa[key]
+
+    # Measure every point
+    rows = []
+    for point in tables.points.values():
+        peak, kappa = figures(point.pulse, point.slicer_step)
+        rows.append((f"{point.vdd:.3f} V, {point.temp:.0f} C", peak, kappa, model_case.quantised(kappa),
+                     f"{(point.delay - tables.start_delay) * 1e12:+.2f}"))
+
+    # Compare the corner's point with the case
+    nominal = (corner.vdd, float(corner.temp))
+    on_point = (round(nominal[0], 4), round(nominal[1], 2)) in tables.points
+    pulse = tables.blend(*nominal, "pulse")
+    peak, kappa = figures(pulse, tables.blend(*nominal, "slicer_step"))
+    case_peak, case_kappa = figures(built.pulse, built.slicer_step)
+    found = {
+        "corner_on_ramp_point": on_point,
+        "case_peak_mv": case_peak,
+        "case_kappa_unquantised": case_kappa,
+        "corner_point_peak_mv": peak,
+        "corner_point_kappa_unquantised": kappa,
+        "corner_point_peak_error_mv": peak - case_peak,
+        "corner_point_kappa_error": kappa - case_kappa,
+        "corner_point_pulse_error_mv": 1e3 * float(np.max(np.abs(pulse - built.pulse))),
+    }
+    where = "corner's own point" if on_point else f"blend at {nominal[0]:g} V, {nominal[1]:g} C"
+    rows.append((where, peak, kappa, model_case.quantised(kappa), ""))
+    rows.append(("case", case_peak, case_kappa, built.case["kappa"], ""))
+    kind = f"pulses fitted to {FIT_BITS} bits of PRBS7" if built.fit_cursors is not None else "small-signal pulses"
+    print(f"Ramp points at {corner.name}: {kind} at CTLE code {built.case['ctle_code']}, kappa at the centre of "
+          f"each pulse's statistical eye")
+    print(budgets.table(["Point", "Peak (mV)", "kappa", "kappa, quantised", "Clock shift (ps)"],
+                        rows, ["{}", "{:.2f}", "{:.4f}", "{:.4f}", "{}"]))
+    print(f"The corner's point against the case: peak {found['corner_point_peak_error_mv']:+.2f} mV, kappa "
+          f"{found['corner_point_kappa_error']:+.4f}, largest pulse difference "
+          f"{found['corner_point_pulse_error_mv']:.2f} mV (limits {MATCH_PEAK_MV} mV and {MATCH_KAPPA})")
+    print()
+    return found
+
+
+def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, command, case_figures):
     """The logic closed around the model, then every figure of the bench; returns False if one check fails."""
     case = json.loads(pathlib.Path(case_path).read_text())
     tables = load_tables(tables_path)
     nominal = (corner.vdd, float(corner.temp))
 
+    # Run the mismatch seeds at this corner
+    seeds = seed_runs.run(corner, case["threshold_step_mv"] * 1e-3)
+    budgets.print_seeds(seeds)
+
     # Close the logic around the model
     log("logic on the model: training again, ramp, frozen ramp and jitter search")
     plan = {"case": str(case_path), "tables": str(tables_path), "nominal": nominal,
-            "front_noise_mv": front_noise * 1e3, "corner": corner.name,
+            "front_noise_mv": front_noise * 1e3, "corner": corner.name, "seeds": seeds,
             "results": str(corner.folder / "logic" / "results.json")}
     output = simulate(corner.folder / "logic", plan)
     if not output.get("tracking"):
@@ -570,7 +688,7 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
     dither_source = (f"CDR dither {dither_codes:.0f} code{'' if dither_codes == 1 else 's'} peak to peak over "
                      f"{STEADY_WORDS} words of the logic on "
                      f"the model at {corner.name}, {dither * 1e12:.2f} ps largest from the mean")
-    measured = budgets.measured_terms(corner.name, lock_cursor(case), case["odd_edge_error_ps"])
+    measured = budgets.measured_terms(corner.name, lock_cursor(case), seeds, case["odd_edge_error_ps"])
     closed = closed_budget(front_noise * 1e3, measured)
     ramp, series = ramp_figures(case, tables, tables.delay_at(*nominal), output["start"]["kept"],
                                 output["ramp"]["kept"], case["kappa"], closed)
@@ -589,10 +707,18 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
     print(f"Tracking through the ramp at {corner.name}: supply {tracking.SUPPLY[0]} to {tracking.SUPPLY[1]} V in "
           f"{tracking.SUPPLY_RAMP * 1e6:g} us, temperature {tracking.TEMPERATURE[0]:g} to {tracking.TEMPERATURE[1]:g} C "
           f"in {tracking.TEMPERATURE_RAMP * 1e6:g} us; margins at an estimated 1e-12 with {closed.assumptions()}")
-    print(f"Frozen CDR: the late or early side loses {frozen['lost']:.4f} UI where the tables move the clock path "
-          f"{frozen['change']:.4f} UI (tolerance {FROZEN_TOLERANCE_UI} UI)")
+    drift, failures, shortfall = frozen_checks(tables, frozen, ramp["timing_margin_ui"])
+    print(f"Frozen CDR with the pulse, step and clock path ramping: the clock path moves "
+          f"{drift['end_delay_change_ps']:+.3f} ps between the runs at the ramp's end points, "
+          f"{drift['table_delay_change_ps']:+.3f} ps in the tables and {drift['frozen_phase_change_ps']:+.3f} ps "
+          f"in the frozen run (floor {drift['drift_floor_ps']:.3f} ps); the drift side loses {frozen['lost']:.4f} UI, "
+          f"and the worst margin is {drift['frozen_margin_ui']:.4f} UI frozen against "
+          f"{ramp['timing_margin_ui']:.4f} UI tracked")
+    if shortfall:
+        print(f"Not met, and judged by no row: {shortfall}")
     print()
     figures = {
+        **case_figures,
         "ctle_code": case["ctle_code"],
         "kappa": case["kappa"],
         "noise_sigma_mv": budget.sigma * 1e3,
@@ -605,8 +731,8 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
         "steady_wander_ui": steady["wander"] / UI,
         "pi_code_excursion": ramp["pi_code_excursion"],
         "ramp_delay_change_ui": frozen["change"],
+        **drift,
         "frozen_drop_ui": frozen["lost"],
-        "frozen_margin_ui": float(np.min(frozen["worse"])),
         "jtol_80mhz_uipp": output["jitter"]["tolerance_uipp"],
         "burst_length_bits": burst,
     }
@@ -614,10 +740,10 @@ def loop_runs(corner, case_path, tables_path, front_noise, trained, plot_path, c
         print(f"{name} = {value:.4g}")
     if plot_path:
         plot(series, frozen, plot_path, f"{command}, model estimate at 1e-12")
-    if abs(frozen["lost"] - frozen["change"]) > FROZEN_TOLERANCE_UI:
-        log(f"model: frozen CDR lost {frozen['lost']:.4f} UI against the tables' {frozen['change']:.4f} UI")
-        return False
-    return True
+    failures += match_failures(case_figures)
+    for failure in failures:
+        log(f"model: {failure}")
+    return not failures
 
 
 def main():
@@ -626,14 +752,22 @@ def main():
     parser.add_argument("--netlist", help="cells netlist in place of spice/*.sp ($SIGNOFF_NETLIST wins)")
     parser.add_argument("--plot", help="write the tracking run to this PNG")
     parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
+    parser.add_argument("--large-signal", action="store_true",
+                        help="build the lane's large-signal case and fit the pulse at every ramp point")
     args = parser.parse_args()
     corner = Corner(args.corner, ngspice.wire_label("model_bench", args.wlf), netlist=args.netlist,
                            wlf=args.wlf)
     log(f"model bench at {corner.name} in {corner.folder}")
-    command = f"python3 bench/model_bench.py --corner {corner.name}" + (f" --wlf {args.wlf:g}" if args.wlf != 1 else "")
+    command = (f"python3 bench/model_bench.py --corner {corner.name}" + (f" --wlf {args.wlf:g}" if args.wlf != 1 else "")
+               + (" --large-signal" if args.large_signal else ""))
 
     # Build the case from the corner's block runs and train the logic on it
-    built = model_case.build(corner, wlf=args.wlf)
+    # Sign-off takes the small-signal case, because the large-signal one adds five PRBS fits of
+    # 270 to 320 CPU s a corner, and the clock-buffer fault reruns this bench at three corners.
+    if args.large_signal:
+        built = model_case.build(corner, LANE_START, corner.wlf, large_signal=True, own_offsets=True)
+    else:
+        built = model_case.build(corner, wlf=args.wlf)
     case_path = corner.folder / "case.json"
     model_case.write_case(case_path, built.case, built.sources, command)
     log(f"wrote {case_path}")
@@ -642,9 +776,10 @@ def main():
         log(f"  note: the model's lock for kappa {built.case['kappa']} is at code {built.lock_code} (mod 32)")
 
     # Rerun the blocks along the ramp and close the logic around the model
-    tables_path = ramp_runs(corner, built.case, trained["pi_code"], args.netlist)
+    tables_path, case_figures = ramp_runs(corner, built, trained["pi_code"], args.netlist)
     log(f"cpu {ngspice.cpu_seconds():.0f} s after the block runs")
-    passed = loop_runs(corner, case_path, tables_path, built.front_noise, trained["pi_code"], args.plot, command)
+    passed = loop_runs(corner, case_path, tables_path, built.front_noise, trained["pi_code"], args.plot, command,
+                       case_figures)
     log(f"cpu {ngspice.cpu_seconds():.0f} s, ngspice and Icarus included")
     if not passed:
         sys.exit(1)

@@ -11,14 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 from bench import ngspice  # noqa: E402
 from bench.blocks import clock  # noqa: E402
-from bench.blocks.clock import COMPLEMENTS, MISMATCH_CODES, PINS, SETTLE_PS, pin_states  # noqa: E402
+from bench.blocks.clock import SETTLE_PS, check_controls  # noqa: E402
 from bench.blocks.corner import Corner  # noqa: E402
 from model.picode import CODES, PERIOD_PS  # noqa: E402
 
 CELLS = ["pi", "clkbuf"]
 SETTLED_PS = 100.0
-SEEDS = 20
-STATE_TOLERANCE = 0.1
 
 
 def log(message):
@@ -140,44 +138,7 @@ def code_phases(time_ps, columns, starts_ps, stop_ps, vdd):
     return np.array(phases), np.array(edge_errors)
 
 
-def check_controls(time_ps, columns, code, at_ps, vdd, tag=""):
-    """Fail unless every control complement inside the PI holds the code's level at a time."""
-    levels = dict(zip(PINS, pin_states(code)))
-    index = int(np.searchsorted(time_ps, at_ps))
-    if index >= len(time_ps):
-        raise RuntimeError(f"the run ends before {at_ps:.0f} ps")
-    for pin, complement in COMPLEMENTS.items():
-        value = columns[f"xpi{tag}.{complement}"][index]
-        expected = (1 - levels[pin]) * vdd
-        if abs(value - expected) > STATE_TOLERANCE * vdd:
-            raise RuntimeError(f"{complement}{tag} is {value:.3f} V at {at_ps:.0f} ps, "
-                               f"not {expected:.3f} V for code {code}")
-
-
 # Run the decks
-
-
-def seed_runs(folder, header, netlists, vdd, seeds, parallel, wlf=1.0):
-    """Return the worst odd edge error over the mismatch seeds."""
-    source = "".join(path.read_text() for path in netlists)
-    jobs = []
-    for seed in range(1, seeds + 1):
-        netlist = folder / f"netlist_seed{seed}.sp"
-        netlist.write_text(clock.with_mismatch(source, seed))
-        text, starts, stop = clock.mismatch_deck([header, netlist], vdd, f"mismatch_seed{seed}.txt", wlf)
-        jobs.append((f"mismatch_seed{seed}.sp", text))
-    log(f"running {seeds} mismatch seeds at codes {MISMATCH_CODES}")
-    _, where = clock.run_lanes(jobs, folder, parallel)
-
-    worst_error = 0.0
-    for seed in range(1, seeds + 1):
-        time_ps, columns = waveforms(where[f"mismatch_seed{seed}.sp"] / f"mismatch_seed{seed}.txt",
-                                     ["ck_i", "clk_e", "clk_o"] + clock.state_vectors())
-        check_controls(time_ps, columns, MISMATCH_CODES[0], SETTLE_PS, vdd)
-        _, errors = code_phases(time_ps, columns, starts, stop, vdd)
-        log(f"seed {seed}: odd edge error {' '.join(f'{e:+.2f}' for e in errors)} ps")
-        worst_error = max(worst_error, abs(clock.signed_worst(errors)))
-    return worst_error
 
 
 def code_runs(folder, includes, vdd, parallel, wlf=1.0):
@@ -241,7 +202,6 @@ def code_runs(folder, includes, vdd, parallel, wlf=1.0):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
-    parser.add_argument("--seeds", type=int, help=f"mismatch seeds, 0 to skip them (default {SEEDS} at tt, 0 elsewhere)")
     parser.add_argument("--parallel", type=int, help="simulator runs at once (default: the cores granted)")
     parser.add_argument("--wlf", type=float, default=1.0, help="wire-load factor of the slice's table")
     args = parser.parse_args()
@@ -252,15 +212,6 @@ def main():
     log(f"pi bench at {corner.name}, vdd {vdd} V, in {folder}")
 
     figures = code_runs(folder, [header] + netlists, vdd, parallel, args.wlf)
-
-    # Run the mismatch seeds at tt unless asked, because they double the bench's CPU
-    if args.seeds is None:
-        args.seeds = SEEDS if corner.name == "tt" else 0
-        if not args.seeds:
-            log(f"mismatch seeds run at tt by default; --seeds {SEEDS} runs them at {corner.name}")
-    if args.seeds:
-        worst_error = seed_runs(folder, header, netlists, vdd, args.seeds, parallel, args.wlf)
-        figures.update({"edge_error_seeds_ps": f"{worst_error:.3f}", "mismatch_seeds": f"{args.seeds}"})
 
     # Report the figures
     for name, value in figures.items():

@@ -317,7 +317,7 @@ The design review's section Review of the signed-off slice (findings 25 to 37) a
    * - 32
      - The pending list was not true: lane-cost quoted the figures of an older run, budget-lines quoted a typed figure as a run's and recorded attempts on two of its seven lines, and the 30-minute aim, the seeds that run at tt only, the slicer's and latch's lack of a decision at ss with doubled loads and the plots made before the wire-load table were missing.
      - medium
-     - signoff/pending gives each row's figure with the run that made it. Rows called out of reach name their three attempts in doc/failures.md. budget-lines says which of its lines have attempts and is not called out of reach for the others. New rows: ci-time (the 30-minute aim and the 2-core and CPU budgets), seeds-at-tt (the 20-seed runs of the slicer's paths and the PI's odd edge, and the model budget's typed figures), no-decision-wl2 (the slicer and unroll_mux benches at ss with doubled loads), plots-before-wire-loads The lane-cost row is removed, because the lanes of the sign-off run took 2.23, 2.03 and 2.38 CPU s a bit at tt, ss and ff against 3, and the cost of the whole run is the ci-time row.
+     - signoff/pending gives each row's figure with the run that made it. Rows called out of reach name their three attempts in doc/failures.md. budget-lines says which of its lines have attempts and is not called out of reach for the others. New rows: ci-time (the 30-minute aim and the 2-core and CPU budgets), seeds-at-tt (the 20-seed runs of the slicer's paths and the PI's odd edge, and the model budget's typed figures), no-decision-wl2 (the slicer and unroll_mux benches at ss with doubled loads), plots-before-wire-loads (the plots made before the wire-load table). The lane-cost row is removed, because the lanes of the sign-off run took 2.23, 2.03 and 2.38 CPU s a bit at tt, ss and ff against 3, and the cost of the whole run is the ci-time row.
      - ``make test`` prints signoff/pending before the sign-off runs.
      - signoff/pending on this revision holds ctle-code-ff, ci-time, latch-slack-ss, seeds-at-tt, no-decision-wl2, plots-before-wire-loads and budget-lines, each with its figure and run. Only ctle-code-ff is called out of reach, with its three attempts.
    * - 33

@@ -5,11 +5,12 @@ current_design rx_top
 create_clock -name clk2g -period 500 [get_ports clk2g]
 
 # clk1g is clk2g divided by two in the demux and rises with every second clk2g rise.
-# Its divider flop and driver put it 13.6 to 21.7 ps behind clk2g (demux bench, ff to ss),
-# so the pair is timed as synchronous with 10 to 30 ps of source latency on clk1g.
+# Its divider flop and driver put it 16.7 to 30.9 ps behind clk2g (demux bench with the routed
+# logic's clock loads, ff to ss), so the pair is timed as synchronous with 10 to 35 ps of source
+# latency on clk1g.
 create_clock -name clk1g -period 1000 [get_ports clk1g]
 set_clock_latency -source -min 10 [get_clocks clk1g]
-set_clock_latency -source -max 30 [get_clocks clk1g]
+set_clock_latency -source -max 35 [get_clocks clk1g]
 set_clock_uncertainty -setup 10 [all_clocks]
 set_clock_uncertainty -hold 5 [all_clocks]
 set_input_transition 20 [get_ports {clk2g clk1g}]

@@ -31,6 +31,30 @@ MAX_CORES = 8
 # Clock periods in UI, from the demux dividers
 CLOCK_UI = {"clk2g": 8, "clk1g": 16}
 
+# Load of each clock port on the demux, read in the same session as the corner's timing
+CLOCK_LOAD_TCL = """
+# Measure the clock port loads
+puts "clock_cap_unit = [sta::unit_scale capacitance]"
+set scene [sta::cmd_scene]
+foreach clock {%s} {
+    set net [[[sta::find_pin $clock] term] net]
+    if {$net == "NULL"} {
+        puts "clock_${clock}_nets = 0"
+    } else {
+        puts "clock_${clock}_nets = 1"
+        set sinks 0
+        foreach pin [sta::net_connected_pins_sorted $net] {
+            if {[$pin is_load]} {
+                incr sinks
+            }
+        }
+        puts "clock_${clock}_sinks = $sinks"
+        puts "clock_${clock}_pin_cap = [sta::format_capacitance [$net pin_capacitance $scene max] 4]"
+        puts "clock_${clock}_wire_cap = [sta::format_capacitance [$net wire_capacitance $scene max] 4]"
+    }
+}
+""" % " ".join(CLOCK_UI)
+
 
 def log(message):
     print(message, flush=True)
@@ -194,10 +218,32 @@ def check_constraints(sdc):
     return {"derate_pct": derate_figure(early, late), "periods": periods, "faults": faults}
 
 
+def clock_loads(text):
+    """Sink pin and routed wire capacitance (fF) on each clock port, from a timing run's output."""
+    figures = dict(re.findall(r"^clock_(\w+) = (\S+)$", text, re.M))
+    unit = number(figures.get("cap_unit", ""))
+    if unit is None or abs(unit / 1e-15 - 1) > 1e-6:
+        fail(f"the timing run gives capacitance in {figures.get('cap_unit')} F, not fF")
+    loads = {}
+    for name in CLOCK_UI:
+        if figures.get(f"{name}_nets") != "1":
+            fail(f"the port {name} connects to {figures.get(f'{name}_nets')} nets, not one")
+        sinks = number(figures.get(f"{name}_sinks", ""))
+        pins = number(figures.get(f"{name}_pin_cap", ""))
+        wire = number(figures.get(f"{name}_wire_cap", ""))
+        if sinks is None or pins is None or wire is None:
+            fail(f"the timing run printed no readable load for {name}")
+        if sinks < 1 or pins <= 0 or wire < 0:
+            fail(f"{name} has {sinks:g} sinks of {pins:g} fF and {wire:g} fF of wire")
+        loads[name] = {"sinks": int(sinks), "pins_ff": pins, "wire_ff": wire}
+    return loads
+
+
 def corner_timing(command, results, work, corner, variable):
-    """Time the routed layout with one corner's Liberty alone."""
+    """Time the routed layout with one corner's Liberty alone, and read the clock ports' loads."""
     libraries = make_variable(command, variable)
-    script = FLOW / "corner_timing.tcl"
+    script = work / f"timing_{corner}.tcl"
+    script.write_text(f"source {FLOW / 'corner_timing.tcl'}\n{CLOCK_LOAD_TCL}")
     environment = dict(os.environ, FLOW_RESULTS=str(results), FLOW_LIBERTY=" ".join(libraries))
     log(f"flow: timing the routed layout at the {corner} corner ({len(libraries)} Liberty files)")
     path = work / f"timing_{corner}.log"
@@ -217,7 +263,7 @@ def corner_timing(command, results, work, corner, variable):
     unconstrained = re.search(r"unconstrained endpoints", result.stdout, re.I)
     if unconstrained or re.search(r"^Warning: There (is|are) \d+ (unclocked|unconstrained)", result.stdout, re.M):
         fail(f"check_setup found untimed endpoints at the {corner} corner (see {path})")
-    return float(figures["setup_slack"]), float(figures["hold_slack"])
+    return float(figures["setup_slack"]), float(figures["hold_slack"]), clock_loads(result.stdout)
 
 
 def run(args):
@@ -268,6 +314,14 @@ def run(args):
     log(f"hold_slack_fast_ps = {slacks['fast'][1]:.2f}")
     log(f"route_violations = {violations}")
     log(f"derate_pct = {derate}")
+
+    # Report what each logic clock puts on the demux
+    for name in CLOCK_UI:
+        for corner in CORNERS:
+            load = slacks[corner][2][name]
+            log(f"flow: {name} at the {corner} corner drives {load['sinks']} clock pins of {load['pins_ff']:.3f} fF "
+                f"and {load['wire_ff']:.3f} fF of routed wire")
+            log(f"{name}_input_cap_{corner}_ff = {load['pins_ff'] + load['wire_ff']:.3f}")
 
 
 def cpu_seconds():

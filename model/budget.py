@@ -31,12 +31,12 @@ class Budget:
     cdr_dither: Term = _stated(
         picode.STEP_PS, "ps", "one PI code (allowance until the logic bench prints the code's peak-to-peak)")
     odd_edge: Term = _stated(
-        1.0, "ps", "allowance for the odd edge against the even one (pi bench, worst of 20 seeds, must stay below)")
+        1.0, "ps", "allowance for the odd edge against the even one (the seeds' worst must stay below)")
     tracking_lag: Term = _stated(0.02 * UI_PS, "ps", "allowance of 0.02 UI (the ramp's lag must stay below)")
     offset: Term = _stated(5.0, "mV", "allowance after trim and the path-offset loop (slicer bench offset_trimmed_mv)")
     dac_inl: Term = _stated(1.25, "mV", "allowance of one nominal threshold step (the slicer bench prints no INL)")
     mismatch: Term = _stated(
-        5.0, "mV", "allowance for even/odd gain and tap mismatch (slicer bench step_mismatch_mv, 20 seeds)")
+        5.0, "mV", "allowance for even/odd gain and tap mismatch (the seeds' step mismatch must stay below)")
 
     @property
     def sigma(self):
@@ -76,34 +76,61 @@ class Budget:
                 f"slicer {self.slicer_noise.value:.2f}), random jitter {self.random_jitter.value:.2f} ps rms")
 
 
-# Odd edge against the even one, worst of 20 mismatch seeds (ps)
-# From edge_error_seeds_ps of `python3 bench/pi_bench.py --corner C --seeds 20` at each corner.
-ODD_EDGE_SEEDS_PS = {"tt": 1.377, "ss": 2.565, "ff": 0.884}
+# Figures that the bench's own seed runs must give, with their printed names
+SEED_FIGURES = {
+    "odd_edge_ps": "seed_odd_edge_ps",
+    "step_mismatch_mv": "seed_step_mismatch_mv",
+    "path_gain_ratio": "seed_path_gain_ratio",
+    "seeds": "seed_count",
+}
 
-# Even and odd paths over 20 mismatch seeds, from `python3 bench/slicer_bench.py --corner tt`
-STEP_MISMATCH_MV = 5.268
-PATH_GAIN_RATIO = 1.019
+
+def seed_figures(seeds):
+    """Seed figures as floats; a missing, garbled or impossible one raises ValueError."""
+    if not isinstance(seeds, dict):
+        raise ValueError("no seed figures")
+    values = {}
+    for name in SEED_FIGURES:
+        try:
+            values[name] = float(seeds[name])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"the seed figure {name} is missing or garbled") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"the seed figure {name} is not finite")
+    if values["odd_edge_ps"] < 0 or values["step_mismatch_mv"] < 0:
+        raise ValueError("a seed figure that is a size is negative")
+    if values["path_gain_ratio"] < 1:
+        raise ValueError(f"the path gain ratio {values['path_gain_ratio']:g} is below 1")
+    if values["seeds"] < 1 or values["seeds"] != int(values["seeds"]):
+        raise ValueError(f"{values['seeds']:g} is not a count of seeds")
+    return values
 
 
-def measured_terms(corner, q0, odd_edge_ps=None):
-    """Odd-edge and even/odd mismatch terms from the pi and slicer benches' seeds, for a main cursor q0 (V).
+def print_seeds(seeds):
+    """Print the seed figures as name = value lines."""
+    for name, value in seed_figures(seeds).items():
+        print(f"{SEED_FIGURES[name]} = {value:.4g}")
 
-    odd_edge_ps is the nominal odd edge that the case's own PI sweep measured,
-    which stands in for the seeds' worst when it is the larger.
+
+def measured_terms(corner, q0, seeds, odd_edge_ps=None):
+    """Odd-edge and even/odd mismatch terms from the corner's seed runs, for a main cursor q0 (V).
+
+    seeds holds the figures of bench/blocks/seeds.py. odd_edge_ps is the
+    nominal odd edge that the case's own PI sweep measured, which stands in for
+    the seeds' worst when it is the larger.
     """
-    where = corner if corner in ODD_EDGE_SEEDS_PS else max(ODD_EDGE_SEEDS_PS, key=ODD_EDGE_SEEDS_PS.get)
-    source = f"pi bench at {where}, edge_error_seeds_ps, worst of 20 seeds"
-    if where != corner:
-        source += f" (the worst corner, because the pi bench does not run at {corner})"
-    odd_edge = Term(ODD_EDGE_SEEDS_PS[where], "ps", source)
+    figures = seed_figures(seeds)
+    count = int(figures["seeds"])
+    odd_edge = Term(figures["odd_edge_ps"], "ps", f"seed runs at {corner}, worst odd edge of {count} seeds")
     if odd_edge_ps is not None and abs(odd_edge_ps) > odd_edge.value:
         odd_edge = Term(abs(odd_edge_ps), "ps", f"the case's PI sweep at {corner}, nominal, above the seeds' "
-                                                f"worst of {odd_edge.value:g} ps")
+                                                f"worst of {odd_edge.value:.3f} ps")
 
     # Take the gain ratio as a step at the main cursor
-    value = STEP_MISMATCH_MV + (PATH_GAIN_RATIO - 1) * q0 * 1e3
-    mismatch = Term(value, "mV", f"slicer bench at tt over 20 seeds, step_mismatch_mv {STEP_MISMATCH_MV:g} "
-                                 f"plus (path_gain_ratio {PATH_GAIN_RATIO:g} - 1) q0")
+    value = figures["step_mismatch_mv"] + (figures["path_gain_ratio"] - 1) * q0 * 1e3
+    mismatch = Term(value, "mV", f"seed runs at {corner} over {count} seeds, step mismatch "
+                                 f"{figures['step_mismatch_mv']:.3f} mV plus (path gain ratio "
+                                 f"{figures['path_gain_ratio']:.4f} - 1) q0")
     return {"odd_edge": odd_edge, "mismatch": mismatch}
 
 

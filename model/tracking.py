@@ -11,6 +11,12 @@ SUPPLY_RAMP = 1e-6
 TEMPERATURE = (0.0, 105.0)
 TEMPERATURE_RAMP = 10e-6
 
+# Judge the frozen-CDR case
+# The tables must carry the delay change that the end points' own runs gave, to rounding. The frozen run
+# must show at least 90% of it, because its last word lies past the ramp's end.
+DELAY_AGREEMENT = 0.05e-12
+DRIFT_FLOOR = 0.9
+
 
 def ramp(time):
     """Supply (V) and temperature (C) at a time (s) after the ramp starts."""
@@ -29,6 +35,7 @@ class Point:
     delay: float
     pulse: np.ndarray
     slicer_step: float
+    measured: float = float("nan")
 
 
 class RampTables:
@@ -50,6 +57,9 @@ class RampTables:
             if not (np.isfinite(p.delay) and p.slicer_step > 0):
                 raise ValueError(f"delay or slicer step missing at {p.vdd} V, {p.temp} C")
         self.start_delay = self.blend(*ramp(0.0), "delay")
+
+    def point(self, vdd, temp):
+        return self.points[(round(vdd, 4), round(temp, 2))]
 
     def weights(self, vdd, temp):
         """Bilinear weight of each corner point at one supply and temperature."""
@@ -250,3 +260,45 @@ def frozen_drift(margins, shifts):
     change = moved[index] / link.UI
     side = 1 if change > 0 else 0
     return float(margins[0, side] - margins[index, side]), float(abs(change))
+
+
+def measured_change(tables, period):
+    """Clock path delay change (s) over the ramp, from the delays that the runs at its two end points gave.
+
+    The delays are taken modulo period, so a change of half a period or more cannot be told apart.
+    """
+    first = tables.point(*ramp(0.0)).measured
+    last = tables.point(*ramp(TEMPERATURE_RAMP)).measured
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise ValueError("the ramp's end points carry no measured clock delay")
+    return float(wrap(last - first, period))
+
+
+def frozen_failures(measured, table_change, run_change):
+    """Reasons that the frozen-CDR case fails, none when it passes.
+
+    measured is the clock path's change (s) between the ramp's end points from
+    their own runs, table_change the tables' change (s) over the ramp and
+    run_change the phase change (s) that the frozen run saw.
+    """
+    values = (measured, table_change, run_change)
+    if not all(np.isfinite(value) for value in values):
+        return [f"the frozen case has figures that are not finite: {values}"]
+    failures = []
+    if abs(table_change - measured) > DELAY_AGREEMENT:
+        failures.append(f"the tables move the clock path {table_change * 1e12:+.3f} ps over the ramp, its end "
+                        f"points' runs {measured * 1e12:+.3f} ps")
+    floor = DRIFT_FLOOR * abs(measured)
+    if not np.sign(measured) * run_change > floor:
+        failures.append(f"the frozen run moved the sampling phase {run_change * 1e12:+.3f} ps, not past "
+                        f"{floor * 1e12:.3f} ps in the direction of the measured {measured * 1e12:+.3f} ps")
+    return failures
+
+
+def tracked_shortfall(tracked, frozen):
+    """Why the tracked margin (UI) along the ramp does not stay above the frozen one, None when it does."""
+    if not (np.isfinite(tracked) and np.isfinite(frozen)):
+        raise ValueError(f"the tracked or frozen margin is not finite: {tracked}, {frozen}")
+    if tracked > frozen:
+        return None
+    return f"the tracked margin {tracked:.4f} UI does not stay above the frozen {frozen:.4f} UI"

@@ -112,7 +112,7 @@ module rx_adapt (
     logic [4:0]         er_wait;
     logic [8:0]         er_base;
     logic [15:0]        lfsr, lfsr_next;
-    logic signed [4:0]  dither;
+    logic signed [5:0]  dither, dither_code;
     logic [2:0]         dither_shift;
 
     // Take run and restart from flops, so both act one word late. The sequencer
@@ -527,22 +527,35 @@ module rx_adapt (
     // leaves a gap around zero. The dither is left out of the wait, since its settling
     // error is just more dither.
     function automatic logic [15:0] advance(input logic [15:0] register);
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             register = {register[14:0], register[15] ^ register[13] ^ register[12] ^ register[10]};
         return register;
     endfunction
 
     assign lfsr_next = advance(lfsr);
 
+    // Round the shifted number half up to keep the dither symmetric about zero.
+    // Truncation rounds down, and the path offset loop then settled half a code high.
+    // The dither is registered to keep the shifter off the path to th_er.
+    function automatic logic signed [5:0] rounded(input logic [5:0] random, input logic [2:0] shift);
+        logic signed [5:0] truncated;
+        truncated = $signed(random) >>> shift;
+        return truncated + 6'(random[shift - 3'd1]);
+    endfunction
+
+    assign dither_shift = 3'd6 - (dither_bits > 3'd5 ? 3'd5 : dither_bits);
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            lfsr <= 16'hace1;
-        else
-            lfsr <= lfsr_next;
+        if (!rst_n) begin
+            lfsr        <= 16'hace1;
+            dither_code <= '0;
+        end else begin
+            lfsr        <= lfsr_next;
+            dither_code <= rounded(lfsr[5:0], dither_shift);
+        end
     end
 
-    assign dither_shift = 3'd5 - (dither_bits > 3'd5 ? 3'd5 : dither_bits);
-    assign dither = er_dither ? $signed(lfsr[4:0]) >>> dither_shift : 5'sd0;
+    assign dither = er_dither ? dither_code : 6'sd0;
 
     // Drive thresholds and taps from flops. After a large step of the error threshold,
     // hold off error samples long enough to cover the ladder and the slice's own latency.

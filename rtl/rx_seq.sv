@@ -200,7 +200,10 @@ module rx_seq (
         endcase
         if (!enable || restart)
             next_state = IDLE;
-        if (next_state == IDLE && state != FAIL) begin
+
+        // Keep the failure status through FAIL and IDLE, where it can be read after a
+        // restart, and clear it on entry to TRIM.
+        if (next_state == TRIM && state != TRIM) begin
             next_fail_step = '0;
             next_fail_slicer = NO_SLICER;
         end

@@ -110,6 +110,16 @@ Cw_clk_o_drv clk_o_drv vss {wire_clk_o*cfac*wlf/2}
 Rw_clk_o clk_o_drv clk_o {wire_r_clk_o*rfac}
 Cw_clk_o clk_o vss {wire_clk_o*cfac*wlf/2}
 
+* Load the logic's clock inputs
+* Each clock enters one BUFx16f root buffer of the routed logic. Its pin takes the larger of the
+* two Liberty corners (2.832 fF fast, 2.338 fF slow), and only the routed wire follows cfac. The
+* figures are clk2g_input_cap_fast_ff and clk1g_input_cap_fast_ff of python3 flow/flow.py --reuse
+* on the routed layout of commit 9762920 from its CI run.
+Clogic_clk2g_pins clk2g vss 2.832f
+Clogic_clk2g_wire clk2g vss {0.885f*cfac}
+Clogic_clk1g_pins clk1g vss 2.832f
+Clogic_clk1g_wire clk1g vss {5.622f*cfac}
+
 * Load the bias lines
 Cw_iref iref vss {wire_iref*cfac*wlf}
 Cw_vbn_ctle vbn_ctle vss {wire_vbn_ctle*cfac*wlf}

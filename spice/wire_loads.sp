@@ -3,7 +3,7 @@
 * wire_NET is the capacitance of a net between blocks and wire_BLOCK_NET that of a net inside a block,
 * never below the 0.15 fF of a local net. wire_r_NET is the series resistance of a pi-section net.
 
-.param wire_cal=4.905f
+.param wire_cal=4.963f
 .param wire_ck_e=0.441f
 .param wire_ck_i=6.459f
 .param wire_r_ck_i=221.0
@@ -16,42 +16,42 @@
 .param wire_r_ck_qb=221.0
 .param wire_clk1g=0.528f
 .param wire_clk2g=0.528f
-.param wire_clk_e=7.288f
+.param wire_clk_e=7.492f
 .param wire_r_clk_e=163.1
-.param wire_clk_o=7.400f
+.param wire_clk_o=7.604f
 .param wire_r_clk_o=206.6
-.param wire_ctle0=4.905f
-.param wire_ctle1=4.905f
-.param wire_ctle2=4.905f
-.param wire_ctle3=4.905f
-.param wire_ctle4=4.905f
+.param wire_ctle0=4.963f
+.param wire_ctle1=4.963f
+.param wire_ctle2=4.963f
+.param wire_ctle3=4.963f
+.param wire_ctle4=4.963f
 .param wire_ctle_n=1.007f
 .param wire_ctle_p=1.007f
-.param wire_dne=1.352f
+.param wire_dne=1.298f
 .param wire_dneb=0.150f
-.param wire_dno=2.227f
+.param wire_dno=2.173f
 .param wire_dnob=0.150f
-.param wire_dpe=2.227f
+.param wire_dpe=2.173f
 .param wire_dpeb=0.150f
-.param wire_dpo=1.352f
+.param wire_dpo=1.298f
 .param wire_dpob=0.150f
 .param wire_e0=0.284f
 .param wire_e1=0.284f
 .param wire_e2=0.284f
 .param wire_e3=0.284f
-.param wire_err_e=1.103f
+.param wire_err_e=1.163f
 .param wire_err_eb=0.150f
 .param wire_fe0=1.481f
 .param wire_fe1=1.481f
 .param wire_fo0=1.481f
 .param wire_fo1=1.481f
 .param wire_iref=2.244f
-.param wire_l_e=1.997f
-.param wire_l_o=1.997f
-.param wire_lb_e=1.689f
-.param wire_lb_o=1.689f
-.param wire_m_e=2.775f
-.param wire_m_o=2.775f
+.param wire_l_e=1.970f
+.param wire_l_o=1.970f
+.param wire_lb_e=1.716f
+.param wire_lb_o=1.716f
+.param wire_m_e=2.821f
+.param wire_m_o=2.821f
 .param wire_mb_e=1.794f
 .param wire_mb_o=1.794f
 .param wire_pad_n=1.539f
@@ -64,89 +64,89 @@
 .param wire_q5=0.284f
 .param wire_q6=0.284f
 .param wire_q7=0.284f
-.param wire_si=2.087f
-.param wire_sq=2.087f
+.param wire_si=2.145f
+.param wire_sq=2.145f
 .param wire_sum_e_n=1.562f
 .param wire_sum_e_p=1.562f
 .param wire_sum_o_n=1.304f
 .param wire_sum_o_p=1.304f
-.param wire_t2_0=4.314f
-.param wire_t2_1=4.314f
-.param wire_t2_2=4.314f
-.param wire_t2_3=4.314f
-.param wire_t2_4=4.314f
-.param wire_t2_5=4.314f
-.param wire_t3_0=4.314f
-.param wire_t3_1=4.314f
-.param wire_t3_2=4.314f
-.param wire_t3_3=4.314f
-.param wire_t3_4=4.314f
-.param wire_t3_5=4.314f
-.param wire_ther0=2.226f
-.param wire_ther1=2.226f
-.param wire_ther2=2.226f
-.param wire_ther3=2.226f
-.param wire_ther4=2.226f
-.param wire_ther5=2.226f
-.param wire_ther6=2.226f
-.param wire_ther7=2.226f
-.param wire_ther8=2.226f
-.param wire_thne0=2.226f
-.param wire_thne1=2.226f
-.param wire_thne2=2.226f
-.param wire_thne3=2.226f
-.param wire_thne4=2.226f
-.param wire_thne5=2.226f
-.param wire_thne6=2.226f
-.param wire_thne7=2.226f
-.param wire_thne8=2.226f
-.param wire_thno0=2.226f
-.param wire_thno1=2.226f
-.param wire_thno2=2.226f
-.param wire_thno3=2.226f
-.param wire_thno4=2.226f
-.param wire_thno5=2.226f
-.param wire_thno6=2.226f
-.param wire_thno7=2.226f
-.param wire_thno8=2.226f
-.param wire_thpe0=2.226f
-.param wire_thpe1=2.226f
-.param wire_thpe2=2.226f
-.param wire_thpe3=2.226f
-.param wire_thpe4=2.226f
-.param wire_thpe5=2.226f
-.param wire_thpe6=2.226f
-.param wire_thpe7=2.226f
-.param wire_thpe8=2.226f
-.param wire_thpo0=2.226f
-.param wire_thpo1=2.226f
-.param wire_thpo2=2.226f
-.param wire_thpo3=2.226f
-.param wire_thpo4=2.226f
-.param wire_thpo5=2.226f
-.param wire_thpo6=2.226f
-.param wire_thpo7=2.226f
-.param wire_thpo8=2.226f
+.param wire_t2_0=4.372f
+.param wire_t2_1=4.372f
+.param wire_t2_2=4.372f
+.param wire_t2_3=4.372f
+.param wire_t2_4=4.372f
+.param wire_t2_5=4.372f
+.param wire_t3_0=4.372f
+.param wire_t3_1=4.372f
+.param wire_t3_2=4.372f
+.param wire_t3_3=4.372f
+.param wire_t3_4=4.372f
+.param wire_t3_5=4.372f
+.param wire_ther0=2.285f
+.param wire_ther1=2.285f
+.param wire_ther2=2.285f
+.param wire_ther3=2.285f
+.param wire_ther4=2.285f
+.param wire_ther5=2.285f
+.param wire_ther6=2.285f
+.param wire_ther7=2.285f
+.param wire_ther8=2.285f
+.param wire_thne0=2.285f
+.param wire_thne1=2.285f
+.param wire_thne2=2.285f
+.param wire_thne3=2.285f
+.param wire_thne4=2.285f
+.param wire_thne5=2.285f
+.param wire_thne6=2.285f
+.param wire_thne7=2.285f
+.param wire_thne8=2.285f
+.param wire_thno0=2.285f
+.param wire_thno1=2.285f
+.param wire_thno2=2.285f
+.param wire_thno3=2.285f
+.param wire_thno4=2.285f
+.param wire_thno5=2.285f
+.param wire_thno6=2.285f
+.param wire_thno7=2.285f
+.param wire_thno8=2.285f
+.param wire_thpe0=2.285f
+.param wire_thpe1=2.285f
+.param wire_thpe2=2.285f
+.param wire_thpe3=2.285f
+.param wire_thpe4=2.285f
+.param wire_thpe5=2.285f
+.param wire_thpe6=2.285f
+.param wire_thpe7=2.285f
+.param wire_thpe8=2.285f
+.param wire_thpo0=2.285f
+.param wire_thpo1=2.285f
+.param wire_thpo2=2.285f
+.param wire_thpo3=2.285f
+.param wire_thpo4=2.285f
+.param wire_thpo5=2.285f
+.param wire_thpo6=2.285f
+.param wire_thpo7=2.285f
+.param wire_thpo8=2.285f
 .param wire_vbn_ctle=0.257f
 .param wire_vbn_sum=3.481f
 .param wire_vbn_tap=3.481f
 .param wire_vcm=0.284f
-.param wire_w0=2.087f
-.param wire_w1=2.087f
-.param wire_w10=2.087f
-.param wire_w11=2.087f
-.param wire_w12=2.087f
-.param wire_w13=2.087f
-.param wire_w14=2.087f
-.param wire_w15=2.087f
-.param wire_w2=2.087f
-.param wire_w3=2.087f
-.param wire_w4=2.087f
-.param wire_w5=2.087f
-.param wire_w6=2.087f
-.param wire_w7=2.087f
-.param wire_w8=2.087f
-.param wire_w9=2.087f
+.param wire_w0=2.145f
+.param wire_w1=2.145f
+.param wire_w10=2.145f
+.param wire_w11=2.145f
+.param wire_w12=2.145f
+.param wire_w13=2.145f
+.param wire_w14=2.145f
+.param wire_w15=2.145f
+.param wire_w2=2.145f
+.param wire_w3=2.145f
+.param wire_w4=2.145f
+.param wire_w5=2.145f
+.param wire_w6=2.145f
+.param wire_w7=2.145f
+.param wire_w8=2.145f
+.param wire_w9=2.145f
 .param wire_dfe_summer_cm_first=0.587f
 .param wire_dfe_summer_cm_mirror=0.150f
 .param wire_dfe_summer_cm_out=0.996f

@@ -154,3 +154,72 @@ def test_wrong_period_stops_with_figures(tmp_path, monkeypatch, capsys):
     assert float(figures["clk2g_period_ps"]) == pytest.approx(400)
     assert float(figures["derate_pct"]) == pytest.approx(5.0)
     assert not any(name.endswith("slack_slow_ps") for name in figures)
+
+
+LOADS = """corner_setup_slack = 117.31
+clock_cap_unit = 1.0000000036274937e-15
+clock_clk2g_nets = 1
+clock_clk2g_sinks = 1
+clock_clk2g_pin_cap = 0.5334
+clock_clk2g_wire_cap = 1.5000
+clock_clk1g_nets = 1
+clock_clk1g_sinks = 2
+clock_clk1g_pin_cap = 0.9475
+clock_clk1g_wire_cap = 0.4000
+"""
+
+
+def test_clock_loads_read_pins_and_wire():
+    loads = flow.clock_loads(LOADS)
+    assert loads["clk2g"] == {"sinks": 1, "pins_ff": pytest.approx(0.5334), "wire_ff": pytest.approx(1.5)}
+    assert loads["clk1g"] == {"sinks": 2, "pins_ff": pytest.approx(0.9475), "wire_ff": pytest.approx(0.4)}
+
+
+@pytest.mark.parametrize("old, new", [("clock_clk1g_wire_cap = 0.4000\n", ""),
+                                      ("clock_clk2g_pin_cap = 0.5334", "clock_clk2g_pin_cap = 0.53fF"),
+                                      ("clock_clk2g_nets = 1", "clock_clk2g_nets = 0"),
+                                      ("clock_clk1g_sinks = 2", "clock_clk1g_sinks = 0"),
+                                      ("1.0000000036274937e-15", "1e-12"),
+                                      ("clock_cap_unit = 1.0000000036274937e-15\n", "")])
+def test_clock_loads_missing_or_garbled_fail(old, new):
+    broken = LOADS.replace(old, new)
+    assert broken != LOADS
+    with pytest.raises(SystemExit):
+        flow.clock_loads(broken)
+
+
+def test_clock_load_script_on_a_small_netlist(tmp_path):
+    # One flop clock pin on clk2g and two on clk1g, with 1.5 and 0.4 fF of wire in the SPEF
+    home = os.environ.get("FLOW_HOME")
+    if not home or shutil.which("openroad") is None:
+        pytest.skip("OpenROAD or its flow is not installed")
+    platform = flow.pathlib.Path(home) / "platforms" / "asap7"
+    liberty = sorted((platform / "lib" / "NLDM").glob("asap7sc7p5t_SEQ_SLVT_SS_nldm_*.lib"))
+    lefs = [platform / "lef" / "asap7_tech_1x_201209.lef", platform / "lef" / "asap7sc7p5t_28_SL_1x_220121a.lef"]
+    if not liberty or not all(path.is_file() for path in lefs):
+        pytest.skip("the ASAP7 platform files are not installed")
+    write(tmp_path / "top.v", "module top (clk2g, clk1g, d, q0, q1, q2);\n  input clk2g, clk1g, d;\n"
+          "  output q0, q1, q2;\n  DFFHQNx1_ASAP7_75t_SL f0 (.CLK(clk2g), .D(d), .QN(q0));\n"
+          "  DFFHQNx1_ASAP7_75t_SL f1 (.CLK(clk1g), .D(d), .QN(q1));\n"
+          "  DFFHQNx1_ASAP7_75t_SL f2 (.CLK(clk1g), .D(d), .QN(q2));\nendmodule\n")
+    write(tmp_path / "top.spef", '*SPEF "IEEE 1481-1998"\n*DESIGN "top"\n*DATE "0"\n*VENDOR "0"\n*PROGRAM "0"\n'
+          '*VERSION "0"\n*DESIGN_FLOW "0"\n*DIVIDER /\n*DELIMITER :\n'
+          "*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n"
+          "*PORTS\nclk2g I\nclk1g I\n\n"
+          "*D_NET clk2g 1.5\n*CONN\n*P clk2g I\n*I f0:CLK I\n*CAP\n1 clk2g 0.75\n2 f0:CLK 0.75\n"
+          "*RES\n1 clk2g f0:CLK 10\n*END\n\n"
+          "*D_NET clk1g 0.4\n*CONN\n*P clk1g I\n*I f1:CLK I\n*I f2:CLK I\n*CAP\n1 clk1g 0.4\n"
+          "*RES\n1 clk1g f1:CLK 5\n2 clk1g f2:CLK 5\n*END\n")
+    script = "".join(f"read_lef {path}\n" for path in lefs) + (
+        f"read_liberty {liberty[0]}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        f"read_spef {tmp_path / 'top.spef'}\n{flow.CLOCK_LOAD_TCL}")
+    write(tmp_path / "loads.tcl", script)
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "loads.tcl")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    loads = flow.clock_loads(result.stdout)
+    assert loads["clk2g"]["sinks"] == 1 and loads["clk1g"]["sinks"] == 2
+    assert loads["clk2g"]["wire_ff"] == pytest.approx(1.5)
+    assert loads["clk1g"]["wire_ff"] == pytest.approx(0.4)
+    assert 0.2 < loads["clk2g"]["pins_ff"] < 2
+    assert loads["clk1g"]["pins_ff"] == pytest.approx(2 * loads["clk2g"]["pins_ff"], rel=1e-3)

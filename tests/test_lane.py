@@ -6,6 +6,7 @@ import pytest
 
 from bench import lane, ngspice
 from bench.blocks import corner, front, sources
+from bench.blocks import slicer as slicer_block
 from model import link, prbs
 
 VDD = 0.7
@@ -13,32 +14,58 @@ UI = lane.UI
 H1 = 0.03
 LEVELS = {"e": (H1, -H1), "o": (H1, -H1)}
 STEP = 1.2e-3
+LADDERS = {"dpe": H1, "dne": -H1, "err": 0.1, "dpo": H1, "dno": -H1}
+REFERRAL = {name: (1.0, 0.0) for name in lane.SLICERS}
+JUDGING = {"referral": REFERRAL, "levels_by_code": LEVELS}
+
+# Delays of the synthetic slicer outputs and latches after their edge
+OUTPUT_DELAY = 15e-12
+LATCH_DELAY = 25e-12
+
+
+def held(t, position, parity, values, lead):
+    """A waveform that holds values[n] from bit n's edge plus lead (UI) until the next edge of that parity."""
+    n = parity + 2 * np.floor((position - lead - parity) / 2).astype(int)
+    inside = (n >= 0) & (n < values.size)
+    wave = np.zeros(t.size)
+    wave[inside] = values[n[inside]]
+    return wave
 
 
 def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, odd_amplitude=0.07,
-                   edit_stream=None, edit_levels=None):
+                   edit_stream=None, edit_levels=None, ladders=None, decide_at=None, select_inverted=False,
+                   mux_passes_other=False, first_tap=0.3):
     """Waveforms of an ideal lane run.
 
     Bit n sits at the slicer inputs for one UI from LANE_START + (n + latency) UI,
-    as amplitude x (d[n] + 0.3 d[n-1]). The even clock samples the even bits,
-    phase UI into each. The demux stream is the bits sent, lag bits late, in
-    words of q0 to q7 read at the rising edge of clk2g.
+    as amplitude x (d[n] + first_tap d[n-1]). The even clock samples the even bits,
+    phase UI into each. The ladder nodes read ladders (V), and the slicers
+    decide at decide_at (V, the ladders unless given). Each mux's select holds
+    the decision on the bit before (inverted with select_inverted) and the mux
+    passes the slicer that it names (the other one with mux_passes_other).
+    The demux stream is the decisions, lag bits late, in words of q0 to q7
+    read at the rising edge of clk2g.
     """
     sent = prbs.prbs7(bits)
     symbols = 2 * sent - 1
     stop = lane.LANE_START + (bits + 4) * UI
     t = np.arange(0.0, stop, 0.5e-12)
+    ladders = dict(LADDERS, **(ladders or {}))
+    decide_at = dict(ladders, **(decide_at or {}))
 
     # Build the slicer inputs and clocks
     position = (t - lane.LANE_START) / UI - latency
     index = np.floor(position).astype(int)
     valid = (index >= 1) & (index < bits)
+    scale = np.ones(bits)
+    for bit, factor in (edit_levels or {}).items():
+        scale[bit] = factor
+    per_bit = np.zeros(bits)
+    per_bit[1:] = (symbols[1:] + first_tap * symbols[:-1]) * scale[1:]
     level = np.zeros(t.size)
-    level[valid] = symbols[index[valid]] + 0.3 * symbols[index[valid] - 1]
-    if edit_levels:
-        for bit, scale in edit_levels.items():
-            level[index == bit] *= scale
+    level[valid] = per_bit[index[valid]]
     cycle = np.mod(position - phase, 2.0)
+    amplitude = np.where(np.arange(bits) % 2 == 0, even_amplitude, odd_amplitude)
     table = {
         "time": t,
         "sum_e": even_amplitude * level,
@@ -49,13 +76,33 @@ def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, 
         "ivdd": np.full(t.size, 10e-3),
     }
 
+    # Decide every bit on its side's slicers and muxes
+    inputs = amplitude * per_bit
+    outputs = {name: (inputs > decide_at[name]).astype(int) for name in lane.SLICERS}
+    selects, decisions = np.zeros(bits, dtype=int), np.zeros(bits, dtype=int)
+    for n in range(bits):
+        _, plus, minus = lane.WIRING["e" if n % 2 == 0 else "o"]
+        selects[n] = (decisions[n - 1] if n else 0) ^ int(select_inverted)
+        chosen = plus if selects[n] ^ int(mux_passes_other) else minus
+        decisions[n] = outputs[chosen][n]
+
+    # Hold each output and latch until its next edge, and each select around its own
+    for name, _, side in sources.SLICERS:
+        parity = 0 if side == "e" else 1
+        values = np.where(np.arange(bits) % 2 == parity, outputs[name], 0)
+        table[f"out_{name}"] = VDD * held(t, position, parity, values, phase + OUTPUT_DELAY / UI)
+        table[f"th_{name}"] = np.full(t.size, ladders[name])
+    for side, parity in (("e", 0), ("o", 1)):
+        table[f"l_{side}"] = VDD * held(t, position, parity, decisions, phase + LATCH_DELAY / UI)
+        table[f"sel_{side}"] = VDD * held(t, position, parity, selects, phase - 0.5)
+
     # Build the demux words, q0 the earliest bit
     first_word = 0.7e-9
     words = int(np.ceil((stop - first_word) / (8 * UI)))
     stream = np.zeros(8 * words, dtype=int)
     for j in range(stream.size):
         if 0 <= j - lag < bits:
-            stream[j] = sent[j - lag]
+            stream[j] = decisions[j - lag]
     if edit_stream:
         stream = edit_stream(stream)
     word = np.floor((t - first_word + 4 * UI) / (8 * UI)).astype(int)
@@ -72,7 +119,7 @@ def synthetic_lane(bits=320, lag=52, latency=20, phase=0.5, even_amplitude=0.1, 
 def judged(table, sent):
     """Figures of the lane, or None when a check stops the evaluation."""
     try:
-        figures, _, _ = lane.evaluate(table, sent, VDD, LEVELS)
+        figures, _, _, _, _ = lane.evaluate(table, sent, VDD, **JUDGING)
     except lane.CheckFailed:
         return None
     return figures
@@ -80,7 +127,7 @@ def judged(table, sent):
 
 def test_clean_lane_known_answers():
     table, sent = synthetic_lane()
-    figures, sides, first = lane.evaluate(table, sent, VDD, LEVELS)
+    figures, sides, first, _, problems = lane.evaluate(table, sent, VDD, **JUDGING)
     assert figures["bit_errors"] == 0
     assert figures["lag_bits"] == 52
     assert first == lane.START_UP_BITS
@@ -91,6 +138,13 @@ def test_clean_lane_known_answers():
     assert figures["vmargin_mv"] == pytest.approx(61.0, abs=0.5)
     assert figures["energy_pj_per_bit"] == pytest.approx(0.4375, rel=1e-3)
     assert figures["pad_mean_mv"] == pytest.approx(0.0, abs=1e-9)
+
+    # the ladders sit at the codes, so both margins agree, and every slicer decision is clear and right
+    assert figures["vmargin_by_code_mv"] == pytest.approx(figures["vmargin_mv"], abs=1e-9)
+    assert problems == []
+    assert figures["decisions_judged"] == 3 * sides["e"][2].size + 2 * sides["o"][2].size
+    assert figures["slicer_disagreements"] == figures["mux_disagreements"] == figures["select_disagreements"] == 0
+    assert figures["largest_disagreement_mv"] == 0.0
 
 
 def test_phases_are_measured_per_side():
@@ -168,15 +222,184 @@ def test_missing_or_garbled_waveforms_fail():
     broken = dict(table)
     del broken["clk2g"]
     with pytest.raises(KeyError):
-        lane.evaluate(broken, sent, VDD, LEVELS)
+        lane.evaluate(broken, sent, VDD, **JUDGING)
     flat = dict(table)
     flat["clk2g"] = np.zeros(table["time"].size)
     with pytest.raises(lane.CheckFailed):
-        lane.evaluate(flat, sent, VDD, LEVELS)
+        lane.evaluate(flat, sent, VDD, **JUDGING)
     stopped = dict(table)
     stopped["clk_o"] = np.where(table["time"] < 10e-9, table["clk_o"], 0.0)
     with pytest.raises((ValueError, lane.CheckFailed)):
-        lane.evaluate(stopped, sent, VDD, LEVELS)
+        lane.evaluate(stopped, sent, VDD, **JUDGING)
+
+
+WRONG_SIGN = {"dpe": -H1, "dne": H1, "dpo": -H1, "dno": H1}
+
+
+def evaluated(**options):
+    table, sent = synthetic_lane(**options)
+    figures, _, _, decided, problems = lane.evaluate(table, sent, VDD, **JUDGING)
+    return figures, decided, problems
+
+
+def test_swapped_select_costs_two_first_taps_and_fails_the_check():
+    clean, _, _ = evaluated(odd_amplitude=0.1)
+    figures, _, problems = evaluated(odd_amplitude=0.1, select_inverted=True)
+    assert clean["vmargin_mv"] == pytest.approx(100.0, abs=1e-6)
+    for key in ("vmargin_even_mv", "vmargin_odd_mv", "vmargin_mv"):
+        assert figures[key] == pytest.approx(clean[key] - 2 * H1 * 1e3, abs=1e-6)
+    assert figures["vmargin_by_code_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["bit_errors"] == 0
+    assert figures["select_disagreements"] == figures["bits_compared"]
+    assert any("selects differ" in line for line in problems)
+
+
+def test_wrong_sign_first_tap_on_the_ladders_costs_two_first_taps_and_fails_the_check():
+    # the slicers decide at the codes' thresholds, so every input between the two signs disagrees
+    options = {"even_amplitude": 0.05, "odd_amplitude": 0.05, "first_tap": 0.6}
+    clean, _, _ = evaluated(**options)
+    figures, _, problems = evaluated(ladders=WRONG_SIGN, decide_at=LADDERS, **options)
+    assert clean["vmargin_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["vmargin_mv"] == pytest.approx(50.0 - 2 * H1 * 1e3, abs=1e-6)
+    assert figures["vmargin_by_code_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["bit_errors"] == 0
+    assert figures["slicer_disagreements"] > 0
+    assert figures["largest_disagreement_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert "slicer decisions disagree" in problems[0]
+
+
+def test_wrong_sign_first_tap_that_the_slicers_apply_costs_two_first_taps():
+    # a slicer that does what its ladders show passes the decision check, and the margin shows the fault
+    figures, _, problems = evaluated(odd_amplitude=0.1, ladders=WRONG_SIGN)
+    assert figures["vmargin_mv"] == pytest.approx(100.0 - 2 * H1 * 1e3, abs=1e-6)
+    assert figures["vmargin_by_code_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert problems == []
+
+
+def test_mux_passing_the_slicer_not_selected_fails():
+    # bit 40 lands between the two thresholds, where only the selected slicer gives the right bit
+    figures, _, problems = evaluated(mux_passes_other=True, edit_levels={40: 0.1})
+    assert figures["mux_disagreements"] >= 1
+    assert any("slicer that the select names" in line for line in problems)
+    figures, _, problems = evaluated(edit_levels={40: 0.1})
+    assert figures["mux_disagreements"] == 0 and problems == []
+
+
+def slice_netlist():
+    cells = ("slicer", "unroll_mux", "rx_slice")
+    return "\n".join((ngspice.ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def test_mux_wiring_from_the_netlist():
+    text = slice_netlist()
+    assert lane.mux_wiring(text) == lane.WIRING
+    swapped = text.replace("xmux_e dpe dne l_o", "xmux_e dne dpe l_o")
+    assert lane.mux_wiring(swapped) == {"e": ("xmux_e", "dne", "dpe"), "o": lane.WIRING["o"]}
+    for broken in (text.replace("xmux_o dpo dno", "xmux_o dpo dpob"), text.replace("l_o lb_o m_o", "l_e lb_o m_o"),
+                   text.replace(".subckt unroll_mux", ".subckt unroll_muxx"), text.replace("xmux_o ", "* xmux_o ")):
+        with pytest.raises(lane.CheckFailed):
+            lane.mux_wiring(broken)
+
+
+def test_slicers_swapped_at_a_mux_cost_two_first_taps():
+    # with the eye open both slicers give the same bits, so only the wiring shows which one the mux took
+    table, sent = synthetic_lane(odd_amplitude=0.1, mux_passes_other=True)
+    wiring = lane.mux_wiring(slice_netlist().replace("xmux_e dpe dne", "xmux_e dne dpe").replace(
+        "xmux_o dpo dno", "xmux_o dno dpo"))
+    figures, _, _, _, problems = lane.evaluate(table, sent, VDD, REFERRAL, LEVELS, wiring)
+    assert figures["vmargin_mv"] == pytest.approx(100.0 - 2 * H1 * 1e3, abs=1e-6)
+    assert figures["vmargin_by_code_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["bit_errors"] == 0 and problems == []
+
+
+def test_decision_limit_in_millivolts():
+    # the even inputs sit at 70 mV: 4 mV from the error slicer's ladder is not judged, 6 mV is
+    figures, _, problems = evaluated(ladders={"err": 0.074}, decide_at={"err": 0.066})
+    assert figures["slicer_disagreements"] == 0 and problems == []
+    assert figures["largest_disagreement_mv"] == pytest.approx(4.0, abs=1e-6)
+    figures, _, problems = evaluated(ladders={"err": 0.064}, decide_at={"err": 0.072})
+    assert figures["slicer_disagreements"] > 0 and problems
+    assert figures["largest_disagreement_mv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_decision_judged_over_the_aperture():
+    # the input of one error decision drops below the error threshold some ps after its edge, and the slicer
+    # decides on the later level, which the check may only call wrong when the drop falls outside the aperture
+    for delay, disagreements in ((7e-12, 0), (14e-12, 1)):
+        table, sent = synthetic_lane()
+        _, sides, _, _, _ = lane.evaluate(table, sent, VDD, **JUDGING)
+        edges, values, index = sides["e"]
+        edge = edges[np.flatnonzero(values > 0.12)[0]]
+        t = table["time"]
+        table["sum_e"] = np.where((t >= edge + delay) & (t < edge + 25e-12), 0.07, table["sum_e"])
+        held = (t >= edge + OUTPUT_DELAY) & (t < edge + 2 * UI + OUTPUT_DELAY)
+        table["out_err"] = np.where(held, 0.0, table["out_err"])
+        figures, _, _, _, problems = lane.evaluate(table, sent, VDD, **JUDGING)
+        assert figures["slicer_disagreements"] == disagreements
+        assert figures["largest_disagreement_mv"] == pytest.approx(30.0 * disagreements, abs=1e-6)
+        assert bool(problems) == bool(disagreements)
+
+
+def test_applied_threshold_takes_the_gain_and_offset():
+    table, sent = synthetic_lane(odd_amplitude=0.1, ladders={name: value * 0.8 for name, value in LADDERS.items()},
+                                 decide_at={name: value + 0.002 for name, value in LADDERS.items()})
+    referral = {name: (1.25, 0.002) for name in lane.SLICERS}
+    figures, _, _, decided, problems = lane.evaluate(table, sent, VDD, referral, LEVELS)
+    assert problems == []
+    assert figures["vmargin_mv"] == pytest.approx(98.0, abs=1e-6)
+    assert np.allclose(decided["e"]["threshold"]["dpe"], 0.032)
+    assert np.allclose(decided["o"]["threshold"]["dno"], -0.028)
+    assert np.allclose(decided["e"]["threshold"]["err"], 0.102)
+
+    # without the gain the thresholds sit 6 mV nearer zero
+    flat = {name: (1.0, 0.002) for name in lane.SLICERS}
+    figures, _, _, _, _ = lane.evaluate(table, sent, VDD, flat, LEVELS)
+    assert figures["vmargin_mv"] == pytest.approx(92.0, abs=1e-6)
+
+
+def test_input_referral_from_the_case():
+    step = 2 * slicer_block.nominal_lsb(VDD)
+    case = {"threshold_step_mv": step * 1e3, "slicer_offset_mv": {"pe": 1.0, "ne": -2.0, "po": 3.0, "no": -4.0,
+                                                                  "er": 5.0}}
+    referral = lane.input_referral(case, VDD)
+    assert referral["dpe"] == (pytest.approx(2.0), pytest.approx(1e-3))
+    assert referral["dno"] == (pytest.approx(2.0), pytest.approx(-4e-3))
+    assert referral["err"][1] == pytest.approx(5e-3)
+    for broken in ({"threshold_step_mv": step * 1e3}, dict(case, threshold_step_mv=-1.0),
+                   dict(case, slicer_offset_mv={"pe": 1.0}), dict(case, threshold_step_mv="x"),
+                   dict(case, slicer_offset_mv=dict(case["slicer_offset_mv"], er=float("nan")))):
+        with pytest.raises(lane.CheckFailed):
+            lane.input_referral(broken, VDD)
+
+
+def test_applied_margin_picks_the_worst_in_both_orders():
+    assert lane.applied_margin([0.05, -0.02], [1, 0], [0.01, 0.01]) == pytest.approx(0.03)
+    assert lane.applied_margin([-0.02, 0.05], [0, 1], [0.01, 0.01]) == pytest.approx(0.03)
+    assert lane.applied_margin([0.05, 0.02], [1, 0], [0.01, -0.01]) == pytest.approx(-0.03)
+    for values, bits, thresholds in (([], [], []), ([0.1], [1], [0.0, 0.0]), ([np.nan], [1], [0.0]),
+                                     ([0.1], [2], [0.0]), ([0.1], [1], [np.nan])):
+        with pytest.raises(ValueError):
+            lane.applied_margin(values, bits, thresholds)
+
+
+def test_missing_or_garbled_decision_nodes_fail():
+    table, sent = synthetic_lane()
+    for column in ("sel_e", "l_o", "out_err", "th_dno"):
+        broken = dict(table)
+        del broken[column]
+        with pytest.raises(KeyError):
+            lane.evaluate(broken, sent, VDD, **JUDGING)
+
+    # a select or output left between the rails is never read as a level
+    for column, kind in (("sel_o", "select"), ("out_dpe", "slicer"), ("l_e", "mux")):
+        halfway = dict(table)
+        halfway[column] = np.full(table["time"].size, VDD / 2)
+        figures, _, _, _, problems = lane.evaluate(halfway, sent, VDD, **JUDGING)
+        assert figures[f"{kind}_disagreements"] > 0 and problems
+    short = dict(table)
+    short["out_dno"] = table["out_dno"][:-10]
+    with pytest.raises(ValueError):
+        lane.evaluate(short, sent, VDD, **JUDGING)
 
 
 def threshold_table(table, codes, scale=1.0, shift=0.0):
@@ -194,7 +417,7 @@ def codes_at(h1_code, error_code):
 
 def test_thresholds_at_their_codes_pass():
     table, sent = synthetic_lane()
-    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    _, sides, _, _, _ = lane.evaluate(table, sent, VDD, **JUDGING)
     codes = codes_at(25, 90)
     figures, wrong = lane.thresholds(threshold_table(table, codes, scale=1.04), sides, codes, STEP)
     assert wrong == []
@@ -205,7 +428,7 @@ def test_thresholds_at_their_codes_pass():
 
 def test_unsettled_or_reversed_thresholds_fail():
     table, sent = synthetic_lane()
-    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    _, sides, _, _, _ = lane.evaluate(table, sent, VDD, **JUDGING)
     codes = codes_at(25, 90)
     _, wrong = lane.thresholds(threshold_table(table, codes, scale=0.5), sides, codes, STEP)
     assert len(wrong) == 5
@@ -219,7 +442,7 @@ def test_unsettled_or_reversed_thresholds_fail():
 
 def test_threshold_sampled_at_first_compared_bit():
     table, sent = synthetic_lane()
-    _, sides, _ = lane.evaluate(table, sent, VDD, LEVELS)
+    _, sides, _, _, _ = lane.evaluate(table, sent, VDD, **JUDGING)
     codes = codes_at(25, 90)
     first = min(sides["e"][0][0], sides["o"][0][0])
     for settled, failures in ((first - 2 * UI, 0), (first + UI, 5)):
@@ -478,30 +701,59 @@ def margin_codes(t2):
     return codes
 
 
+def selected(sent, sides, h1=0.030, swapped=False):
+    """Thresholds (V) of the slicer that the previous bit selects, or the other one when swapped."""
+    return {side: np.where((sent[index - 1] == 1) != swapped, h1, -h1) for side, (_, _, index) in sides.items()}
+
+
 def test_model_margin_at_given_phases_known_answers():
     sent = prbs.prbs7(320)
     sides = margin_sides(sent, {"e": PHASE, "o": PHASE})
     case = margin_case()
+    applied = selected(sent, sides)
 
     # taps at the postcursors leave q0 less the offset
-    margins = lane.model_margins(case, margin_codes(10), sent, sides)
+    margins = lane.model_margins(case, margin_codes(10), sent, sides, applied)
     assert margins["e"] == pytest.approx(0.098, abs=1e-6)
     assert margins["o"] == pytest.approx(0.098, abs=1e-6)
 
     # tap 2 off, then of the wrong sign
-    assert lane.model_margins(case, margin_codes(0), sent, sides)["e"] == pytest.approx(0.088, abs=1e-6)
-    assert lane.model_margins(case, margin_codes(32 | 10), sent, sides)["e"] == pytest.approx(0.078, abs=1e-6)
+    assert lane.model_margins(case, margin_codes(0), sent, sides, applied)["e"] == pytest.approx(0.088, abs=1e-6)
+    assert lane.model_margins(case, margin_codes(32 | 10), sent, sides, applied)["e"] == pytest.approx(0.078, abs=1e-6)
 
     # the offset's sign is taken against the worse bit
-    assert lane.model_margins(margin_case(-3.0), margin_codes(10), sent, sides)["o"] == pytest.approx(0.097, abs=1e-6)
+    assert lane.model_margins(margin_case(-3.0), margin_codes(10), sent, sides, applied)["o"] == \
+        pytest.approx(0.097, abs=1e-6)
+
+
+def test_model_margin_takes_the_applied_thresholds():
+    sent = prbs.prbs7(320)
+    sides = margin_sides(sent, {"e": PHASE, "o": PHASE})
+    case = margin_case()
+
+    # the other slicer of each pair costs two first taps, whatever the codes say
+    margins = lane.model_margins(case, margin_codes(10), sent, sides, selected(sent, sides, swapped=True))
+    assert margins["e"] == pytest.approx(0.098 - 0.060, abs=1e-6)
+    assert margins["o"] == pytest.approx(0.098 - 0.060, abs=1e-6)
+
+    # thresholds 5 mV down on the odd side only, where the offset already costs the zeros 2 mV
+    applied = selected(sent, sides)
+    applied["o"] = applied["o"] - 0.005
+    margins = lane.model_margins(case, margin_codes(10), sent, sides, applied)
+    assert margins["e"] == pytest.approx(0.098, abs=1e-6)
+    assert margins["o"] == pytest.approx(0.093, abs=1e-6)
+    with pytest.raises(ValueError):
+        lane.model_margins(case, margin_codes(10), sent, sides, {"e": applied["e"], "o": applied["o"][:-1]})
 
 
 def test_model_margin_takes_each_sides_own_phase_in_both_orders():
     sent = prbs.prbs7(320)
     case = margin_case()
     late = PHASE + 20e-12
-    first = lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": PHASE, "o": late}))
-    second = lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": late, "o": PHASE}))
+    sides = margin_sides(sent, {"e": PHASE, "o": late})
+    first = lane.model_margins(case, margin_codes(10), sent, sides, selected(sent, sides))
+    sides = margin_sides(sent, {"e": late, "o": PHASE})
+    second = lane.model_margins(case, margin_codes(10), sent, sides, selected(sent, sides))
     assert first["e"] == pytest.approx(0.098, abs=1e-6) and first["o"] < 0.09
     assert second["o"] == pytest.approx(0.098, abs=1e-6) and second["e"] == pytest.approx(first["o"], abs=1e-3)
 
@@ -510,7 +762,8 @@ def test_model_margin_outside_the_pulse_fails():
     sent = prbs.prbs7(320)
     case = margin_case()
     with pytest.raises(ValueError):
-        lane.model_margins(case, margin_codes(10), sent, margin_sides(sent, {"e": PHASE + 20 * UI, "o": PHASE}))
+        sides = margin_sides(sent, {"e": PHASE + 20 * UI, "o": PHASE})
+        lane.model_margins(case, margin_codes(10), sent, sides, selected(sent, sides))
 
 
 def test_model_phases_from_the_pi_table():
@@ -591,27 +844,25 @@ def test_fitted_pulse_refuses_bad_input():
         link.fit_pulse(t[:10], wave[:10], 0.2e-9, bits, range(0, 20), UI / 8)
 
 
-def accuracy_run(shift=0.0, flip=None):
-    """A synthetic lane run with the slicers' thresholds, its even input shifted or one demux bit flipped."""
+def accuracy_run(shift=0.0, flip=None, **options):
+    """A synthetic lane run, its even input shifted or one demux bit flipped."""
     def edit(stream):
         stream = stream.copy()
         stream[flip] ^= 1
         return stream
-    table, sent = synthetic_lane(edit_stream=edit if flip is not None else None)
+    table, sent = synthetic_lane(edit_stream=edit if flip is not None else None, **options)
     table["sum_e"] = table["sum_e"] + shift
-    for name, level in {"dpe": H1, "dne": -H1, "err": 0.2, "dpo": H1, "dno": -H1}.items():
-        table[f"th_{name}"] = np.full(table["time"].size, level)
     return table, sent
 
 
 def test_identical_runs_agree(tmp_path):
     signed, sent = accuracy_run()
     reference, _ = accuracy_run()
-    rows, passed = lane.compare_runs(signed, reference, sent, VDD, LEVELS)
+    rows, passed = lane.compare_runs(signed, reference, sent, VDD, JUDGING)
     assert passed
     names = [row[0] for row in rows]
     for name in ("vmargin_even_mv", "vmargin_odd_mv", "input_even_mv", "input_odd_mv", "threshold_dne_mv",
-                 "demux_bits", "compared_bits", "bit_errors", "lag_bits"):
+                 "select_even", "select_odd", "demux_bits", "compared_bits", "bit_errors", "lag_bits"):
         assert name in names
     assert all(row[3] == 0 for row in rows)
     lane.write_summary(tmp_path / "accuracy.json", "tt", rows, passed)
@@ -620,9 +871,9 @@ def test_identical_runs_agree(tmp_path):
 
 def test_small_shift_agrees_and_3_mv_misses():
     signed, sent = accuracy_run()
-    _, passed = lane.compare_runs(signed, accuracy_run(shift=1.5e-3)[0], sent, VDD, LEVELS)
+    _, passed = lane.compare_runs(signed, accuracy_run(shift=1.5e-3)[0], sent, VDD, JUDGING)
     assert passed
-    rows, passed = lane.compare_runs(signed, accuracy_run(shift=3e-3)[0], sent, VDD, LEVELS)
+    rows, passed = lane.compare_runs(signed, accuracy_run(shift=3e-3)[0], sent, VDD, JUDGING)
     assert not passed
     missed = {row[0]: row[3] for row in rows if not row[-1]}
     assert set(missed) == {"vmargin_even_mv", "input_even_mv"}
@@ -631,11 +882,23 @@ def test_small_shift_agrees_and_3_mv_misses():
 
 def test_one_flipped_decision_misses():
     signed, sent = accuracy_run()
-    rows, passed = lane.compare_runs(signed, accuracy_run(flip=30 + 52)[0], sent, VDD, LEVELS)
+    rows, passed = lane.compare_runs(signed, accuracy_run(flip=30 + 52)[0], sent, VDD, JUDGING)
     assert not passed
     missed = {row[0]: row[3] for row in rows if not row[-1]}
     assert missed["demux_bits"] == 1 and missed["compared_bits"] == 1 and missed["bit_errors"] == 1
     assert "input_even_mv" not in missed
+
+
+def test_other_select_misses():
+    signed, sent = accuracy_run(odd_amplitude=0.1)
+    rows, passed = lane.compare_runs(signed, accuracy_run(odd_amplitude=0.1, select_inverted=True)[0], sent, VDD,
+                                     JUDGING)
+    assert not passed
+    missed = {row[0]: row[3] for row in rows if not row[-1]}
+    assert {"vmargin_even_mv", "vmargin_odd_mv", "select_even", "select_odd"} <= set(missed)
+    assert "compared_bits" not in missed and "bit_errors" not in missed
+    assert missed["vmargin_even_mv"] == pytest.approx(2 * H1 * 1e3, abs=1e-6)
+    assert missed["select_even"] == next(row[1] for row in rows if row[0] == "select_even")
 
 
 def test_missing_run_fails(tmp_path):

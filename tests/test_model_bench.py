@@ -1,5 +1,6 @@
 """Model bench measurement tests, on synthetic runs."""
 import json
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -86,8 +87,11 @@ def test_centred_mean_holds_a_ramp_and_smooths_a_dither():
         tracking.centred_mean(ramp, 4)
 
 
-def synthetic_tables(delay, t, pulse, step=1.25e-3):
-    points = [tracking.Point(v, c, delay(v, c), pulse, step) for v in tracking.SUPPLY for c in tracking.TEMPERATURE]
+def synthetic_tables(delay, t, pulse, step=1.25e-3, measured=None):
+    """Tables whose delays follow delay(vdd, temp); measured(vdd, temp) gives the runs' own, delay when None."""
+    measured = delay if measured is None else measured
+    points = [tracking.Point(v, c, delay(v, c), pulse(v, c) if callable(pulse) else pulse, step, measured(v, c))
+              for v in tracking.SUPPLY for c in tracking.TEMPERATURE]
     return tracking.RampTables(t, points)
 
 
@@ -157,20 +161,84 @@ def kept_rows(case, phases, code=20, t2=5, t3=3, th_pe=30, th_ne=512 - 30):
             for index, phase in enumerate(phases)]
 
 
-def case_tables(case, delay):
+def case_tables(case, delay, measured=None, moved=None):
+    """Tables on the case's pulse; moved(vdd, temp) delays the pulse (s) at each point."""
     model = SliceModel(case)
-    return synthetic_tables(delay, model.pulse_time * 1e-12, model.pulse_mv * 1e-3, case["threshold_step_mv"] * 1e-3)
+    time = model.pulse_time * 1e-12
+    pulse = model.pulse_mv * 1e-3
+    if moved is not None:
+        pulse = lambda v, c: np.interp(time - moved(v, c), time, model.pulse_mv * 1e-3)
+    return synthetic_tables(delay, time, pulse, case["threshold_step_mv"] * 1e-3, measured)
 
 
-def test_frozen_figures_on_a_recorded_run():
-    case = tt_case()
-    tables = case_tables(case, lambda v, c: 50e-12 + 5e-12 * c / 105)
+def frozen_run(case, tables):
+    """Kept rows of a frozen CDR that the tables' delay moves, on the pulse's main cursor plus two UI."""
     lock = SliceModel(case).lock_phase(case["kappa"]) * 1e-12
     words = np.arange(0, 10500)
     phases = [lock + 2 * UI + tables.at(word * model_bench.WORD)[0] * 1e-12 for word in words]
-    found = model_bench.frozen_figures(case, tables, kept_rows(case, phases), quiet_budget())
+    return kept_rows(case, phases)
+
+
+@pytest.fixture(scope="module")
+def drifting():
+    """A frozen run under a clock that drifts 5 ps with temperature, on the case's pulse."""
+    case = tt_case()
+    tables = case_tables(case, lambda v, c: 50e-12 + 5e-12 * c / 105)
+    return case, tables, model_bench.frozen_figures(case, tables, frozen_run(case, tables), quiet_budget())
+
+
+def test_frozen_figures_on_a_recorded_run(drifting):
+    _, _, found = drifting
     assert found["change"] == pytest.approx(5e-12 / UI, abs=1e-4)
-    assert found["lost"] == pytest.approx(found["change"], abs=model_bench.FROZEN_TOLERANCE_UI / 2)
+    assert found["run_change"] == pytest.approx(5e-12, abs=0.01e-12)
+    assert found["lost"] == pytest.approx(found["change"], abs=0.005)
+    assert found["worse"][-1] == pytest.approx(found["worse"][0] - found["change"], abs=0.005)
+
+
+def test_frozen_figures_take_the_ramping_pulse():
+    # the data path slows with the clock, so a frozen CDR keeps its margin
+    case = tt_case()
+    drift = lambda v, c: 5e-12 * c / 105
+    tables = case_tables(case, lambda v, c: 50e-12 + drift(v, c), moved=drift)
+    found = model_bench.frozen_figures(case, tables, frozen_run(case, tables), quiet_budget())
+    assert found["change"] == pytest.approx(5e-12 / UI, abs=1e-4)
+    assert abs(found["lost"]) < 0.005
+
+
+def test_frozen_case_passes_on_a_drifting_table(drifting):
+    _, tables, found = drifting
+    figures, failures, shortfall = model_bench.frozen_checks(tables, found, float(found["worse"][0]) + 0.01)
+    assert failures == []
+    assert shortfall is None
+    assert figures["end_delay_change_ps"] == pytest.approx(5.0)
+    assert figures["drift_floor_ps"] == pytest.approx(4.5)
+    assert figures["frozen_margin_ui"] == pytest.approx(min(found["worse"]))
+
+
+def test_frozen_case_fails_on_a_drift_free_table():
+    # the end points' runs measured 5 ps of drift, but the tables carry none
+    case = tt_case()
+    tables = case_tables(case, lambda v, c: 50e-12, measured=lambda v, c: 50e-12 + 5e-12 * c / 105)
+    found = model_bench.frozen_figures(case, tables, frozen_run(case, tables), quiet_budget())
+    assert found["lost"] == pytest.approx(0.0, abs=0.002)
+    figures, failures, _ = model_bench.frozen_checks(tables, found, float(found["worse"][0]))
+    assert figures["table_delay_change_ps"] == pytest.approx(0.0)
+    assert len(failures) == 2
+
+
+def test_frozen_case_fails_without_the_runs_delays():
+    case = tt_case()
+    tables = case_tables(case, lambda v, c: 50e-12 + 5e-12 * c / 105, measured=lambda v, c: float("nan"))
+    found = {"worse": np.array([0.3, 0.25]), "run_change": 5e-12}
+    with pytest.raises(ValueError):
+        model_bench.frozen_checks(tables, found, 0.5)
+
+
+def test_frozen_figures_fail_on_a_short_run():
+    case = tt_case()
+    tables = case_tables(case, lambda v, c: 50e-12 + 5e-12 * c / 105)
+    with pytest.raises(model_bench.BenchFailure):
+        model_bench.frozen_figures(case, tables, frozen_run(case, tables)[:9000], quiet_budget())
 
 
 def test_frozen_figures_fail_when_the_code_moves():
@@ -199,10 +267,16 @@ def test_tables_survive_the_trip_to_the_simulator(tmp_path):
     np.savez(path, **model_bench.table_arrays(tables, case))
     again = model_bench.load_tables(path)
     assert again.at(10e-6)[0] == pytest.approx(tables.at(10e-6)[0])
+    assert tracking.measured_change(again, 125e-12) == pytest.approx(10.5e-12)
     arrays = dict(np.load(path))
     arrays["step"] = arrays["step"][:3]
     np.savez(path, **arrays)
     with pytest.raises(ValueError):
+        model_bench.load_tables(path)
+    arrays = dict(np.load(path))
+    del arrays["measured"]
+    np.savez(path, **arrays)
+    with pytest.raises(KeyError):
         model_bench.load_tables(path)
 
 
@@ -246,3 +320,85 @@ def test_steady_figures_separate_dither_from_wander():
     found = model_bench.steady_figures(case, kept_rows(case, drifting), lock)
     assert found["wander"] == pytest.approx(0.6e-12, abs=0.01e-12)
 
+
+
+def built_case(case, scale=1.0):
+    model = SliceModel(case)
+    return SimpleNamespace(case=case, time=model.pulse_time * 1e-12, pulse=model.pulse_mv * 1e-3 * scale,
+                           tap_steps=(case["tap2_step_mv"] * 1e-3, case["tap3_step_mv"] * 1e-3),
+                           slicer_step=case["threshold_step_mv"] * 1e-3, front_noise=1.8e-3, noise_source="test",
+                           fit_cursors=range(-3, 12))
+
+
+def quick_kappa(monkeypatch):
+    """Stand in for the statistical eye's kappa with q1 over q0 at the pulse's peak."""
+    def kappa(time, pulse, steps, budget):
+        peak = time[np.argmax(pulse)]
+        return float(np.interp(peak + UI, time, pulse) / np.max(pulse))
+    monkeypatch.setattr(model_bench.model_case, "centred_kappa", kappa)
+
+
+def test_corner_point_matches_the_case_on_a_ramp_point(capsys, monkeypatch):
+    quick_kappa(monkeypatch)
+    case = tt_case()
+    built = built_case(case)
+    tables = case_tables(case, lambda v, c: 50e-12, moved=lambda v, c: 2e-12 * c / 105)
+    tables.points[(0.665, 105.0)].pulse = built.pulse
+    found = model_bench.point_figures(SimpleNamespace(name="ss", vdd=0.665, temp=105), built, tables)
+    assert found["corner_on_ramp_point"]
+    assert found["corner_point_pulse_error_mv"] == 0.0
+    assert found["case_peak_mv"] == pytest.approx(max(case["pulse"]["mv"]))
+    assert model_bench.match_failures(found) == []
+    assert "corner's own point" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_corner_point_off_the_case_fails(scale, monkeypatch):
+    # at tt the blend of four points 2% off the case misses the peak by about 2.7 mV, past the limit
+    quick_kappa(monkeypatch)
+    case = tt_case()
+    built = built_case(case)
+    tables = case_tables(case, lambda v, c: 50e-12)
+    for point in tables.points.values():
+        point.pulse = point.pulse * scale
+    found = model_bench.point_figures(SimpleNamespace(name="tt", vdd=0.70, temp=25), built, tables)
+    assert not found["corner_on_ramp_point"]
+    assert found["corner_point_peak_error_mv"] == pytest.approx((scale - 1) * max(case["pulse"]["mv"]), rel=1e-6)
+    assert abs(found["corner_point_kappa_error"]) < 1e-6
+    assert len(model_bench.match_failures(found)) == 1
+
+
+def test_corner_point_blend_within_the_limits_passes(monkeypatch):
+    quick_kappa(monkeypatch)
+    case = tt_case()
+    built = built_case(case)
+    tables = case_tables(case, lambda v, c: 50e-12)
+    for (vdd, temp), point in tables.points.items():
+        point.pulse = point.pulse * (1 + 0.004 * (1 if vdd > 0.7 else -1))
+    found = model_bench.point_figures(SimpleNamespace(name="tt", vdd=0.70, temp=25), built, tables)
+    assert abs(found["corner_point_peak_error_mv"]) < 0.01
+    assert model_bench.match_failures(found) == []
+
+
+@pytest.mark.parametrize("name, value", [("corner_point_kappa_error", 0.02), ("corner_point_kappa_error", -0.02),
+                                         ("corner_point_peak_error_mv", 2.5), ("corner_point_peak_error_mv", -2.5)])
+def test_match_failures_see_each_figure_either_way(name, value):
+    found = {"corner_on_ramp_point": False, "corner_point_pulse_error_mv": 3.0, "corner_point_peak_error_mv": 0.0,
+             "corner_point_kappa_error": 0.0}
+    assert model_bench.match_failures(found) == []
+    found[name] = value
+    assert len(model_bench.match_failures(found)) == 1
+    found["corner_on_ramp_point"] = True
+    assert len(model_bench.match_failures(found)) == 2
+    found[name] = float("nan")
+    assert len(model_bench.match_failures(found)) == 2
+
+
+def test_corner_point_on_another_grid_is_refused(monkeypatch):
+    quick_kappa(monkeypatch)
+    case = tt_case()
+    built = built_case(case)
+    t, pulse = rectangle(step=0.5e-12)
+    tables = synthetic_tables(lambda v, c: 50e-12, t, pulse)
+    with pytest.raises(model_bench.BenchFailure):
+        model_bench.point_figures(SimpleNamespace(name="tt", vdd=0.70, temp=25), built, tables)

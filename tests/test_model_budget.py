@@ -1,7 +1,10 @@
 """Budget tests."""
+import types
+
 import numpy as np
 import pytest
 
+from bench.blocks import seeds
 from model import budget as budgets
 from model import link, stateye
 
@@ -100,21 +103,71 @@ def test_timing_rows_end_on_the_margin():
     assert "Timing margin" in text and "+0.152" in text
 
 
-def test_measured_terms_take_the_corner_and_the_gain_ratio():
-    terms = budgets.measured_terms("ss", 0.2)
-    assert terms["odd_edge"].value == budgets.ODD_EDGE_SEEDS_PS["ss"]
-    expected = budgets.STEP_MISMATCH_MV + (budgets.PATH_GAIN_RATIO - 1) * 200
-    assert abs(terms["mismatch"].value - expected) < 1e-9
+def seed_run(**figures):
+    return {"odd_edge_ps": 1.2, "step_mismatch_mv": 4.0, "path_gain_ratio": 1.02, "seeds": 20,
+            "codes": [0, 21, 42], "corner": "ss", **figures}
+
+
+def test_measured_terms_take_the_seed_runs_and_the_gain_ratio():
+    terms = budgets.measured_terms("ss", 0.2, seed_run())
+    assert terms["odd_edge"].value == pytest.approx(1.2)
+    assert terms["mismatch"].value == pytest.approx(4.0 + 0.02 * 200)
+    assert "ss" in terms["odd_edge"].source and "20 seeds" in terms["mismatch"].source
+    swapped = budgets.measured_terms("ss", 0.2, seed_run(step_mismatch_mv=0.02 * 200, path_gain_ratio=1 + 4.0 / 200))
+    assert swapped["mismatch"].value == pytest.approx(terms["mismatch"].value)
 
 
 def test_measured_terms_take_the_larger_of_the_seeds_and_the_nominal_odd_edge():
-    seeds = budgets.ODD_EDGE_SEEDS_PS["tt"]
-    assert budgets.measured_terms("tt", 0.2, 0.5 * seeds)["odd_edge"].value == seeds
-    assert budgets.measured_terms("tt", 0.2, -3 * seeds)["odd_edge"].value == 3 * seeds
-    assert "PI sweep" in budgets.measured_terms("tt", 0.2, 3 * seeds)["odd_edge"].source
+    assert budgets.measured_terms("tt", 0.2, seed_run(), 0.6)["odd_edge"].value == pytest.approx(1.2)
+    assert budgets.measured_terms("tt", 0.2, seed_run(), -3.6)["odd_edge"].value == pytest.approx(3.6)
+    assert "PI sweep" in budgets.measured_terms("tt", 0.2, seed_run(), 3.6)["odd_edge"].source
+    assert budgets.measured_terms("tt", 0.2, seed_run(odd_edge_ps=4.0), 3.6)["odd_edge"].value == pytest.approx(4.0)
 
 
-def test_measured_terms_at_an_unmeasured_corner_take_the_worst():
-    terms = budgets.measured_terms("ss_cold", 0.2)
-    assert terms["odd_edge"].value == max(budgets.ODD_EDGE_SEEDS_PS.values())
-    assert "ss_cold" in terms["odd_edge"].source
+def test_measured_terms_fail_without_seed_figures():
+    with pytest.raises(TypeError):
+        budgets.measured_terms("tt", 0.2)
+    for seeds in (None, {}, [1.2, 4.0, 1.02, 20]):
+        with pytest.raises(ValueError):
+            budgets.measured_terms("tt", 0.2, seeds)
+    for name in budgets.SEED_FIGURES:
+        figures = seed_run()
+        del figures[name]
+        with pytest.raises(ValueError):
+            budgets.measured_terms("tt", 0.2, figures)
+
+
+def test_measured_terms_fail_on_garbled_seed_figures():
+    for garbled in ({"odd_edge_ps": "abc"}, {"odd_edge_ps": float("nan")}, {"step_mismatch_mv": None},
+                    {"step_mismatch_mv": -1.0}, {"path_gain_ratio": 0.98}, {"seeds": 0}, {"seeds": 2.5},
+                    {"odd_edge_ps": float("inf")}):
+        with pytest.raises(ValueError):
+            budgets.measured_terms("tt", 0.2, seed_run(**garbled))
+
+
+def test_print_seeds_names_every_figure(capsys):
+    budgets.print_seeds(seed_run())
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["seed_odd_edge_ps = 1.2", "seed_step_mismatch_mv = 4", "seed_path_gain_ratio = 1.02",
+                     "seed_count = 20"]
+    with pytest.raises(ValueError):
+        budgets.print_seeds(seed_run(seeds="twenty"))
+
+
+def test_no_typed_seed_figure_stays_in_the_model():
+    for name in ("ODD_EDGE_SEEDS_PS", "STEP_MISMATCH_MV", "PATH_GAIN_RATIO"):
+        assert not hasattr(budgets, name)
+
+
+def test_seed_run_takes_the_worst_odd_edge_in_either_order(monkeypatch):
+    corner = types.SimpleNamespace(name="ff")
+    for edges in ([(1, 0, 0.4), (2, 21, -1.1), (3, 42, 0.9)], [(3, 42, 0.9), (2, 21, -1.1), (1, 0, 0.4)]):
+        monkeypatch.setattr(seeds, "odd_edges", lambda corner, parallel: list(edges))
+        monkeypatch.setattr(seeds, "paths", lambda corner, parallel, step: [
+            {"even": {"h1": 0.060, "b2": 0.050, "b3": 0.030, "gain": 2.0},
+             "odd": {"h1": 0.0615, "b2": 0.0497, "b3": 0.030, "gain": 2.05}}])
+        found = seeds.run(corner, 1.2e-3)
+        assert found["odd_edge_ps"] == pytest.approx(1.1)
+        assert found["step_mismatch_mv"] == pytest.approx(1.5)
+        assert found["path_gain_ratio"] == pytest.approx(1.025)
+        assert found["corner"] == "ff" and budgets.seed_figures(found)["seeds"] == len(seeds.SEEDS)

@@ -8,7 +8,7 @@ from bench import ngspice
 from bench.blocks import case as model_case
 from bench.blocks import clock, front
 from bench.blocks.sources import CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START
-from model import picode
+from model import picode, tracking
 from model.slice_model import load_case
 
 PERIOD = CLOCK_PERIOD
@@ -219,3 +219,81 @@ def test_noise_and_fit_decks_keep_their_solvers(tmp_path):
     deck = corner.decks["front_prbs"].splitlines()
     assert front.FIT_OPTIONS in deck
     assert f".tran 0.5p {front.FIT_START + 42 * front.UI:.4e} 0 {front.FIT_MAX_STEP:.3e}" in deck
+
+
+@pytest.mark.parametrize("peak, first", [(20, 10), (31, 21)])
+def test_fit_cursors_sit_around_the_peak(peak, first):
+    time = np.arange(0, 80 * front.UI, front.FIT_STEP)
+    pulse = np.exp(-((time - peak * front.UI) / 30e-12) ** 2)
+    cursors = front.fit_cursors(time, pulse)
+    assert (cursors.start, cursors.stop) == (first, peak + front.KEEP_AFTER + 2)
+
+
+class RampCorner:
+    """Stands in for Corner at one supply and temperature."""
+
+    def __init__(self, name, label, vdd=None, temp=None, netlist=None, wlf=1.0):
+        self.name, self.vdd, self.temp = name, vdd, temp
+
+
+def ramp_fakes(monkeypatch, grids=None):
+    """Block runs of the ramp points that answer from the supply and temperature, and the points they ran."""
+    fitted, stepped = [], []
+    grid = np.arange(0, 60 * front.UI, front.FIT_STEP)
+
+    def prbs_pulse(corner, ctle, cursors, wlf=1.0):
+        fitted.append((corner.vdd, corner.temp, ctle, cursors))
+        time = grid if grids is None else grids.pop(0)
+        return time, np.full(time.shape, corner.vdd + corner.temp * 1e-3), 1e-4
+
+    def slicer_step(corner, expected=None):
+        stepped.append((corner.vdd, corner.temp))
+        return 1.2e-3
+
+    monkeypatch.setattr(model_case, "Corner", RampCorner)
+    monkeypatch.setattr(front, "prbs_pulse", prbs_pulse)
+    monkeypatch.setattr(clock, "pi_delay", lambda corner, code: (118e-12 + 0.1e-12 * corner.temp) % PERIOD)
+    monkeypatch.setattr(model_case.slicer, "slicer_step", slicer_step)
+    return grid, fitted, stepped
+
+
+def test_ramp_tables_fit_every_point_and_keep_the_measured_delays(monkeypatch):
+    grid, fitted, stepped = ramp_fakes(monkeypatch)
+    tables = model_case.ramp_tables("tt", "test", 22, 40, step_ratio=1.0, cursors=range(3, 61))
+    assert len(fitted) == 4 and len(stepped) == 4
+    assert {entry[2:] for entry in fitted} == {(22, range(3, 61))}
+    hot = tables.point(0.735, 105.0)
+    assert hot.pulse == pytest.approx(np.full(grid.shape, 0.735 + 0.105))
+    assert hot.measured == pytest.approx((118e-12 + 10.5e-12) % PERIOD)
+    assert hot.delay - tables.point(0.665, 0.0).delay == pytest.approx(10.5e-12)
+    assert tracking.measured_change(tables, PERIOD) == pytest.approx(10.5e-12)
+
+
+def test_ramp_tables_take_the_corners_own_runs_at_its_point(monkeypatch):
+    grid, fitted, stepped = ramp_fakes(monkeypatch)
+    own = model_case.PointRuns(0.665, 105.0, grid, np.full(grid.shape, 0.5), 1.3e-3)
+    tables = model_case.ramp_tables("ss", "test", 22, 40, step_ratio=1.0, cursors=range(3, 61), own=own)
+    assert (0.665, 105.0) not in [entry[:2] for entry in fitted] and len(fitted) == 3
+    assert (0.665, 105.0) not in stepped and len(stepped) == 3
+    point = tables.point(0.665, 105.0)
+    assert point.pulse is own.pulse and point.slicer_step == 1.3e-3
+
+
+def test_ramp_tables_refuse_pulses_on_two_grids(monkeypatch):
+    grid = np.arange(0, 60 * front.UI, front.FIT_STEP)
+    ramp_fakes(monkeypatch, grids=[grid, grid, grid + front.FIT_STEP / 2, grid])
+    with pytest.raises(ValueError):
+        model_case.ramp_tables("tt", "test", 22, 40, step_ratio=1.0, cursors=range(3, 61))
+
+
+def test_centred_kappa_gives_the_stored_case_its_kappa():
+    case, sources = fake_case(None)
+    step = case["pulse"]["step_ps"]
+    before, after = int(10 * 62.5 / step), int(30 * 62.5 / step)
+    mv = [0.0] * before + case["pulse"]["mv"] + [0.0] * after
+    time = (case["pulse"]["start_ps"] - before * step + step * np.arange(len(mv))) * 1e-12
+    budget = model_case.budgets.Budget(front_noise=model_case.budgets.Term(case["input_noise_mv"], "mV rms", "test"))
+    steps = (case["tap2_step_mv"] * 1e-3, case["tap3_step_mv"] * 1e-3, case["threshold_step_mv"] * 1e-3)
+    kappa = model_case.centred_kappa(time, np.array(mv) * 1e-3, steps, budget)
+    assert model_case.quantised(kappa) == case["kappa"]
+    assert kappa == pytest.approx(case["kappa"], abs=model_case.KAPPA_LSB / 2)

@@ -82,3 +82,58 @@ def test_tables_reject_missing_or_garbled_points():
     bad = points[:3] + [tracking.Point(0.735, 105.0, float("nan"), flat, 1.25e-3)]
     with pytest.raises(ValueError):
         tracking.RampTables(t, bad)
+
+
+def test_measured_change_takes_the_end_points_across_a_period():
+    # the end point's delay wrapped past the 125 ps period, which the change must see through
+    period = 125e-12
+    for start, end, change in ((118e-12, 3.5e-12, 10.5e-12), (3.5e-12, 118e-12, -10.5e-12)):
+        ramp_tables = tables(lambda v, c: 50e-12)
+        ramp_tables.point(0.665, 0.0).measured = start
+        ramp_tables.point(0.735, 105.0).measured = end
+        ramp_tables.point(0.735, 0.0).measured = 70e-12
+        assert tracking.measured_change(ramp_tables, period) == pytest.approx(change)
+
+
+def test_measured_change_fails_without_the_runs_delays():
+    ramp_tables = tables(lambda v, c: 50e-12)
+    ramp_tables.point(0.665, 0.0).measured = 60e-12
+    with pytest.raises(ValueError):
+        tracking.measured_change(ramp_tables, 125e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frozen_case_passes_on_a_drifting_clock(sign):
+    change = sign * 6e-12
+    assert tracking.frozen_failures(change, change + 0.01e-12, change * 0.98) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frozen_case_fails_on_drift_free_tables(sign):
+    failures = tracking.frozen_failures(sign * 6e-12, 0.0, 0.0)
+    assert len(failures) == 2
+
+
+def test_frozen_case_fails_on_each_check_alone():
+    # tables off the runs by 0.1 ps, the run short of the floor or drifting the wrong way
+    assert len(tracking.frozen_failures(6e-12, 6.1e-12, 6e-12)) == 1
+    assert len(tracking.frozen_failures(6e-12, 6e-12, 5.3e-12)) == 1
+    assert len(tracking.frozen_failures(-6e-12, -6e-12, 6e-12)) == 1
+
+
+@pytest.mark.parametrize("tracked, frozen, short", [(0.28, 0.21, False), (0.21, 0.28, True), (0.21, 0.21, True)])
+def test_tracked_shortfall_in_both_orders(tracked, frozen, short):
+    assert (tracking.tracked_shortfall(tracked, frozen) is not None) == short
+
+
+def test_tracked_shortfall_fails_on_missing_margins():
+    with pytest.raises(ValueError):
+        tracking.tracked_shortfall(float("nan"), 0.21)
+    with pytest.raises(ValueError):
+        tracking.tracked_shortfall(0.28, float("nan"))
+
+
+def test_frozen_case_fails_without_a_measured_drift_or_with_missing_figures():
+    assert tracking.frozen_failures(0.0, 0.0, 0.0) != []
+    assert tracking.frozen_failures(float("nan"), 6e-12, 6e-12) != []
+    assert tracking.frozen_failures(6e-12, 6e-12, float("nan")) != []

@@ -1,11 +1,12 @@
 """PI bench measurement tests."""
 import math
+import types
 
 import numpy as np
 import pytest
 
 from bench import ngspice, pi_bench
-from bench.blocks import clock
+from bench.blocks import clock, seeds
 from model.picode import CODES, PERIOD_PS
 
 STEP_PS = PERIOD_PS / CODES
@@ -164,13 +165,13 @@ def complement_columns(code, vdd, flip=None):
 
 def test_control_state_check():
     time_ps = np.array([0.0, 100.0, 200.0, 300.0])
-    pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 17, 150.0, 0.7)
+    clock.check_controls(time_ps, complement_columns(17, 0.7), 17, 150.0, 0.7)
     with pytest.raises(RuntimeError):
-        pi_bench.check_controls(time_ps, complement_columns(17, 0.7, flip="wb3"), 17, 150.0, 0.7)
+        clock.check_controls(time_ps, complement_columns(17, 0.7, flip="wb3"), 17, 150.0, 0.7)
     with pytest.raises(RuntimeError):
-        pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 18, 150.0, 0.7)
+        clock.check_controls(time_ps, complement_columns(17, 0.7), 18, 150.0, 0.7)
     with pytest.raises(RuntimeError):
-        pi_bench.check_controls(time_ps, complement_columns(17, 0.7), 17, 400.0, 0.7)
+        clock.check_controls(time_ps, complement_columns(17, 0.7), 17, 400.0, 0.7)
 
 
 def test_code_sources_move_one_pin_a_step():
@@ -230,18 +231,79 @@ def test_lanes_keep_to_their_own_folders(tmp_path, monkeypatch):
     assert where["deck0.sp"] != where["deck1.sp"] and where["deck0.sp"] == where["deck2.sp"]
 
 
-def test_walk_gives_the_first_code_its_own_hold():
-    change, starts, stop = clock.walk([0, 21, 42], 5 * PERIOD_PS, 3 * PERIOD_PS)
+def test_walk_holds_every_code_alike():
+    change, starts, stop = clock.walk([0, 21, 42], 375.0)
     first = clock.SETTLE_PS + clock.SWEEP_OFFSET_PS
-    assert starts == pytest.approx([first, first + 375.0, first + 1000.0])
+    assert starts == pytest.approx([first, first + 375.0, first + 750.0])
     assert change == pytest.approx(starts[1:])
-    assert stop == pytest.approx(first + 1625.0)
-    assert clock.walk([0, 1, 2], 375.0) == clock.walk([0, 1, 2], 375.0, 375.0)
+    assert stop == pytest.approx(first + 1125.0)
 
 
-def test_mismatch_deck_windows_leave_every_code_settled():
-    text, starts, stop = clock.mismatch_deck(["h.spice"], 0.7, "m.txt")
-    holds = np.diff(list(starts) + [stop])
-    assert holds[0] == pytest.approx(clock.HOLD_PS)
-    assert holds[1:] == pytest.approx([clock.JUMP_HOLD_PS] * (len(clock.MISMATCH_CODES) - 1))
-    assert f"tran 0.5p {stop:.1f}p 0 1p uic" in text
+def test_odd_edge_deck_holds_one_code_to_its_stop():
+    text = clock.odd_edge_deck(["h.spice"], 0.7, 21, "e.txt")
+    sources = [line for line in text.splitlines() if line.startswith("V") and "PWL(" in line]
+    assert len(sources) == len(clock.PINS) and all(line.count("p ") == 1 for line in sources)
+    levels = {line.split()[0][1:]: float(line.split()[-1].rstrip(")")) for line in sources}
+    assert levels == {pin: level * 0.7 for pin, level in zip(clock.PINS, clock.pin_states(21))}
+    assert f"tran 0.5p {clock.ODD_EDGE_STOP_PS:.1f}p 0 1p uic" in text
+    assert "wrdata e.txt v(clk_e) v(clk_o) v(xpi.sib)" in text
+
+
+def edge_columns(odd_errors, first_ps=52.0, stop_ps=clock.ODD_EDGE_STOP_PS):
+    """clk_e rising every period from first_ps and clk_o with the given error at each, piecewise linear."""
+    time_ps = np.arange(0.0, stop_ps, 0.25)
+    even = np.zeros_like(time_ps)
+    odd = np.zeros_like(time_ps)
+    for index, error in enumerate(odd_errors):
+        rise = first_ps + index * PERIOD_PS
+        for wave, at in ((even, rise), (odd, rise + PERIOD_PS / 2 + error)):
+            wave += 0.7 * np.clip((time_ps - at) / 10.0 + 0.5, 0, 1) - 0.7 * np.clip(
+                (time_ps - at - PERIOD_PS / 2) / 10.0 + 0.5, 0, 1)
+    return time_ps, even, odd
+
+
+def test_settled_odd_edge_reads_the_last_period_with_its_sign():
+    for error in (1.5, -0.8):
+        time_ps, even, odd = edge_columns([20.0, 3.0, 1.2, error + 0.03, error, error])
+        print(f"odd edge {error:+.2f} ps reads {clock.settled_odd_edge(time_ps, even, odd, 0.7):+.3f}")
+        assert clock.settled_odd_edge(time_ps, even, odd, 0.7) == pytest.approx(error, abs=0.005)
+
+
+def test_settled_odd_edge_fails_while_it_moves_or_without_edges():
+    time_ps, even, odd = edge_columns([20.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4])
+    with pytest.raises(RuntimeError):
+        clock.settled_odd_edge(time_ps, even, odd, 0.7)
+    time_ps, even, odd = edge_columns([20.0, 0.9, 0.7, 0.7], stop_ps=480.0)
+    with pytest.raises(RuntimeError):
+        clock.settled_odd_edge(time_ps, even, odd, 0.7)
+    with pytest.raises(RuntimeError):
+        clock.settled_odd_edge(time_ps, even, np.zeros_like(odd), 0.7)
+
+
+def test_worst_seeds_rank_by_size_in_either_order():
+    found = [(1, 0, 0.4), (2, 0, -1.2), (3, 0, 0.9), (4, 0, -0.1)]
+    assert seeds.worst_seeds(found, 2) == [2, 3]
+    assert seeds.worst_seeds(found[::-1], 2) == [2, 3]
+    with pytest.raises(ValueError):
+        seeds.worst_seeds(found[:1], 2)
+    with pytest.raises(ValueError):
+        seeds.worst_seeds([(1, 0, float("nan")), (2, 0, 0.3)], 2)
+
+
+def test_odd_edges_run_the_worst_seeds_at_the_other_codes(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt pi a\nNa a a 0 0 nmos_slvt l=20n nfin=2\n.ends pi\n"
+                       ".subckt clkbuf a\nNb a a 0 0 nmos_slvt l=20n nfin=2\n.ends clkbuf\n")
+    corner = types.SimpleNamespace(name="ss", folder=tmp_path, netlist=netlist)
+    asked = []
+
+    def runs(corner, folder, netlists, pairs, parallel):
+        asked.append(list(pairs))
+        return [(seed, code, 0.1 * seed * (-1) ** seed + 0.01 * code) for seed, code in pairs]
+
+    monkeypatch.setattr(seeds, "odd_edge_runs", runs)
+    found = seeds.odd_edges(corner, 1)
+    assert asked[0] == [(seed, seeds.ODD_EDGE_CODE) for seed in seeds.SEEDS]
+    assert asked[1] == [(20, 21), (20, 42), (19, 21), (19, 42)]
+    assert len(found) == len(seeds.SEEDS) + 4
+    assert "delvtrand=" in (tmp_path / "seeds" / "pi" / "pi_seed3.sp").read_text()

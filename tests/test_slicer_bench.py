@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bench import ngspice, slicer_bench
-from bench.blocks import slicer
+from bench.blocks import seeds, slicer
 
 
 def test_crossing_lands_between_last_zero_and_first_one():
@@ -75,6 +75,162 @@ def test_code_bits_are_twos_complement():
 def test_trim_cancels_offset():
     assert slicer_bench.pick_trim(10e-3, 1.25e-3) == -8
     assert slicer_bench.pick_trim(-10e-3, 1.25e-3) == 8
+
+
+def test_trim_takes_the_step_it_is_given():
+    assert slicer_bench.pick_trim(10e-3, 1.1e-3) == -9
+    assert slicer_bench.pick_trim(10e-3, 2.5e-3) == -4
+    assert slicer_bench.pick_trim(1.0, 1.25e-3) == slicer.CODE_MIN
+    for step in (0.0, -1.25e-3, float("nan")):
+        with pytest.raises(ValueError):
+            slicer_bench.pick_trim(10e-3, step)
+    with pytest.raises(ValueError):
+        slicer_bench.pick_trim(float("nan"), 1.25e-3)
+
+
+def test_bracket_takes_the_nearest_zero_and_one_in_any_order():
+    levels = np.array([0.0, 2e-3, 1e-3, 1.5e-3, 1.25e-3, 1.125e-3])
+    decisions = [0, 1, 0, 1, 1, 0]
+    assert slicer.bracket(levels, decisions) == pytest.approx((1.125e-3, 1.25e-3))
+    order = [3, 0, 5, 1, 4, 2]
+    assert slicer.bracket(levels[order], np.array(decisions)[order]) == pytest.approx((1.125e-3, 1.25e-3))
+
+
+def test_bracket_is_open_on_the_side_never_reached():
+    assert slicer.bracket([0.0, 1e-3, 2e-3], [0, 0, 0]) == (pytest.approx(2e-3), float("inf"))
+    assert slicer.bracket([0.0, 1e-3, 2e-3], [1, 1, 1]) == (float("-inf"), pytest.approx(0.0))
+
+
+def test_bracket_takes_a_small_overlap_as_spread():
+    levels, decisions = [0.0, 2e-3, 1.01e-3, 1.0e-3], [0, 1, 0, 1]
+    assert slicer.bracket(levels, decisions, 0.02e-3) == pytest.approx((1.01e-3, 1.0e-3))
+    with pytest.raises(ValueError):
+        slicer.bracket(levels, decisions)
+    with pytest.raises(ValueError):
+        slicer.bracket(levels, decisions, 0.005e-3)
+
+
+def test_bracket_rejects_chatter_and_garbled_input():
+    with pytest.raises(ValueError):
+        slicer.bracket([0.0, 1e-3, 2e-3], [0, 1, 0])
+    with pytest.raises(ValueError):
+        slicer.bracket([0.0, 1e-3], [0, 1, 1])
+    with pytest.raises(ValueError):
+        slicer.bracket([0.0, float("nan")], [0, 1])
+    with pytest.raises(ValueError):
+        slicer.bracket([0.0, 1e-3], [0, 2])
+
+
+def rate_windows(deck):
+    """Areas of the windows in the deck's Vrate source, in order."""
+    line = next(line for line in deck.splitlines() if line.startswith("Vrate "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    times, heights = np.array(values[0::2]), np.array(values[1::2])
+    areas, start = [], None
+    for index in range(1, len(times)):
+        if heights[index - 1] == 0 and heights[index] > 0:
+            start = index - 1
+        if heights[index - 1] > 0 and heights[index] == 0:
+            segment = slice(start, index + 1)
+            areas.append(float(np.sum(np.diff(times[segment] * 1e12) * (heights[segment][1:] + heights[segment][:-1]) / 2)))
+    return areas, times
+
+
+def test_approach_deck_halves_each_move_after_the_lead(tmp_path):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    deck = runner.approach_deck("a", [("slicer_s1", 48, 0.06, 0.064, 0.504)], 5, 2, [tmp_path / "n.sp"])
+    areas, times = rate_windows(deck)
+    assert areas == pytest.approx([0.5, 0.25, 0.125, 0.0625], rel=1e-4)
+    first = times[times > 0][0]
+    assert first == pytest.approx(slicer.START + (2 + slicer.SAR_WINDOW[0]) * slicer.PERIOD)
+    assert "Vctr0 ctr0 0 0.060000" in deck and "-6.400000e-02 * v(rate)" in deck
+    assert "X0 inp0 inn0 clk0 0 0 0 high high 0 0 0 0 q0 qb0 vdd 0 slicer_s1" in deck
+    assert f".tran 2p {slicer.START + 7 * slicer.PERIOD:.4e}" in deck
+
+
+def sar_table(threshold, centre, reach, tests, lead, vdd=0.7):
+    """Waveforms that an ideal slicer and the deck's moves would give."""
+    cycles = lead + tests
+    levels = [centre - reach - 0.05] * lead
+    level = centre
+    for test in range(1, tests + 1):
+        levels.append(level)
+        level += (-1 if level > threshold else 1) * reach * 2.0 ** -test
+    time = np.linspace(0, slicer.START + cycles * slicer.PERIOD, 40 * cycles + 1)
+    cycle = np.clip(np.floor((time - slicer.START + 0.4 * slicer.PERIOD) / slicer.PERIOD), 0, cycles - 1).astype(int)
+    inputs = np.array(levels)[cycle]
+    decided = np.clip(np.floor((time - slicer.START) / slicer.PERIOD), 0, cycles - 1).astype(int)
+    q = np.where(np.array(levels)[decided] > threshold, vdd, 0.0)
+    return {"time": time, "v(q0)": q, "v(inp0)": 0.5 + inputs / 2, "v(inn0)": 0.5 - inputs / 2}
+
+
+def fake_run(folder):
+    """Runner.run that leaves an empty result file for every deck."""
+    def run(self, decks):
+        for name, _ in decks:
+            (folder / name).with_suffix(".txt").touch()
+        return {name: folder for name, _ in decks}
+    return run
+
+
+def test_approach_reads_the_threshold_within_its_bracket(tmp_path, monkeypatch):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    tables = {}
+    monkeypatch.setattr(slicer.Runner, "run", fake_run(tmp_path))
+    monkeypatch.setattr(ngspice, "read", lambda path, names=None: tables[path.stem])
+    for threshold in (12.34e-3, -30.1e-3):
+        tables["probe_0"] = sar_table(threshold, 0.0, 0.064, 10, 2)
+        found, widths = runner.approach("probe", [("slicer_s1", 0, 0.5)], [0.0], 0.064, 10, lead=2)
+        assert widths[0] == pytest.approx(0.125e-3)
+        assert abs(found[0] - threshold) <= widths[0] / 2
+
+
+def test_approach_takes_a_late_flip_near_the_threshold(tmp_path, monkeypatch):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    table = sar_table(12.34e-3, 0.0, 0.064, 10, 1)
+    late = slicer.START + 9 * slicer.PERIOD
+    table["v(q0)"] = np.where(table["time"] >= late, 0.7 - table["v(q0)"], table["v(q0)"])
+    monkeypatch.setattr(slicer.Runner, "run", fake_run(tmp_path))
+    monkeypatch.setattr(ngspice, "read", lambda path, names=None: table)
+    found, widths = runner.approach("late", [("slicer_s1", 0, 0.5)], [0.0], 0.064, 10, lead=1)
+    assert widths[0] == pytest.approx(0.125e-3)
+    assert found[0] == pytest.approx(12.3125e-3)
+    with pytest.raises(ValueError):
+        runner.approach("late", [("slicer_s1", 0, 0.5)], [0.0], 0.064, 11, lead=0)
+
+
+def test_approach_fails_on_a_missing_or_undecided_run(tmp_path, monkeypatch):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    table = sar_table(12.34e-3, 0.0, 0.064, 10, 1)
+    table["v(q0)"] = np.full_like(table["v(q0)"], 0.35)
+    monkeypatch.setattr(slicer.Runner, "run", fake_run(tmp_path))
+    monkeypatch.setattr(ngspice, "read", lambda path, names=None: table)
+    with pytest.raises(ValueError):
+        runner.approach("mid", [("slicer_s1", 0, 0.5)], [0.0], 0.064, 10, lead=1)
+    monkeypatch.undo()
+    monkeypatch.setattr(slicer.Runner, "run", lambda self, decks: {name: tmp_path for name, _ in decks})
+    with pytest.raises(ngspice.SpiceError):
+        runner.approach("gone", [("slicer_s1", 0, 0.5)], [0.0], 0.064, 10, lead=1)
+
+
+def test_approach_searches_wider_then_fails(tmp_path, monkeypatch):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    tables = {"far_0": sar_table(0.1003, 0.0, 0.032, 6, 1), "far_wide_0": sar_table(0.1003, 0.0, 0.128, 8, 1)}
+    monkeypatch.setattr(slicer.Runner, "run", fake_run(tmp_path))
+    monkeypatch.setattr(ngspice, "read", lambda path, names=None: tables[path.stem])
+    found, widths = runner.approach("far", [("slicer_s1", 0, 0.5)], [0.0], 0.032, 6, lead=1)
+    assert widths[0] == pytest.approx(1e-3)
+    assert abs(found[0] - 0.1003) <= widths[0] / 2
+    tables["far_wide_0"] = sar_table(0.3, 0.0, 0.128, 8, 1)
+    tables["far_0"] = sar_table(0.3, 0.0, 0.032, 6, 1)
+    with pytest.raises(ValueError):
+        runner.approach("far", [("slicer_s1", 0, 0.5)], [0.0], 0.032, 6, lead=1)
+
+
+def test_bracketed_fails_on_a_wide_bracket():
+    slicer_bench.bracketed("x", [0.05e-3, 0.09e-3], 0.1e-3)
+    with pytest.raises(RuntimeError):
+        slicer_bench.bracketed("x", [0.05e-3, 0.2e-3], 0.1e-3)
 
 
 def test_mismatch_is_seeded_and_renames():
@@ -188,30 +344,88 @@ def _path(h1, b2, b3, gain):
 
 
 def test_even_odd_figures_take_the_worst_seed_in_both_orders():
-    seeds = [
+    pairs = [
         {"even": _path(60e-3, 50e-3, 33e-3, 2.0), "odd": _path(61e-3, 50e-3, 33e-3, 2.2)},
         {"even": _path(60e-3, 54e-3, 33e-3, 2.0), "odd": _path(60e-3, 50e-3, 33.5e-3, 1.9)},
     ]
-    mismatch, ratio = slicer_bench.even_odd_figures(seeds)
+    mismatch, ratio = seeds.even_odd_figures(pairs)
     assert mismatch == pytest.approx(4.0)
     assert ratio == pytest.approx(1.1)
-    mismatch, ratio = slicer_bench.even_odd_figures(seeds[::-1])
+    mismatch, ratio = seeds.even_odd_figures(pairs[::-1])
     assert mismatch == pytest.approx(4.0)
     assert ratio == pytest.approx(1.1)
-    swapped = [{"even": seed["odd"], "odd": seed["even"]} for seed in seeds]
-    assert slicer_bench.even_odd_figures(swapped) == pytest.approx((4.0, 1.1))
+    swapped = [{"even": pair["odd"], "odd": pair["even"]} for pair in pairs]
+    assert seeds.even_odd_figures(swapped) == pytest.approx((4.0, 1.1))
 
 
 def test_even_odd_figures_reject_missing_and_garbled_entries():
     good = {"even": _path(60e-3, 50e-3, 33e-3, 2.0), "odd": _path(60e-3, 50e-3, 33e-3, 2.0)}
     with pytest.raises(ValueError):
-        slicer_bench.even_odd_figures([])
+        seeds.even_odd_figures([])
     with pytest.raises(ValueError):
-        slicer_bench.even_odd_figures([good, {"even": _path(60e-3, 50e-3, 33e-3, 2.0)}])
+        seeds.even_odd_figures([good, {"even": _path(60e-3, 50e-3, 33e-3, 2.0)}])
     with pytest.raises(ValueError):
-        slicer_bench.even_odd_figures([{"even": _path(float("nan"), 50e-3, 33e-3, 2.0), "odd": good["odd"]}])
+        seeds.even_odd_figures([{"even": _path(float("nan"), 50e-3, 33e-3, 2.0), "odd": good["odd"]}])
     with pytest.raises(ValueError):
-        slicer_bench.even_odd_figures([{"even": _path(60e-3, 50e-3, 33e-3, 0.0), "odd": good["odd"]}])
+        seeds.even_odd_figures([{"even": _path(60e-3, 50e-3, 33e-3, 0.0), "odd": good["odd"]}])
+
+
+def path_table(values, points=slicer.PATH_POINTS):
+    """Sweep table that holds each state's outputs flat from its point on."""
+    states = len(slicer.PATH_STATES)
+    sweep = np.linspace(0, states - 1, (states - 1) * points + 1)
+    index = np.round(sweep).astype(int)
+    table = {"v-sweep": sweep}
+    for name in ("e_p", "e_n", "o_p", "o_n"):
+        table[f"v({name})"] = np.array([values[state][name] for state in index])
+    return table
+
+
+def test_path_states_pick_each_state_of_the_sweep():
+    values = [{"e_p": 0.55 + 0.01 * state, "e_n": 0.45, "o_p": 0.5, "o_n": 0.52 - 0.02 * state}
+              for state in range(len(slicer.PATH_STATES))]
+    found = slicer.path_states(path_table(values))
+    assert found["e_high"] == pytest.approx(0.10)
+    assert found["e_d3_low"] == pytest.approx(0.12)
+    assert found["o_minus"] == pytest.approx(0.06)
+    assert found["e_level"] == pytest.approx(0.50)
+    assert found["o_level"] == pytest.approx(0.51)
+    path = slicer.path_values(found, "e")
+    assert path["b2"] == pytest.approx(0.005) and path["gain"] == pytest.approx(-0.01 / (2 * slicer.GAIN_STEP))
+
+
+def test_path_states_fail_on_a_short_or_partial_sweep():
+    values = [{"e_p": 0.5, "e_n": 0.5, "o_p": 0.5, "o_n": 0.5}] * len(slicer.PATH_STATES)
+    table = path_table(values)
+    short = {name: column[:-5] for name, column in table.items()}
+    with pytest.raises(ngspice.SpiceError):
+        slicer.path_states(short)
+    del table["v(o_n)"]
+    with pytest.raises(ngspice.SpiceError):
+        slicer.path_states(table)
+
+
+def test_path_deck_walks_the_states_from_one_source(tmp_path):
+    runner = slicer.Runner(0.7, tmp_path / "h.spice", [tmp_path / "n.sp"], tmp_path)
+    name, deck = slicer.path_deck(runner, 3, tmp_path / "e.sp", tmp_path / "o.sp")
+    assert name == "paths_s3"
+    assert f"dc Vstate 0 4 {1 / slicer.PATH_POINTS:g}" in deck
+    assert "Bd2 d2 0 V = 0.7000 * min(abs(v(state) - 1), 1)" in deck
+    assert "Xe in_p in_n e_p e_n d2 d2b d3 d3b" in deck and deck.count("dfe_summer_o3") == 1
+
+
+def two_cells():
+    return (".subckt slicer a b\nNm1 a b 0 0 nmos_slvt l=20n nfin=1\n.ends slicer\n"
+            ".subckt dfe_summer a b\nNm2 a b 0 0 nmos_slvt l=20n nfin=1\n.ends dfe_summer\n")
+
+
+def test_offset_set_is_the_even_path_slicer(tmp_path):
+    text = two_cells()
+    alone = slicer.offset_copies(tmp_path / "alone", text, [2, 5])
+    even, odd, summers = slicer.mismatched_copies(tmp_path / "all", text, [2, 5])
+    assert [path.read_text() for path in alone] == [path.read_text() for path in even]
+    assert [path.stem for path in alone] == ["slicer_s2", "slicer_s5"]
+    assert odd[0].read_text() != even[0].read_text()
 
 
 def test_path_values_halve_the_tap_changes():
@@ -269,12 +483,6 @@ def test_timestep_failure_reruns_with_a_finer_step(tmp_path, monkeypatch):
         ngspice.SpiceError("x.sp: ngspice failed (exit 1): ['Error: no such vector']")))
     with pytest.raises(ngspice.SpiceError):
         slicer.run_with_fallback(deck, tmp_path)
-
-
-def test_on_lattice_keeps_the_anchor_lattice():
-    assert slicer_bench.on_lattice(0.1e-3, 1.32e-3, 0.5e-3) == pytest.approx(1.1e-3)
-    assert slicer_bench.on_lattice(0.1e-3, -0.1e-3, 0.5e-3) == pytest.approx(0.1e-3)
-    assert slicer_bench.on_lattice(0.1e-3, -0.5e-3, 0.5e-3) == pytest.approx(-0.4e-3)
 
 
 def test_refine_continues_the_staircase_on_the_missed_side(tmp_path, monkeypatch):

@@ -61,6 +61,17 @@ class CornerCase:
     lock_code: int
     codes: Codes
     eye_phase: float
+    fit_cursors: range = None
+
+
+@dataclass
+class PointRuns:
+    """Front-end pulse and threshold step already run at one supply and temperature."""
+    vdd: float
+    temp: float
+    time: np.ndarray
+    pulse: np.ndarray
+    step: float
 
 
 def log(message):
@@ -76,8 +87,12 @@ def clock_skew(launch):
     return (CLOCK_START + CLOCK_EDGE / 2 - launch) % PERIOD
 
 
+def quantised(kappa):
+    return round(kappa / KAPPA_LSB) * KAPPA_LSB
+
+
 def quantised_kappa(k, q):
-    return round(budgets.kappa(k, q) / KAPPA_LSB) * KAPPA_LSB
+    return quantised(budgets.kappa(k, q))
 
 
 def model_eye(t, pulse, steps, budget, start_phase):
@@ -85,6 +100,13 @@ def model_eye(t, pulse, steps, budget, start_phase):
     lsb2, lsb3, step = steps
     return budgets.centred_eye(t, pulse, 0.0, start_phase,
                                lambda k, q: link.quantised_taps(k, q, lsb2, lsb3, step), budget, PRE, POST)
+
+
+def centred_kappa(t, pulse, steps, budget):
+    """kappa, unquantised, at the centre of the statistical eye with the taps quantised there."""
+    start, _ = link.best_phase(t, pulse, 0.0, front.exact_taps, PRE, POST)
+    _, _, (k, q) = model_eye(t, pulse, steps, budget, start)
+    return budgets.kappa(k, q)
 
 
 def build(corner, launch=None, wlf=1.0, large_signal=False, own_offsets=False):
@@ -104,11 +126,13 @@ def build(corner, launch=None, wlf=1.0, large_signal=False, own_offsets=False):
     log("pulse response per CTLE code")
     ctle, t, pulse, eyes = front.choose_ctle(corner, wlf=wlf)
     small_signal = (t, pulse)
+    cursors = None
 
     # Fit the pulse at the driver's swing
     if large_signal:
         log(f"front end with {FIT_BITS} bits of PRBS7 at CTLE code {ctle}")
-        t, pulse, residual = front.prbs_pulse(corner, ctle, t, pulse, wlf)
+        cursors = front.fit_cursors(t, pulse)
+        t, pulse, residual = front.prbs_pulse(corner, ctle, cursors, wlf)
         log(f"  peak {pulse.max() * 1e3:.1f} mV against {small_signal[1].max() * 1e3:.1f} mV small-signal, "
             f"fit residual {residual * 1e3:.2f} mV rms")
 
@@ -221,8 +245,10 @@ def build(corner, launch=None, wlf=1.0, large_signal=False, own_offsets=False):
     model = SliceModel(case)
     lock_code = int(round(model.code_position(model.lock_phase(kappa)))) % picode.CODES
     log(f"  model lock at PI code {lock_code} for kappa {kappa:.4f}")
+    log(f"case at {corner.name}: pulse peak {max(case['pulse']['mv']):.2f} mV, kappa {kappa:.4f} "
+        f"({'large' if large_signal else 'small'}-signal pulse)")
     return CornerCase(case, sources, t, pulse, eyes, (lsb2, lsb3), step, sigma, noise_source,
-                      list(PI_CODES), measured, odd, lock_code, codes, eye.phase)
+                      list(PI_CODES), measured, odd, lock_code, codes, eye.phase, cursors)
 
 
 def write_case(path, case, sources, command):
@@ -244,9 +270,13 @@ def delay_near(delay, reference, period=PERIOD):
     return reference + (delay - reference + period / 2) % period - period / 2
 
 
-def ramp_tables(name, label, ctle_code, pi_code, netlist=None, wlf=1.0, given_step=None, step_ratio=None):
+def ramp_tables(name, label, ctle_code, pi_code, netlist=None, wlf=1.0, given_step=None, step_ratio=None,
+                cursors=None, own=None):
     """Clock delay, front-end pulse and slicer step at the ramp's four corners, within the corner's process.
 
+    With cursors each pulse is fitted to a PRBS run of the front end on those
+    cursors, as the large-signal case's is, and otherwise it is the small-signal
+    pulse. own (PointRuns) stands in for the pulse and step runs at its point.
     A given_step (V) stands in for the slicer runs at every point. A step_ratio,
     the corner's step over the ladders' nominal one, starts each slicer run near
     its answer.
@@ -256,18 +286,35 @@ def ramp_tables(name, label, ctle_code, pi_code, netlist=None, wlf=1.0, given_st
         for temp in tracking.TEMPERATURE:
             log(f"ramp point {vdd} V, {temp:g} C")
             corner = Corner(name, label, vdd=vdd, temp=temp, netlist=netlist, wlf=wlf)
-            responses, _, _ = front.front_responses(corner, [ctle_code], wlf)
-            time, pulse = front.pulse_from_response(responses[ctle_code])
-            delay = clock.pi_delay(corner, pi_code)
-            if given_step is not None:
+            mine = own is not None and round(own.vdd, 4) == round(vdd, 4) and round(own.temp, 2) == round(temp, 2)
+
+            # Take the pulse
+            if mine:
+                log("  pulse and threshold step from the corner's own runs")
+                found, pulse = own.time, own.pulse
+            elif cursors is not None:
+                found, pulse, residual = front.prbs_pulse(corner, ctle_code, cursors, wlf)
+                log(f"  fit residual {residual * 1e3:.2f} mV rms")
+            else:
+                responses, _, _ = front.front_responses(corner, [ctle_code], wlf)
+                found, pulse = front.pulse_from_response(responses[ctle_code])
+            if time is not None and (found.shape != time.shape or not np.allclose(found, time, rtol=0, atol=1e-16)):
+                raise ValueError(f"the pulse at {vdd} V, {temp:g} C lies on another time grid")
+            time = found
+
+            # Take the threshold step and the clock delay
+            if mine:
+                step = own.step
+            elif given_step is not None:
                 step = given_step
             elif step_ratio is not None:
                 step = slicer.slicer_step(corner, step_ratio * slicer.nominal_lsb(vdd))
             else:
                 step = slicer.slicer_step(corner)
+            delay = clock.pi_delay(corner, pi_code)
             log(f"  clk_e {delay * 1e12:.2f} ps after ck_i at code {pi_code}, peak {pulse.max() * 1e3:.1f} mV, "
                 f"threshold step {step * 1e3:.3f} mV")
-            points.append(tracking.Point(vdd, temp, delay, pulse, step))
+            points.append(tracking.Point(vdd, temp, delay, pulse, step, measured=delay))
     start = points[0].delay
     for point in points:
         point.delay = delay_near(point.delay, start)

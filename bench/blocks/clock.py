@@ -20,12 +20,19 @@ CLOCK_EDGE_PS = 20.0
 CODE_EDGE_PS = 15.0
 HOLD_PS = 3 * PERIOD_PS
 STEP_HOLD_PS = 2 * PERIOD_PS
-JUMP_HOLD_PS = 5 * PERIOD_PS
 SETTLE_PS = 3 * PERIOD_PS
 SWEEP_OFFSET_PS = 40.0
 BOUNDARIES = [16, 32, 48, 0]
 MISMATCH_SIGMA_V = 0.010
-MISMATCH_CODES = [0, 21, 42]
+STATE_TOLERANCE = 0.1
+
+# Odd edge of a mismatched copy held at one code from the start: the last two
+# clk_e edges before the stop, each with its clk_o edge, must agree. From zero
+# the error shrinks about tenfold a period, and at ss it is 0.03 ps from its
+# final value at the fourth period and 0.003 ps at the fifth.
+ODD_EDGE_AFTER_PS = 3 * PERIOD_PS
+ODD_EDGE_STOP_PS = 5 * PERIOD_PS + PERIOD_PS / 2 + 20.0
+ODD_EDGE_TOLERANCE_PS = 0.05
 
 # Keep the step limit at 1 ps, because 2 ps moved every code's delay by 0.14 to 0.27 ps at tt
 STEP_LIMIT_PS = 1.0
@@ -101,15 +108,15 @@ def clock_path(tag, controls, pi_supply, buffer_supply, wlf=1.0):
 
 # PI bench decks
 
-def code_sources(tag, codes, change_ps, vdd, single=True):
+def code_sources(tag, codes, change_ps, vdd):
     """Return PWL sources that step the code pins through a code list.
 
-    With single set, every change must move exactly one control, as a code step does.
+    Every change must move exactly one control, as a code step does.
     """
     states = [dict(zip(PINS, pin_states(code))) for code in codes]
     for state, previous, code in zip(states[1:], states[:-1], codes[1:]):
         moved = [pin for pin in PINS if state[pin] != previous[pin]]
-        if single and len(moved) != 1:
+        if len(moved) != 1:
             raise RuntimeError(f"the step to code {code} moves {moved}")
     lines = []
     for pin in PINS:
@@ -163,13 +170,9 @@ def deck(title, includes, vdd, body, stop_ps, vectors, data_name, average=None):
     return "\n".join(lines)
 
 
-def walk(codes, hold_ps=HOLD_PS, first_hold_ps=None):
-    """Return the change times, the window start of every code and the stop time of a walk.
-
-    Every code is held for hold_ps, the first one for first_hold_ps where it is given.
-    """
-    holds = [hold_ps if first_hold_ps is None else first_hold_ps] + [hold_ps] * (len(codes) - 1)
-    edges = [SETTLE_PS + SWEEP_OFFSET_PS + float(sum(holds[:k])) for k in range(len(codes) + 1)]
+def walk(codes, hold_ps=HOLD_PS):
+    """Return the change times, the window start of every code and the stop time of a walk."""
+    edges = [SETTLE_PS + SWEEP_OFFSET_PS + k * hold_ps for k in range(len(codes) + 1)]
     return edges[1:-1], edges[:-1], edges[-1]
 
 
@@ -203,18 +206,45 @@ def step_decks(includes, vdd, wlf=1.0):
     return decks, SETTLE_PS + 2 * STEP_HOLD_PS + PERIOD_PS
 
 
-def mismatch_deck(includes, vdd, data_name, wlf=1.0):
-    """Visit a few codes on a netlist with mismatch.
+def odd_edge_deck(includes, vdd, code, data_name, wlf=1.0):
+    """Hold one code from the start and write the clocks and the control complements."""
+    body = code_sources("", [code], [], vdd) + instance("", wlf)
+    return deck(f"PI odd edge at code {code}", includes, vdd, body, ODD_EDGE_STOP_PS,
+                ["clk_e", "clk_o"] + state_vectors(), data_name)
 
-    A jump of many codes leaves about 1 ps in the mixing node after three periods at ss,
-    so each code is held for five. The first code is in force from the start,
-    and its edges at ss settle within 0.001 ps by the third period of its window.
+
+def settled_odd_edge(time_ps, clk_e, clk_o, vdd):
+    """Odd edge error (ps) at the last clk_e edge that has its clk_o edge in the run.
+
+    The error is the clk_o edge after clk_e less half a period. It must agree
+    with the error at the clk_e edge before within ODD_EDGE_TOLERANCE_PS.
     """
-    change, starts, stop = walk(MISMATCH_CODES, JUMP_HOLD_PS, HOLD_PS)
-    body = code_sources("", MISMATCH_CODES, change, vdd, single=False) + instance("", wlf)
-    text = deck("PI mismatch", includes, vdd, body, stop,
-                ["ck_i", "clk_e", "clk_o"] + state_vectors(), data_name)
-    return text, starts, stop
+    even = measure.crossings(np.asarray(time_ps), np.asarray(clk_e), vdd / 2)
+    odd = measure.crossings(np.asarray(time_ps), np.asarray(clk_o), vdd / 2)
+    errors = []
+    for edge in even[even > ODD_EDGE_AFTER_PS]:
+        following = odd[(odd > edge) & (odd < edge + PERIOD_PS)]
+        if following.size:
+            errors.append(following[0] - edge - PERIOD_PS / 2)
+    if len(errors) < 2:
+        raise RuntimeError(f"fewer than two clk_e edges with their clk_o edge after {ODD_EDGE_AFTER_PS:.0f} ps")
+    if abs(errors[-1] - errors[-2]) > ODD_EDGE_TOLERANCE_PS:
+        raise RuntimeError(f"the odd edge moved {errors[-1] - errors[-2]:+.3f} ps between the last two periods")
+    return float(errors[-1])
+
+
+def check_controls(time_ps, columns, code, at_ps, vdd, tag=""):
+    """Fail unless every control complement inside the PI holds the code's level at a time."""
+    levels = dict(zip(PINS, pin_states(code)))
+    index = int(np.searchsorted(time_ps, at_ps))
+    if index >= len(time_ps):
+        raise RuntimeError(f"the run ends before {at_ps:.0f} ps")
+    for pin, complement in COMPLEMENTS.items():
+        value = columns[f"xpi{tag}.{complement}"][index]
+        expected = (1 - levels[pin]) * vdd
+        if abs(value - expected) > STATE_TOLERANCE * vdd:
+            raise RuntimeError(f"{complement}{tag} is {value:.3f} V at {at_ps:.0f} ps, "
+                               f"not {expected:.3f} V for code {code}")
 
 
 def with_mismatch(netlist_text, seed, sigma=MISMATCH_SIGMA_V):

@@ -349,19 +349,26 @@ def choose_ctle(corner, coarse=CTLE_COARSE, wlf=1.0):
 
 # Fit the large-signal pulse
 
-def prbs_pulse(corner, ctle, time, pulse, wlf=1.0):
+def fit_cursors(time, pulse):
+    """Cursors of the large-signal fit, placed around the small-signal pulse's peak."""
+    peak = int(round(time[np.argmax(pulse)] / UI))
+    return range(peak - KEEP_BEFORE - 2, peak + KEEP_AFTER + 2)
+
+
+def prbs_pulse(corner, ctle, cursors, wlf=1.0):
     """Pulse fitted to the front end's response to PRBS7 at the driver's full swing.
 
-    The small-signal pulse (time, pulse) only places the fitted cursors.
+    Every fit on the same cursors lands on the same time grid.
     Returns the fitted pulse's time (s) and values (V), and the fit's rms residual (V).
     """
     codes = Codes()
     codes.ctle = ctle
     sent = prbs.prbs7(FIT_BITS)
+    before = ngspice.child_cpu_seconds()
     wave_time, wave = front_transient(corner, codes, sent, FIT_START, wlf)
-    peak = int(round(time[np.argmax(pulse)] / UI))
-    ks = range(peak - KEEP_BEFORE - 2, peak + KEEP_AFTER + 2)
-    grid, fitted, _, residual = link.fit_pulse(wave_time, wave, FIT_START, sent, ks, FIT_STEP)
+    log(f"  {FIT_BITS}-bit fit at {corner.vdd:g} V, {corner.temp:g} C: "
+        f"{ngspice.child_cpu_seconds() - before:.1f} CPU s")
+    grid, fitted, _, residual = link.fit_pulse(wave_time, wave, FIT_START, sent, cursors, FIT_STEP)
     order = np.argsort(grid)
     return grid[order], fitted[order], residual
 

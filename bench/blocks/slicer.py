@@ -26,11 +26,20 @@ LEVEL_LIMIT = 0.010
 H1_CODE = 48
 # Differential input of the path gain, applied with either sign
 GAIN_STEP = 0.01
+# Tap and input states of the path sweep, and the sweep's points from one state to the next
+PATH_STATES = ("high", "d2_low", "d3_low", "plus", "minus")
+PATH_POINTS = 10
 
 # Slicer staircases: cycles in each, half span (V) of the coarse one and of the fine one that follows it
 STAIR_CYCLES = 11
 COARSE_SPAN = 0.02
 FINE_SPAN = 2 * COARSE_SPAN / (STAIR_CYCLES - 1)
+
+# Successive approximation: the update window after each decision, as fractions of a period after
+# the clock edge, and the hold capacitor of the level
+SAR_WINDOW = (0.7, 0.8)
+SAR_EDGE = 2e-12
+SAR_HOLD = 1e-12
 
 # Mismatch streams of the odd slicers and of both summers. The even path's
 # slicer of a seed is the offset set's own copy of that seed.
@@ -85,6 +94,26 @@ def crossing(levels, decisions):
     return 0.5 * (levels[first_one - 1] + levels[first_one])
 
 
+def bracket(levels, decisions, overlap=0.0):
+    """Return the highest level that gave a zero and the lowest that gave a one.
+
+    Either is infinite when no decision of that kind was made. A zero above a
+    one by more than overlap (V) means the slicer chattered or the levels were
+    misread, which raises.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if levels.size != decisions.size or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels and decisions are garbled")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise ValueError("decisions are not binary")
+    low = float(levels[decisions == 0].max()) if np.any(decisions == 0) else float("-inf")
+    high = float(levels[decisions == 1].min()) if np.any(decisions == 1) else float("inf")
+    if low - high > overlap or (low == high and not overlap):
+        raise ValueError(f"a zero at {low * 1e3:.3f} mV lies above a one at {high * 1e3:.3f} mV")
+    return low, high
+
+
 def nominal_lsb(vdd):
     """Return the threshold step the ladders give at this supply."""
     return STEP_RATIO * vdd
@@ -120,6 +149,19 @@ def mismatched_netlist(text, seed, sigma=SIGMA_VT, name="slicer", suffix=None, s
     return "\n".join(lines) + "\n"
 
 
+def offset_copies(folder, text, seeds):
+    """Write each seed's mismatched slicer of the offset set, which is also its even path's slicer."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    slicer_text = subckt(text, "slicer")
+    paths = []
+    for seed in seeds:
+        path = folder / f"slicer_s{seed}.sp"
+        path.write_text(mismatched_netlist(slicer_text, seed))
+        paths.append(path)
+    return paths
+
+
 def mismatched_copies(folder, text, seeds):
     """Write each seed's mismatched slicer for the offset set, odd slicer and even and odd summers.
 
@@ -127,12 +169,10 @@ def mismatched_copies(folder, text, seeds):
     summer pair of every seed.
     """
     folder = pathlib.Path(folder)
+    even_slicers = offset_copies(folder, text, seeds)
     slicer_text, summer_text = subckt(text, "slicer"), subckt(text, "dfe_summer")
-    even_slicers, odd_slicers, summers = [], [], []
+    odd_slicers, summers = [], []
     for seed in seeds:
-        path = folder / f"slicer_s{seed}.sp"
-        path.write_text(mismatched_netlist(slicer_text, seed))
-        even_slicers.append(path)
         path = folder / f"slicer_o{seed}.sp"
         path.write_text(mismatched_netlist(slicer_text, seed, suffix=f"o{seed}", stream=STREAMS[("slicer", "o")]))
         odd_slicers.append(path)
@@ -337,6 +377,125 @@ class Runner:
                 found[index] = value
         return found
 
+    def approach_deck(self, name, instances, tests, lead, includes):
+        """Write a deck that moves each input by successive approximation.
+
+        instances are (subckt, code, centre, reach, level) in volts. Each input
+        holds far below its range for the lead cycles, starts at its centre and
+        after every decision moves half as far as before, down after a one and up
+        after a zero, so tests decisions span the centre plus and minus reach.
+        """
+        lines = [f"* slicer approach {name}", f".include {self.header}"]
+        lines += [f".include {path}" for path in includes]
+        lines += [
+            "",
+            "* Supply and clock source",
+            "Vdd vdd 0 {vdd}",
+            "Vhigh high 0 {vdd}",
+            f"Vck ck0 0 pulse(0 {{vdd}} {START - 7.5e-12:.4e} 15p 15p 47.5p {PERIOD:.4e})",
+        ]
+
+        # Shape the moves, one window after each decision, each with half the area of the one before
+        points = ["0 0"]
+        for test in range(1, tests):
+            begin = START + (lead + test - 1 + SAR_WINDOW[0]) * PERIOD
+            end = START + (lead + test - 1 + SAR_WINDOW[1]) * PERIOD
+            height = 2.0 ** -test / ((end - begin - SAR_EDGE) * 1e12)
+            points += [f"{begin:.4e} 0", f"{begin + SAR_EDGE:.4e} {height:.6e}",
+                       f"{end - SAR_EDGE:.4e} {height:.6e}", f"{end:.4e} 0"]
+        lines.append(f"Vrate rate 0 pwl({' '.join(points)})")
+
+        start = START + (lead - 0.4) * PERIOD
+        for index, (subckt_name, code, centre, reach, level) in enumerate(instances):
+            pins = " ".join("high" if bit else "0" for bit in code_bits(code))
+            below = -(reach + 0.05) if lead else 0.0
+            lines += [
+                "",
+                f"* Instance {index}",
+                f"Vlead{index} lead{index} 0 pwl(0 {below:.6f} {max(start, 0.0):.4e} {below:.6f} "
+                f"{max(start, 0.0) + 5e-12:.4e} 0)",
+
+                # Tie the level to its centre through 1 Tohm, which gives the operating point
+                # a path to it and leaks less than a microvolt over the run
+                f"Vctr{index} ctr{index} 0 {centre:.6f}",
+                f"Rctr{index} ctr{index} lvl{index} 1e12",
+                f"Clvl{index} lvl{index} 0 {SAR_HOLD:.1e}",
+                f"Bmove{index} 0 lvl{index} I = {-reach * SAR_HOLD * 1e12:.6e} * v(rate) * "
+                f"tanh(40 * (v(q{index}) - {self.vdd / 2:.4f}))",
+                f"Bp{index} sp{index} 0 V = {level:.6f} + 0.5 * (v(lvl{index}) + v(lead{index}))",
+                f"Bn{index} sn{index} 0 V = {level:.6f} - 0.5 * (v(lvl{index}) + v(lead{index}))",
+                f"Rp{index} sp{index} inp{index} {{200*rfac}}",
+                f"Rn{index} sn{index} inn{index} {{200*rfac}}",
+                f"Cp{index} inp{index} 0 {{20f*cfac}}",
+                f"Cn{index} inn{index} 0 {{20f*cfac}}",
+                f"Nckp{index} ckb{index} ck0 vdd vdd pmos_slvt l=20n nfin=4",
+                f"Nckn{index} ckb{index} ck0 0 0 nmos_slvt l=20n nfin=4",
+                f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
+                f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
+                f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
+                f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
+                f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
+            ]
+        stop = START + (lead + tests) * PERIOD
+        probes = " ".join(f"v(q{index}) v(inp{index}) v(inn{index})" for index in range(len(instances)))
+        lines += [
+            "",
+            ".option method=gear maxstep=2p",
+
+            # Solve the starting point by source stepping, as the staircases do
+            ".options noopiter gminsteps=0",
+            f".tran 2p {stop:.4e}",
+            ".control",
+            "run",
+            f"wrdata {name}.txt {probes}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def approach(self, name, jobs, centres, reach, tests, includes=(), lead=WARMUP, retries=1):
+        """Find thresholds by successive approximation; return them and the width of each bracket (V).
+
+        jobs are (subckt, code, level). Every decision is read from the slicer's
+        output and every level from its input nodes at the clock edge, and the
+        threshold is the middle of the highest zero and the lowest one. A
+        threshold outside its reach is sought again with four times the reach
+        and two more decisions, up to retries times, and then raises.
+
+        Near its threshold a slicer can give a one and then a zero a few tens
+        of microvolts higher, so a zero above a one is taken as the threshold's
+        own spread while it stays within the last bracket, and the width
+        returned is then that spread.
+        """
+        cycles = lead + tests
+        decks = []
+        for index, ((subckt_name, code, level), centre) in enumerate(zip(jobs, centres)):
+            deck_name = f"{name}_{index}"
+            decks.append((f"{deck_name}.sp", self.approach_deck(deck_name, [(subckt_name, code, centre, reach, level)],
+                                                                 tests, lead, includes or self.includes)))
+        where = self.run(decks)
+        thresholds, widths = [], []
+        edges = START + np.arange(cycles) * PERIOD
+        for index in range(len(jobs)):
+            path = where[f"{name}_{index}.sp"] / f"{name}_{index}.txt"
+            table = ngspice.read(path, ["v(q0)", "v(inp0)", "v(inn0)"])
+            path.unlink()
+            bits = decisions_from_wave(table["time"], table["v(q0)"], self.vdd, cycles)[lead:]
+            levels = np.interp(edges, table["time"], table["v(inp0)"] - table["v(inn0)"])[lead:]
+            low, high = bracket(levels, bits, 2 * reach * 2.0 ** -tests)
+            thresholds.append((low + high) / 2)
+            widths.append(abs(high - low))
+        missed = [index for index, value in enumerate(thresholds) if not np.isfinite(value)]
+        if missed:
+            if not retries:
+                raise ValueError(f"{name}: {len(missed)} thresholds outside a reach of {reach * 1e3:.1f} mV")
+            log(f"{name}: {len(missed)} thresholds outside the reach, searching four times as far")
+            again, spread = self.approach(f"{name}_wide", [jobs[i] for i in missed], [centres[i] for i in missed],
+                                          4 * reach, tests + 2, includes, lead, retries - 1)
+            for index, value, width in zip(missed, again, spread):
+                thresholds[index], widths[index] = value, width
+        return thresholds, widths
+
     def results(self, name, deck, names):
         """Run one deck that echoes 'name = value' lines into name.txt, and return those values."""
         for stale in self.folder.glob(f"**/{name}.txt"):
@@ -458,8 +617,14 @@ def ladder_levels(runner, level, codes):
 
 
 def path_deck(runner, seed, even, odd):
-    """DC deck of the even and odd summers of one seed on the shared input."""
+    """DC sweep of the even and odd summers of one seed through the tap and input states.
+
+    One swept source walks the states in PATH_STATES order, each a whole
+    number of the sweep, and every point starts from the one before, so only
+    the first needs a full operating point.
+    """
     results = f"paths_s{seed}.txt"
+    half = GAIN_STEP / 2
     lines = [
         f"* even and odd summers, seed {seed}",
         f".include {runner.header}",
@@ -470,51 +635,56 @@ def path_deck(runner, seed, even, odd):
         "Iref vdd iref 20u",
         "Xbias iref vbn_ctle vbn_sum vbn_tap vdd 0 rx_bias",
         f"Vcm cm 0 {{{INPUT_CM_RATIO}*vdd}}",
-        "Vin_p src_p cm 0",
-        "Vin_n src_n cm 0",
+        "Vstate state 0 0",
+
+        # Walk d2 low at state 1, d3 low at 2, the input up at 3 and down at 4
+        f"Bd2 d2 0 V = {runner.vdd:.4f} * min(abs(v(state) - 1), 1)",
+        f"Bd2b d2b 0 V = {runner.vdd:.4f} - v(d2)",
+        f"Bd3 d3 0 V = {runner.vdd:.4f} * min(abs(v(state) - 2), 1)",
+        f"Bd3b d3b 0 V = {runner.vdd:.4f} - v(d3)",
+        f"Bin_p src_p cm V = {half:g} * (min(max(v(state) - 2, 0), 1) - 2 * max(v(state) - 3, 0))",
+        "Ein_n src_n cm cm src_p 1",
         "Rin_p src_p in_p {150*rfac}",
         "Rin_n src_n in_n {150*rfac}",
         "Vlow low 0 0",
         "Vhigh high 0 {vdd}",
-        "Vd2 d2 0 {vdd}",
-        "Vd2b d2b 0 0",
-        "Vd3 d3 0 {vdd}",
-        "Vd3b d3b 0 0",
     ]
     taps = "low high high high high high"
 
-    # Go straight to gmin stepping, because the plain Newton iteration fails on
-    # every operating point of this deck and only costs time. Tighten reltol to
-    # 1e-4, because at 1e-3 that start left one output of seed 14 at tt 0.1 mV
-    # from the solution found at 1e-6.
-    lines.append(".options noopiter reltol=1e-4")
+    # Start by source stepping, because the plain Newton iteration fails on
+    # this deck's operating point. Tighten reltol to 1e-4, because at 1e-3 one
+    # output of seed 14 at tt settled 0.1 mV from the solution found at 1e-6.
+    lines.append(".options noopiter gminsteps=0 reltol=1e-4")
     for path in ("e", "o"):
         lines.append(f"X{path} in_p in_n {path}_p {path}_n d2 d2b d3 d3b {taps} {taps} vbn_sum vbn_tap vdd 0 "
                      f"dfe_summer_{path}{seed}")
-    lines += [".control", "op"]
-
-    def record(label):
-        out = []
-        for path in ("e", "o"):
-            out += [f"let value = v({path}_p) - v({path}_n)",
-                    f'echo "{path}_{label} = $&value" >> {results}']
-        return out
-
-    lines += record("high")
-    lines += [f"let value = (v(e_p) + v(e_n))/2", f'echo "e_level = $&value" >> {results}',
-              f"let value = (v(o_p) + v(o_n))/2", f'echo "o_level = $&value" >> {results}']
-    high = runner.vdd
-    lines += ["alter Vd2 dc = 0", f"alter Vd2b dc = {high}", "op"]
-    lines += record("d2_low")
-    lines += [f"alter Vd2 dc = {high}", "alter Vd2b dc = 0", "alter Vd3 dc = 0", f"alter Vd3b dc = {high}", "op"]
-    lines += record("d3_low")
-    lines += [f"alter Vd3 dc = {high}", "alter Vd3b dc = 0",
-              f"alter Vin_p dc = {GAIN_STEP / 2}", f"alter Vin_n dc = {-GAIN_STEP / 2}", "op"]
-    lines += record("plus")
-    lines += [f"alter Vin_p dc = {-GAIN_STEP / 2}", f"alter Vin_n dc = {GAIN_STEP / 2}", "op"]
-    lines += record("minus")
-    lines += [".endc", ".end", ""]
+    lines += [
+        ".control",
+        f"dc Vstate 0 {len(PATH_STATES) - 1} {1 / PATH_POINTS:g}",
+        f"wrdata {results} v(e_p) v(e_n) v(o_p) v(o_n)",
+        ".endc",
+        ".end",
+        "",
+    ]
     return f"paths_s{seed}", "\n".join(lines)
+
+
+def path_states(table):
+    """Return each path's output difference at every state and its common mode with the taps high."""
+    names = ["v(e_p)", "v(e_n)", "v(o_p)", "v(o_n)"]
+    scale = next(iter(table))
+    if any(name not in table for name in names):
+        raise ngspice.SpiceError("the path sweep lacks an output")
+    found = {}
+    for state, label in enumerate(PATH_STATES):
+        index = int(np.argmin(np.abs(table[scale] - state)))
+        if abs(table[scale][index] - state) > 1e-6:
+            raise ngspice.SpiceError(f"the path sweep has no point at state {state}")
+        for path in ("e", "o"):
+            found[f"{path}_{label}"] = float(table[f"v({path}_p)"][index] - table[f"v({path}_n)"][index])
+            if label == "high":
+                found[f"{path}_level"] = float(table[f"v({path}_p)"][index] + table[f"v({path}_n)"][index]) / 2
+    return found
 
 
 def path_values(found, path):

@@ -107,8 +107,11 @@ Ce3 e3 vss {1f*cfac}
 Ce2 e2 vss {1f*cfac}
 Ce1 e1 vss {1f*cfac}
 Ce0 e0 vss {1f*cfac}
-Cclk2g clk2g vss {5f*cfac}
-Cclk1g clk1g vss {5f*cfac}
+* Logic clock loads as rx_slice carries them: the root buffer's pin and the routed wire
+Cclk2g_pins clk2g vss 2.832f
+Cclk2g_wire clk2g vss {0.885f*cfac}
+Cclk1g_pins clk1g vss 2.832f
+Cclk1g_wire clk1g vss {5.622f*cfac}
 
 .control
 echo "running the transient"

@@ -91,35 +91,81 @@ Cw_dn_o_b dn_o_b vss {wire_dnob*cfac*wlf}
 Xmux_e dp_e dn_e l_o vss vss clk_e clk_o l_e lb_e m_e mb_e vdd_e vss unroll_mux
 Xmux_o dp_o dn_o l_e vss vss clk_o clk_e l_o lb_o m_o mb_o vdd_o vss unroll_mux
 
-* Load the taps like the DACs
-* Each tap pin sees the summer's sign pass gate into its switch gate, 24 fins for tap 2 and 12 for tap 3.
-Ntg_le_n l_e vdd sw_le vss nmos_slvt l=20n nfin=4
-Ntg_le_p l_e vss sw_le vdd pmos_slvt l=20n nfin=4
-Nsw_le tap_node sw_le tap_node vss nmos_slvt l=20n nfin=24
-Ntg_lbe_n lb_e vdd sw_lbe vss nmos_slvt l=20n nfin=4
-Ntg_lbe_p lb_e vss sw_lbe vdd pmos_slvt l=20n nfin=4
-Nsw_lbe tap_node sw_lbe tap_node vss nmos_slvt l=20n nfin=24
-Ntg_lo_n l_o vdd sw_lo vss nmos_slvt l=20n nfin=4
-Ntg_lo_p l_o vss sw_lo vdd pmos_slvt l=20n nfin=4
-Nsw_lo tap_node sw_lo tap_node vss nmos_slvt l=20n nfin=24
-Ntg_lbo_n lb_o vdd sw_lbo vss nmos_slvt l=20n nfin=4
-Ntg_lbo_p lb_o vss sw_lbo vdd pmos_slvt l=20n nfin=4
-Nsw_lbo tap_node sw_lbo tap_node vss nmos_slvt l=20n nfin=24
-Ntg_me_n m_e vdd sw_me vss nmos_slvt l=20n nfin=4
-Ntg_me_p m_e vss sw_me vdd pmos_slvt l=20n nfin=4
-Nsw_me tap_node sw_me tap_node vss nmos_slvt l=20n nfin=12
-Ntg_mbe_n mb_e vdd sw_mbe vss nmos_slvt l=20n nfin=4
-Ntg_mbe_p mb_e vss sw_mbe vdd pmos_slvt l=20n nfin=4
-Nsw_mbe tap_node sw_mbe tap_node vss nmos_slvt l=20n nfin=12
-Ntg_mo_n m_o vdd sw_mo vss nmos_slvt l=20n nfin=4
-Ntg_mo_p m_o vss sw_mo vdd pmos_slvt l=20n nfin=4
-Nsw_mo tap_node sw_mo tap_node vss nmos_slvt l=20n nfin=12
-Ntg_mbo_n mb_o vdd sw_mbo vss nmos_slvt l=20n nfin=4
-Ntg_mbo_p mb_o vss sw_mbo vdd pmos_slvt l=20n nfin=4
-Nsw_mbo tap_node sw_mbo tap_node vss nmos_slvt l=20n nfin=12
+* Load the taps with the summers' own switches
+* summer_taps copies the summer's sign selects and tap switches device for device, and
+* tests/test_unroll_mux_deck.py holds the copy to spice/dfe_summer.sp. Each switch pair
+* steers the full-scale current of all 62 units into outputs held at the ladders' level.
+* The units of a tap are one device of their total fins, so a source node that both
+* switches leave dips only until the units leave saturation, as in the summer.
+.subckt summer_taps d2 d2b d3 d3b out_p out_n t2_5 t3_5 vbt vdd vss params: wlf=1
 
-* Hold the DAC switch sources near 0.25 V
-Vtap tap_node 0 0.25
+* Select the tap 2 sign
+Nsign2_n sign2_bar t2_5 vss vss nmos_slvt l=20n nfin=2
+Nsign2_p sign2_bar t2_5 vdd vdd pmos_slvt l=20n nfin=2
+Nmux2_p_direct_n d2 sign2_bar tap2_gate_p vss nmos_slvt l=20n nfin=4
+Nmux2_p_direct_p d2 t2_5 tap2_gate_p vdd pmos_slvt l=20n nfin=4
+Nmux2_p_cross_n d2b t2_5 tap2_gate_p vss nmos_slvt l=20n nfin=4
+Nmux2_p_cross_p d2b sign2_bar tap2_gate_p vdd pmos_slvt l=20n nfin=4
+Nmux2_n_direct_n d2b sign2_bar tap2_gate_n vss nmos_slvt l=20n nfin=4
+Nmux2_n_direct_p d2b t2_5 tap2_gate_n vdd pmos_slvt l=20n nfin=4
+Nmux2_n_cross_n d2 t2_5 tap2_gate_n vss nmos_slvt l=20n nfin=4
+Nmux2_n_cross_p d2 sign2_bar tap2_gate_n vdd pmos_slvt l=20n nfin=4
+
+* Switch the tap 2 current
+Nsw2_p out_p tap2_gate_p tap2_source vss nmos_slvt l=20n nfin=40
+Nsw2_n out_n tap2_gate_n tap2_source vss nmos_slvt l=20n nfin=40
+
+* Select the tap 3 sign
+Nsign3_n sign3_bar t3_5 vss vss nmos_slvt l=20n nfin=2
+Nsign3_p sign3_bar t3_5 vdd vdd pmos_slvt l=20n nfin=2
+Nmux3_p_direct_n d3 sign3_bar tap3_gate_p vss nmos_slvt l=20n nfin=3
+Nmux3_p_direct_p d3 t3_5 tap3_gate_p vdd pmos_slvt l=20n nfin=3
+Nmux3_p_cross_n d3b t3_5 tap3_gate_p vss nmos_slvt l=20n nfin=3
+Nmux3_p_cross_p d3b sign3_bar tap3_gate_p vdd pmos_slvt l=20n nfin=3
+Nmux3_n_direct_n d3b sign3_bar tap3_gate_n vss nmos_slvt l=20n nfin=3
+Nmux3_n_direct_p d3b t3_5 tap3_gate_n vdd pmos_slvt l=20n nfin=3
+Nmux3_n_cross_n d3 t3_5 tap3_gate_n vss nmos_slvt l=20n nfin=3
+Nmux3_n_cross_p d3 sign3_bar tap3_gate_n vdd pmos_slvt l=20n nfin=3
+
+* Switch the tap 3 current
+Nsw3_p out_p tap3_gate_p tap3_source vss nmos_slvt l=20n nfin=24
+Nsw3_n out_n tap3_gate_n tap3_source vss nmos_slvt l=20n nfin=24
+
+* Sink both taps at full scale
+Nen2 tap2_source vdd tap2_bit vss nmos_slvt l=20n nfin=62
+Nunit2 tap2_bit vbt vss vss nmos_slvt l=20n nfin=62
+Nen3 tap3_source vdd tap3_bit vss nmos_slvt l=20n nfin=62
+Nunit3_top tap3_bit vbt tap3_stack vss nmos_slvt l=20n nfin=124
+Nunit3_bottom tap3_stack vbt vss vss nmos_slvt l=20n nfin=62
+
+* Load the summer's own nets
+Cw_d2 d2 vss {wire_dfe_summer_d2*cfac*wlf}
+Cw_d2b d2b vss {wire_dfe_summer_d2b*cfac*wlf}
+Cw_d3 d3 vss {wire_dfe_summer_d3*cfac*wlf}
+Cw_d3b d3b vss {wire_dfe_summer_d3b*cfac*wlf}
+Cw_sign2_bar sign2_bar vss {wire_dfe_summer_sign2_bar*cfac*wlf}
+Cw_tap2_gate_p tap2_gate_p vss {wire_dfe_summer_tap2_gate_p*cfac*wlf}
+Cw_tap2_gate_n tap2_gate_n vss {wire_dfe_summer_tap2_gate_n*cfac*wlf}
+Cw_tap2_source tap2_source vss {wire_dfe_summer_tap2_source*cfac*wlf}
+Cw_sign3_bar sign3_bar vss {wire_dfe_summer_sign3_bar*cfac*wlf}
+Cw_tap3_gate_p tap3_gate_p vss {wire_dfe_summer_tap3_gate_p*cfac*wlf}
+Cw_tap3_gate_n tap3_gate_n vss {wire_dfe_summer_tap3_gate_n*cfac*wlf}
+Cw_tap3_source tap3_source vss {wire_dfe_summer_tap3_source*cfac*wlf}
+.ends summer_taps
+
+* Wire the taps as in the slice
+* The even summer takes tap 2 from l_e and tap 3 from m_o, the odd one the mirror. Both sign bits are low.
+Xsum_e l_e lb_e m_o mb_o sum_e_p sum_e_n vss vss vbt vdd vss summer_taps wlf={wlf}
+Xsum_o l_o lb_o m_e mb_e sum_o_p sum_o_n vss vss vbt vdd vss summer_taps wlf={wlf}
+Vsum_e_p sum_e_p 0 {vcm}
+Vsum_e_n sum_e_n 0 {vcm}
+Vsum_o_p sum_o_p 0 {vcm}
+Vsum_o_n sum_o_n 0 {vcm}
+
+* Bias the tap units at 6.25 uA a fin at tt
+* The summer's tap reference follows its load resistor, so the unit current scales with 1/rfac.
+Ivbt vdd vbt {6.25u/rfac}
+Nvbt vbt vbt vss vss nmos_slvt l=20n nfin=1
 
 * Load m with the demux inputs
 Ndx_e_n dx_e m_e vss vss nmos_slvt l=20n nfin=2
@@ -127,15 +173,15 @@ Ndx_e_p dx_e m_e vdd vdd pmos_slvt l=20n nfin=2
 Ndx_o_n dx_o m_o vss vss nmos_slvt l=20n nfin=2
 Ndx_o_p dx_o m_o vdd vdd pmos_slvt l=20n nfin=2
 
-* Add wire to every tap net
-Cw_l_e l_e vss {3f*cfac}
-Cw_lb_e lb_e vss {3f*cfac}
-Cw_l_o l_o vss {3f*cfac}
-Cw_lb_o lb_o vss {3f*cfac}
-Cw_m_e m_e vss {3f*cfac}
-Cw_mb_e mb_e vss {3f*cfac}
-Cw_m_o m_o vss {3f*cfac}
-Cw_mb_o mb_o vss {3f*cfac}
+* Add the table's wire to every tap net
+Cw_l_e l_e vss {wire_l_e*cfac*wlf}
+Cw_lb_e lb_e vss {wire_lb_e*cfac*wlf}
+Cw_l_o l_o vss {wire_l_o*cfac*wlf}
+Cw_lb_o lb_o vss {wire_lb_o*cfac*wlf}
+Cw_m_e m_e vss {wire_m_e*cfac*wlf}
+Cw_mb_e mb_e vss {wire_mb_e*cfac*wlf}
+Cw_m_o m_o vss {wire_m_o*cfac*wlf}
+Cw_mb_o mb_o vss {wire_mb_o*cfac*wlf}
 
 * Shunt every node to ground with 1 Tohm
 * The shunts started the deck at ss_cold before the latches below were held.

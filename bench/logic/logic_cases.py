@@ -13,6 +13,7 @@ from cocotb.triggers import ClockCycles, RisingEdge
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from bench.logic.offsets import centre_misses, delta_target, worst_side  # noqa: E402
 from model.slice_model import Codes, SliceModel, load_case, twos  # noqa: E402
 
 STATES = ("IDLE", "TRIM", "ADAPT", "LOCK", "TRACK", "FAIL")
@@ -79,6 +80,7 @@ TRAIN_LIMIT = 30000
 SETTLE_WORDS = 3000
 OTHER_KAPPA_STEP = 0.125
 WINDOW_WORDS = 2000
+DELTA_TOLERANCE = 1.0
 
 
 class CaseFailure(Exception):
@@ -175,7 +177,7 @@ class Link:
             self.codes = codes
             self.trace.append((self.word, probes["state"], probes["los"], probes["dlev"], probes["delta"],
                                probes["b1"], probes["b2"], probes["b3"], pins_code, probes["cdr_code"],
-                               self.model.last_phase))
+                               self.model.last_phase, probes["fail_step"], probes["fail_slicer"]))
             self.word += 1
 
 
@@ -298,6 +300,18 @@ class Bench:
         means["phase"] = self.link.model.position_phase(means["pi"])
         return means
 
+    def offset_figures(self, delta):
+        """Mean δ against the model's path offset, from the trim codes that the logic holds."""
+        case = self.link.model.case
+        trims = {name: self.link.latest[f"trim_{name}"] for name in SLICERS}
+        target = delta_target(case, trims)
+        side, miss = worst_side(centre_misses(case, trims, delta))
+        say(f"  delta {delta:+.2f} codes against {target:+.2f} from the model (path offset "
+            f"{case['path_offset_mv']:+.2f} mV, error slicer {case['slicer_offset_mv']['er']:+.2f} mV trimmed "
+            f"by {trims['er']} codes of {case['threshold_step_mv']} mV); data thresholds centred "
+            f"{miss:+.2f} mV from the path offset on the {side} side")
+        return {"delta": delta, "target": target, "centre_side": side, "centre_miss_mv": miss}
+
     def check_taps(self, means, tolerance=2.0):
         expected = self.expected_taps(means["phase"])
         misses = []
@@ -339,8 +353,13 @@ class Bench:
             f"dLev {means['dlev']:.1f} against q0 {expected['dlev']:.1f}")
         say(f"  PI code {means['pi']:.1f} against the model's lock {lock:.1f} for kappa {kappa}; "
             f"{errors} bit errors in {checked} bits")
+        offset = self.offset_figures(means["delta"])
+        self.figures["delta_codes"] = round(offset["delta"], 2)
+        self.figures["delta_model_codes"] = round(offset["target"], 2)
         if abs(pi_miss) > 2:
             misses.append(f"PI code {abs(pi_miss):.1f} codes from the lock point")
+        if abs(offset["delta"] - offset["target"]) > DELTA_TOLERANCE:
+            misses.append(f"delta {offset['delta']:.2f} codes against {offset['target']:.2f}")
         if errors:
             misses.append(f"{errors} bit errors")
         if misses:
@@ -612,6 +631,58 @@ class Bench:
         if in_trim > timeout:
             raise CaseFailure("failed after the time-out")
 
+    async def case_status_after_retrain(self):
+        """Fail trim, restart on the nominal model and read a clear failure status in TRACK."""
+
+        # Fail on a D-O offset beyond the trim range
+        case = load_case(self.case_path)
+        case["slicer_offset_mv"] = dict(case["slicer_offset_mv"], no=-110.0)
+        self.use_model(SliceModel(case))
+        timeout = await self.read("trim_timeout")
+        await self.write("ctrl", 0x3)
+        failed = await self.until(lambda p: p["state"] == FAIL, timeout + 200)
+        status = await self.read("status")
+        say(f"  failing trim: {'FAIL' if failed is not None else 'no FAIL'}, status {status:#06x} "
+            f"(step {(status >> 3) & 7}, slicer {(status >> 6) & 7})")
+        if failed is None or (status >> 3) & 7 != TRIM or (status >> 6) & 7 != SLICERS.index("no"):
+            raise CaseFailure(f"the failure to start from is not there (status {status:#06x})")
+
+        # Restart with no wait in IDLE, the shortest way back into TRIM
+        idle_timeout = await self.read("idle_timeout")
+        await self.write("idle_timeout", 0)
+        self.use_model(SliceModel(self.main_case))
+        first = len(self.link.trace)
+        try:
+            await self.train(self.main_case["kappa"], f"kappa {self.main_case['kappa']}")
+        finally:
+            await self.write("idle_timeout", idle_timeout)
+        await self.words(4)
+        status = await self.read("status")
+        records = self.link.trace[first:]
+
+        # Check that the failure holds through IDLE and is cleared from the first word of TRIM
+        trim_start = next((i for i, r in enumerate(records) if r[1] == TRIM), None)
+        if trim_start is None:
+            raise CaseFailure("no TRIM in the retrain")
+        idle_words = [r for r in records[:trim_start] if r[1] == IDLE]
+        held = all(r[11] == TRIM and r[12] == SLICERS.index("no") for r in idle_words)
+        stale = [r[0] for r in records[trim_start:] if r[11] != 0 or r[12] != 7]
+        say(f"  restart: {len(idle_words)} words in IDLE with the failure "
+            f"{'held' if held else 'not held'}, {len(stale)} words from TRIM on with a failure set; "
+            f"in TRACK the status reads {status:#06x} (state {status & 7}, step {(status >> 3) & 7}, "
+            f"slicer {(status >> 6) & 7}, lock {(status >> 9) & 1})")
+        misses = []
+        if not idle_words or not held:
+            misses.append("the failure was not held in IDLE")
+        if stale:
+            misses.append(f"failure set in {len(stale)} words from TRIM on, first at word {stale[0]}")
+        if status & 7 != TRACK or (status >> 9) & 1 != 1:
+            misses.append(f"status shows state {status & 7}, lock {(status >> 9) & 1}")
+        if (status >> 3) & 7 != 0 or (status >> 6) & 7 != 7:
+            misses.append(f"status in TRACK names step {(status >> 3) & 7} and slicer {(status >> 6) & 7}")
+        if misses:
+            raise CaseFailure("; ".join(misses))
+
     async def case_registers(self):
         misses = []
 
@@ -823,6 +894,7 @@ CASES = (
     ("7 kappa lock", "case_kappa"),
     ("3 input cut", "case_cut"),
     ("2 failing calibration", "case_failing_trim"),
+    ("9 failure status after a retrain", "case_status_after_retrain"),
 )
 
 
@@ -847,6 +919,8 @@ async def logic_bench(dut):
             output["codes"] = dict(bench.link.codes)
             output["codes"]["pi_code"] = bench.link.pins_code
             output["codes"]["kappa"] = kappa
+            means = bench.mean_codes(bench.window(600))
+            output["offset"] = bench.offset_figures(means["delta"])
             output["words_to_track"] = taken
             output["tracking"] = True
         except CaseFailure as problem:

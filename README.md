@@ -13,7 +13,7 @@ ck_i, ck_q, ck_ib, ck_qb (8 GHz) ─ pi ─ clkbuf ─ clk_e, clk_o
 
 ## Results
 
-The figures below come from the sign-off run of commit 8ac2693 (`bash .ci/run` on a clean clone, 8 cores), on the schematic with the kit's models, and doc/datasheet.md gives the same run in full. Lane figures are measured on transistors in ngspice, with the codes that the logic found by training on the model at the same corner. Model figures come from the link model with the logic closed around it, and its rates are estimates. The last column names the sign-off bench, which you run alone with the command in the Getting started section.
+The figures below come from the sign-off run of commit 9762920 (`bash .ci/run` on a clean clone, 8 cores), on the schematic with the kit's models, and doc/datasheet.md gives the same run in full. Lane figures are measured on transistors in ngspice, with the codes that the logic found by training on the model at the same corner. Model figures come from the link model with the logic closed around it, and its rates are estimates. The last column names the sign-off bench, which you run alone with the command in the Getting started section.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The figures below come from the sign-off run of commit 8ac2693 (`bash .ci/run` o
 | PI INL (ps) / reversals | ≤ 5.5 / 0 | 2.63 / 0 | 1.44 / 0 | 3.84 / 0 | schematic | pi |
 | Odd-edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.187 | 0.031 | schematic | pi |
 | Odd-edge error, worst of 20 seeds (ps) | | 1.38 | | | schematic | pi |
-| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.280 | 0.266 | 0.296 | model | model |
-| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.59 | 0.53 | 0.58 | model | model |
-| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.028 / 0.0539 against 0.0540 | 0.036 / 0.0730 against 0.0730 | 0.020 / 0.0485 against 0.0485 | model | model |
-| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.5 | 144.9 | model | model |
+| Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.280 | 0.272 | 0.294 | model | model |
+| Jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.56 | 0.55 | 0.58 | model | model |
+| Tracking lag along the ramp (UI) / frozen-CDR drop against the tables' delay change (UI) | | 0.028 / 0.0539 against 0.0540 | 0.041 / 0.0730 against 0.0730 | 0.017 / 0.0484 against 0.0485 | model | model |
+| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.7 | 144.0 | model | model |
 | Error burst after a forced wrong decision (bits) | stretch | 1 | 1 | 1 | model | model |
 | Channel loss at 8 GHz (dB) / pulse against the FFT of S21 (%) | 15 to 16 / ≤ 5 | 15.33 / 1.99 | | | channel model | channel |
 | Logic bench cases failed / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL in Icarus | logic |
@@ -43,7 +43,7 @@ The figures below come from the sign-off run of commit 8ac2693 (`bash .ci/run` o
 | Routed logic, setup / hold slack at the fast corner (ps) | ≥ 0 / ≥ 0 | 222.2 / 19.9 | | | layout, stock OpenROAD flow | flow |
 | Router violations / derate applied (%) | 0 / ≥ 5 | 0 / 5.0 | | | layout, stock OpenROAD flow | flow |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). The flow rows are timed on the kit's own slow and fast Liberty (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), each corner alone, with a 5% derate. The run ended with SIGNOFF PASS for both configurations, every row of the specification met and all four faults caught, and took 3492 s of wall time and 278.5 CPU minutes on 8 cores. lane_wl2 trains on the small-signal pulse, so its model_error_pct (17.5, 2.0 and 7.8%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met, with the attempts made on it, in signoff/pending.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). The flow rows are timed on the kit's own slow and fast Liberty (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), each corner alone, with a 5% derate. The run ended with SIGNOFF PASS for both configurations, every row of the specification met and all four faults caught, and took 2850 s of wall time and 257.9 CPU minutes on 8 cores. lane_wl2 trains on the small-signal pulse, so its model_error_pct (17.5, 1.95 and 7.8%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met, with the attempts made on it, in signoff/pending.
 
 ## Getting started
 

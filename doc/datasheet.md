@@ -136,7 +136,7 @@ The benches drive the slice through the project's own channel, an AC-coupled RLG
 
 ## Results
 
-The figures in this section come from the sign-off run (`bash .ci/run` on a clean clone, 8 cores) of commit 8ac2693 on 21 December 2026. Its lane integrates with the trapezoidal rule at a 2.5 ps step limit, which `make lane_accuracy` compares with a 1 ps run at tt, ss and ff, and its flow pads every cell by one site. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel, logic and flow benches once, and the block benches at tt, ss, ff and the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
+The figures in this section come from the sign-off run (`bash .ci/run` on a clean clone, 8 cores) of commit 9762920 on 21 December 2026. Its lane integrates with the trapezoidal rule at a 2.5 ps step limit, which `make lane_accuracy` compares with a 1 ps run at tt, ss and ff, and its flow pads every cell by one site. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel, logic and flow benches once, and the block benches at tt, ss, ff and the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -155,11 +155,11 @@ The figures in this section come from the sign-off run (`bash .ci/run` on a clea
 | Interpolator steps that move the wrong way | 0 | 0 | 0 | 0 | schematic | pi |
 | Odd edge from half a period, worst code (ps) | | 0.072 | 0.187 | 0.031 | schematic | pi |
 | Odd edge, worst of 20 seeds (ps) | | 1.377 | | | schematic | pi |
-| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2798 | 0.2655 | 0.2958 | model | model |
-| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5938 | 0.5312 | 0.5781 | model | model |
-| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.5 | 144.9 | model | model |
-| Tracking lag along the ramp (UI) | | 0.02792 | 0.03607 | 0.01964 | model | model |
-| Frozen-CDR loss against the tables' delay change (UI) | within 0.01 (model bench) | 0.0539 / 0.05395 | 0.07302 / 0.07303 | 0.04852 / 0.04848 | model | model |
+| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2798 | 0.2724 | 0.2939 | model | model |
+| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5625 | 0.5469 | 0.5781 | model | model |
+| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.7 | 144.0 | model | model |
+| Tracking lag along the ramp (UI) | | 0.02792 | 0.04064 | 0.01716 | model | model |
+| Frozen-CDR loss against the tables' delay change (UI) | within 0.01 (model bench) | 0.05387 / 0.05395 | 0.07301 / 0.07303 | 0.0484 / 0.04848 | model | model |
 | Longest error burst after a forced wrong decision (bits) | none (stretch) | 1 | 1 | 1 | model | model |
 | Words from the start of training to TRACK | | 2512 | 2128 | 2187 | logic on the model | lane |
 
@@ -222,31 +222,31 @@ The model bench prints a voltage and a timing budget at 1e-12 at the codes and m
 
 | Voltage at the slicer input (mV) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Main cursor q0 | ≥ 110 | 224.51 | 181.19 | 209.73 |
-| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 59.69 | 50.27 | 39.26 |
+| Main cursor q0 | ≥ 110 | 224.51 | 181.32 | 209.72 |
+| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 59.70 | 50.41 | 39.24 |
 | Offset after trim and the path-offset loop (allowance) | ≤ 5 | 5.00 | 5.00 | 5.00 |
-| Threshold INL and h1 quantization | ≤ 3 | 3.26 | 1.69 | 1.78 |
+| Threshold INL and h1 quantization | ≤ 3 | 3.26 | 1.35 | 1.97 |
 | Noise at 1e-12 (7.03 σ) | ≤ 11 | 13.83 | 13.84 | 13.94 |
 | Even and odd paths' mismatch | ≤ 5 | 9.53 | 8.71 | 9.25 |
-| Vertical margin, terms added at their worst | ≥ 45 | 133.20 | 101.67 | 140.50 |
-| Vertical margin, statistical eye at 1e-12 | | 138.56 | 107.48 | 144.92 |
+| Vertical margin, terms added at their worst | ≥ 45 | 133.19 | 102.00 | 140.32 |
+| Vertical margin, statistical eye at 1e-12 | | 138.55 | 107.69 | 144.00 |
 
 The timing budget is taken per side in a UI of 62.5 ps, and the table gives the left and right sides. The sign-off run draws the interpolator's 20 seeds at tt only, so at ss and ff the odd-edge line takes the seeds' worst that model/budget.py carries from earlier pi bench runs (`python3 bench/pi_bench.py --corner C --seeds 20`).
 
 | Timing (UI) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.338 / +0.352 | +0.351 / +0.359 | +0.363 / +0.349 |
+| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.338 / +0.352 | +0.353 / +0.357 | +0.365 / +0.347 |
 | PI step (one code of 125/64 ps) | 0.031 | −0.031 | −0.031 | −0.031 |
-| CDR dither, measured on the logic | ≤ 0.031 | −0.016 | −0.039 | −0.039 |
+| CDR dither, measured on the logic | ≤ 0.031 | −0.016 | −0.037 | −0.040 |
 | Odd edge against the even edge, worst of 20 seeds | ≤ 0.016 (1 ps) | −0.022 | −0.041 | −0.014 |
-| Tracking lag along the ramp | ≤ 0.02 | −0.028 | −0.036 | −0.021 |
-| Timing margin | ≥ 0.15 | +0.241 / +0.255 | +0.203 / +0.212 | +0.257 / +0.243 |
+| Tracking lag along the ramp | ≤ 0.02 | −0.028 | −0.041 | −0.017 |
+| Timing margin | ≥ 0.15 | +0.241 / +0.255 | +0.204 / +0.207 | +0.262 / +0.245 |
 
 The timing margin of the results table is a different figure. It is the worst margin along a ramp of the supply from 0.665 to 0.735 V in 1 µs and of the temperature from 0 to 105 °C in 10 µs, taken over the phases that the running loop actually visits. Those phases already carry the PI step, the dither and the lag, so only the odd edge is deducted there, and the figure comes out larger than the static margin above.
 
 ## Jitter tolerance
 
-The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5938 UIpp at tt, 0.5312 at ss and 0.5938 at ff, against the stretch target of 0.1 UIpp.
+The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5625 UIpp at tt, 0.5469 at ss and 0.5781 at ff, against the stretch target of 0.1 UIpp.
 
 ## Wire loads
 
@@ -255,9 +255,9 @@ No analog block is drawn, so the wires come from an estimated floorplan. `python
 | Figure at wlf = 2 | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Bit errors (bits compared) | | 0 (147) | 0 (144) | 0 (146) |
-| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 138.0 / 158.4 | 103.4 / 104.4 | 155.0 / 156.3 |
-| Energy (pJ/bit) | | 0.5199 | 0.3846 | 0.7045 |
-| Model against lane margin (%) | ≤ 20 | 4.963 | 3.680 | 3.523 | model and schematic | lane |
+| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 139.6 / 159.3 | 103.7 / 104.7 | 156.0 / 158.0 |
+| Energy (pJ/bit) | | 0.5194 | 0.3843 | 0.7036 |
+| Model against lane margin, judged by no row (%) | | 17.46 | 1.95 | 7.762 |
 
 The [wire loads](wire_loads.md) document gives the floorplan, the routing rules and the margin of every bench with the loads as estimated and doubled. What the doubled loads take away is the slicer's and the first tap's timing at small overdrive. At ss a slicer decision at 1 mV no longer completes within its evaluation phase, so the slicer and unroll_mux benches read no decision there. The lane makes no error, because its decisions have tens of millivolts of overdrive. The slicer bench's offset and threshold rows were not run with doubled loads.
 
@@ -279,7 +279,7 @@ rx_top is routed by the kit's stock OpenROAD flow (`make flow`, the sign-off ben
 
 | Constraint | Value |
 |---|---|
-| clk2g, clk1g | 500 ps and 1000 ps, rising edges aligned, clk1g 10 to 30 ps behind clk2g (the demux bench measures 13.6 to 21.7 ps) |
+| clk2g, clk1g | 500 ps and 1000 ps, rising edges aligned, clk1g 10 to 35 ps behind clk2g (`python3 bench/run_deck.py bench/decks/demux.sp` with the routed logic's clock loads measures 16.7 to 30.9 ps from ff to ss) |
 | Uncertainty | 10 ps setup, 5 ps hold |
 | Derate | 0.95 early and 1.05 late, on cells and wires |
 | q, e | launched 0 to 20 ps after the falling edge of clk2g by an INVx1 (the demux bench measures 3.2 to 7.7 ps) |

@@ -34,7 +34,7 @@ Everything after the 8:16 step runs on clk1g, so one clock is one word of 16 bit
 | si, sq | out | 1 each | PI quadrant selects |
 | w | out | 16 | PI weights, a thermometer filled from w[0], with w[15] always low |
 | state | out | 3 | sequencer state (codes in the status table) |
-| fail_step | out | 3 | state in which the logic failed, 0 when it has not |
+| fail_step | out | 3 | state in which the logic failed, 0 from each entry to TRIM until a failure |
 | fail_slicer | out | 3 | slicer that failed trim, 7 for none |
 | lock | out | 1 | high in TRACK |
 | los | out | 1 | loss of signal in TRACK |
@@ -62,13 +62,15 @@ ADAPT first tries eight PI codes 8 apart. At each it restarts the loops from dLe
 
 You hold the logic in IDLE by writing enable low, and you send it to IDLE from any state by writing restart.
 
+On entry to FAIL, fail_step and fail_slicer record the failure (STATUS bits [5:3] and [8:6]). They keep it through FAIL and IDLE, where you can still read it after a restart or the FAIL time-out, and they are cleared when the next attempt enters TRIM.
+
 ## Adaptation
 
-The error slicer's threshold steps through the epochs A+, M, A-, M, B+, M, B-, M, each lasting the epoch words. In an A or B epoch it is trim + δ + d dLev + d-1 b1 for the epoch's pattern (d, d-1), with A+ = (1, 1), A- = (-1, -1), B+ = (1, -1) and B- = (-1, 1). Only error samples whose decided bits match that pattern are used. Each sample's sign s votes s d for dLev, s for δ, s d-1 for b1, s d-2 for b2 and s d-3 for b3, and a loop steps by one code after 2^N net votes. N is the loop's step shift in ADAPT, plus the LOCK or TRACK shift in those states. The data slicer thresholds are trim + δ + b1 for D+ and trim + δ - b1 for D-. Tap 1 is never subtracted at the summer.
+The error slicer's threshold steps through the epochs A+, M, A-, M, B+, M, B-, M, each lasting the epoch words. In an A or B epoch it is trim + δ + d dLev + d-1 b1 for the epoch's pattern (d, d-1), with A+ = (1, 1), A- = (-1, -1), B+ = (1, -1) and B- = (-1, 1). Only error samples whose decided bits match that pattern are used. Each sample's sign s votes s d for dLev, s for δ, s d-1 for b1, s d-2 for b2 and s d-3 for b3, and a loop steps by one code after 2^N net votes. N is the loop's step shift in ADAPT, plus the LOCK or TRACK shift in those states. The data slicer thresholds are trim + δ + b1 for D+ and trim + δ - b1 for D-. Tap 1 is never subtracted at the summer. δ settles where the error slicer's threshold, its trim and its own offset included, lies on the mean of the signal at the slicer input. On the slice model that is (path offset - error slicer offset) / threshold step - trim er, in codes.
 
 In epoch M the threshold is trim + δ + d dLev + kappa dLev d-1, and a sample counts only if d+1 = -d-1. Each such sample votes s d-1 for the CDR, which puts the lock where q1 - q-1 = kappa q0, whatever b1 is. The four M epochs of a round take the four patterns in turn. M epochs are left out while the CDR is off, during the scan and the rest of ADAPT.
 
-After the error threshold moves by more than the free step, error samples are ignored for the wait base plus slope x L / 4 words, where L is the bit length of the step. The word after an epoch change is always ignored, and so is every word in which a new error threshold is still on its way to the pin, because the threshold takes two clocks from the loop codes to the pin. The wait base must cover the slice's own latency from a threshold pin to an error bit at the deserialiser output, which is about 3 words in the bench. Within an A or B epoch the threshold also carries a dither, a new pseudo-random number of codes every word (from -2^(n-1) to 2^(n-1) - 1 for dither bits n). Without it the loops wander inside the gap that a precursor leaves in the residual ISI, because sign-sign LMS has no restoring force there.
+After the error threshold moves by more than the free step, error samples are ignored for the wait base plus slope x L / 4 words, where L is the bit length of the step. The word after an epoch change is always ignored, and so is every word in which a new error threshold is still on its way to the pin, because the threshold takes two clocks from the loop codes to the pin. The wait base must cover the slice's own latency from a threshold pin to an error bit at the deserialiser output, which is about 3 words in the bench. Within an A or B epoch the threshold also carries a dither, a new pseudo-random number of codes every word. For dither bits n it runs from -2^(n-1) to +2^(n-1) with a mean of zero, and the two end values are half as likely as the others. Without it the loops wander inside the gap that a precursor leaves in the residual ISI, because sign-sign LMS has no restoring force there.
 
 ## Clock recovery
 
@@ -140,7 +142,7 @@ The lane bench trains the logic on a case file of the slice model (the fields ar
 python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --out codes.json --trace trace.png
 ```
 
-The command runs rx_top in Icarus from reset with the case's kappa (or --kappa), fails when TRACK is not reached and writes the pin codes 600 words into TRACK: ctle, t2, t3, the five threshold codes, si, sq, w and the PI code, together with the trace of every word. From Python, you get the same codes from bench.logic_bench.train(case, out). The figure below was made by `python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --trace doc/training_trace.png`, on the tt case.
+The command runs rx_top in Icarus from reset with the case's kappa (or --kappa), fails when TRACK is not reached and writes the pin codes 600 words into TRACK: ctle, t2, t3, the five threshold codes, si, sq, w and the PI code, together with the trace of every word. It also prints the mean δ of those 600 words against the value that the case's offsets call for, and the centre of the data thresholds against the path offset. From Python, you get the same codes from bench.logic_bench.train(case, out). The figure below was made by `python3 bench/logic_bench.py train --case tests/cases/slice_tt.json --trace doc/training_trace.png`, on the tt case.
 
 ![Codes against words while the logic trains on the tt case](training_trace.png)
 
@@ -150,15 +152,16 @@ The logic bench (`make logic`, the sign-off bench `logic`) runs rx_top in Icarus
 
 | Case | Checks | Result |
 |---|---|---|
-| 1 reset to TRACK | states in order, b1, b2 and b3 within 2 codes of the postcursors, PI code within 2 codes of the model's lock for the case's kappa (0.1875), no bit error | pass, with b1, b2 and b3 at 26.9, 7.3 and 8.5 codes against 26.3, 7.0 and 8.9, the PI code at 58.5 against 26.6 + 32 and no error in 80000 bits |
-| 2 failing calibration | D-O offset of -110 mV against 63 codes of trim range ends in FAIL within the TRIM time-out, naming TRIM and slicer no | pass, after 119 words in TRIM |
-| 3 input cut | lock values of 110, 40, 15 and 8 mV, loss of signal within its window, δ, b1, b2, b3 and the CDR frozen, recovery in TRACK, loss of signal from the dLev floor, ADAPT after the time-out and TRACK again | pass, with loss of signal after 40 words while dLev fell from 110 to 83 mV |
-| 4 first tap against timing | b1 set 20 mV high in TRACK, PI code within 1 code of its median while b1 returns | pass, with b1 back after 675 words |
-| 5 steady state | PI code at most 3 codes peak to peak over 4000 words, steps at least D + 1 words apart, D measured from a lone vote | pass, with D = 4, 3 codes peak to peak and steps at least 58 words apart |
+| 1 reset to TRACK | states in order, b1, b2 and b3 within 2 codes of the postcursors, PI code within 2 codes of the model's lock for the case's kappa (0.1875), δ within 1 code of the model's value, no bit error | pass, with b1, b2 and b3 at 26.7, 6.9 and 8.5 codes against 25.9, 7.0 and 8.9, the PI code at 58.8 against 26.6 + 32, δ at 3.78 codes against 3.60 and no error in 80000 bits |
+| 2 failing calibration | D-O offset of -110 mV against 63 codes of trim range ends in FAIL within the TRIM time-out, naming TRIM and slicer no | pass, after 234 words in TRIM |
+| 3 input cut | lock values of 110, 40, 15 and 8 mV, loss of signal within its window, δ, b1, b2, b3 and the CDR frozen, recovery in TRACK, loss of signal from the dLev floor, ADAPT after the time-out and TRACK again | pass, with loss of signal after 49 words while dLev fell from 111 to 94 mV |
+| 4 first tap against timing | b1 set 20 mV high in TRACK, PI code within 1 code of its median while b1 returns | pass, with b1 back after 737 words |
+| 5 steady state | PI code at most 3 codes peak to peak over 4000 words, steps at least D + 1 words apart, D measured from a lone vote | pass, with D = 4, 3 codes peak to peak and steps at least 68 words apart |
 | 6 PI steps | every quadrant boundary crossed both ways, one control moved on each clock edge, every state a legal code | pass |
-| 7 kappa lock | PI code within 2 codes of the model's lock for kappa 0.0625 | pass, at 31.5 against 31.4 |
+| 7 kappa lock | PI code within 2 codes of the model's lock for kappa 0.0625 | pass, at 63.4 against 31.4 + 32 |
 | 8 registers | every register written and read back, reset values, each loop held by its freeze and forced by its override | pass |
+| 9 failure status after a retrain | the failure of case 2, then a restart on the nominal model with the IDLE time-out at 0: the failure held in IDLE, fail_step 0 and fail_slicer 7 from the first word of TRIM, and STATUS in TRACK naming no failure | pass, with STATUS at 0x08c8 in FAIL and 0xc3c4 in TRACK |
 
-The results are from `python3 bench/logic_bench.py run`, which took 83.9 CPU seconds for 71174 words with other simulations on the machine, and gave `failures = 0` and `reset_unknown_outputs = 0`. You can repeat the bench with other noise and data seeds with `python3 bench/logic_bench.py run --seed N`, and seeds 1 to 11 all gave `failures = 0`. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
+The results are from `python3 bench/logic_bench.py run`, which took 118.9 CPU seconds for 75156 words with other simulations on the machine, and gave `failures = 0` and `reset_unknown_outputs = 0`. You can repeat the bench with other noise and data seeds with `python3 bench/logic_bench.py run --seed N`, and seeds 1 to 11 gave `failures = 0` except seed 10, where case 1 read δ at 2.28 codes against 3.60. Because the PI code repeats the sampling instant one UI later every 32 codes, a lock 32 codes from the model's point is the same lock.
 
-`make lint` runs Verilator with -Wall and builds the logic in Icarus, and `make synth` maps rx_top onto the kit's RVT cells at TT with Yosys. It gave 7558 cells and 913 µm², with 971 flops on the kit's DFFASRHQNx1 because every flop is reset asynchronously.
+`make lint` runs Verilator with -Wall and builds the logic in Icarus, and `make synth` maps rx_top onto the kit's RVT cells at TT with Yosys. It gave 8148 cells and 993.1 µm², with 1094 flops on the kit's DFFASRHQNx1 because every flop is reset asynchronously.
