@@ -296,7 +296,7 @@ The summer's gain still falls with fast passives, to 4.31 dB at ss_fast_rc again
 Review of the signed-off slice
 ------------------------------
 
-The design review's section Review of the signed-off slice (findings 25 to 37) and its section Review of the next work (findings 38 to 42) found measurements that cannot see the fault they guard, a latch that lost slack to the wire loads, and a sign-off run too long for a 2-core machine. This revision takes findings 31 to 34 and 42, the cost and configuration of the sign-off. Findings 25 to 30, 35 to 37 and 41 (the lane's margin against the applied thresholds, one model case, latch slack at ss, seed runs at each corner, the frozen-CDR case, the trim residual's grid, clock loads, the dither's mean and the datasheet's sources) and 38 to 40 (frequency-offset tracking and the eye scan) are open, and this table does not list them.
+The design review's section Review of the signed-off slice (findings 25 to 37) and its section Review of the next work (findings 38 to 42) found measurements that cannot see the fault they guard, a latch that lost slack to the wire loads, and a sign-off run too long for a 2-core machine. Findings 38 to 40 (frequency-offset tracking and the eye scan) stay open until those are built. Findings 26, 41 and 42 and part of 29 stand in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,42 @@ The design review's section Review of the signed-off slice (findings 25 to 37) a
      - Fix in the project
      - Test or run
      - Figure
+   * - 25
+     - The lane took its vertical margin against code × nominal step and picked D+ or D− from the bit that was sent, so a D+/D− swap at a mux or a b1 of the wrong sign left the printed margin unchanged. The model's comparison made the same assumption.
+     - high
+     - The lane saves each side's latch l, each mux's decoded select, every slicer's output, input and ladder nodes at every sampling edge, and reads each mux's D+ and D− slicers from rx_slice in the netlist it runs. The margin of a decision is its distance from the threshold of the slicer that the mux selected, read from that slicer's ladder nodes and scaled by the step and offset measured at the corner. Each slicer's decision must agree with its input wherever the input stays more than 5 mV from its threshold over 10 ps from the clock crossing (the StrongARM integrates after the crossing), each mux must pass the slicer its select names, and each select must equal the decision on the bit before, or the lane fails. The model's margins use the same thresholds and selects.
+     - tests/test_lane.py on synthetic lane waveforms: a swapped select, slicers swapped at a mux and a first tap of the wrong sign each lower the margin by 2·h1 and fail the decision check; missing, short or garbled waveforms fail. The lane at tt, ss and ff.
+     - ``python3 bench/lane.py lane --corner C`` with the sign-off options on commit 9762920 with the new margin: 154.0 / 153.8, 103.2 / 104.6 and 162.0 / 162.2 mV (even / odd) against the applied thresholds and selects at tt, ss and ff, against 154.3 / 154.1, 103.4 / 104.8 and 162.5 / 162.7 mV by code × step, with 647, 645 and 634 decisions judged and no disagreement. lane_wl2 gave 139.6, 103.5 and 155.5 mV with no disagreement. In the sign-off run of commit 459fe67, with the resized mux and the logic's new dither: 150.5 / 150.7, 106.0 / 107.2 and 160.6 / 161.0 mV against 150.5 / 151.0, 106.2 / 107.4 and 161.0 / 161.4 mV by code × step, 648, 653 and 636 decisions judged, no disagreement.
+   * - 26
+     - The model bench built its case from the small-signal pulse, while the lane's agreement row judges the pulse fitted to a PRBS run, so the three model rows came from a case that no row compares with transistors.
+     - high
+     - ``python3 bench/model_bench.py --large-signal`` builds the lane's case with the lane's own call, prints its peak and kappa (the lane prints the same line), and fits the ramp tables on it (finding 41). Sign-off keeps the small-signal case, because the large-signal one adds about 125 CPU minutes with the clock-buffer fault's rerun.
+     - ``make model CORNER=C LARGE_SIGNAL=1``; tests/test_model_bench.py and tests/test_model_case.py.
+     - Open in signoff/pending as model-case-large-signal. On commit 9762920 with the change: case peaks 208.00, 165.22 and 199.48 mV with kappa 0.0938, 0.1875 and 0.0312 at tt, ss and ff, the lane's figures, and timing margins of 0.2914, 0.2817 and 0.3013 UI against 0.2798, 0.2724 and 0.2939 UI on the small-signal case.
+   * - 27
+     - Latch l kept 3.4 ps of slack at ss, and the unroll_mux deck loaded the tap nets with 24- and 12-fin switches where the summers have 40 and 24.
+     - high
+     - The deck loads the tap nets with a copy of the summers' sign selects and 40- and 24-fin switches steering the full-scale current, and the table's wires × cfac × wlf, and tests/test_unroll_mux_deck.py holds the copy to spice/dfe_summer.sp and spice/rx_slice.sp. The mux's tri-state enables grew to 48/40 fins, its data devices split 13/11 fins, and the l driver grew to 18 fins. The latch_slack row of signoff/blocks.toml stands at 5 ps at the seven corners.
+     - ``python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner C`` at tt, ss, ff and the four crossings, in ``signoff run signoff/blocks.toml``.
+     - On commit 9762920 with the change: latch l slack 24.43, 7.39 and 33.18 ps at tt, ss and ff, 13.60, 26.78, 14.65 and 29.79 ps at ss_cold, ff_hot_low, ss_fast_rc and ff_slow_rc, tap-2 hold 18.17 ps at ff against 17.78 with the old mux, and no wrong tap in 48 checks at any corner. With every wire doubled, latch l still does not switch at ss, because the odd slicers never decide (no-decision-wl2). The block configuration of the sign-off run of commit 459fe67 gave the same seven slacks and held the 5 ps row at every corner.
+   * - 28
+     - The timing budget took the odd edge over 20 seeds, the even/odd step mismatch and the path gain ratio from constants typed from tt runs.
+     - medium
+     - bench/blocks/seeds.py runs 20 seeds at the model bench's own corner: the odd edge at code 0 and the two worst seeds also at codes 21 and 42, and the even and odd summer-and-slicer paths at codes +48 and −48 on one DC sweep a seed. model/budget.py takes them as required inputs and fails without them. The slicer and pi benches no longer run these seeds.
+     - tests/test_model_budget.py (missing or garbled seed figures fail); the model bench at tt, ss and ff prints seed_odd_edge_ps, seed_step_mismatch_mv and seed_path_gain_ratio.
+     - ``python3 bench/model_bench.py --corner C`` on commit 9762920 with the seed runs: 1.377, 2.568 and 0.884 ps, 5.125, 3.502 and 3.857 mV, 1.0193, 1.0300 and 1.0165 at tt, ss and ff, for 602, 532 and 501 CPU s a corner. The long runs gave 1.377 ps and 5.25 mV with 1.019 at tt, and 2.565 and 0.884 ps at ss and ff. The sign-off run of commit 459fe67 gave 1.374, 2.584 and 0.8824 ps, 5.125, 3.502 and 3.857 mV and 1.019, 1.030 and 1.016, and the model bench took 1010, 948 and 935 CPU s a corner.
+   * - 29
+     - The frozen-CDR case held the pulse at the ramp's start, so the margin lost equalled the tables' own delay change by construction, and drift-free tables passed.
+     - medium
+     - The frozen run ramps the pulse, threshold step and clock path. The tables' delay change must agree within 0.05 ps with the clock path's change between the runs at the ramp's end points, and the frozen run's phase must move by at least 90% of it. The bench prints whether the tracked margin stays above the frozen one, which is not met at tt and ff (frozen-above-tracked).
+     - tests/test_model_bench.py, test_frozen_case_fails_on_a_drift_free_table, and tests/test_model_tracking.py; the model bench at every corner.
+     - ``python3 bench/model_bench.py --corner ss`` on commit 9762920 with the change: the clock path moved +1.572 ps between the end points, in the tables and in the frozen run (floor 1.415 ps), and the tracked margin was 0.2665 UI against 0.2571 UI frozen. In the sign-off run of commit 459fe67 the clock path moved +1.412, +1.568 and +1.143 ps at tt, ss and ff in the tables, the end points' runs and the frozen run alike, and the tracked margin was 0.2450, 0.2552 and 0.3020 UI against 0.2820, 0.2596 and 0.3133 UI frozen, which stands in signoff/pending as frozen-above-tracked.
+   * - 30
+     - The slicer's offset after trim read 1.75 mV at every corner because of the bench's grids.
+     - medium
+     - The slicer bench finds each offset by successive approximation, picks the trim code with the step measured at its corner, and reads the residual to a bracket of at most 0.1 mV.
+     - tests/test_slicer_bench.py; the slicer bench at tt, ss and ff.
+     - ``python3 bench/slicer_bench.py --corner C`` on commit 9762920 with the change: 0.939, 0.875 and 0.696 mV at tt, ss and ff, residual brackets 0.050, 0.063 and 0.050 mV, steps of 1.2517 mV at tt and 1.1885 mV at ss. The sign-off run of commit 459fe67 gave the same 0.9391, 0.8751 and 0.696 mV.
    * - 31
      - The lane set reltol 5e-3, vntol 0.1 mV and a 2.5 ps step limit inside its deck, over the configuration's reltol 1e-3, and its margin was compared with a 1 ps, reltol 1e-3 run at tt only.
      - medium
@@ -319,22 +355,64 @@ The design review's section Review of the signed-off slice (findings 25 to 37) a
      - medium
      - signoff/pending gives each row's figure with the run that made it. Rows called out of reach name their three attempts in doc/failures.md. budget-lines says which of its lines have attempts and is not called out of reach for the others. New rows: ci-time (the 30-minute aim and the 2-core and CPU budgets), seeds-at-tt (the 20-seed runs of the slicer's paths and the PI's odd edge, and the model budget's typed figures), no-decision-wl2 (the slicer and unroll_mux benches at ss with doubled loads), plots-before-wire-loads (the plots made before the wire-load table). The lane-cost row is removed, because the lanes of the sign-off run took 2.23, 2.03 and 2.38 CPU s a bit at tt, ss and ff against 3, and the cost of the whole run is the ci-time row.
      - ``make test`` prints signoff/pending before the sign-off runs.
-     - signoff/pending on this revision holds ctle-code-ff, ci-time, latch-slack-ss, seeds-at-tt, no-decision-wl2, plots-before-wire-loads and budget-lines, each with its figure and run. Only ctle-code-ff is called out of reach, with its three attempts.
+     - signoff/pending on this revision holds ctle-code-ff, ci-time, no-decision-wl2, plots-before-wire-loads, budget-lines, model-case-large-signal, frozen-above-tracked, delta-check-seed-10 and lane-codes-unsettled, each with its figure and run. latch-slack-ss and seeds-at-tt left the list with findings 27 and 28. ctle-code-ff and ci-time are called out of reach, each with its three attempts in doc/failures.md.
    * - 33
      - The CI run took 50 minutes and 268 CPU minutes on 8 cores. The layout fault reran the whole flow, slicer and pi started two ngspice runs each on top of the sign-off's jobs, and lane, lane_wl2 and model repeated the same characterisation.
      - high
      - flow/flow.py reads the SDC before synthesis and stops with the figure printed when a derate or a clock period cannot be right, so the layout fault costs about 1.4 CPU s. Every bench takes its parallel runs from os.sched_getaffinity, capped by OMP_NUM_THREADS, which the sign-off sets to 1 for a command. The characterisation lives in bench/blocks/ (front end, slicer staircases, clock path, the model's case), which every bench calls, and the block decks in bench/decks/. The summer's tap states run on one stepped DC sweep, the CTLE's points come from its AC runs, the mux deck runs at a 1.5 ps step, the slicer bench runs one staircase deck an instance and skips its second map when the summer's two levels agree within 0.3 mV, and each change was compared with its figure before (doc/failures.md, section Sign-off cost, and the commits' messages). ``make test`` runs both configurations at once, and .ci/run prints the CPU and wall time of every bench and fault and the total.
      - ``bash .ci/run`` on a clean clone, an empty HOME, 8 cores.
-     - ``bash .ci/run`` on a clean clone of commit 8ac2693 with an empty HOME on 8 cores: exit 0, SIGNOFF PASS for both configurations (23 of 23 rows and 4 of 4 faults, 19 of 19 block rows), 3492 s of wall time and 278.5 CPU minutes, while three lane runs outside CI shared the cores for its first 30 minutes. Not met: 30 minutes on 8 cores. The run pinned to 2 cores was not made. The flow took 3298 CPU s and started 1581 s into the run, because the benches start in the order of the specification's rows. The layout fault cost 1 CPU s, the slicer bench 1470 CPU s over three corners (a single run at tt took 997 CPU s against 1597 s on commit 5a55a2b, both on a shared machine) and the lanes 2.23, 2.03 and 2.38 CPU s a bit. The same run on commit b8cd425, with nothing else running, took 3126 s and 256.5 CPU minutes with every judged figure unchanged. The figure stands in signoff/pending as ci-time.
+     - ``bash .ci/run`` on a clean clone of commit 8ac2693 with an empty HOME on 8 cores: exit 0, SIGNOFF PASS for both configurations (23 of 23 rows and 4 of 4 faults, 19 of 19 block rows), 3492 s of wall time and 278.5 CPU minutes, while three lane runs outside CI shared the cores for its first 30 minutes. Not met: 30 minutes on 8 cores. The run pinned to 2 cores was not made. The flow took 3298 CPU s and started 1581 s into the run, because the benches start in the order of the specification's rows. The layout fault cost 1 CPU s, the slicer bench 1470 CPU s over three corners (a single run at tt took 997 CPU s against 1597 s on commit 5a55a2b, both on a shared machine) and the lanes 2.23, 2.03 and 2.38 CPU s a bit. The same run on commit b8cd425, with nothing else running, took 3126 s and 256.5 CPU minutes with every judged figure unchanged. On commit 9762920, after the sweep to 32 GHz and up to eight router threads, it took 2850 s and 257.9 CPU minutes on 8 cores, and 10437 s and 321.1 CPU minutes pinned to 2 cores (``taskset -c 0,1 bash .ci/run``, other runs on the other six cores), both with SIGNOFF PASS on both configurations. Not met, and out of reach after three attempts (doc/failures.md, section Sign-off cost): the runs that no cut reaches without fewer bits, seeds, corners or faults take about 197 CPU minutes. The figure stands in signoff/pending as ci-time.
    * - 34
      - The crossing configuration held the CTLE, summer, bias and latch rows at the four crossings only.
      - medium
      - signoff/blocks.toml runs every block deck and the PI at tt, ss and ff as well as at the four crossings, and the summer's rows stand at every corner.
      - ``signoff run signoff/blocks.toml`` in ``bash .ci/run``.
-     - In the same run: SIGNOFF PASS, 19 of 19 rows at the seven corners. The l latch's slack at ss is 3.475 ps against the row's 0 and finding 27's 5 ps, which stands in signoff/pending as latch-slack-ss.
+     - In the same run: SIGNOFF PASS, 19 of 19 rows at the seven corners. In the sign-off run of commit 459fe67 the block configuration again passed 19 of 19 rows, with latch l held at 5 ps at every corner (finding 27).
+   * - 35
+     - rx_slice loaded clk2g and clk1g with 0.53 fF, while the logic's clock inputs are several fF.
+     - low
+     - flow/flow.py prints each clock's input capacitance in the routed layout (root buffer pins and routed wire), and rx_slice and the demux deck carry 2.832 fF of pin and 0.885 and 5.622 fF of wire × cfac. With them clk1g lags clk2g by up to 30.9 ps at ss, so flow/constraint.sdc now allows 35 ps of source latency on clk1g.
+     - tests/test_flow.py (a known answer through OpenROAD on a small netlist); ``python3 bench/run_deck.py bench/decks/demux.sp`` at tt, ss and ff; the lane.
+     - ``python3 flow/flow.py --reuse`` on the routed layout of commit 9762920: 3.22 to 3.72 fF on clk2g and 7.96 to 8.45 fF on clk1g. The demux deck with those loads: clk1g 16.7 to 17.1, 21.6 to 22.1 and 30.4 to 30.9 ps behind clk2g at ff, tt and ss, no word error.
+   * - 36
+     - The error-threshold dither had a mean of −0.5 code, and fail_step and fail_slicer stayed set after a retrain that reached TRACK.
+     - low
+     - The dither takes six LFSR bits rounded half up (−8 to +8 codes, mean zero). The failure status is kept through FAIL and IDLE and cleared on entry to TRIM. The logic bench prints δ against the model's offset.
+     - Logic bench case 9 (trim fails, restarts with no wait in IDLE, locks, reads a clear status); case 1 checks δ within 1 code of the model's value.
+     - ``python3 bench/logic_bench.py run`` on commit 9762920 with the change: δ minus the model's value +0.01 code on average over twelve seeds (σ 0.49) against +0.47 before; case 9 read STATUS 0xc3c4 in TRACK, against 0xc2cc naming the old failure before. Seed 10 misses the δ check (delta-check-seed-10). In the sign-off run of commit 459fe67 case 1 read δ at 3.78 codes against 3.60 and case 9 passed.
+   * - 37
+     - The datasheet's training and failure figures named no run, and the kit's cards set the outer fringe capacitances to zero without a word on its effect.
+     - low
+     - Every figure of the datasheet names its run and source, and its known limits give the fringe capacitance's estimate.
+     - Reading doc/datasheet.md.
+     - The lane at tt with cfs = cfd = 1.318e-10 F/m in a copy of the model card (9.3 aF a fin a side), on commit 9762920: 0.5092 pJ/bit against 0.5043 (+1.0%) and 133.5 mV of margin against 153.8 mV with its own case and training.
+   * - 38
+     - At 300 ppm the logic cannot reach TRACK, and a loss-of-signal cut freezes the rotation.
+     - high
+     - Open: frequency-offset tracking is not built.
+     - Logic bench at ±300 ppm (to be built).
+     - Open.
+   * - 39
+     - An eye scan with every loop frozen stops the rotation, so at 300 ppm every point reads about 0.5.
+     - high
+     - Open: the eye scan is not built.
+     - Scan cases at 0 and ±300 ppm (to be built).
+     - Open.
+   * - 40
+     - The error slicer sees the summer's output without tap 1, so a plain threshold scan measures an eye 2·q1 short.
+     - medium
+     - Open: the eye scan is not built.
+     - A scan with b1 of the wrong sign (to be built).
+     - Open.
+   * - 41
+     - model_timing_margin was computed along the ramp from small-signal tables, mixing a kappa chosen on one pulse with eyes from another.
+     - high
+     - With ``--large-signal`` the model bench fits the large-signal pulse at each ramp point with the corner's CTLE code, takes the corner's own run where the corner lies on a ramp point, checks the corner's point against the case (1 mV of peak and 0.005 of kappa off a ramp point, the same run on one), and prints each point's peak and kappa. Sign-off keeps the small-signal tables, which the same check holds to the small-signal case.
+     - ``make model CORNER=C LARGE_SIGNAL=1``; tests/test_model_bench.py.
+     - Open in sign-off (model-case-large-signal). On commit 9762920 with the change, at tt: 211.03, 164.25, 225.89 and 183.01 mV with kappa 0.0907, 0.1089, 0.0925 and 0.1155 at the four points, and the blend at 0.70 V and 25 °C within 0.24 mV and 0.0005 of the case.
    * - 42
      - The budget did not close: 2 cores for 100 minutes are 200 CPU minutes with perfect packing, and the review's run took 268.
      - high
      - The cuts of finding 33. Each later piece of work states the CPU minutes it adds.
      - ``bash .ci/run`` on a clean clone, its cost table.
-     - Not met: 278.5 CPU minutes in the run of 8ac2693 and 256.5 in the run of b8cd425 against 170, which stands in signoff/pending as ci-time.
+     - Not met: 278.5 CPU minutes in the run of 8ac2693, 256.5 in the run of b8cd425 and 257.9 (321.1 pinned to 2 cores) in the runs of 9762920 against 170, which stands in signoff/pending as ci-time. The model bench's seed runs at every corner (finding 28) add about 26 CPU minutes with the clock-buffer fault's rerun, and the large-signal model case (findings 26 and 41) would add about 125, so it stays out of sign-off.

@@ -42,11 +42,11 @@ The training trace above comes from `python3 bench/logic_bench.py train --case t
 
 ### Loss of signal
 
-In TRACK the logic declares loss of signal (los high, STATUS bit 10) when dLev falls below its floor or when one of the four (d, d−1) patterns is missing for a whole pattern window. A floor of 0 in the LOS register means half of dLev at lock. While los is high, δ, b1, b2, b3 and the CDR are frozen and dLev goes on adapting. The loops resume at the end of the first window that holds every pattern with dLev above the floor. If loss of signal lasts LOS_TIMEOUT words, the sequencer returns to ADAPT and trains again without a new trim. In the logic bench a cut input raised los after 52 words with a 32-word pattern window, and los cleared 11 words after the input returned. A long cut sent the logic to ADAPT after 1070 words, and it reached TRACK again 1665 words after the input returned.
+In TRACK the logic declares loss of signal (los high, STATUS bit 10) when dLev falls below its floor or when one of the four (d, d−1) patterns is missing for a whole pattern window. A floor of 0 in the LOS register means half of dLev at lock. While los is high, δ, b1, b2, b3 and the CDR are frozen and dLev goes on adapting. The loops resume at the end of the first window that holds every pattern with dLev above the floor. If loss of signal lasts LOS_TIMEOUT words, the sequencer returns to ADAPT and trains again without a new trim. In the logic bench (case 1 of `python3 bench/logic_bench.py run` in the sign-off run of commit 459fe67) a cut input raised los after 49 words with a 32-word pattern window, and los cleared 11 words after the input returned. A long cut sent the logic to ADAPT after 1070 words, and it reached TRACK again 1537 words after the input returned.
 
 ### Failure
 
-The logic enters FAIL when TRIM, ADAPT or LOCK outlasts its time-out, or when a slicer's trim code reaches the trim limit. fail_step gives the state that failed and fail_slicer the slicer (0 to 4 for pe, ne, po, no and er, 7 for none). With FAIL_TIMEOUT at its reset value of 0 the logic stays in FAIL until you write restart. In the logic bench a D−O slicer offset of −110 mV, beyond the 74 mV that 63 trim codes cover, ended in FAIL after 234 words in TRIM with fail_step at TRIM and fail_slicer naming D−O.
+The logic enters FAIL when TRIM, ADAPT or LOCK outlasts its time-out, or when a slicer's trim code reaches the trim limit. fail_step gives the state that failed and fail_slicer the slicer (0 to 4 for pe, ne, po, no and er, 7 for none). With FAIL_TIMEOUT at its reset value of 0 the logic stays in FAIL until you write restart. fail_step and fail_slicer are kept through FAIL and IDLE, so you can read them after a restart, and are cleared on entry to TRIM. In the logic bench (case 2, same run) a D−O slicer offset of −110 mV, beyond the 74 mV that 63 trim codes cover, ended in FAIL after 234 words in TRIM with fail_step at TRIM and fail_slicer naming D−O. Case 9 fails the trim, restarts with no wait in IDLE and locks with a clear status.
 
 ## Ports
 
@@ -136,34 +136,34 @@ The benches drive the slice through the project's own channel, an AC-coupled RLG
 
 ## Results
 
-The figures in this section come from the sign-off run (`bash .ci/run` on a clean clone, 8 cores) of commit 9762920 on 21 December 2026. Its lane integrates with the trapezoidal rule at a 2.5 ps step limit, which `make lane_accuracy` compares with a 1 ps run at tt, ss and ff, and its flow pads every cell by one site. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel, logic and flow benches once, and the block benches at tt, ss, ff and the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
+The figures in this section come from the sign-off run (`bash .ci/run` on a clean clone with an empty HOME, pinned to six cores with `taskset -c 2-7`) of commit 459fe67 on 21 December 2026, except where a row or paragraph names another run. Its lane integrates with the trapezoidal rule at a 2.5 ps step limit, which `make lane_accuracy` compares with a 1 ps run at tt, ss and ff, and its flow pads every cell by one site. It ran the lane, slicer, pi and model benches at tt, ss and ff, the channel, logic and flow benches once, and the block benches at tt, ss, ff and the four crossings. Schematic figures are measured on transistors in ngspice with the kit's models. Model figures come from the link model with the logic closed around it, so its rates and margins are estimates. A lane run compares a few hundred bits, which cannot show a low error rate, and ngspice adds no device noise in a transient run, so every error figure carries its bit count. Limits are the specification's unless marked.
 
 | Figure | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors at 16 Gb/s (bits compared) | 0, at least 254 bits | 0 (266) | 0 (264) | 0 (266) | schematic | lane |
-| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 154.1 | 103.4 | 162.5 | schematic | lane |
-| Energy from vdd (pJ/bit) | ≤ 1.1 at tt | 0.5043 | 0.3724 | 0.6844 | schematic | lane |
-| Model against lane margin (%) | ≤ 20 | 4.963 | 3.680 | 3.523 | model and schematic | lane |
-| Model's sampling phase less the lane's (ps) | | −0.7284 | −2.421 | −0.5718 | model and schematic | lane |
-| Mean differential at the pads (mV) | | −0.4596 | −1.356 | −0.4497 | schematic | lane |
-| Vertical margin with every wire load doubled (mV) (bits compared) | ≥ 20 (stretch) | 139.6 (147) | 103.7 (144) | 156.0 (146) | schematic | lane_wl2 |
-| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 1.75 | 1.75 | 1.75 | schematic | slicer |
+| Vertical margin at the slicer input, worse side (mV) | ≥ 30 at ss | 150.5 | 106.0 | 160.6 | schematic | lane |
+| Energy from vdd (pJ/bit) | ≤ 1.1 at tt | 0.5054 | 0.3781 | 0.6885 | schematic | lane |
+| Model against lane margin (%) | ≤ 20 | 2.494 | 2.676 | 3.400 | model and schematic | lane |
+| Model's sampling phase less the lane's (ps) | | −0.9465 | −2.503 | −0.6329 | model and schematic | lane |
+| Mean differential at the pads (mV) | | −0.4245 | −1.321 | −0.4497 | schematic | lane |
+| Vertical margin with every wire load doubled (mV) (bits compared) | ≥ 20 (stretch) | 140.5 (147) | 115.9 (145) | 157.9 (146) | schematic | lane_wl2 |
+| Slicer offset after trim, worst of 20 seeds (mV) | ≤ 12 | 0.9391 | 0.8751 | 0.696 | schematic | slicer |
 | First-tap threshold range either side of zero (mV) | ≥ 80 at ss | 318.3 | 302.2 | 335.7 | schematic | slicer |
 | Largest threshold step (mV) | ≤ 2.5 at ss | 1.269 | 1.206 | 1.331 | schematic | slicer |
-| Even and odd paths over 20 seeds, step mismatch (mV) / gain ratio | | 5.25 / 1.019 | | | schematic | slicer |
-| Interpolator INL over 64 codes (ps) | ≤ 5.5 | 2.627 | 1.439 | 3.843 | schematic | pi |
+| Even and odd paths over 20 seeds, step mismatch (mV) / gain ratio | | 5.125 / 1.019 | 3.502 / 1.030 | 3.857 / 1.016 | schematic | slicer |
+| Interpolator INL over 64 codes (ps) | ≤ 5.5 | 2.627 | 1.438 | 3.842 | schematic | pi |
 | Interpolator steps that move the wrong way | 0 | 0 | 0 | 0 | schematic | pi |
-| Odd edge from half a period, worst code (ps) | | 0.072 | 0.187 | 0.031 | schematic | pi |
-| Odd edge, worst of 20 seeds (ps) | | 1.377 | | | schematic | pi |
-| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2798 | 0.2724 | 0.2939 | model | model |
-| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5625 | 0.5469 | 0.5781 | model | model |
-| Vertical margin at 1e-12, statistical eye (mV) | | 138.6 | 107.7 | 144.0 | model | model |
-| Tracking lag along the ramp (UI) | | 0.02792 | 0.04064 | 0.01716 | model | model |
-| Frozen-CDR loss against the tables' delay change (UI) | within 0.01 (model bench) | 0.05387 / 0.05395 | 0.07301 / 0.07303 | 0.0484 / 0.04848 | model | model |
+| Odd edge from half a period, worst code (ps) | | 0.069 | 0.182 | 0.029 | schematic | pi |
+| Odd edge, worst of 20 seeds (ps) | | 1.374 | 2.584 | 0.8824 | schematic | pi |
+| Timing margin at 1e-12 along the supply and temperature ramp (UI) | ≥ 0.15 | 0.2450 | 0.2552 | 0.3020 | model | model |
+| Sinusoidal jitter tolerance at 80 MHz (UIpp) | ≥ 0.1 (stretch) | 0.5938 | 0.5312 | 0.5938 | model | model |
+| Vertical margin at 1e-12, statistical eye (mV) | | 139.8 | 106.3 | 146.8 | model | model |
+| Tracking lag along the ramp (UI) | | 0.03491 | 0.03549 | 0.01528 | model | model |
+| Worst margin with the CDR frozen, the pulse, step and clock path ramping (UI) | above the tracked margin (design review), not met | 0.2820 | 0.2596 | 0.3133 | model | model |
 | Longest error burst after a forced wrong decision (bits) | none (stretch) | 1 | 1 | 1 | model | model |
-| Words from the start of training to TRACK | | 2512 | 2128 | 2187 | logic on the model | lane |
+| Words from the start of training to TRACK | | 2512 | 2384 | 2187 | logic on the model | lane |
 
-Three rows do not depend on the corner. The channel's insertion loss at 8 GHz is 15.332 dB (limit 15 to 16 dB), and its pulse in ngspice is within 1.99% of the FFT of its S21 (limit 5%), both from the channel bench. The logic bench in Icarus failed 0 of its 8 cases, the failing-calibration case included, and left 0 outputs unknown after reset (limit 0 for both).
+Three rows do not depend on the corner. The channel's insertion loss at 8 GHz is 15.332 dB (limit 15 to 16 dB), and its pulse in ngspice is within 1.99% of the FFT of its S21 (limit 5%), both from the channel bench. The logic bench in Icarus failed 0 of its 9 cases, the failing-calibration and retrain cases included, and left 0 outputs unknown after reset (limit 0 for both).
 
 The lane ran on the codes that the logic found by training on the model at the same corner. The CTLE code and kappa were the model's choice.
 
@@ -171,11 +171,11 @@ The lane ran on the codes that the logic found by training on the model at the s
 |---|---|---|---|
 | CTLE | 22 | 12 | 31 |
 | KAPPA (kappa) | 3 (0.09375) | 6 (0.1875) | 1 (0.03125) |
-| t2, t3 | 46, 51 | 36, 39 | 50, 50 |
-| th_pe, th_ne | 31, −29 | 32, −24 | 11, −11 |
-| th_po, th_no | 31, −29 | 32, −24 | 11, −11 |
-| th_er | 182 | 158 | 154 |
-| PI | 25 | 19 | 32 |
+| t2, t3 | 45, 50 | 37, 43 | 50, 50 |
+| th_pe, th_ne | 33, −27 | 33, −23 | 12, −12 |
+| th_po, th_no | 33, −27 | 33, −23 | 12, −12 |
+| th_er | 186 | 162 | 155 |
+| PI | 26 | 19 | 32 |
 
 ### Block benches at every corner
 
@@ -191,11 +191,11 @@ These rows are the project's own (signoff/blocks.toml), from the same run. Every
 | CTLE, smallest saturation margin (mV) | ≥ 0 | 101.1 | 84.13 | 97.57 | 93.93 | 68.57 | 59.06 | 134.8 |
 | Summer, tap 2 and tap 3 full scale (mV) | ≥ 44, ≥ 27.5 | 58.22, 36.78 | 54.20, 34.89 | 61.26, 38.17 | 55.18, 35.19 | 53.66, 34.11 | 50.84, 34.12 | 63.28, 38.13 |
 | Summer, output common mode from the ladders' level (mV) | ≤ 10 | 0.1067 | 0.3859 | 0.1706 | 0.1040 | 0.3518 | 0.5748 | 0.0629 |
-| Latch l slack against its closing edge (ps) | ≥ 0 | 21.69 | 3.475 | 31.14 | 10.11 | 24.35 | 11.46 | 27.31 |
+| Latch l slack within one UI, the slicer's decision included (ps) | ≥ 5 | 24.43 | 7.390 | 33.18 | 13.60 | 26.78 | 14.65 | 29.79 |
 | Tap 2 and tap 3 decisions in error (bits) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Interpolator INL (ps) / reversals / odd edge, worst code (ps) | ≤ 5.5 / 0 / ≤ 0.5 | | | | 1.51 / 0 / 0.137 | | | |
+| Interpolator INL (ps) / reversals / odd edge, worst code (ps) | ≤ 5.5 / 0 / ≤ 0.5 | | | | 1.51 / 0 / 0.132 | | | |
 
-The interpolator rows run at the slow, cold crossing, where it once failed, and the pi bench of the specification covers tt, ss and ff. The design review asks for 5 ps of latch l slack at ss, and the 3.475 ps here stands in signoff/pending.
+The interpolator rows run at the slow, cold crossing, where it once failed, and the pi bench of the specification covers tt, ss and ff. The unroll_mux deck loads the tap nets with the summers' own 40- and 24-fin tap switches and the table's wires.
 
 ## Energy
 
@@ -203,50 +203,50 @@ The lane measures the whole slice's energy from vdd over the compared bits, with
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| rx_slice | energy (pJ/bit) | 0.5043 | 0.3724 | 0.6844 | lane |
+| rx_slice | energy (pJ/bit) | 0.5054 | 0.3781 | 0.6885 | lane |
 | pi | supply current (mA) | 0.7253 | 0.6141 | 0.8280 | pi |
-| clkbuf | supply current (mA) | 0.2079 | 0.2083 | 0.2151 | pi |
+| clkbuf | supply current (mA) | 0.2104 | 0.2110 | 0.2172 | pi |
 
-The block benches at the crossings measure the other blocks one at a time. This table comes from the sign-off run of commit e0cc30a, whose block circuits this revision keeps.
+The block benches at the crossings measure the other blocks one at a time. This table comes from the sign-off run of commit e0cc30a, whose block circuits this revision keeps, except the unroll_mux row, which comes from the block configuration of the sign-off run of commit 459fe67 with the resized mux.
 
 | Block | Figure | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|---|
 | ctle | supply current (mA) | 2.3485 | 3.644 | 3.365 | 2.733 |
 | dfe_summer, even instance | supply current, taps off / full scale (mA) | | 3.516 / 4.284 | 3.277 / 3.996 | |
-| unroll_mux, the larger of two | supply current (µA) | 70.65 | 78.76 | 65.25 | 94.74 |
+| unroll_mux, the larger of two | supply current (µA) | 92.89 | 116.9 | 93.17 | 131.2 |
 | pi, clkbuf | supply current (mA) | 0.6126, 0.2029 | | | |
 
 ## Budgets
 
-The model bench prints a voltage and a timing budget at 1e-12 at the codes and mean phase that the logic holds. The noise is 1.97 mV rms at tt and ss and 1.98 mV rms at ff (the front end's .noise integrated past the summer's pole, 1.80 to 1.81 mV, and a stated 0.80 mV for the slicer), with 0.30 ps rms of random jitter assumed for the off-slice PLL. The targets are the architecture's. The even and odd mismatch line comes from the slicer bench's 20 seeds at tt at every corner.
+The model bench prints a voltage and a timing budget at 1e-12 at the codes and mean phase that the logic holds. The noise is 1.97 mV rms at tt and ss and 1.98 mV rms at ff (the front end's .noise integrated past the summer's pole, 1.80 to 1.81 mV, and a stated 0.80 mV for the slicer), with 0.30 ps rms of random jitter assumed for the off-slice PLL. The targets are the architecture's. The even and odd mismatch line comes from the model bench's own 20 mismatch seeds at each corner.
 
 | Voltage at the slicer input (mV) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Main cursor q0 | ≥ 110 | 224.51 | 181.32 | 209.72 |
-| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 59.70 | 50.41 | 39.24 |
+| Main cursor q0 | ≥ 110 | 224.49 | 180.99 | 209.77 |
+| Residual ISI (precursors, taps 4 and later, tap quantization) | ≤ 40 | 59.66 | 50.09 | 39.33 |
 | Offset after trim and the path-offset loop (allowance) | ≤ 5 | 5.00 | 5.00 | 5.00 |
-| Threshold INL and h1 quantization | ≤ 3 | 3.26 | 1.35 | 1.97 |
+| Threshold INL and h1 quantization | ≤ 3 | 2.09 | 2.70 | 1.66 |
 | Noise at 1e-12 (7.03 σ) | ≤ 11 | 13.83 | 13.84 | 13.94 |
-| Even and odd paths' mismatch | ≤ 5 | 9.53 | 8.71 | 9.25 |
-| Vertical margin, terms added at their worst | ≥ 45 | 133.19 | 102.00 | 140.32 |
-| Vertical margin, statistical eye at 1e-12 | | 138.55 | 107.69 | 144.00 |
+| Even and odd paths' mismatch | ≤ 5 | 9.45 | 8.94 | 7.31 |
+| Vertical margin, terms added at their worst | ≥ 45 | 134.45 | 100.41 | 142.52 |
+| Vertical margin, statistical eye at 1e-12 | | 139.77 | 106.33 | 146.82 |
 
-The timing budget is taken per side in a UI of 62.5 ps, and the table gives the left and right sides. The sign-off run draws the interpolator's 20 seeds at tt only, so at ss and ff the odd-edge line takes the seeds' worst that model/budget.py carries from earlier pi bench runs (`python3 bench/pi_bench.py --corner C --seeds 20`).
+The timing budget is taken per side in a UI of 62.5 ps, and the table gives the left and right sides. The odd-edge line takes the worst of the model bench's own 20 seeds at its corner.
 
 | Timing (UI) | Target | tt | ss | ff |
 |---|---|---|---|---|
-| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.338 / +0.352 | +0.353 / +0.357 | +0.365 / +0.347 |
+| Statistical eye at 1e-12, noise and jitter inside | ≥ 0.275 | +0.340 / +0.351 | +0.352 / +0.356 | +0.367 / +0.351 |
 | PI step (one code of 125/64 ps) | 0.031 | −0.031 | −0.031 | −0.031 |
-| CDR dither, measured on the logic | ≤ 0.031 | −0.016 | −0.037 | −0.040 |
+| CDR dither, measured on the logic | ≤ 0.031 | −0.019 | −0.027 | −0.040 |
 | Odd edge against the even edge, worst of 20 seeds | ≤ 0.016 (1 ps) | −0.022 | −0.041 | −0.014 |
-| Tracking lag along the ramp | ≤ 0.02 | −0.028 | −0.041 | −0.017 |
-| Timing margin | ≥ 0.15 | +0.241 / +0.255 | +0.204 / +0.207 | +0.262 / +0.245 |
+| Tracking lag along the ramp | ≤ 0.02 | −0.035 | −0.035 | −0.015 |
+| Timing margin | ≥ 0.15 | +0.233 / +0.244 | +0.217 / +0.221 | +0.266 / +0.251 |
 
 The timing margin of the results table is a different figure. It is the worst margin along a ramp of the supply from 0.665 to 0.735 V in 1 µs and of the temperature from 0 to 105 °C in 10 µs, taken over the phases that the running loop actually visits. Those phases already carry the PI step, the dither and the lag, so only the odd edge is deducted there, and the figure comes out larger than the static margin above.
 
 ## Jitter tolerance
 
-The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5625 UIpp at tt, 0.5469 at ss and 0.5781 at ff, against the stretch target of 0.1 UIpp.
+The jitter tolerance is an estimate from the model with the logic's CDR closed around it. Sinusoidal jitter at 80 MHz is added to every bit's sampling instant, and the amplitude is searched between 0 and 1 UIpp. Each trial settles for 300 words and is judged over the next 1000. A trial passes when both sides keep a positive margin at 1e-12 over every phase the loop visited (less the odd edge) and the logic stays in TRACK. The margin assumes the noise and random jitter of the budgets above (1.97 mV rms at tt and ss, 1.98 mV rms at ff, and 0.30 ps rms). The largest passing amplitude was 0.5938 UIpp at tt, 0.5312 at ss and 0.5938 at ff, against the stretch target of 0.1 UIpp.
 
 ## Wire loads
 
@@ -254,10 +254,10 @@ No analog block is drawn, so the wires come from an estimated floorplan. `python
 
 | Figure at wlf = 2 | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Bit errors (bits compared) | | 0 (147) | 0 (144) | 0 (146) |
-| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 139.6 / 159.3 | 103.7 / 104.7 | 156.0 / 158.0 |
-| Energy (pJ/bit) | | 0.5194 | 0.3843 | 0.7036 |
-| Model against lane margin, judged by no row (%) | | 17.46 | 1.95 | 7.762 |
+| Bit errors (bits compared) | | 0 (147) | 0 (145) | 0 (146) |
+| Vertical margin, even / odd side (mV) | ≥ 20 (stretch) | 140.5 / 155.3 | 116.5 / 115.9 | 161.9 / 157.9 |
+| Energy (pJ/bit) | | 0.5230 | 0.3859 | 0.7090 |
+| Model against lane margin, judged by no row (%) | | 20.24 | 1.306 | 9.597 |
 
 The [wire loads](wire_loads.md) document gives the floorplan, the routing rules and the margin of every bench with the loads as estimated and doubled. What the doubled loads take away is the slicer's and the first tap's timing at small overdrive. At ss a slicer decision at 1 mV no longer completes within its evaluation phase, so the slicer and unroll_mux benches read no decision there. The lane makes no error, because its decisions have tens of millivolts of overdrive. The slicer bench's offset and threshold rows were not run with doubled loads.
 
@@ -289,12 +289,15 @@ rx_top is routed by the kit's stock OpenROAD flow (`make flow`, the sign-off ben
 
 | Figure | Limit | Value |
 |---|---|---|
-| Setup slack, slow corner (ps) | ≥ 0 | 117.31 |
-| Hold slack, slow corner (ps) | ≥ 0 | 37.16 |
-| Setup slack, fast corner (ps) | ≥ 0 | 222.19 |
-| Hold slack, fast corner (ps) | ≥ 0 | 19.92 |
+| Setup slack, slow corner (ps) | ≥ 0 | 70.51 |
+| Hold slack, slow corner (ps) | ≥ 0 | 37.52 |
+| Setup slack, fast corner (ps) | ≥ 0 | 221.83 |
+| Hold slack, fast corner (ps) | ≥ 0 | 20.19 |
 | Router violations after detailed routing | 0 | 0 |
 | Derate applied, early and late (%) | ≥ 5 | 5.0 |
+| Clock input capacitance, clk2g / clk1g, slow and fast Liberty (fF) | | 3.268 and 3.761 / 8.096 and 8.590 |
+
+rx_slice and the demux deck load clk2g and clk1g with the figures of the routed layout of commit 9762920 (3.22 to 3.72 fF and 7.96 to 8.45 fF), the larger pin capacitance with the wire scaled by cfac. The layout of this run measures up to 0.14 fF more.
 
 ![Routed layout of rx_top, metals M1 to M7](layout.png)
 
@@ -303,7 +306,10 @@ rx_top is routed by the kit's stock OpenROAD flow (`make flow`, the sign-off ben
 The sign-off run ended with SIGNOFF PASS for the slice and for the block configuration. The limits below are the project's own targets, not rows of the specification. Every item is listed in signoff/pending with its figure, and doc/failures.md records the attempts made on each, three where an item is called out of reach.
 
 - At ff the model chooses CTLE code 31, the top of the range, because its eye (175.9 mV) is still larger than at code 30 (175.2 mV), and a fit places the best code near 35. The best code is therefore not inside the range there. Stretching the range broke the CTLE's 0.6 dB step at ff_slow_rc.
-- The whole sign-off run took 3492 s of wall time and 278.5 CPU minutes on 8 cores, against the project's aim of 30 minutes there, 100 minutes on 2 cores and 170 CPU minutes. A 2-core machine would need at least 140 minutes, past CI's 120. The lane itself took 2.23, 2.03 and 2.38 CPU s a bit at tt, ss and ff, within its target of 3.
-- The l latch of the unroll mux keeps 3.475 ps of slack at ss, where the design review asks for 5 ps. With every wire load doubled, a slicer decision at 1 mV overdrive at ss does not complete within its evaluation phase.
-- The 20 mismatch seeds of the slicer's paths and of the interpolator's odd edge run at tt only, and the model's budget takes their figures at ss and ff from earlier runs.
-- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI at tt and ss, noise, even and odd mismatch, threshold INL and h1 quantization at tt, the CDR dither at ss and ff, the odd edge at tt and ss, and the tracking lag. The totals still leave at least 101.67 mV against 45 mV and a timing margin well above 0.15 UI. The residual ISI is set by the tail after tap 3, the noise by the summer and CTLE, the mismatch by the odd path, which no loop corrects, and the odd edge by mismatch along the clock chains, for which no duty-cycle trim is built.
+- The sign-off run of commit 9762920 (`bash .ci/run` on a clean clone) took 2850 s of wall time and 257.9 CPU minutes on 8 cores, and 10437 s and 321.1 CPU minutes pinned to 2 cores with other runs on the other six, against the project's aim of 30 minutes on 8 cores, 100 minutes on 2 cores and 170 CPU minutes. The lane took 2.78, 2.62 and 2.98 CPU s a bit at tt, ss and ff in the 2-core run, within its target of 3.
+- With every wire load doubled, a slicer decision at 1 mV overdrive at ss does not complete within its evaluation phase, so the unroll mux's deck reads no latch switch there.
+- The model's three rows come from the small-signal case, which no row compares with transistors. `make model CORNER=tt LARGE_SIGNAL=1` runs the lane's large-signal case with the pulse fitted at every ramp point, and gave timing margins of 0.2914, 0.2817 and 0.3013 UI at tt, ss and ff on commit 9762920 with that option, but it costs about four times the CPU of the small-signal case, so sign-off does not run it.
+- With the pulse, threshold step and clock path all ramping, a frozen CDR keeps nearly all of its margin, because the data path's delay moves with the clock path's. The tracked margin along the ramp therefore does not stay above the frozen one at tt and ff, and the model bench prints the shortfall.
+- The lane takes the logic's codes 600 words into TRACK. At ss δ and b1 have not settled by then. In the sign-off run of commit 459fe67 δ stood at +3, +5 and −0.82 codes at tt, ss and ff when the lane took it, which centres the data thresholds +3.75, +5.93 and −1.08 mV from the path offset, where the case carries none, and costs the lane up to that much of its margin. The ss case that the logic trains on carries no offset and no baseline from the pads, so δ tracks neither the baseline nor an asymmetry of the front end. Between words 3000 and 5000 of TRACK δ came within about 1 code of zero on that case at six seeds (`LOGIC_CASE=<the lane's ss case> python3 bench/logic_bench.py run --cases 1 --seed N` on commit 9762920).
+- The kit's model cards set the outer fringe capacitances (cfs, cfd, cgsl, cgdl) to zero, so energy and speed are optimistic. A copy of the tt card with cfs = cfd = 1.318e-10 F/m, the value of the planar BSIM4 default for CF, 2·εox/π·ln(1 + 4e-7/TOXE), at a 1 nm oxide (9.3 aF a fin on each side), gave the lane 0.5092 pJ/bit against 0.5043 (+1.0%) and 133.5 mV of margin against 153.8 mV, with its own case and training (`SIGNOFF_HEADER=<that card> python3 bench/lane.py lane --corner tt` with the sign-off options on commit 9762920). That figure is an estimate, not a corner.
+- Several model budget lines exceed the architecture's targets, as the budget tables show: residual ISI at tt and ss, noise, even and odd mismatch, threshold INL and h1 quantization at tt, the CDR dither at ss and ff, the odd edge at tt and ss, and the tracking lag. The totals still leave at least 100.41 mV against 45 mV and a timing margin well above 0.15 UI. The residual ISI is set by the tail after tap 3, the noise by the summer and CTLE, the mismatch by the odd path, which no loop corrects, and the odd edge by mismatch along the clock chains, for which no duty-cycle trim is built.

@@ -39,7 +39,7 @@ rx_slice.sp, slicer.sp and dfe_summer.sp include spice/wire_loads.sp and load ea
 
 ## Margins with the loads doubled
 
-The table gives every margin with the table's loads (×1) and with every capacitance doubled (×2), each from one run at the corner of its column on commit d86b02d, before the logic was restructured for timing. The lane and model rows of the sign-off run of the current logic are in the [datasheet](datasheet.md), and the circuits have not changed since. The lane's ×1 figures come from `python3 bench/lane.py lane --corner C` (320 bits, trained on the large-signal case) and its ×2 figures from `python3 bench/lane.py lane --corner C --wlf 2` (200 bits, trained on its own small-signal case), so the two columns of a corner differ in codes and bit count as well as in load. The model figures come from `python3 bench/model_bench.py --corner C` with and without `--wlf 2`, which reruns every block of the case and of the ramp tables with the doubled loads. The block figures come from `python3 bench/run_deck.py bench/NAME.sp --corner C --wlf 2` and from `python3 bench/pi_bench.py --corner C --seeds 0 --wlf 2`.
+The table gives every margin with the table's loads (×1) and with every capacitance doubled (×2), each from one run at the corner of its column on commit d86b02d, before the logic was restructured for timing. The lane and model rows of the sign-off run of the current logic are in the [datasheet](datasheet.md). The circuits have not changed since, except the unroll mux, which was resized for latch l slack, and the logic's clock loads on rx_slice and the demux. The lane's ×1 figures come from `python3 bench/lane.py lane --corner C` (320 bits, trained on the large-signal case) and its ×2 figures from `python3 bench/lane.py lane --corner C --wlf 2` (200 bits, trained on its own small-signal case), so the two columns of a corner differ in codes and bit count as well as in load. The model figures come from `python3 bench/model_bench.py --corner C` with and without `--wlf 2`, which reruns every block of the case and of the ramp tables with the doubled loads. The block figures come from `python3 bench/run_deck.py bench/NAME.sp --corner C --wlf 2` and from `python3 bench/pi_bench.py --corner C --seeds 0 --wlf 2`.
 
 | Margin | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -49,12 +49,14 @@ The table gives every margin with the table's loads (×1) and with every capacit
 | Energy (pJ/bit) | ≤ 1.1 at tt | 0.505 | 0.521 | 0.375 | 0.387 | 0.685 | 0.710 | lane |
 | Timing margin at 1e-12 along the ramp (UI) | ≥ 0.15 | 0.291 | 0.257 | 0.274 | 0.267 | 0.275 | 0.281 | model |
 | Slicer clock-to-q at 1 mV overdrive (ps) | | 29.2 | 38.7 | 44.2 | no decision | 21.4 | 26.9 | slicer.sp |
-| Latch l slack (ps) | ≥ 0 at the crossings (project row) | 21.6 | 10.9 | 3.4 | no decision | 31.0 | 24.9 | unroll_mux.sp |
-| Latch m slack (ps) | | 39.4 | 38.3 | 26.5 | no decision | 45.7 | 45.1 | unroll_mux.sp |
+| Latch l slack (ps) | ≥ 5 at every corner (project row) | 24.4 | 12.8 | 7.4 | no decision | 33.2 | 26.5 | unroll_mux.sp |
+| Latch m slack (ps) | | 38.5 | | 26.8 | no decision | 45.0 | | unroll_mux.sp |
 | Tap 2 settling from its data edge (ps) | | 17.3 | 26.1 | 17.3 | 37.8 | 14.9 | 19.3 | dfe_summer.sp |
 | Summer bandwidth (GHz) | | 17.9 | 16.6 | 16.3 | 14.8 | 20.9 | 19.7 | dfe_summer.sp |
 | Summer output capacitance (fF) / noise (µV rms) | | 26.6 / 1059 | 31.2 / 978 | 24.9 / 1149 | 30.5 / 1037 | 27.8 / 1021 | 31.5 / 964 | dfe_summer.sp |
 | Odd edge error, every code (ps) | ≤ 0.5 (design review) | 0.072 | 0.161 | 0.187 | 0.417 | 0.031 | 0.083 | pi bench |
 | Clock buffer supply current (mA) | | 0.208 | 0.314 | 0.208 | 0.312 | 0.215 | 0.305 | pi bench |
+
+The latch rows come from the unroll_mux deck with the resized mux and the summers' own tap switches on its tap nets (`python3 bench/run_deck.py bench/decks/unroll_mux.sp --corner C`, with `--wlf 2` for ×2, on commit 9762920 with that change). Latch m was not read with the loads doubled in those runs. The other rows come from the runs on the revision before the resize, as their sources say.
 
 Every row of the specification that the lane and the model judge holds with the loads doubled, and the lane's smallest margin with them is 108.2 mV at ss against the stretch row's 20 mV. The slicer bench's offset and threshold rows were not run with doubled loads. The margins that the doubled loads take away are the slicer's and the first tap's timing at small overdrive. At ss a decision at 1 mV overdrive no longer completes within the 62.5 ps evaluation phase, so the slicer bench reads no clock-to-q and the unroll_mux bench, whose slicers decide at 1 mV, sees no latch switch. Four runs of the slicer bench at ss with one group of wires doubled at a time show which nets drive it: the clock net gave 44.0 ps (44.2 ps with none doubled), the outputs 49.7 ps, the integration nodes integ_p and integ_n 46.5 ps, and the latch and buffer nets (latch_p, latch_n, set_p, set_n, pull_p, pull_n, q and qb inside the slicer) no decision, as with every wire doubled. The lane itself makes no error there, because its decisions come at tens of mV of overdrive. The latch figures at ff come from the unroll_mux deck, which starts its latches from held states (doc/failures.md).
