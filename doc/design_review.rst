@@ -415,4 +415,4 @@ The design review's section Review of the signed-off slice (findings 25 to 37) a
      - high
      - The cuts of finding 33. Each later piece of work states the CPU minutes it adds.
      - ``bash .ci/run`` on a clean clone, its cost table.
-     - Not met: 278.5 CPU minutes in the run of 8ac2693, 256.5 in the run of b8cd425 and 257.9 (321.1 pinned to 2 cores) in the runs of 9762920 against 170, which stands in signoff/pending as ci-time. The model bench's seed runs at every corner (finding 28) add about 26 CPU minutes with the clock-buffer fault's rerun, and the large-signal model case (findings 26 and 41) would add about 125, so it stays out of sign-off.
+     - Not met: 278.5 CPU minutes in the run of 8ac2693, 256.5 in the run of b8cd425 and 257.9 (321.1 pinned to 2 cores) in the runs of 9762920 against 170, which stands in signoff/pending as ci-time. The model bench's seed runs at every corner (finding 28) add about 26 CPU minutes with the clock-buffer fault's rerun, and the large-signal model case (findings 26 and 41) would add about 125, so it stays out of sign-off. The run of commit 459fe67 on six cores took 344.6 CPU minutes and 6250 s.

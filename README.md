@@ -43,7 +43,7 @@ The figures below come from the sign-off run of commit 459fe67 (`bash .ci/run` o
 | Routed logic, setup / hold slack at the fast corner (ps) | ≥ 0 / ≥ 0 | 221.8 / 20.2 | | | layout, stock OpenROAD flow | flow |
 | Router violations / derate applied (%) | 0 / ≥ 5 | 0 / 5.0 | | | layout, stock OpenROAD flow | flow |
 
-Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). The flow rows are timed on the kit's own slow and fast Liberty (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), each corner alone, with a 5% derate. The run ended with SIGNOFF PASS for both configurations, every row of the specification met and all four faults caught, and took 2850 s of wall time and 257.9 CPU minutes on 8 cores. lane_wl2 trains on the small-signal pulse, so its model_error_pct (20.2, 1.31 and 9.6%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met, with the attempts made on it, in signoff/pending.
+Corners are tt (TT, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, resistors and capacitors +20%) and ff (FF, 0.735 V, 0 °C, −20%). The crossings are ss_cold (SS, 0.665 V, 0 °C, +20%), ff_hot_low (FF, 0.665 V, 105 °C, −20%), ss_fast_rc (SS, 0.665 V, 105 °C, −20%) and ff_slow_rc (FF, 0.735 V, 0 °C, +20%). The flow rows are timed on the kit's own slow and fast Liberty (SS at 0.63 V and 100 °C, FF at 0.77 V and 0 °C), each corner alone, with a 5% derate. The run ended with SIGNOFF PASS for both configurations, every row of the specification met and all four faults caught, and took 6250 s of wall time and 344.6 CPU minutes on six cores (`taskset -c 2-7`), while the run pinned to 2 cores below used the other two for its first 5 minutes. lane_wl2 trains on the small-signal pulse, so its model_error_pct (20.2, 1.31 and 9.6%) is printed but judged by no row. doc/wire_loads.md gives every margin with the wire loads and with them doubled. A lane run is a few hundred bits and shows no low error rate, and ngspice's devices are silent in transient, so the bit counts are given with every error figure. You will find what is not met, with the attempts made on it, in signoff/pending.
 
 ## Getting started
 
@@ -60,7 +60,7 @@ make test      # installs the Python packages, lints the logic, runs the unit te
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/ennis.toml` runs every bench at every corner and holds each figure to the specification's limits, which signoff/ennis.limits.toml carries unchanged. `signoff run signoff/blocks.toml` runs the short block benches at the crossings and holds the project's own rows there. The last line of each run's output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The configuration also lists the project's faults: each applies a patch from tests/faults/ to a copy of the project, a slip that a designer could make, and sign-off requires the named row to fail on that copy.
 
-`make test` starts both configurations together, and `.ci/run` ends with the CPU and wall time of every bench and fault, read from the sign-off run folders, and the CPU time of the whole run. On a clean clone of commit 9762920 with an empty HOME, `.ci/run` took 2850 s of wall time and 257.9 CPU minutes on 8 cores with nothing else running, and 10437 s and 321.1 CPU minutes pinned to 2 cores (`taskset -c 0,1 bash .ci/run`), while other runs used the other six cores. Both ended with SIGNOFF PASS for both configurations. The project aims at 30 minutes on 8 cores, 100 minutes on 2 cores and 170 CPU minutes, and none of these is met. The runs that no cut reaches without fewer bits, seeds, corners or faults take about 197 CPU minutes, so signoff/pending calls the aim out of reach as ci-time, with its three attempts.
+`make test` starts both configurations together, and `.ci/run` ends with the CPU and wall time of every bench and fault, read from the sign-off run folders, and the CPU time of the whole run. On a clean clone of commit 9762920 with an empty HOME, `.ci/run` took 2850 s of wall time and 257.9 CPU minutes on 8 cores with nothing else running, and 10437 s and 321.1 CPU minutes pinned to 2 cores (`taskset -c 0,1 bash .ci/run`), while other runs used the other six cores. Both ended with SIGNOFF PASS for both configurations. The project aims at 30 minutes on 8 cores, 100 minutes on 2 cores and 170 CPU minutes, and none of these is met. The runs that no cut reaches without fewer bits, seeds, corners or faults take about 197 CPU minutes, so signoff/pending calls the aim out of reach as ci-time, with its three attempts. The run of commit 459fe67, with the model bench's own seed runs at every corner, took 6250 s and 344.6 CPU minutes on six cores.
 
 ## Layout
 

@@ -306,7 +306,7 @@ rx_slice and the demux deck load clk2g and clk1g with the figures of the routed 
 The sign-off run ended with SIGNOFF PASS for the slice and for the block configuration. The limits below are the project's own targets, not rows of the specification. Every item is listed in signoff/pending with its figure, and doc/failures.md records the attempts made on each, three where an item is called out of reach.
 
 - At ff the model chooses CTLE code 31, the top of the range, because its eye (175.9 mV) is still larger than at code 30 (175.2 mV), and a fit places the best code near 35. The best code is therefore not inside the range there. Stretching the range broke the CTLE's 0.6 dB step at ff_slow_rc.
-- The sign-off run of commit 9762920 (`bash .ci/run` on a clean clone) took 2850 s of wall time and 257.9 CPU minutes on 8 cores, and 10437 s and 321.1 CPU minutes pinned to 2 cores with other runs on the other six, against the project's aim of 30 minutes on 8 cores, 100 minutes on 2 cores and 170 CPU minutes. The lane took 2.78, 2.62 and 2.98 CPU s a bit at tt, ss and ff in the 2-core run, within its target of 3.
+- The sign-off run of commit 9762920 (`bash .ci/run` on a clean clone) took 2850 s of wall time and 257.9 CPU minutes on 8 cores, and 10437 s and 321.1 CPU minutes pinned to 2 cores with other runs on the other six, against the project's aim of 30 minutes on 8 cores, 100 minutes on 2 cores and 170 CPU minutes. The lane took 2.78, 2.62 and 2.98 CPU s a bit at tt, ss and ff in the 2-core run, within its target of 3. The run of commit 459fe67, which adds the model bench's own seed runs at every corner, took 6250 s and 344.6 CPU minutes on six cores.
 - With every wire load doubled, a slicer decision at 1 mV overdrive at ss does not complete within its evaluation phase, so the unroll mux's deck reads no latch switch there.
 - The model's three rows come from the small-signal case, which no row compares with transistors. `make model CORNER=tt LARGE_SIGNAL=1` runs the lane's large-signal case with the pulse fitted at every ramp point, and gave timing margins of 0.2914, 0.2817 and 0.3013 UI at tt, ss and ff on commit 9762920 with that option, but it costs about four times the CPU of the small-signal case, so sign-off does not run it.
 - With the pulse, threshold step and clock path all ramping, a frozen CDR keeps nearly all of its margin, because the data path's delay moves with the clock path's. The tracked margin along the ramp therefore does not stay above the frozen one at tt and ff, and the model bench prints the shortfall.
