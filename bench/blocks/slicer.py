@@ -186,6 +186,42 @@ def mismatched_copies(folder, text, seeds):
     return even_slicers, odd_slicers, summers
 
 
+def instance_body(index, pins, subckt_name):
+    """Input network, clock inverters, slicer and output loads of one deck instance."""
+    return [
+        f"Rp{index} sp{index} inp{index} {{200*rfac}}",
+        f"Rn{index} sn{index} inn{index} {{200*rfac}}",
+        f"Cp{index} inp{index} 0 {{20f*cfac}}",
+        f"Cn{index} inn{index} 0 {{20f*cfac}}",
+        f"Nckp{index} ckb{index} ck0 vdd vdd pmos_slvt l=20n nfin=4",
+        f"Nckn{index} ckb{index} ck0 0 0 nmos_slvt l=20n nfin=4",
+        f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
+        f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
+        f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
+        f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
+        f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
+    ]
+
+
+def deck_tail(name, stop, probes):
+    """Solver options, transient and output of a slicer deck."""
+    return [
+        "",
+        ".option method=gear maxstep=2p",
+
+        # Solve the starting point by source stepping, because gmin stepping left
+        # the bit 8 driver of one slicer alone in a deck at ss on a false state
+        # (its output low with its input at 0 V), which held the threshold at -290 mV
+        ".options noopiter gminsteps=0",
+        f".tran 2p {stop:.4e}",
+        ".control",
+        "run",
+        f"wrdata {name}.txt {probes}",
+        ".endc",
+        ".end",
+    ]
+
+
 def run_with_fallback(deck, folder):
     """Run one (name, text) deck, and rerun a staircase with a 1 ps step if it stops on its time step.
 
@@ -235,17 +271,21 @@ class Runner:
             self.runs += len(decks)
         return {name: slot for share, slot in zip(shares, slots) for name, _ in share}
 
-    def deck(self, name, instances, cycles, includes):
-        """Write a staircase deck; instances are (subckt, code, levels, level) in volts."""
-        lines = [f"* slicer staircase {name}", f".include {self.header}"]
+    def deck_head(self, title, includes):
+        """Title, includes, supply and clock source of a slicer deck."""
+        lines = [f"* slicer {title}", f".include {self.header}"]
         lines += [f".include {path}" for path in includes]
-        lines += [
+        return lines + [
             "",
             "* Supply and clock source",
             "Vdd vdd 0 {vdd}",
             "Vhigh high 0 {vdd}",
             f"Vck ck0 0 pulse(0 {{vdd}} {START - 7.5e-12:.4e} 15p 15p 47.5p {PERIOD:.4e})",
         ]
+
+    def deck(self, name, instances, cycles, includes):
+        """Write a staircase deck; instances are (subckt, code, levels, level) in volts."""
+        lines = self.deck_head(f"staircase {name}", includes)
         for index, (subckt_name, code, levels, level) in enumerate(instances):
             pins = " ".join("high" if bit else "0" for bit in code_bits(code))
             pwl_p, pwl_n = [], []
@@ -260,36 +300,11 @@ class Runner:
                 f"* Instance {index}",
                 f"Vp{index} sp{index} 0 pwl({' '.join(pwl_p)})",
                 f"Vn{index} sn{index} 0 pwl({' '.join(pwl_n)})",
-                f"Rp{index} sp{index} inp{index} {{200*rfac}}",
-                f"Rn{index} sn{index} inn{index} {{200*rfac}}",
-                f"Cp{index} inp{index} 0 {{20f*cfac}}",
-                f"Cn{index} inn{index} 0 {{20f*cfac}}",
-                f"Nckp{index} ckb{index} ck0 vdd vdd pmos_slvt l=20n nfin=4",
-                f"Nckn{index} ckb{index} ck0 0 0 nmos_slvt l=20n nfin=4",
-                f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
-                f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
-                f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
-                f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
-                f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
             ]
+            lines += instance_body(index, pins, subckt_name)
         stop = START + cycles * PERIOD
         probes = " ".join(f"v(q{index})" for index in range(len(instances)))
-        lines += [
-            "",
-            ".option method=gear maxstep=2p",
-
-            # Solve the starting point by source stepping, because gmin stepping left
-            # the bit 8 driver of one slicer alone in a deck at ss on a false state
-            # (its output low with its input at 0 V), which held the threshold at -290 mV
-            ".options noopiter gminsteps=0",
-            f".tran 2p {stop:.4e}",
-            ".control",
-            "run",
-            f"wrdata {name}.txt {probes}",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        return "\n".join(lines + deck_tail(name, stop, probes)) + "\n"
 
     def staircase(self, name, instances, includes=(), strict=True):
         """Run staircases and return each instance's threshold in volts.
@@ -385,15 +400,7 @@ class Runner:
         after every decision moves half as far as before, down after a one and up
         after a zero, so tests decisions span the centre plus and minus reach.
         """
-        lines = [f"* slicer approach {name}", f".include {self.header}"]
-        lines += [f".include {path}" for path in includes]
-        lines += [
-            "",
-            "* Supply and clock source",
-            "Vdd vdd 0 {vdd}",
-            "Vhigh high 0 {vdd}",
-            f"Vck ck0 0 pulse(0 {{vdd}} {START - 7.5e-12:.4e} 15p 15p 47.5p {PERIOD:.4e})",
-        ]
+        lines = self.deck_head(f"approach {name}", includes)
 
         # Shape the moves, one window after each decision, each with half the area of the one before
         points = ["0 0"]
@@ -424,34 +431,11 @@ class Runner:
                 f"tanh(40 * (v(q{index}) - {self.vdd / 2:.4f}))",
                 f"Bp{index} sp{index} 0 V = {level:.6f} + 0.5 * (v(lvl{index}) + v(lead{index}))",
                 f"Bn{index} sn{index} 0 V = {level:.6f} - 0.5 * (v(lvl{index}) + v(lead{index}))",
-                f"Rp{index} sp{index} inp{index} {{200*rfac}}",
-                f"Rn{index} sn{index} inn{index} {{200*rfac}}",
-                f"Cp{index} inp{index} 0 {{20f*cfac}}",
-                f"Cn{index} inn{index} 0 {{20f*cfac}}",
-                f"Nckp{index} ckb{index} ck0 vdd vdd pmos_slvt l=20n nfin=4",
-                f"Nckn{index} ckb{index} ck0 0 0 nmos_slvt l=20n nfin=4",
-                f"Nclkp{index} clk{index} ckb{index} vdd vdd pmos_slvt l=20n nfin=8",
-                f"Nclkn{index} clk{index} ckb{index} 0 0 nmos_slvt l=20n nfin=8",
-                f"X{index} inp{index} inn{index} clk{index} {pins} q{index} qb{index} vdd 0 {subckt_name}",
-                f"Cq{index} q{index} 0 {{(1.5f + wire_dpe)*cfac}}",
-                f"Cqb{index} qb{index} 0 {{wire_dpeb*cfac}}",
             ]
+            lines += instance_body(index, pins, subckt_name)
         stop = START + (lead + tests) * PERIOD
         probes = " ".join(f"v(q{index}) v(inp{index}) v(inn{index})" for index in range(len(instances)))
-        lines += [
-            "",
-            ".option method=gear maxstep=2p",
-
-            # Solve the starting point by source stepping, as the staircases do
-            ".options noopiter gminsteps=0",
-            f".tran 2p {stop:.4e}",
-            ".control",
-            "run",
-            f"wrdata {name}.txt {probes}",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
+        return "\n".join(lines + deck_tail(name, stop, probes)) + "\n"
 
     def approach(self, name, jobs, centres, reach, tests, includes=(), lead=WARMUP, retries=1):
         """Find thresholds by successive approximation; return them and the width of each bracket (V).
